@@ -1,0 +1,59 @@
+PYTHON ?= python3
+PYRITE = $(PYTHON) -m pyrite_sizer.cli
+DESIGN ?= designs/uwb_tx.toml
+GDS = build/gds/uwb_vcdl.gds
+
+NETLIST = $(PYRITE) netlist --design $(DESIGN) --out cells
+LAYOUT = rm -f $(GDS) && $(PYRITE) layout --design $(DESIGN) --out build/gds \
+	&& { test -s $(GDS) || { echo "layout: $(GDS) was not written" >&2; false; }; }
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all install netlist layout test
+
+all: install
+	$(NETLIST)
+	$(LAYOUT)
+	signoff run signoff/uwb_tx.toml < /dev/null
+
+install:
+	@$(PYTHON) -c 'import importlib.metadata as meta, jinja2; meta.version("pyrite-sizer")' 2> /dev/null \
+		|| $(PYTHON) -m pip install --quiet -e '.[test]'
+
+netlist: install
+	$(NETLIST)
+
+layout: install
+	$(LAYOUT)
+
+# Every step runs even after a failure, so that one run shows every fault and the open items.
+test: install
+	@status=0; \
+	$(NETLIST) || status=1; \
+	( $(LAYOUT) ) || status=1; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	mkdir -p build/make-test; \
+	configs="$(CONFIGS)"; \
+	if [ -z "$$configs" ]; then echo "no signoff configuration in signoff/" >&2; status=1; fi; \
+	for config in $$configs; do \
+		log=build/make-test/$$(basename $$config .toml).txt; \
+		echo "== signoff run $$config"; \
+		code=0; \
+		signoff run $$config < /dev/null 2>&1 | tee $$log || code=$$?; \
+		last=$$(sed -e 's/\x1b\[[0-9;]*m//g' -e '/^[[:space:]]*$$/d' $$log | tail -n 1); \
+		case "$$last" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) verdict_ok=1 ;; \
+			*) verdict_ok=0 ;; \
+		esac; \
+		if [ $$code -ne 0 ] || [ $$verdict_ok -eq 0 ]; then \
+			echo "signoff run $$config failed (exit $$code, last line: $${last:-none})" >&2; \
+			status=1; \
+		fi; \
+	done; \
+	echo; \
+	echo "== open items (signoff/pending)"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
+	exit $$status

@@ -1,0 +1,209 @@
+"""The delay line uwb_vcdl inside a guard ring.
+
+The input buffer and the eight stages form one row. The control cell forms a second row above it,
+mirrored so that both rows share the VDD rail and one well, and Metal4 drops carry VBN and VBP from
+its channel to the tracks that run through every stage.
+"""
+
+import itertools
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import mos
+from .mos import Finger, Mos, nm
+from .row import WIRE_PITCH, Row, frame_for
+
+STAGES = 8
+MAX_PAIR_FINGERS = 16
+
+# channel tracks from the bottom up; VBN, VBP and the signal run through every cell at one height
+STAGE_TRACKS = ["nn", "VBN", ("IN", "OUT"), "x", "VBP", "np"]
+INBUF_TRACKS = [None, None, ("CLK", "S0"), "c1"]
+CTRL_TRACKS = ["VSS", "VBN", "VCTRL", "nc", "VBP"]
+SIGNAL = 2
+
+# guard ring: side strips this far out from the rows, whose well runs on past their ends for NW.e
+WELL_END = mos.NW_NTAP
+RING_SIDE = WELL_END + mos.NW_PTAP + mos.TIE_ACTIV // 2
+
+
+def load_sizes(design):
+    """{cell: {device: {type, w, l, ng}}} from a design file."""
+    with open(design, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = data.get("cell", {})
+    for name in ("uwb_inbuf", "uwb_stage", "uwb_ctrl"):
+        if name not in cells:
+            raise ValueError(f"{design}: no [cell.{name}] sizes")
+    return cells
+
+
+def transistor(sizes, name, drain, gate, source):
+    size = sizes[name]
+    kind = {"nmos": "n", "pmos": "p"}[size["type"]]
+    rail = "VDD" if kind == "p" else "VSS"
+    return mos.device(kind, name, size["w"], size["l"], int(size.get("ng", 1)), drain, gate, source, rail)
+
+
+def pair_sequence(count_a, count_b):
+    """Finger order of a mirror pair, A B B A for two fingers each.
+
+    Neighbouring fingers of different devices share a source, so a run of one device's fingers
+    between the other's must be even. Of the orders that allow this we take the one whose two
+    centroids lie closest, then the one with the most changes between the devices.
+    """
+    total = count_a + count_b
+    if total > MAX_PAIR_FINGERS:
+        raise ValueError(f"a mirror pair of {total} fingers is more than the {MAX_PAIR_FINGERS} that we interleave")
+    best, best_score = None, None
+    for places in itertools.combinations(range(total), count_a):
+        order = ["B"] * total
+        for place in places:
+            order[place] = "A"
+        runs = [len(list(group)) for _, group in itertools.groupby(order)]
+        if any(run % 2 for run in runs[1:-1]):
+            continue
+        centre_a = sum(places) / count_a
+        centre_b = (total * (total - 1) / 2 - sum(places)) / count_b
+        score = (round(abs(centre_a - centre_b), 6), -(len(runs) - 1))
+        if best_score is None or score < best_score:
+            best, best_score = order, score
+    return best
+
+
+def common_centroid(sizes, first, second, drains, gate, source, tag):
+    """Two devices with one gate and one source, interleaved by finger in one island, with a dummy at each end.
+
+    drains: the drain nets of first and second. Neighbouring fingers of different devices share a
+    source region, fingers of one device may share a drain region.
+    """
+    a, b = sizes[first], sizes[second]
+    if a["type"] != b["type"]:
+        raise ValueError(f"{first} and {second} are not of one type")
+    widths = {nm(a["w"] / a["ng"]), nm(b["w"] / b["ng"])}
+    if len(widths) != 1:
+        raise ValueError(f"{first} and {second} need one finger width to share an island")
+    width = widths.pop()
+    kind = {"nmos": "n", "pmos": "p"}[a["type"]]
+    rail = "VDD" if kind == "p" else "VSS"
+    devices = {"A": (first, nm(a["l"]), drains[0]), "B": (second, nm(b["l"]), drains[1])}
+    order = pair_sequence(int(a["ng"]), int(b["ng"]))
+
+    fingers = [Finger(devices[letter][1], gate, devices[letter][0]) for letter in order]
+    regions = None
+    for start in (devices[order[0]][2], source):
+        chain = [start]
+        for letter in order:
+            drain = devices[letter][2]
+            if chain[-1] not in (drain, source):
+                break
+            chain.append(source if chain[-1] == drain else drain)
+        else:
+            regions = chain
+            break
+    if regions is None:
+        raise ValueError(f"{first}/{second}: finger order {''.join(order)} cannot share its regions")
+    pair = Mos(kind, f"{tag}_pair", width, fingers, regions, rail)
+
+    length = max(nm(a["l"]), nm(b["l"]))
+    dummies = [Mos(kind, f"{tag}_dummy{k}", width, [Finger(length, rail, "dummy")], [rail, rail], rail) for k in (1, 2)]
+    return dummies[0], pair, dummies[1]
+
+
+def inbuf_row(sizes):
+    groups = [([transistor(sizes, "MP1", "c1", "CLK", "VDD")], [transistor(sizes, "MN1", "c1", "CLK", "VSS")]),
+              ([transistor(sizes, "MP2", "S0", "c1", "VDD")], [transistor(sizes, "MN2", "S0", "c1", "VSS")])]
+    return Row("uwb_inbuf", groups, INBUF_TRACKS, left={"CLK"}, right={"S0"})
+
+
+def stage_row(sizes):
+    groups = [([transistor(sizes, "MPS", "np", "VBP", "VDD")], [transistor(sizes, "MNS", "nn", "VBN", "VSS")]),
+              ([transistor(sizes, "MP", "x", "IN", "np")], [transistor(sizes, "MN", "x", "IN", "nn")]),
+              ([transistor(sizes, "MBP", "OUT", "x", "VDD")], [transistor(sizes, "MBN", "OUT", "x", "VSS")])]
+    return Row("uwb_stage", groups, STAGE_TRACKS, left={"IN", "VBN", "VBP"}, right={"OUT", "VBN", "VBP"})
+
+
+def ctrl_row(sizes):
+    p_pair = common_centroid(sizes, "MREFP", "MCPY", ("VBP", "VBN"), "VBP", "VDD", "mirror_p")
+    n_pair = common_centroid(sizes, "MCD", "MCM", ("nc", "VBP"), "nc", "VSS", "mirror_n")
+    p = [transistor(sizes, "MC", "nc", "VSS", "VDD"), transistor(sizes, "MPI", "VBP", "VCTRL", "VDD"), *p_pair]
+    n = [*n_pair, transistor(sizes, "MNI", "VBP", "VCTRL", "VSS"), transistor(sizes, "MREFN", "VBN", "VBN", "VSS")]
+    return Row("uwb_ctrl", [(p, n)], CTRL_TRACKS, right={"VCTRL"})
+
+
+def build_layout(design):
+    """The layout of uwb_vcdl and a summary {name: value} of its placement."""
+    sizes = load_sizes(design)
+    inbuf, stage, ctrl = inbuf_row(sizes["uwb_inbuf"]), stage_row(sizes["uwb_stage"]), ctrl_row(sizes["uwb_ctrl"])
+    frame = frame_for([inbuf, stage, ctrl])
+    for row in (inbuf, stage, ctrl):
+        row.route(frame)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("uwb_vcdl")
+    cells = {row.name: row.draw(layout) for row in (inbuf, stage)}
+
+    # the line: buffer and stages, with a tap label at every cell boundary
+    x = 0
+    signal_y = frame.track_y(SIGNAL)
+    top.insert(db.CellInstArray(cells["uwb_inbuf"].cell_index(), db.Trans(x, 0)))
+    mos.text(top, mos.METAL3_TEXT, "CLK", x + mos.M3_WIDTH, signal_y)
+    x += inbuf.width
+    mos.text(top, mos.METAL3_TEXT, "S0", x, signal_y)
+    for k in range(1, STAGES + 1):
+        top.insert(db.CellInstArray(cells["uwb_stage"].cell_index(), db.Trans(x, 0)))
+        x += stage.width
+        mos.text(top, mos.METAL3_TEXT, f"S{k}", x - (mos.M3_WIDTH if k == STAGES else 0), signal_y)
+    line = (inbuf.width, x)
+    length = max(x, ctrl.width)
+
+    # VBN and VBP drops, over the stages and where possible over the control cell's own tracks
+    drops = []
+    for net in ("VBN", "VBP"):
+        x = max(line[0], ctrl.spans[net][0]) + 2 * mos.VIA_REACH
+        while any(abs(x - other) < mos.M4_WIDTH + mos.M4_SPACE for other in drops):
+            x += WIRE_PITCH
+        if x > min(line[1], ctrl.width) - 2 * mos.VIA_REACH:
+            raise ValueError(f"no room for the {net} drop from the control cell to the stages")
+        if x > ctrl.spans[net][1] - mos.VIA_REACH:
+            ctrl.extend(net, x)
+        drops.append(x)
+
+    # control cell above, mirrored about the shared VDD rail
+    mirror = 2 * frame.vdd
+    cells["uwb_ctrl"] = ctrl.draw(layout, ties=("ptap",))
+    top.insert(db.CellInstArray(cells["uwb_ctrl"].cell_index(), db.Trans(db.Trans.M0, 0, mirror)))
+    mos.text(top, mos.METAL3_TEXT, "VCTRL", ctrl.width - mos.M3_WIDTH, mirror - signal_y)
+    for net, x in zip(("VBN", "VBP"), drops):
+        y = frame.track_y(ctrl.track_of[net])
+        mos.drop(top, x, y, mirror - y)
+    if ctrl.width > line[1]:
+        mos.tie(top, "ntap", line[1], ctrl.width, frame.vdd)
+
+    # guard ring; its bottom strip is the line's VSS tie, its top one the control cell's
+    ring_top = mirror
+    mos.ring(top, -RING_SIDE, 0, length + RING_SIDE, ring_top, open_bottom=(0, line[1]), open_top=(0, ctrl.width))
+    upper = mirror - frame.p_bottom + mos.NW_PACTIV
+    lower = frame.p_bottom - mos.NW_PACTIV
+    mos.box(top, mos.NWELL, -WELL_END, lower, 0, upper)
+    mos.box(top, mos.NWELL, line[1], lower, line[1] + WELL_END, frame.nwell_top)
+    mos.box(top, mos.NWELL, ctrl.width, mirror - frame.nwell_top, ctrl.width + WELL_END, upper)
+    mos.text(top, mos.METAL1_TEXT, "VSS", -RING_SIDE, ring_top // 2)
+    mos.text(top, mos.METAL1_TEXT, "VDD", mos.RAIL, frame.vdd)
+
+    bbox = top.dbbox()
+    summary = {"width_um": bbox.width(), "height_um": bbox.height(), "inbuf_um": inbuf.width / 1000,
+               "stage_um": stage.width / 1000, "ctrl_um": ctrl.width / 1000, "tracks": frame.tracks}
+    return layout, summary
+
+
+def write(design, out_dir):
+    layout, summary = build_layout(design)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "uwb_vcdl.gds"
+    layout.write(str(path))
+    return path, summary

@@ -1,0 +1,138 @@
+import json
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pyrite_sizer.layout import build, mos
+from pyrite_sizer.layout.readback import DUMMY, ReadbackError, compare, drawn_devices, schematic_devices
+from pyrite_sizer.netlist import load_design, render_design
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "uwb_tx.toml"
+SCHEMATIC = ROOT / "cells" / "uwb_vcdl.spice"
+PORTS = {"CLK", "VCTRL", "VDD", "VSS", *(f"S{k}" for k in range(9))}
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return build(DESIGN, tmp_path_factory.mktemp("gds"))
+
+
+@pytest.fixture(scope="module")
+def drawn(gds):
+    return drawn_devices(gds)
+
+
+@pytest.fixture(scope="module")
+def expected():
+    return schematic_devices(SCHEMATIC)
+
+
+def test_build_writes_the_top_cell(gds):
+    assert gds.name == "uwb_vcdl.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == ["uwb_vcdl"]
+
+
+def test_every_port_is_labelled_in_the_top_cell(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("uwb_vcdl")
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            labels |= {shape.text.string for shape in top.shapes(index).each(db.Shapes.STexts)}
+    assert labels == PORTS
+
+
+def test_drawn_sizes_equal_the_schematic(expected, drawn):
+    assert sum(len(placements) for placements in expected.values()) == 60
+    assert compare(expected, drawn) == []
+
+
+def test_dummies_are_drawn_but_not_compared(gds, drawn):
+    assert not any(name == DUMMY for _, name in drawn)
+    layout = db.Layout()
+    layout.read(str(gds))
+    texts = db.Texts(layout.top_cell().begin_shapes_rec(layout.find_layer(63, 0)))
+    assert sum(1 for text in texts.each() if text.string == DUMMY) == 4
+
+
+def test_a_wrong_width_is_caught(expected, drawn):
+    wrong = {key: [dict(size) for size in sizes] for key, sizes in expected.items()}
+    wrong[("uwb_stage", "MNS")][3]["w"] += 0.1
+    problems = compare(wrong, drawn)
+    assert len(problems) == 1
+    assert "uwb_stage/MNS" in problems[0]
+
+
+def test_a_missing_device_is_caught(expected, drawn):
+    fewer = {key: sizes for key, sizes in drawn.items() if key != ("uwb_ctrl", "MCM")}
+    assert compare(expected, fewer) == ["uwb_ctrl/MCM: 1 in the schematic, 0 drawn"]
+
+
+def test_a_missing_gds_is_reported(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        drawn_devices(tmp_path / "uwb_vcdl.gds")
+
+
+def test_a_gds_without_the_cell_is_reported(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("other")
+    path = tmp_path / "other.gds"
+    layout.write(str(path))
+    with pytest.raises(ReadbackError):
+        drawn_devices(path)
+
+
+@pytest.mark.parametrize("kind, w, l, ng", [
+    ("n", 0.15, 0.13, 1), ("p", 0.4, 0.5, 2), ("n", 0.3, 4.0, 2), ("p", 8.0, 0.5, 4), ("n", 1.0, 0.13, 3),
+])
+def test_one_device_reads_back_at_its_size(tmp_path, kind, w, l, ng):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    rail = "VDD" if kind == "p" else "VSS"
+    island = mos.device(kind, "M1", w, l, ng, "d", "g", rail, rail)
+    top.insert(db.CellInstArray(mos.standalone(layout, island).cell_index(), db.Trans()))
+    path = tmp_path / "one.gds"
+    layout.write(str(path))
+    assert compare({("top", "M1"): [{"w": w, "l": l, "fingers": ng}]}, drawn_devices(path, top="top")) == []
+
+
+def toml_text(data, name=None):
+    """A design file again, with each device as an inline table."""
+    def value(item):
+        if isinstance(item, dict):
+            return "{ " + ", ".join(f"{key} = {value(inner)}" for key, inner in item.items()) + " }"
+        return json.dumps(item)
+
+    def inline(item):
+        return not isinstance(item, dict) or (name is not None and not any(isinstance(x, dict) for x in item.values()))
+
+    lines = [f"[{name}]"] if name and any(inline(item) for item in data.values()) else []
+    lines += [f"{key} = {value(item)}" for key, item in data.items() if inline(item)]
+    for key, item in data.items():
+        if not inline(item):
+            lines.append(toml_text(item, f"{name}.{key}" if name else key))
+    return "\n".join(lines) + "\n"
+
+
+def test_layout_follows_the_design(tmp_path):
+    data = tomllib.loads(DESIGN.read_text())
+    data["cell"]["uwb_stage"]["MPS"].update(w=6.0, l=0.4, ng=3)
+    for name in ("MCD", "MCM"):
+        data["cell"]["uwb_ctrl"][name].update(w=0.6, ng=4)
+    design = tmp_path / "designs" / "uwb_tx.toml"
+    design.parent.mkdir()
+    design.write_text(toml_text(data))
+    assert tomllib.loads(design.read_text()) == data
+
+    render_design(load_design(design, root=tmp_path), tmp_path / "cells", ROOT / "templates")
+    drawn = drawn_devices(build(design, tmp_path / "gds"))
+    assert compare(schematic_devices(tmp_path / "cells" / "uwb_vcdl.spice"), drawn) == []
+    assert drawn[("uwb_stage", "MPS")][0] == {"w": 6.0, "l": 0.4, "fingers": 3}
+    assert drawn[("uwb_ctrl", "MCM")] == [{"w": 0.6, "l": 4.0, "fingers": 4}]

@@ -1,0 +1,18 @@
+# pyrite-sizer
+
+pyrite-sizer sizes transistor-level blocks of the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos and sg13_lv_pmos). It predicts a block's figures from operating-point tables of the kit's models, searches the device sizes, and confirms the chosen sizes in ngspice at the corners. The first block is an impulse-radio UWB transmitter for 3.6 to 4.2 GHz. Its pulse is timed by an eight-stage current-starved delay line, and a delay-locked loop sets the line's control voltage.
+
+## Set-up
+
+On a machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and ngspice, KLayout, Magic and Netgen on the path, run:
+
+```sh
+make
+make test
+```
+
+`make` installs the package with its Python dependencies, renders the netlists in `cells/` from `designs/uwb_tx.toml`, draws the layouts into `build/gds/` and runs `signoff run signoff/uwb_tx.toml`. `make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`.
+
+## Sign-off
+
+The project needs `signoff`, which is installed on the machine and is not part of this repository. A block is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. Items that are not met yet stand in `signoff/pending`, and `make test` prints them at the end.
