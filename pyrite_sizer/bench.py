@@ -14,8 +14,8 @@ from . import ngspice
 from .netlist import load_design
 
 VCTRL_POINTS = 9
-STOP_NS = 13.0
-STEP_LIMIT_PS = 4
+STOP_NS = 11.0
+STEP_LIMIT_PS = 10
 
 
 def sweep_points(vdd, count=VCTRL_POINTS):

@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan of the transmitter and its delay-locked loop ("pyrite-sizer architecture") was
+reviewed once before any design work, and the findings R1 to R9 stand in "Design review of the
+plan". The plan was changed for every finding, and no limit of the specification was eased. The
+first table gives each finding with the fix we adopted and the test or run that covers it. The
+second table holds four cases that were found later by reading the plan and the specification.
+None of them was simulated when it was found, and each row says what we did about it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 11 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The eight taps S1 to S8 bound only seven windows, which leave a net area. Taking CLK as
+       the ninth edge stretches the first window to about 450 ps at ff and 1.3 V because of its
+       1 ns ramp, and the GPS band then reaches -74.4 dBm/MHz against the limit of -75.
+     - blocks psd_gps
+     - An unstarved input buffer (uwb_inbuf) makes S0 with the edge rate of the taps, so nine
+       edges S0 to S8 bound eight windows. The loop's replica is timed from its own S0 to S8
+       (see case 3 below).
+     - uwb_inbuf makes S0 in uwb_vcdl, so the line has nine edges, and bench vcdl measures it
+       from S0 to S8. Not built yet: the pulse bench row psd_gps at every corner and the test
+       that counts eight sub-pulses, which come with the H-bridge and the spectrum code. Listed
+       in signoff/pending as uwb_tx:spec:psd_gps.
+   * - R2
+     - At tt or ff_1v30_m40 with FREF = 0.9 GHz and a line delay of 480 to 600 ps at reset,
+       the detector pairs each replica edge with the FREF edge that launched it for about half
+       of all release phases. It reads a lead of the whole line delay and pumps VCTRL into the
+       rail.
+     - blocks every loop row
+     - RESETN holds the detector in reset, and the first FREF edge after release is masked.
+       Case 4 below widens the mask.
+     - Not built yet: the lock bench, released at two phases for each FREF at every corner.
+       Listed in signoff/pending as dll:spec:locked.
+   * - R3
+     - At ss_1v10_m40 an NMOS with its gate at VCTRL = 0.2, 0.29 and 0.38 V carries 0.007,
+       0.19 and 5.4 nA/um. The first sweep steps then move fc by less than 6 MHz, under one
+       15 MHz FFT bin, and tuning_monotonic reads 0.
+     - blocks tuning_monotonic
+     - Both starvers are fed from a control cell that conducts from VCTRL = 0.2 V at every
+       corner. A PMOS branch with its gate at VSS gives a constant current, a PMOS at VCTRL
+       takes from it and an NMOS at VCTRL adds to it. The sum flows in the diode MREFP, which
+       sets VBP, and MCPY copies it into the diode MREFN, which sets VBN. The search asks for at
+       least 50 MHz of fc rise per sweep step, and the spectrum code interpolates the -10 dB
+       edges between bins.
+     - The control cell is built as uwb_ctrl. Bench vcdl reports falling_steps, which is 1
+       when the falling-edge t_stage falls at every step of the nine-point VCTRL sweep, at
+       every corner (runs/vcdl.md). Not built yet: the sweep bench row tuning_monotonic and the
+       spectrum test with a sub-bin shift. Listed in signoff/pending as
+       uwb_tx:spec:tuning_monotonic.
+   * - R4
+     - A swing of 400 mV at tt falls to 203 to 250 mV at ss_1v10_80, where the DC ratio is 0.62
+       and the edges and 2 ohm of wiring take more. The weakest corner for swing is ss hot, not
+       ss cold.
+     - blocks vpp
+     - The swing target is 280 mV at ss_1v10_80 at the 4.2 GHz trim on the extracted netlist,
+       which is about 510 mV at tt.
+     - Not built yet: the pulse bench row vpp at every corner on the extracted netlist. Listed
+       in signoff/pending as uwb_tx:spec:vpp.
+   * - R5
+     - Reaching 116 ps at ss_1v10_m40 takes about 310 uA of stage current at the tt 4.2 GHz
+       trim. A mirror ratio of 10 then puts 31 uA (37 pJ per period) in the reference branch,
+       and the total comes near 49 pJ against the limit of 30 pJ.
+     - blocks energy
+     - The reference branch is held to 12 uA with a mirror ratio of 20 or more, and the bias
+       current is a term of the search objective. Gating the bias with CLK is the fallback.
+     - Bench vcdl prints i_bias_ua, the static supply current of uwb_vcdl at
+       VCTRL = VDD - 0.2 V, which is the control cell's current. A test that compares the
+       reference branch current with a hand calculation from the mirror ratio
+       (tests/test_bias.py) is being written. Not built yet: the pulse bench row energy at tt
+       and the test of the energy integral against a hand calculation. Listed in
+       signoff/pending as uwb_tx:spec:energy.
+   * - R6
+     - A whole 1 us period at a step limit of 2 to 5 ps takes 11 to 27 minutes on one core.
+       With 8-step trims and the faults, CI would need 5.7 to 13 hours on 2 cores.
+     - breaks the flow
+     - The whole period runs at a 1 ns step limit (energy within 0.2 %), trims are found by
+       interpolation with one confirming run, and loop runs last 250 ns at a 10 ps limit. The
+       budget of about 105 core-minutes is in "pyrite-sizer architecture", section Build and
+       CI.
+     - The CI time is noted at every landing. Not built yet: the test of a coarse against a
+       fine step limit at one point, which comes with the pulse bench.
+   * - R7
+     - The -10 dB midpoint of a tapered eight-window pulse lies 2.1 % below 1 / (2 t_stage).
+       At FREF = 0.9 GHz the loop then needs a stage delay that the margin of fc_low may not
+       leave, and vctrl_headroom goes negative.
+     - can block vctrl_headroom and fc_prediction
+     - The model computes fc from the spectrum of its predicted pulse. The stage is sized for
+       139 ps at VCTRL = 0.2 V and 116.5 ps at VDD - 0.2 V, and the loop benches run at FREF =
+       0.9 and 1.08 GHz.
+     - Bench vcdl measures the two stage targets as the stretch rows t_stage_low and
+       t_stage_high of the transmitter's signoff configuration. Not built yet: the
+       fc_prediction rows of both blocks. Listed in signoff/pending as uwb_tx:spec:fc_prediction
+       and dll:spec:fc_prediction.
+   * - R8
+     - Deleting the last stage's PMOS starver loses one window and moves fc by about 1 %,
+       which still passes fc_low and tuning_monotonic. Deleting another leaves a window on for
+       500 ns.
+     - breaks the fault gate
+     - The patch names one device, and its entry names the row that this device breaks, found
+       by simulation. The spectrum code fails when sub-pulses are missing. A fault that
+       survives is listed as a miss, and the design is not weakened to catch it.
+     - Not built yet: the faults check of uwb_tx. Listed in signoff/pending as
+       uwb_tx:faults:dropped_starver.
+   * - R9
+     - The replica switches at about 1 GHz and draws about 6 pJ per reference period. That is
+       about 6 nJ per 1 us pulse period, 200 times the transmitter's budget.
+     - wastes budget
+     - The loop runs at start-up and after hops, and the later digital trim stores the locked
+       value. Its power and droop are reported in its datasheet and gate no row. Holding VCTRL
+       needs a hold input (case 1 below).
+     - Not built yet: the loop and its datasheet figures.
+
+Cases from a second review
+--------------------------
+
+Status is one of fixed, already handled, not built yet, still open (and listed), or wrong.
+Every case below bears on the loop, which has no schematic yet, so each one is a rule that the
+loop must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 18 10 32
+
+   * - No.
+     - Case
+     - Where it bears
+     - Status
+     - What was done
+   * - 1
+     - Stopping FREF to save the replica's 6 mW leaves the pump-down current on, because the
+       last FREF edge leaves S8 a period later with no FREF edge to clear it, and VCTRL runs to
+       the slow end far faster than the leakage droop of the plan. The loop has no other way to
+       hold, since its only other input RESETN forces VCTRL to VDD - 0.2 V.
+     - "pyrite-sizer architecture", section Delay-locked loop (ports and analog hold), and
+       finding R9
+     - not built yet
+     - The loop gets a HOLD input that clears the detector and turns both pump switches off
+       without forcing VCTRL. HOLD is asserted before FREF stops. A lock bench run holds,
+       stops FREF and checks VCTRL. Listed in signoff/pending as pyrite:review:dll_hold.
+   * - 2
+     - The detector times rising edges, but the pulse is made by the falling edge, and the
+       taps keep the clock's polarity, so the NMOS starvers set the rising edges and the PMOS
+       starvers the falling ones. At sf or fs a buffer threshold 50 mV from mid-supply makes
+       the two stage delays differ by about 16 ps, and at FREF = 0.9 GHz the pulse then runs
+       at about 123 or 155 ps instead of 138.9 ps, putting fc some 0.4 GHz off where no row
+       sees it.
+     - "pyrite-sizer architecture", section Delay-locked loop (detector), and the lock
+       bench
+     - not built yet
+     - Bench vcdl measures t_stage of both edges at every corner, and the two differ at the
+       corners (runs/vcdl.md). The loop's detector will compare falling edges, the edge that
+       makes the pulse. The lock bench fails when the transmitter's fc differs from
+       0.98 x 4 FREF by more than a tolerance stated with that bench. Listed in
+       signoff/pending as pyrite:review:dll_falling_edge.
+   * - 3
+     - The detector compares S8 with FREF rather than with the replica's S0, so the input
+       buffer's delay falls inside the locked period (t_buffer + 8 t_stage = T_ref). With a
+       50 ps buffer at FREF = 0.9 GHz, t_stage comes to 132.6 ps instead of 138.9 ps, and fc
+       is about 5 % high by an amount that changes with corner.
+     - "pyrite-sizer architecture", section Delay-locked loop, finding R1 and the loop row
+       phase_error
+     - not built yet
+     - The detector's reference input is the replica's own S0, loaded like S8, and
+       phase_error is measured between S0 and S8. Listed in signoff/pending as
+       pyrite:review:dll_s0_reference.
+   * - 4
+     - Masking only the first FREF edge fails when the line starts near one period. At a slow
+       corner with FREF = 1.08 GHz and a line delay of 0.97 T at reset, S8 rises before the
+       masked edge, pump-down runs for nearly two periods and each later S8 edge lands just
+       after the clearing edge, until the delay reaches 2 T or the slow end.
+     - finding R2 and the loop row locked
+     - not built yet
+     - The whole detector stays in reset until the first FREF edge after release, so S8 edges
+       before that edge are ignored as well. Listed in signoff/pending as
+       pyrite:review:dll_first_edge.
