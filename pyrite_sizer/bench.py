@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .netlist import load_design
+from .netlist import DesignError, load_design
 
 VCTRL_POINTS = 9
 STOP_NS = 11.0
@@ -114,7 +114,7 @@ def main(argv=None):
         return 2
     try:
         figures = BENCHES[argv[0]](os.environ)
-    except (ngspice.SimulationError, OSError, ValueError, KeyError) as failure:
+    except (ngspice.SimulationError, DesignError, OSError, ValueError, KeyError) as failure:
         print(f"bench {argv[0]}: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():
