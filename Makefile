@@ -12,7 +12,7 @@ SHELL := bash
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install netlist layout test
+.PHONY: all install netlist layout test report
 
 all: install
 	$(NETLIST)
@@ -57,3 +57,7 @@ test: install
 	echo "== open items (signoff/pending)"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
+
+# runs/vcdl.md from the logs of the last signoff run
+report:
+	$(PYTHON) -m pyrite_sizer.report vcdl > runs/vcdl.md.new && mv runs/vcdl.md.new runs/vcdl.md

@@ -1,0 +1,85 @@
+"""The runs/vcdl.md report: its inputs must be whole, and it names the binding corners."""
+
+import pytest
+
+from pyrite_sizer import report
+
+TWO_CORNERS = """
+[[corner]]
+name = "slow"
+vdd = 1.1
+[[corner]]
+name = "fast"
+vdd = 1.3
+"""
+
+
+def figures(low, high, steps=1):
+    values = {f"t_stage_{k}_ps": low - (low - high) * (k - 1) / 8 for k in range(1, 10)}
+    values.update({"t_stage_rise_1_ps": low, "t_stage_rise_9_ps": high, "falling_steps": steps, "i_bias_ua": 9.5})
+    return values
+
+
+def write_runs(tmp_path, corner_figures):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(TWO_CORNERS)
+    for name, values in corner_figures.items():
+        folder = tmp_path / "runs" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{k} = {v:.6g}\n" for k, v in values.items()))
+    return tmp_path / "runs", limits
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_binding_corners_in_both_orders(tmp_path, order):
+    given = {"slow": figures(200, 110), "fast": figures(150, 60)}
+    runs, limits = write_runs(tmp_path, {name: given[name] for name in order})
+    rows = report.vcdl_rows(runs, limits)
+    rows = rows if order[0] == "slow" else rows[::-1]
+    assert report.slowest_low(rows)[0] == "fast"
+    assert report.slowest_high(rows)[0] == "slow"
+
+
+@pytest.mark.parametrize("low, word", [(139.0, "met"), (138.9, "missed")])
+def test_low_target_just_past(tmp_path, low, word):
+    runs, limits = write_runs(tmp_path, {"slow": figures(200, 110), "fast": figures(low, 60)})
+    text = report.vcdl_markdown(report.vcdl_rows(runs, limits), "cmd", (139.0, 116.5))
+    assert f"target at least 139 ps, {word})" in text
+
+
+@pytest.mark.parametrize("high, word", [(116.5, "met"), (116.6, "missed")])
+def test_high_target_just_past(tmp_path, high, word):
+    runs, limits = write_runs(tmp_path, {"slow": figures(200, high), "fast": figures(150, 60)})
+    text = report.vcdl_markdown(report.vcdl_rows(runs, limits), "cmd", (139.0, 116.5))
+    assert f"target at most 116.5 ps, {word})" in text
+
+
+def test_a_corner_without_runs_fails(tmp_path):
+    runs, limits = write_runs(tmp_path, {"slow": figures(200, 110)})
+    with pytest.raises(report.ReportError, match="fast"):
+        report.vcdl_rows(runs, limits)
+
+
+def test_garbled_line_fails(tmp_path):
+    runs, limits = write_runs(tmp_path, {"slow": figures(200, 110), "fast": figures(150, 60)})
+    with open(runs / "fast" / "command.log", "a") as log:
+        log.write("t_stage_low_ps = fast\n")
+    with pytest.raises(report.ReportError, match="unparsed"):
+        report.vcdl_rows(runs, limits)
+
+
+def test_missing_figure_fails(tmp_path):
+    values = figures(150, 60)
+    del values["t_stage_5_ps"]
+    runs, limits = write_runs(tmp_path, {"slow": figures(200, 110), "fast": values})
+    with pytest.raises(report.ReportError, match="t_stage_5_ps"):
+        report.vcdl_rows(runs, limits)
+
+
+def test_targets_read_from_the_configuration():
+    assert report.stage_targets() == (139.0, 116.5)
+
+
+def test_unreadable_configuration_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.stage_targets(tmp_path / "absent.toml")
