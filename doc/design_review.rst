@@ -75,9 +75,12 @@ Findings of the design review
      - The reference branch is held to 12 uA with a mirror ratio of 20 or more, and the bias
        current is a term of the search objective. Gating the bias with CLK is the fallback.
      - Bench vcdl prints i_bias_ua, the static supply current of uwb_vcdl at
-       VCTRL = VDD - 0.2 V, which is the control cell's current. A test that compares the
-       reference branch current with a hand calculation from the mirror ratio
-       (tests/test_bias.py) is being written. Not built yet: the pulse bench row energy at tt
+       VCTRL = VDD - 0.2 V, which is the control cell's current (15.4 uA at tt). tests/test_bias.py
+       holds the reference branch (9.8 uA at tt) to 12 uA and compares the branch currents with a
+       hand calculation from the mirror ratios: the copy MCPY follows its ratio within 5 %, and the
+       supply current equals the sum of the branches within 2 %. The starvers carry only about 0.7
+       (PMOS) and 0.83 (NMOS) of their drawn ratio, because the reference diodes have 0.15 um
+       fingers; those two cases are listed misses. Not built yet: the pulse bench row energy at tt
        and the test of the energy integral against a hand calculation. Listed in
        signoff/pending as uwb_tx:spec:energy.
    * - R6
@@ -147,7 +150,7 @@ loop must follow when it is built.
      - not built yet
      - The loop gets a HOLD input that clears the detector and turns both pump switches off
        without forcing VCTRL. HOLD is asserted before FREF stops. A lock bench run holds,
-       stops FREF and checks VCTRL. Listed in signoff/pending as pyrite:review:dll_hold.
+       stops FREF and checks VCTRL. The rule stands in the reason of the pending row dll:spec:vctrl_headroom.
    * - 2
      - The detector times rising edges, but the pulse is made by the falling edge, and the
        taps keep the clock's polarity, so the NMOS starvers set the rising edges and the PMOS
@@ -161,8 +164,8 @@ loop must follow when it is built.
      - Bench vcdl measures t_stage of both edges at every corner, and the two differ at the
        corners (runs/vcdl.md). The loop's detector will compare falling edges, the edge that
        makes the pulse. The lock bench fails when the transmitter's fc differs from
-       0.98 x 4 FREF by more than a tolerance stated with that bench. Listed in
-       signoff/pending as pyrite:review:dll_falling_edge.
+       0.98 x 4 FREF by more than a tolerance stated with that bench. The rule stands in the
+       reason of the pending row dll:spec:fc_prediction.
    * - 3
      - The detector compares S8 with FREF rather than with the replica's S0, so the input
        buffer's delay falls inside the locked period (t_buffer + 8 t_stage = T_ref). With a
@@ -172,8 +175,8 @@ loop must follow when it is built.
        phase_error
      - not built yet
      - The detector's reference input is the replica's own S0, loaded like S8, and
-       phase_error is measured between S0 and S8. Listed in signoff/pending as
-       pyrite:review:dll_s0_reference.
+       phase_error is measured between S0 and S8. The rule stands in the reason of the pending
+       row dll:spec:phase_error.
    * - 4
      - Masking only the first FREF edge fails when the line starts near one period. At a slow
        corner with FREF = 1.08 GHz and a line delay of 0.97 T at reset, S8 rises before the
@@ -182,5 +185,5 @@ loop must follow when it is built.
      - finding R2 and the loop row locked
      - not built yet
      - The whole detector stays in reset until the first FREF edge after release, so S8 edges
-       before that edge are ignored as well. Listed in signoff/pending as
-       pyrite:review:dll_first_edge.
+       before that edge are ignored as well. The rule stands in the reason of the pending row
+       dll:spec:locked.

@@ -35,6 +35,32 @@ def layout(args) -> None:
     generator.build(design, out_dir)
 
 
+def tables(args) -> None:
+    import time
+
+    from . import ngspice
+    from . import tables as sweep
+
+    try:
+        corners = sweep.read_corners(args.limits)
+        if args.compare:
+            loaded = [sweep.load_table(args.out, device, corner) for device in sweep.kit.DEVICES.values()
+                      for corner in corners]
+            print(sweep.compare_report(loaded, args.compare, Path(args.runs) / "compare", args.jobs))
+            return
+        start = time.perf_counter()
+        paths = sweep.build_tables(corners, args.out, args.runs, args.jobs)
+        seconds = time.perf_counter() - start
+    except (sweep.TableError, ngspice.SimulationError) as error:
+        raise CommandError(str(error)) from None
+
+    points = len(sweep.kit.DEVICES) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
+    for path in paths:
+        print(f"wrote {path}")
+    print(f"{len(paths)} tables, {points} points, {sweep.table_bytes(paths)} bytes, "
+          f"{seconds:.1f} s with {args.jobs} jobs")
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(
         prog="pyrite",
@@ -53,6 +79,16 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
     command.add_argument("--out", default="build/gds", help="output folder (default build/gds)")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("tables", help="sweep the devices at every corner into operating-point tables")
+    command.add_argument("--limits", default="signoff/uwb_tx.limits.toml",
+                         help="limits file with the corners (default signoff/uwb_tx.limits.toml)")
+    command.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    command.add_argument("--runs", default="build/runs/tables", help="ngspice run folders (default build/runs/tables)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (default 4)")
+    command.add_argument("--compare", type=int, default=0, metavar="COUNT",
+                         help="instead of sweeping, check the tables against COUNT direct .op points per table")
+    command.set_defaults(run=tables)
     return top
 
 

@@ -1,0 +1,255 @@
+"""Stage-delay model of the delay line, from the operating-point tables.
+
+The control cell's DC point is found by bisection on its three inner nodes. A stage's edge is
+then integrated in time as a chain of two stages driven by a ramp: at every step each node moves
+by I dt / C, with I and C from the tables, which is the charge integral of C dV / I taken along
+the waveform. t_stage is the delay of the second stage, whose input has the line's own edge rate.
+All arithmetic runs on arrays, one element for each candidate or operating point.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import kit
+
+STEP_PS = 0.5
+LIMIT_PS = 1500.0
+BISECTIONS = 48
+DRIVER_RAMP_PS = 40.0
+
+
+class ModelError(Exception):
+    pass
+
+
+# table slices
+
+class Slice:
+    """One device's tables at one length, interpolated on the table's even VGS and VDS steps."""
+
+    def __init__(self, table, length):
+        grid = table.grid
+        self.vgs0, self.vgs_step = grid.vgs[0], grid.vgs[1] - grid.vgs[0]
+        self.vds0, self.vds_step = grid.vds[0], grid.vds[1] - grid.vds[0]
+        self.vsb = grid.vsb
+        self.shape = (grid.vgs.size, grid.vds.size)
+        lengths = np.log(grid.l)
+        where = np.log(length)
+        if where < lengths[0] - 1e-9 or where > lengths[-1] + 1e-9:
+            raise ModelError(f"{table.label}: length {length} um lies outside the table's lengths")
+        upper = int(np.clip(np.searchsorted(lengths, where), 1, lengths.size - 1))
+        weight = (where - lengths[upper - 1]) / (lengths[upper] - lengths[upper - 1])
+        self.values = {
+            name: (1 - weight) * table.values[name][..., upper - 1] + weight * table.values[name][..., upper]
+            for name in ("id", "cgg", "cdd")
+        }
+
+    def __call__(self, name, vgs, vds, vsb=0.0):
+        data = self.values[name]
+        u = np.clip((vgs - self.vgs0) / self.vgs_step, 0, self.shape[0] - 1.000001)
+        v = np.clip((vds - self.vds0) / self.vds_step, 0, self.shape[1] - 1.000001)
+        w = np.clip(np.interp(vsb, self.vsb, np.arange(self.vsb.size)), 0, self.vsb.size - 1.000001)
+        i, j, k = u.astype(int), v.astype(int), w.astype(int)
+        fu, fv, fw = u - i, v - j, w - k
+        total = 0.0
+        for di, wi in ((0, 1 - fu), (1, fu)):
+            for dj, wj in ((0, 1 - fv), (1, fv)):
+                for dk, wk in ((0, 1 - fw), (1, fw)):
+                    total = total + data[i + di, j + dj, k + dk] * (wi * wj * wk)
+        return total
+
+
+@dataclass
+class Device:
+    """A transistor of the design: per-um tables at its length, times its width."""
+    kind: str
+    width: np.ndarray
+    slice: Slice
+
+    def current(self, vg, vd, vs, vb):
+        """Current into the drain terminal's side from the source side, signed by the node voltages.
+
+        For an NMOS it flows from vd to vs when vd > vs; for a PMOS from vs to vd when vs > vd.
+        The tables hold VDS >= 0 only, so a reversed device swaps its drain and source.
+        """
+        if self.kind == "nmos":
+            forward = vd >= vs
+            high, low = np.where(forward, vd, vs), np.where(forward, vs, vd)
+            magnitude = self.slice("id", vg - low, high - low, low - vb)
+            return np.where(forward, magnitude, -magnitude) * self.width
+        forward = vs >= vd
+        high, low = np.where(forward, vs, vd), np.where(forward, vd, vs)
+        magnitude = self.slice("id", high - vg, high - low, vb - high)
+        return np.where(forward, magnitude, -magnitude) * self.width
+
+    def gate(self, vdd):
+        return self.slice("cgg", vdd / 2, vdd / 2) * self.width
+
+    def drain(self, vdd):
+        return self.slice("cdd", vdd / 2, vdd / 2) * self.width
+
+
+def device(tables, size, widths=None):
+    table = tables[kit.DEVICES[size["type"]]]
+    width = np.asarray(size["w"] if widths is None else widths, dtype=float)
+    return Device(size["type"], width, Slice(table, size["l"]))
+
+
+# control cell
+
+def bisect(function, low, high, count=BISECTIONS):
+    """Root of a function that falls from positive at low to negative at high, element by element."""
+    low = np.array(low, dtype=float)
+    high = np.array(high, dtype=float)
+    low, high = np.broadcast_arrays(low, high)
+    low, high = low.copy(), high.copy()
+    for _ in range(count):
+        middle = (low + high) / 2
+        positive = function(middle) > 0
+        low = np.where(positive, middle, low)
+        high = np.where(positive, high, middle)
+    return (low + high) / 2
+
+
+@dataclass
+class Bias:
+    vbp: np.ndarray
+    vbn: np.ndarray
+    nc: np.ndarray
+    i_ref: np.ndarray
+    i_copy: np.ndarray
+    i_constant: np.ndarray
+    i_pmos_input: np.ndarray
+
+    @property
+    def i_supply(self):
+        return self.i_ref + self.i_copy + self.i_constant + self.i_pmos_input
+
+
+def control_cell(tables, cell, vdd, vctrl):
+    c = {name: device(tables, size) for name, size in cell.items()}
+    zero = np.zeros_like(np.asarray(vctrl, dtype=float))
+
+    # constant branch
+    nc = bisect(lambda v: c["MC"].current(0.0, v, vdd, vdd) - c["MCD"].current(v, v, 0.0, 0.0),
+                zero, zero + vdd)
+
+    # summing node, the reference diode's gate
+    def excess(v):
+        into = c["MREFP"].current(v, v, vdd, vdd) + c["MPI"].current(vctrl, v, vdd, vdd)
+        out = c["MCM"].current(nc, v, 0.0, 0.0) + c["MNI"].current(vctrl, v, 0.0, 0.0)
+        return out - into
+
+    vbp = bisect(excess, zero, zero + vdd)
+
+    # copy into the NMOS diode
+    vbn = bisect(lambda v: c["MCPY"].current(vbp, v, vdd, vdd) - c["MREFN"].current(v, v, 0.0, 0.0),
+                 zero, zero + vdd)
+
+    return Bias(
+        vbp=vbp, vbn=vbn, nc=nc,
+        i_ref=c["MREFP"].current(vbp, vbp, vdd, vdd),
+        i_copy=c["MCPY"].current(vbp, vbn, vdd, vdd),
+        i_constant=c["MC"].current(0.0, nc, vdd, vdd),
+        i_pmos_input=c["MPI"].current(vctrl, vbp, vdd, vdd),
+    )
+
+
+# stage
+
+@dataclass
+class Loads:
+    """Wiring capacitance of one stage's nets and the tap's own load, in F."""
+    x: float = 0.0
+    np: float = 0.0
+    nn: float = 0.0
+    tap: float = 0.0
+    tap_gate_widths: dict = field(default_factory=dict)
+
+
+@dataclass
+class Edge:
+    t_stage: np.ndarray
+    charge: np.ndarray
+
+
+def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widths=None):
+    """Delay and supply charge of one stage for one clock edge, by integration over a two-stage chain."""
+    widths = widths or {}
+    d = {name: device(tables, size, widths.get(name)) for name, size in stage.items()}
+    load_p = device(tables, {"type": "pmos", "w": tap_load["wp"], "l": tap_load["l"]})
+    load_n = device(tables, {"type": "nmos", "w": tap_load["wn"], "l": tap_load["l"]})
+    vbp, vbn = np.asarray(vbp, dtype=float), np.asarray(vbn, dtype=float)
+    shape = np.broadcast(vbp, vbn, *[dev.width for dev in d.values()]).shape
+
+    # node capacitances
+    c_x = d["MP"].drain(vdd) + d["MN"].drain(vdd) + d["MBP"].gate(vdd) + d["MBN"].gate(vdd) + loads.x
+    c_np = d["MPS"].drain(vdd) + d["MP"].drain(vdd) + loads.np
+    c_nn = d["MNS"].drain(vdd) + d["MN"].drain(vdd) + loads.nn
+    c_out = (d["MBP"].drain(vdd) + d["MBN"].drain(vdd) + d["MP"].gate(vdd) + d["MN"].gate(vdd)
+             + load_p.gate(vdd) + load_n.gate(vdd) + loads.tap)
+    c_x, c_np, c_nn, c_out = (np.broadcast_to(c, shape) for c in (c_x, c_np, c_nn, c_out))
+
+    # states of two stages, settled for the input level before the edge
+    start_in = vdd if falling else 0.0
+    x = np.full((2,) + shape, 0.0 if falling else vdd)
+    out = np.full((2,) + shape, vdd if falling else 0.0)
+    pnode = np.full((2,) + shape, vdd)
+    nnode = np.zeros((2,) + shape)
+    crossing = np.full((2,) + shape, np.nan)
+    charge = np.zeros(shape)
+    dt = STEP_PS * 1e-12
+    steps = int(LIMIT_PS / STEP_PS)
+    half = vdd / 2
+    ramp = DRIVER_RAMP_PS * 1e-12
+
+    for n in range(steps):
+        t = n * dt
+        drive = np.clip((t - 10e-12) / ramp, 0.0, 1.0)
+        vin = np.stack([np.broadcast_to(start_in + (vdd - 2 * start_in) * drive, shape), out[0]])
+        i_ps = d["MPS"].current(vbp, pnode, vdd, vdd)
+        i_p = d["MP"].current(vin, x, pnode, vdd)
+        i_n = d["MN"].current(vin, x, nnode, 0.0)
+        i_ns = d["MNS"].current(vbn, nnode, 0.0, 0.0)
+        i_bp = d["MBP"].current(x, out, vdd, vdd)
+        i_bn = d["MBN"].current(x, out, 0.0, 0.0)
+        charge = charge + (i_ps[1] + i_bp[1]) * dt
+        new_out = out + (i_bp - i_bn) * dt / c_out
+        pnode = pnode + (i_ps - i_p) * dt / c_np
+        x = x + (i_p - i_n) * dt / c_x
+        nnode = nnode + (i_n - i_ns) * dt / c_nn
+        crossed = np.isnan(crossing) & ((out - half) * (new_out - half) <= 0) & (new_out != out)
+        fraction = np.where(crossed, (half - out) / np.where(new_out != out, new_out - out, 1.0), 0.0)
+        crossing = np.where(crossed, t + fraction * dt, crossing)
+        out = new_out
+        if not np.isnan(crossing).any():
+            break
+
+    if np.isnan(crossing).any():
+        raise ModelError(f"a stage did not switch within {LIMIT_PS:g} ps (the line stops at this bias)")
+    return Edge(t_stage=(crossing[1] - crossing[0]) * 1e12, charge=charge)
+
+
+# the line
+
+@dataclass
+class Prediction:
+    vctrl: np.ndarray
+    t_stage_ps: np.ndarray
+    t_stage_rise_ps: np.ndarray
+    bias: Bias
+    charge_per_period: np.ndarray
+
+
+def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
+    """t_stage of both edges and the line's supply charge per clock period at each VCTRL."""
+    loads = loads or Loads()
+    cells = design["cell"]
+    vctrl = np.asarray(vctrl, dtype=float)
+    bias = control_cell(tables, cells["uwb_ctrl"], vdd, vctrl)
+    fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True)
+    rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False)
+    stages = 8
+    switched = stages * (fall.charge + rise.charge)
+    return Prediction(vctrl, fall.t_stage, rise.t_stage, bias, switched + bias.i_supply * period)

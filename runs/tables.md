@@ -1,0 +1,89 @@
+# Operating-point tables
+
+The sizing model reads the devices from tables rather than from ngspice. `pyrite tables` sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at every corner of signoff/uwb_tx.limits.toml and writes one table per device and corner to build/tables/. Each table holds id, gm, gds, cgg, cgd, cdd and vth per um of width, with the corner's name, process, temperature and supply, the kit name, a hash of the kit's model files and the grid.
+
+We sweep one 1 um finger (ng = 1) per length, which keeps every length inside the model's validated width range. The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
+
+The PSP model reports intrinsic charge derivatives, with the overlap and junction capacitances apart. We add them as follows.
+
+| quantity | from the PSP operating point |
+|---|---|
+| id | ids |
+| gm, gds | gm, gds |
+| cgg | cgg + cgsol + cgdol |
+| cgd | cgd + cgdol |
+| cdd | cdd + cgdol + cjd |
+| vth | vth |
+
+An AC run at 1 MHz gives the same cgg and cgd. At the drain it reads about 2 % more than cdd, because the gate resistance adds a gm Rg Cgd term that a charge-based delay does not see (test_capacitances_agree_with_an_ac_run in tests/test_tables.py).
+
+## Grid
+
+| axis | range | step or points |
+|---|---|---|
+| VGS | 0 to VDD + 0.1 V | 0.025 V |
+| VDS | 0 to VDD + 0.1 V | 0.025 V |
+| VSB | 0 to 0.6 V | 0, 0.2, 0.4, 0.6 V |
+| L | 0.13 to 10 um | 0.13, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5.5, 7.5, 10 um |
+
+The VDD of the corner sets the voltage range, so the tables differ in size.
+
+| corners | VDD | shape (VGS, VDS, VSB, L) | points | bytes per table |
+|---|---|---|---|---|
+| ss_1v10_m40, ss_1v10_80 | 1.1 V | 49 x 49 x 4 x 17 | 163,268 | 4,577,542 |
+| tt_1v20_27, sf_1v20_27, fs_1v20_27 | 1.2 V | 53 x 53 x 4 x 17 | 191,012 | 5,354,434 |
+| ff_1v30_m40, ff_1v30_80 | 1.3 V | 57 x 57 x 4 x 17 | 220,932 | 6,192,262 |
+
+The lengths between 0.13 and 0.5 um are close together because the NMOS threshold changes fastest with L there, and the current near threshold follows it exponentially.
+
+A lookup interpolates linearly in VGS, VDS, VSB and log L, on the logarithm of each positive quantity, which follows the subthreshold exponential and the power laws in L. Cells that hold a zero (id and gm at VDS = 0) fall back to linear values. A point outside the grid on any axis is an error.
+
+## Sweep time and size
+
+Each ngspice run covers one device, corner and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 56 runs. We ran it once on this machine, whose 8 cores were shared with other work (load average 2.4 at the start).
+
+```
+python3 -m pyrite_sizer.cli tables --jobs 8
+```
+
+| runs | tables | points | bytes | time with --jobs 8 |
+|---|---|---|---|---|
+| 56 | 14 | 2,682,872 | 75,205,804 | 44.1 s (45.8 s for the whole command) |
+
+The quantities are stored as float32, which keeps seven digits.
+
+## Accuracy against a direct .op
+
+tests/test_tables.py holds the lookup against a direct ngspice .op at one point per device, between the grid lines on the VGS, VDS, VSB and L axes, at tt_1v20_27 and ss_1v10_m40. The test builds small tables from the cells of the full grid around each point, so its lookups equal those of the full tables. The limit is 2 % on id, gm, gds and cgg, and every case passes. The errors below are from `python3 -m pytest -q -s tests/test_tables.py -k direct`. The full tables built by the sweep above give the same figures at these points.
+
+| device | point (VGS, VDS, VSB, L) | corner | id % | gm % | gds % | cgg % |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.6625 V, 0.5375 V, 0.1 V, 0.16 um | tt_1v20_27 | -0.83 | -0.76 | -0.28 | +0.07 |
+| sg13_lv_nmos | 0.6625 V, 0.5375 V, 0.1 V, 0.16 um | ss_1v10_m40 | -1.15 | -1.04 | -0.65 | +0.06 |
+| sg13_lv_pmos | 0.7125 V, 0.6125 V, 0.1 V, 3.5 um | tt_1v20_27 | -0.11 | -0.10 | +0.37 | +0.00 |
+| sg13_lv_pmos | 0.7125 V, 0.6125 V, 0.1 V, 3.5 um | ss_1v10_m40 | -0.26 | -0.19 | -0.01 | -0.01 |
+
+To see the error over the whole grid we also compared the full tables with 40 random points per table (seed 1, VGS from 0.2 V to VDD, VDS from 0.05 V to VDD, VSB from 0 to 0.6 V, L log-uniform from 0.13 to 10 um). The command was `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4`. The table below gives, for each device, the largest of each figure over the seven corners.
+
+| device | quantity | median error % | 90th percentile % | largest error % |
+|---|---|---|---|---|
+| sg13_lv_nmos | id | 0.37 | 1.83 | -3.48 |
+| sg13_lv_nmos | gm | 0.36 | 2.05 | -3.52 |
+| sg13_lv_nmos | gds | 0.62 | 2.15 | -4.17 |
+| sg13_lv_nmos | cgg | 0.07 | 0.98 | +2.28 |
+| sg13_lv_pmos | id | 0.48 | 1.66 | -3.47 |
+| sg13_lv_pmos | gm | 0.48 | 1.73 | -4.69 |
+| sg13_lv_pmos | gds | 0.71 | 4.24 | +12.09 |
+| sg13_lv_pmos | cgg | 0.08 | 0.96 | +2.25 |
+
+Most points are well inside 2 %, but not all. The largest current errors (about 3.5 %) sit at VDS near 0.06 V, in the steep first cells of the triode region. The largest gds error (12 % at ff_1v30_m40, 10 % at tt_1v20_27) is a PMOS in weak inversion (VGS = 0.27 V) with L = 5 um and VDS = 1.16 V, where gds is tiny. Callers that size in these regions should confirm in ngspice.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `python3 -m pyrite_sizer.cli tables --jobs 8` | the full sweep into build/tables/, runs under build/runs/tables/ |
+| `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4` | the random-point comparison of the existing tables |
+| `python3 -m pytest -q tests/test_tables.py` | the table tests, including the check against a direct .op (about 4 s) |
+
+The full sweep is not run in CI. The tests build their own small tables.
