@@ -49,12 +49,13 @@ def tables(args) -> None:
             print(sweep.compare_report(loaded, args.compare, Path(args.runs) / "compare", args.jobs))
             return
         start = time.perf_counter()
-        paths = sweep.build_tables(corners, args.out, args.runs, args.jobs)
+        paths = sweep.build_tables(corners, args.out, args.runs, args.jobs, widths=args.widths or sweep.WIDTHS)
         seconds = time.perf_counter() - start
     except (sweep.TableError, ngspice.SimulationError) as error:
         raise CommandError(str(error)) from None
 
-    points = len(sweep.kit.DEVICES) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
+    widths = args.widths or sweep.WIDTHS
+    points = len(sweep.kit.DEVICES) * len(widths) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
     for path in paths:
         print(f"wrote {path}")
     print(f"{len(paths)} tables, {points} points, {sweep.table_bytes(paths)} bytes, "
@@ -84,6 +85,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--limits", default="signoff/uwb_tx.limits.toml",
                          help="limits file with the corners (default signoff/uwb_tx.limits.toml)")
     command.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    command.add_argument("--widths", type=float, nargs="+", default=None,
+                         help="finger widths in um to sweep (default: all of 0.15 0.3 1 4)")
     command.add_argument("--runs", default="build/runs/tables", help="ngspice run folders (default build/runs/tables)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (default 4)")
     command.add_argument("--compare", type=int, default=0, metavar="COUNT",

@@ -7,15 +7,17 @@ the waveform. t_stage is the delay of the second stage, whose input has the line
 All arithmetic runs on arrays, one element for each candidate or operating point.
 """
 
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
 from . import kit
 
-STEP_PS = 0.5
+STEP_PS = 2.0
 LIMIT_PS = 1500.0
-BISECTIONS = 48
+BISECTIONS = 32
 DRIVER_RAMP_PS = 40.0
 
 
@@ -26,9 +28,23 @@ class ModelError(Exception):
 # table slices
 
 class Slice:
-    """One device's tables at one length, interpolated on the table's even VGS and VDS steps."""
+    """One device's tables at one length and finger width, interpolated on the even VGS and VDS steps.
 
-    def __init__(self, table, length):
+    The tables are swept at a few finger widths; a finger between two of them takes a blend that
+    is linear in log W, and one outside them takes the nearest.
+    """
+
+    def __init__(self, by_width, length, finger):
+        widths = sorted(by_width)
+        where = np.log(np.clip(finger, widths[0], widths[-1]))
+        logs = np.log(widths)
+        upper = int(np.clip(np.searchsorted(logs, where), 1, len(widths) - 1)) if len(widths) > 1 else 0
+        if len(widths) == 1:
+            parts = [(by_width[widths[0]], 1.0)]
+        else:
+            share = (where - logs[upper - 1]) / (logs[upper] - logs[upper - 1])
+            parts = [(by_width[widths[upper - 1]], 1 - share), (by_width[widths[upper]], share)]
+        table = parts[0][0]
         grid = table.grid
         self.vgs0, self.vgs_step = grid.vgs[0], grid.vgs[1] - grid.vgs[0]
         self.vds0, self.vds_step = grid.vds[0], grid.vds[1] - grid.vds[0]
@@ -40,12 +56,19 @@ class Slice:
             raise ModelError(f"{table.label}: length {length} um lies outside the table's lengths")
         upper = int(np.clip(np.searchsorted(lengths, where), 1, lengths.size - 1))
         weight = (where - lengths[upper - 1]) / (lengths[upper] - lengths[upper - 1])
-        self.values = {
-            name: (1 - weight) * table.values[name][..., upper - 1] + weight * table.values[name][..., upper]
-            for name in ("id", "cgg", "cdd")
-        }
+        self.values = {}
+        for name in ("id", "cgg", "cdd"):
+            blend = 0.0
+            for part, share in parts:
+                if part.grid != grid:
+                    raise ModelError(f"{part.label}: its grid differs from {table.label}'s")
+                blend = blend + share * ((1 - weight) * part.values[name][..., upper - 1]
+                                         + weight * part.values[name][..., upper])
+            self.values[name] = np.asarray(blend, dtype=np.float32)
 
-    def __call__(self, name, vgs, vds, vsb=0.0):
+    def __call__(self, name, vgs, vds, vsb=None):
+        if vsb is None:
+            return self.plane(name, vgs, vds)
         data = self.values[name]
         u = np.clip((vgs - self.vgs0) / self.vgs_step, 0, self.shape[0] - 1.000001)
         v = np.clip((vds - self.vds0) / self.vds_step, 0, self.shape[1] - 1.000001)
@@ -58,6 +81,17 @@ class Slice:
                 for dk, wk in ((0, 1 - fw), (1, fw)):
                     total = total + data[i + di, j + dj, k + dk] * (wi * wj * wk)
         return total
+
+
+    def plane(self, name, vgs, vds):
+        """The quantity at VSB = 0, for a device whose source sits on its body's rail."""
+        data = self.values[name][:, :, 0]
+        u = np.clip((vgs - self.vgs0) / self.vgs_step, 0, self.shape[0] - 1.000001)
+        v = np.clip((vds - self.vds0) / self.vds_step, 0, self.shape[1] - 1.000001)
+        i, j = u.astype(int), v.astype(int)
+        fu, fv = u - i, v - j
+        return ((data[i, j] * (1 - fu) + data[i + 1, j] * fu) * (1 - fv)
+                + (data[i, j + 1] * (1 - fu) + data[i + 1, j + 1] * fu) * fv)
 
 
 @dataclass
@@ -76,24 +110,41 @@ class Device:
         if self.kind == "nmos":
             forward = vd >= vs
             high, low = np.where(forward, vd, vs), np.where(forward, vs, vd)
-            magnitude = self.slice("id", vg - low, high - low, low - vb)
+            magnitude = self.slice("id", vg - low, high - low, np.maximum(low - vb, 0.0))
             return np.where(forward, magnitude, -magnitude) * self.width
         forward = vs >= vd
         high, low = np.where(forward, vs, vd), np.where(forward, vd, vs)
-        magnitude = self.slice("id", high - vg, high - low, vb - high)
+        magnitude = self.slice("id", high - vg, high - low, np.maximum(vb - high, 0.0))
         return np.where(forward, magnitude, -magnitude) * self.width
 
+    def rail_current(self, vg, vd, rail):
+        """Current of a device whose source and body sit on a supply rail and whose drain never passes it."""
+        if self.kind == "nmos":
+            return self.slice("id", vg - rail, vd - rail) * self.width
+        return self.slice("id", rail - vg, rail - vd) * self.width
+
     def gate(self, vdd):
-        return self.slice("cgg", vdd / 2, vdd / 2) * self.width
+        return self.slice("cgg", vdd / 2, vdd / 2, 0.0) * self.width
 
     def drain(self, vdd):
-        return self.slice("cdd", vdd / 2, vdd / 2) * self.width
+        return self.slice("cdd", vdd / 2, vdd / 2, 0.0) * self.width
 
 
 def device(tables, size, widths=None):
-    table = tables[kit.DEVICES[size["type"]]]
+    """tables maps each kit device name to its tables by finger width: {name: {width: Table}}."""
+    by_width = tables[kit.DEVICES[size["type"]]]
     width = np.asarray(size["w"] if widths is None else widths, dtype=float)
-    return Device(size["type"], width, Slice(table, size["l"]))
+    finger = size["w"] / size.get("ng", 1)
+    return Device(size["type"], width, Slice(by_width, size["l"], finger))
+
+
+def load_tables(folder, corner, widths=None):
+    """Every table of both devices at one corner, by kit device name and finger width."""
+    from . import tables
+
+    widths = widths or tables.WIDTHS
+    return {name: {width: tables.load_table(folder, name, corner, width=width) for width in widths}
+            for name in kit.DEVICES.values()}
 
 
 # control cell
@@ -139,7 +190,7 @@ def control_cell(tables, cell, vdd, vctrl):
     def excess(v):
         into = c["MREFP"].current(v, v, vdd, vdd) + c["MPI"].current(vctrl, v, vdd, vdd)
         out = c["MCM"].current(nc, v, 0.0, 0.0) + c["MNI"].current(vctrl, v, 0.0, 0.0)
-        return out - into
+        return into - out
 
     vbp = bisect(excess, zero, zero + vdd)
 
@@ -208,12 +259,12 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
         t = n * dt
         drive = np.clip((t - 10e-12) / ramp, 0.0, 1.0)
         vin = np.stack([np.broadcast_to(start_in + (vdd - 2 * start_in) * drive, shape), out[0]])
-        i_ps = d["MPS"].current(vbp, pnode, vdd, vdd)
+        i_ps = d["MPS"].rail_current(vbp, pnode, vdd)
         i_p = d["MP"].current(vin, x, pnode, vdd)
         i_n = d["MN"].current(vin, x, nnode, 0.0)
-        i_ns = d["MNS"].current(vbn, nnode, 0.0, 0.0)
-        i_bp = d["MBP"].current(x, out, vdd, vdd)
-        i_bn = d["MBN"].current(x, out, 0.0, 0.0)
+        i_ns = d["MNS"].rail_current(vbn, nnode, 0.0)
+        i_bp = d["MBP"].rail_current(x, out, vdd)
+        i_bn = d["MBN"].rail_current(x, out, 0.0)
         charge = charge + (i_ps[1] + i_bp[1]) * dt
         new_out = out + (i_bp - i_bn) * dt / c_out
         pnode = pnode + (i_ps - i_p) * dt / c_np
@@ -253,3 +304,107 @@ def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
     stages = 8
     switched = stages * (fall.charge + rise.charge)
     return Prediction(vctrl, fall.t_stage, rise.t_stage, bias, switched + bias.i_supply * period)
+
+
+# wiring from an extracted netlist
+
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)\s*$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+
+
+def net_capacitance(path):
+    """Wiring capacitance of each net of an extracted netlist, coupling counted on both sides, in F."""
+    totals = {}
+    lines = Path(path).read_text().splitlines()
+    for number, line in enumerate(lines, 1):
+        if not line[:1] in "Cc":
+            continue
+        match = CAPACITOR.match(line.strip())
+        if not match or match.group(4).lower() not in SCALE:
+            raise ModelError(f"{path}:{number}: unparsed capacitor line: {line.strip()}")
+        value = float(match.group(3)) * SCALE[match.group(4).lower()]
+        for node in match.group(1, 2):
+            net = node.split("__")[0]
+            totals[net] = totals.get(net, 0.0) + value
+    if not totals:
+        raise ModelError(f"{path}: no capacitors, so not an extracted netlist")
+    return totals
+
+
+def stage_loads(totals, stages=range(2, 8)):
+    """Mean wiring of the inner stages' nets; the ends see the input buffer and the open S8."""
+    def mean(names):
+        missing = [name for name in names if name not in totals]
+        if missing:
+            raise ModelError(f"extracted netlist has no wiring on {', '.join(missing)}")
+        return float(np.mean([totals[name] for name in names]))
+
+    return Loads(
+        x=mean([f"xs{k}_x" for k in stages]),
+        np=mean([f"xs{k}_np" for k in stages]),
+        nn=mean([f"xs{k}_nn" for k in stages]),
+        tap=mean([f"S{k}" for k in stages]),
+    )
+
+
+# against the bench
+
+@dataclass
+class Comparison:
+    corner: str
+    vctrl: np.ndarray
+    predicted: np.ndarray
+    measured: np.ndarray
+    predicted_bias_ua: float
+    measured_bias_ua: float
+
+    @property
+    def error_pct(self):
+        return (self.predicted - self.measured) / self.measured * 100
+
+
+def bench_figures(path):
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed line: {line.strip()}") from None
+        if not equals:
+            raise ModelError(f"{path}:{number}: unparsed line: {line.strip()}")
+    return figures
+
+
+def compare_with_bench(tables_by_corner, design, corners, runs, points=9):
+    """Model t_stage against the vcdl bench's logs, using each run's own extracted wiring."""
+    results = []
+    for corner in corners:
+        folder = Path(runs) / corner.name
+        log, netlist = folder / "command.log", folder / "cells.spice"
+        for path in (log, netlist):
+            if not path.is_file():
+                raise ModelError(f"{path}: missing, so {corner.name} cannot be compared")
+        figures = bench_figures(log)
+        try:
+            measured = np.array([figures[f"t_stage_{k}_ps"] for k in range(1, points + 1)])
+            measured_bias = figures["i_bias_ua"]
+        except KeyError as missing:
+            raise ModelError(f"{log}: no figure {missing}") from None
+        vctrl = np.linspace(0.2, corner.vdd - 0.2, points)
+        prediction = line(tables_by_corner[corner.name], design, corner.vdd, vctrl,
+                          stage_loads(net_capacitance(netlist)))
+        results.append(Comparison(corner.name, vctrl, prediction.t_stage_ps, measured,
+                                  float(prediction.bias.i_supply[-1] * 1e6), measured_bias))
+    return results
+
+
+def largest_error(results):
+    """The comparison point with the largest error magnitude: corner, VCTRL and error in %."""
+    if not results:
+        raise ModelError("nothing was compared")
+    worst = max(results, key=lambda r: np.max(np.abs(r.error_pct)))
+    k = int(np.argmax(np.abs(worst.error_pct)))
+    return worst.corner, float(worst.vctrl[k]), float(worst.error_pct[k])

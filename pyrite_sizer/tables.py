@@ -37,8 +37,11 @@ HEADROOM = 0.1
 FORMAT = 1
 
 # One 1 um finger keeps every length inside the model's validated range (W from 0.15 to 10 um), so
-# the per-um values carry the junction perimeter and narrow-width effects of a 1 um finger.
+# the per-um values carry the junction perimeter and narrow-width effects of a 1 um finger. The
+# narrow mirror devices differ by up to 30 % per um from that, so tables are swept at more finger
+# widths, and a design's device takes the tables of its own finger width.
 WIDTH = 1.0
+WIDTHS = (0.15, 0.3, 1.0, 4.0)
 
 # operating-point quantities read from each PSP instance
 PROBES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd", "vth", "vgs", "vds", "vsb")
@@ -194,11 +197,11 @@ def header(title, device, corner) -> str:
 """
 
 
-def sweep_deck(device, corner, grid, vsb, data_name="sweep.txt") -> str:
+def sweep_deck(device, corner, grid, vsb, data_name="sweep.txt", width=WIDTH) -> str:
     """One DC sweep of VGS (inner) and VDS (outer) at one VSB, over one instance per length."""
     sign = -1 if device == kit.PMOS else 1
     instances = "\n".join(
-        f"XM{index} d g 0 b {device} w={WIDTH:g}u l={length:g}u ng=1 m=1" for index, length in enumerate(grid.l))
+        f"XM{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1" for index, length in enumerate(grid.l))
     probes = " ".join(probe_names(device, grid.l.size))
     vgs_step = (grid.vgs[-1] - grid.vgs[0]) / (grid.vgs.size - 1)
     vds_step = (grid.vds[-1] - grid.vds[0]) / (grid.vds.size - 1)
@@ -226,7 +229,7 @@ echo "RESULT rows = $&rows"
 """
 
 
-def point_deck(device, corner, vgs, vds, vsb, length) -> str:
+def point_deck(device, corner, vgs, vds, vsb, length, width=WIDTH) -> str:
     """A single .op of one device, printing the quantities the tables hold."""
     sign = -1 if device == kit.PMOS else 1
     name = f"@n.xm0.n{device}"
@@ -236,7 +239,7 @@ def point_deck(device, corner, vgs, vds, vsb, length) -> str:
 VG g 0 {sign * vgs:.9g}
 VD d 0 {sign * vds:.9g}
 VB b 0 {-sign * vsb:.9g}
-XM0 d g 0 b {device} w={WIDTH:g}u l={length:g}u ng=1 m=1
+XM0 d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1
 
 .control
 set num_threads=1
@@ -314,7 +317,7 @@ def parse_data(text, names, rows, source="wrdata output"):
     return data
 
 
-def quantities(probe):
+def quantities(probe, width=WIDTH):
     """Table quantities from the PSP operating-point values, by name, in per-um units.
 
     PSP reports intrinsic charge derivatives, with the overlap and junction capacitances apart, so
@@ -323,12 +326,12 @@ def quantities(probe):
     the gate resistance, which a charge-based delay does not see.
     """
     return {
-        "id": probe["ids"] / WIDTH,
-        "gm": probe["gm"] / WIDTH,
-        "gds": probe["gds"] / WIDTH,
-        "cgg": (probe["cgg"] + probe["cgsol"] + probe["cgdol"]) / WIDTH,
-        "cgd": (probe["cgd"] + probe["cgdol"]) / WIDTH,
-        "cdd": (probe["cdd"] + probe["cgdol"] + probe["cjd"]) / WIDTH,
+        "id": probe["ids"] / width,
+        "gm": probe["gm"] / width,
+        "gds": probe["gds"] / width,
+        "cgg": (probe["cgg"] + probe["cgsol"] + probe["cgdol"]) / width,
+        "cgd": (probe["cgd"] + probe["cgdol"]) / width,
+        "cdd": (probe["cdd"] + probe["cgdol"] + probe["cjd"]) / width,
         "vth": probe["vth"],
     }
 
@@ -348,10 +351,11 @@ class Job:
     corner: Corner
     grid: Grid
     index: int
+    width: float = WIDTH
 
     @property
     def name(self):
-        return f"{self.device}_{self.corner.name}_vsb{self.index}"
+        return f"{self.device}_{self.corner.name}_w{self.width:g}_vsb{self.index}"
 
 
 def run_job(job, runs) -> dict:
@@ -363,7 +367,7 @@ def run_job(job, runs) -> dict:
     names = probe_names(job.device, grid.l.size)
 
     try:
-        output = ngspice.run(sweep_deck(job.device, job.corner, grid, vsb), folder, "sweep.sp")
+        output = ngspice.run(sweep_deck(job.device, job.corner, grid, vsb, width=job.width), folder, "sweep.sp")
         found = ngspice.results(output, ["rows"])
     except ngspice.SimulationError as error:
         raise TableError(f"{job.name}: {error}") from None
@@ -383,15 +387,15 @@ def run_job(job, runs) -> dict:
     check_bias(job.name, probe_values["vgs"], grid.vgs[:, None, None])
     check_bias(job.name, probe_values["vds"], grid.vds[None, :, None])
     check_bias(job.name, probe_values["vsb"], vsb)
-    return quantities(probe_values)
+    return quantities(probe_values, job.width)
 
 
-def operating_point(device, corner, vgs, vds, vsb, length, folder) -> dict:
+def operating_point(device, corner, vgs, vds, vsb, length, folder, width=WIDTH) -> dict:
     """The table quantities of one device from a direct ngspice .op, per um of width."""
     device = device_name(device)
     folder = Path(folder)
     try:
-        output = ngspice.run(point_deck(device, corner, vgs, vds, vsb, length), folder, "point.sp")
+        output = ngspice.run(point_deck(device, corner, vgs, vds, vsb, length, width), folder, "point.sp")
         found = ngspice.results(output, PROBES)
     except ngspice.SimulationError as error:
         raise TableError(f"{device} at {corner.name}: {error}") from None
@@ -400,7 +404,7 @@ def operating_point(device, corner, vgs, vds, vsb, length, folder) -> dict:
     # echo prints six digits
     for axis, requested in (("vgs", vgs), ("vds", vds), ("vsb", vsb)):
         check_bias(f"{device} at {corner.name}", np.array(found[axis]), requested, 1e-5)
-    return {name: float(value) for name, value in quantities(found).items()}
+    return {name: float(value) for name, value in quantities(found, width).items()}
 
 
 class Progress:
@@ -425,7 +429,7 @@ class Progress:
         self.show()
 
 
-def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=None) -> list[Path]:
+def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=None, widths=(WIDTH,)) -> list[Path]:
     """Sweep every device at every corner and write one table each; grids maps corner names to Grid."""
     if jobs < 1:
         raise TableError(f"jobs must be at least 1, not {jobs}")
@@ -433,10 +437,10 @@ def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=No
     version = kit_version()
     devices = [device_name(device) for device in (devices or kit.DEVICES.values())]
     grids = grids or {}
-    plan = {(device, corner.name): (corner, grids.get(corner.name) or Grid.default(corner.vdd))
-            for device in devices for corner in corners}
-    work = [Job(device, corner, grid, index)
-            for (device, _), (corner, grid) in plan.items() for index in range(grid.vsb.size)]
+    plan = {(device, corner.name, width): (corner, grids.get(corner.name) or Grid.default(corner.vdd))
+            for device in devices for corner in corners for width in widths}
+    work = [Job(device, corner, grid, index, width)
+            for (device, _, width), (corner, grid) in plan.items() for index in range(grid.vsb.size)]
 
     progress = Progress(len(work), stream)
     parts = {}
@@ -452,32 +456,34 @@ def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=No
                         other.cancel()
                     progress.stream.write("\n")
                     raise error
-                parts[(job.device, job.corner.name, job.index)] = future.result()
+                parts[(job.device, job.corner.name, job.width, job.index)] = future.result()
                 progress.step()
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for (device, name), (corner, grid) in plan.items():
+    for (device, name, width), (corner, grid) in plan.items():
         values = {
-            quantity: np.stack([parts[(device, name, index)][quantity] for index in range(grid.vsb.size)], axis=2)
+            quantity: np.stack([parts[(device, name, width, index)][quantity] for index in range(grid.vsb.size)],
+                               axis=2)
             for quantity in QUANTITIES}
-        written.append(save_table(out, device, corner, grid, values, version))
+        written.append(save_table(out, device, corner, grid, values, version, width))
     return written
 
 
 # storage
 
-def table_path(out, device, corner_name) -> Path:
-    return Path(out) / f"{device}_{corner_name}.npz"
+def table_path(out, device, corner_name, width=WIDTH) -> Path:
+    suffix = "" if width == WIDTH else f"_w{width:g}"
+    return Path(out) / f"{device}_{corner_name}{suffix}.npz"
 
 
-def save_table(out, device, corner, grid, values, version) -> Path:
-    path = table_path(out, device, corner.name)
+def save_table(out, device, corner, grid, values, version, width=WIDTH) -> Path:
+    path = table_path(out, device, corner.name, width)
     metadata = {
         "format": np.array(FORMAT), "kit": np.array(kit.NAME), "kit_version": np.array(version),
         "device": np.array(device), "corner": np.array(corner.name), "process": np.array(corner.process),
-        "vdd": np.array(corner.vdd), "temp": np.array(corner.temp), "width": np.array(WIDTH),
+        "vdd": np.array(corner.vdd), "temp": np.array(corner.temp), "width": np.array(width),
     }
     # seven digits are ample for a lookup and halve the files
     stored = {quantity: np.asarray(values[quantity], dtype=np.float32) for quantity in QUANTITIES}
@@ -553,13 +559,14 @@ class Table:
         return self.lookup(vgs, vds, vsb, l)[quantity]
 
 
-def load_table(out, device, corner, grid=None) -> Table:
+def load_table(out, device, corner, grid=None, width=WIDTH) -> Table:
     """Load the table of a device at a corner, refusing one made for another request or kit."""
     device = device_name(device)
     grid = grid or Grid.default(corner.vdd)
-    path = table_path(out, device, corner.name)
+    path = table_path(out, device, corner.name, width)
     if not path.is_file():
-        raise TableError(f"no table for {device} at {corner.name}: {path} not found (make it with `pyrite tables`)")
+        raise TableError(f"no table for {device} at {corner.name} and {width:g} um fingers: {path} not found "
+                         "(make it with `pyrite tables`)")
     try:
         with np.load(path, allow_pickle=False) as stored:
             data = {key: stored[key] for key in stored.files}
@@ -574,7 +581,7 @@ def load_table(out, device, corner, grid=None) -> Table:
 
     expected = {
         "format": FORMAT, "kit": kit.NAME, "kit_version": kit_version(), "device": device,
-        "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "width": WIDTH,
+        "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "width": float(width),
     }
     for key, wanted in expected.items():
         stored = data[key].item()
@@ -595,9 +602,9 @@ def load_table(out, device, corner, grid=None) -> Table:
     return Table(device, corner, stored_grid, values, expected["kit_version"], path)
 
 
-def load_tables(out, device, corners, grids=None) -> dict:
+def load_tables(out, device, corners, grids=None, width=WIDTH) -> dict:
     grids = grids or {}
-    return {corner.name: load_table(out, device, corner, grids.get(corner.name)) for corner in corners}
+    return {corner.name: load_table(out, device, corner, grids.get(corner.name), width) for corner in corners}
 
 
 # corner ranking

@@ -245,7 +245,7 @@ def test_stored_table_loads_back(stored):
 
 
 def test_missing_table_fails(tmp_path):
-    with pytest.raises(tables.TableError, match=f"no table for {NMOS} at tt_1v20_27: .* not found"):
+    with pytest.raises(tables.TableError, match=f"no table for {NMOS} at tt_1v20_27 and 1 um fingers: .* not found"):
         tables.load_table(tmp_path, NMOS, TT, SMALL)
 
 
