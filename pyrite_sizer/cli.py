@@ -62,6 +62,37 @@ def tables(args) -> None:
           f"{seconds:.1f} s with {args.jobs} jobs")
 
 
+def model(args) -> None:
+    import numpy as np
+
+    from . import tables as sweep
+    from .model import ModelError, compare_with_bench, comparison_markdown, line, load_tables, stage_loads, net_capacitance
+    from .netlist import DesignError, load_design
+
+    try:
+        design = load_design(args.design)
+        corners = sweep.read_corners(args.limits)
+        chosen = [c for c in corners if args.corner in (None, c.name)]
+        if not chosen:
+            raise CommandError(f"no corner {args.corner} in {args.limits}")
+        loaded = {c.name: load_tables(args.tables, c) for c in chosen}
+        if args.against:
+            results = compare_with_bench(loaded, design, chosen, args.against)
+            print(comparison_markdown(results, "python3 -m pyrite_sizer.cli model --against " + args.against))
+            return
+        for corner in chosen:
+            vctrl = np.linspace(0.2, corner.vdd - 0.2, 9)
+            loads = stage_loads(net_capacitance(args.wiring)) if args.wiring else None
+            found = line(loaded[corner.name], design, corner.vdd, vctrl, loads)
+            print(f"{corner.name}: VCTRL " + " ".join(f"{v:.3f}" for v in vctrl))
+            print("  t_stage falling (ps) " + " ".join(f"{t:.1f}" for t in found.t_stage_ps))
+            print("  t_stage rising (ps)  " + " ".join(f"{t:.1f}" for t in found.t_stage_rise_ps))
+            print("  bias (uA)            " + " ".join(f"{i * 1e6:.2f}" for i in found.bias.i_supply))
+            print("  charge per 1 us (pC) " + " ".join(f"{q * 1e12:.3f}" for q in found.charge_per_period))
+    except (sweep.TableError, ModelError, DesignError) as error:
+        raise CommandError(str(error)) from None
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(
         prog="pyrite",
@@ -92,6 +123,16 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--compare", type=int, default=0, metavar="COUNT",
                          help="instead of sweeping, check the tables against COUNT direct .op points per table")
     command.set_defaults(run=tables)
+
+    command = commands.add_parser("model", help="predict t_stage, bias and charge of the delay line from the tables")
+    command.add_argument("--design", default="designs/uwb_tx.toml")
+    command.add_argument("--limits", default="signoff/uwb_tx.limits.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--corner", default=None, help="one corner of the limits file (default: all)")
+    command.add_argument("--wiring", default=None, help="extracted netlist to take the stages' wiring from")
+    command.add_argument("--against", default=None,
+                         help="folder of vcdl bench runs, one per corner, to compare with (prints markdown)")
+    command.set_defaults(run=model)
     return top
 
 

@@ -121,11 +121,8 @@ def toml_text(data, name=None):
     return "\n".join(lines) + "\n"
 
 
-def test_layout_follows_the_design(tmp_path):
-    data = tomllib.loads(DESIGN.read_text())
-    data["cell"]["uwb_stage"]["MPS"].update(w=6.0, l=0.4, ng=3)
-    for name in ("MCD", "MCM"):
-        data["cell"]["uwb_ctrl"][name].update(w=0.6, ng=4)
+def drawn_variant(tmp_path, data):
+    """The layout of a changed design, read back, and the sizes of its rendered schematic."""
     design = tmp_path / "designs" / "uwb_tx.toml"
     design.parent.mkdir()
     design.write_text(toml_text(data))
@@ -133,6 +130,53 @@ def test_layout_follows_the_design(tmp_path):
 
     render_design(load_design(design, root=tmp_path), tmp_path / "cells", ROOT / "templates")
     drawn = drawn_devices(build(design, tmp_path / "gds"))
-    assert compare(schematic_devices(tmp_path / "cells" / "uwb_vcdl.spice"), drawn) == []
+    return drawn, schematic_devices(tmp_path / "cells" / "uwb_vcdl.spice")
+
+
+def test_layout_follows_the_design(tmp_path):
+    data = tomllib.loads(DESIGN.read_text())
+    data["cell"]["uwb_stage"]["MPS"].update(w=6.0, l=0.4, ng=3)
+    for name in ("MCD", "MCM"):
+        data["cell"]["uwb_ctrl"][name].update(w=0.6, ng=4)
+    drawn, expected = drawn_variant(tmp_path, data)
+    assert compare(expected, drawn) == []
     assert drawn[("uwb_stage", "MPS")][0] == {"w": 6.0, "l": 0.4, "fingers": 3}
     assert drawn[("uwb_ctrl", "MCM")] == [{"w": 0.6, "l": 4.0, "fingers": 4}]
+
+
+# stage foldings from even to odd finger counts, with one to three switch fingers
+STAGE_FOLDINGS = [
+    {"MPS": (16.0, 4), "MP": (1.0, 1), "MN": (1.0, 1), "MNS": (16.0, 4), "MBP": (1.5, 1), "MBN": (1.5, 1)},
+    {"MPS": (24.0, 8), "MP": (3.0, 3), "MN": (3.0, 3), "MNS": (24.0, 8), "MBP": (4.0, 2), "MBN": (4.0, 2)},
+    {"MPS": (22.0, 7), "MP": (3.0, 1), "MN": (1.0, 2), "MNS": (17.0, 5), "MBP": (4.0, 3), "MBN": (2.0, 2)},
+]
+
+
+@pytest.mark.parametrize("folding", STAGE_FOLDINGS)
+def test_stage_takes_any_folding(tmp_path, folding):
+    data = tomllib.loads(DESIGN.read_text())
+    for name, (w, ng) in folding.items():
+        data["cell"]["uwb_stage"][name].update(w=w, ng=ng)
+    drawn, expected = drawn_variant(tmp_path, data)
+    assert compare(expected, drawn) == []
+    assert drawn[("uwb_stage", "MPS")][0]["fingers"] == folding["MPS"][1]
+
+
+def test_stage_runs_only_the_signal_and_the_bias_on_metal3(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    stage = layout.cell("uwb_stage")
+    tracks = db.Region(stage.begin_shapes_rec(layout.find_layer(*mos.METAL3))).merged()
+    heights = sorted(polygon.bbox().center().y for polygon in tracks.each())
+    assert len(heights) == 4
+    assert heights[1] == heights[2]
+
+
+def test_drain_straps_end_above_the_source_straps():
+    island = mos.device("p", "M1", 4.0, 0.13, 2, "d", "g", "s", "VDD")
+    island.plan({"d": 0, "s": mos.SLOTS - 1})
+    island.short_nets, island.low_nets = ("d",), ("s",)
+    drains = [index for index, net in enumerate(island.regions) if net == "d"]
+    sources = [index for index, net in enumerate(island.regions) if net == "s"]
+    gap = min(island.strap_bottom(index) for index in drains) - max(island.strap_top(index) for index in sources)
+    assert gap >= mos.M1_SPACE

@@ -92,11 +92,13 @@ STRAP = V1 + 2 * V1_M1  # Metal1 strap that takes a Via1 in its width
 STRAP_TOP = CNT_ACTIV - M1_ENDCAP  # strap end below the Activ's gate-side edge
 VIA_REACH = V1 // 2 + V1_M1_ENDCAP  # strap or bar end beyond a via centre
 SLOT_PITCH = VIA_REACH + M2_SPACE + M2_WIDTH // 2  # Metal2 bars over an island, below a via's endcap
+SLOTS = 3  # Metal2 bar heights over an island; the plan of a plain island uses the first two
 WIRE_PITCH = max(M2_WIDTH + M2_SPACE, V1 + V1_SPACE, V2 + V2_SPACE)  # Metal2 risers side by side
 TIE_ACTIV = CONT_ROW
 TIE_PSD = TIE_ACTIV + 2 * PSD_ACTIV_PWELL
 RAIL = 480  # Metal1 rail over a tie, wide enough to count as a wide line (M1.e) everywhere
 TIE_PITCH = 360
+SHORT_ROWS = 2  # contact rows of a region contacted only next to the gate side
 
 # The gate via sits so high over the Activ that a riser from it keeps M2.b from the Metal2 bar in
 # the first slot; the Metal1 gate bar and the GatPoly bar with its contacts are centred on it.
@@ -140,14 +142,6 @@ def contact_positions(x0, x1):
     span = (count - 1) * (CNT + CNT_SPACE) + CNT
     start = snap(x0 + (x1 - x0 - span) / 2, up=False)
     return [start + k * (CNT + CNT_SPACE) for k in range(count)]
-
-
-def contact_row(cell, x0, x1, y0):
-    """Contacts of one row centred in [x0, x1], bottoms at y0; returns their x positions."""
-    xs = contact_positions(x0, x1)
-    for x in xs:
-        box(cell, CONT, x, y0, x + CNT, y0 + CNT)
-    return xs
 
 
 def via1(cell, x, y, m1=True, m2=True):
@@ -245,6 +239,9 @@ class Mos:
     rail: str  # the rail net of the row; regions on it are strapped to the rail
     contact_gate: int = CNT_GATE
     terminals: list = field(default_factory=list)
+    short_nets: tuple = ()  # nets contacted only in the SHORT_ROWS rows next to the gate side, on short straps
+    low_nets: tuple = ()  # nets contacted only below those rows, so that their straps never run beside short ones
+    left_contacts: bool = False  # the gate bar is contacted only at its left end and narrows past the contacts
 
     def __post_init__(self):
         if len({finger.gate for finger in self.fingers}) != 1:
@@ -288,7 +285,7 @@ class Mos:
     # never crosses the other net's bar.
     def _plan_slots(self):
         top = self.height
-        self.slot_y = [top - STRAP_TOP - VIA_REACH - k * SLOT_PITCH for k in range(2)]
+        self.slot_y = [top - STRAP_TOP - VIA_REACH - k * SLOT_PITCH for k in range(SLOTS)]
         nets = [net for net in dict.fromkeys(self.regions) if net != self.rail]
         if len(nets) > 2:
             raise ValueError(f"{self.name}: at most two channel nets besides the rail")
@@ -308,28 +305,64 @@ class Mos:
                     mine = places[upper]
                     self.exit_at[upper] = min(mine) if min(mine) < min(other) else max(mine)
 
+        self.exits = {}
+        self._make_terminals(())
+
+    def plan(self, slots, local=()):
+        """Put each net of slots on that slot. A local net gets no terminal: the row joins its bars."""
+        nets = {net for net in self.regions if net != self.rail}
+        if set(slots) != nets:
+            raise ValueError(f"{self.name}: slots for {sorted(slots)}, but the channel nets are {sorted(nets)}")
+        self.slot_of = dict(slots)
+        self.exit_at = {}
+        self.exits = {}
+        self._make_terminals(local)
+
+    def exit_to(self, net, x):
+        """Run the Metal2 bar of net on to x (island coordinates), where the row takes it off the island."""
+        self.exits[net] = x
+        slot = self.slot_of[net]
+        self.terminals = [terminal for terminal in self.terminals if terminal.net != net or terminal.kind == "gate"]
+        self.terminals.append(Terminal(net, "channel", x, x, self.slot_y[slot], slot))
+
+    def _make_terminals(self, local):
+        top = self.height
         self.terminals = [Terminal(self.gate, "gate", 0, self.size, top + GATE_M1_LOW + GATE_M1 // 2)]
         for net, slot in self.slot_of.items():
-            xs = [self.centres[i] for i in places[net]]
+            if net in local:
+                continue
+            xs = [self.centres[i] for i, region in enumerate(self.regions) if region == net]
             if net in self.exit_at:
                 xs = [self.centres[self.exit_at[net]]] * 2
             self.terminals.append(Terminal(net, "channel", min(xs), max(xs), self.slot_y[slot], slot))
 
     def strap_bottom(self, index):
         """Lowest point of a region's strap, island coordinates, when it is not on the rail."""
-        lowest_contact = self.contact_rows()[-1]
-        bottom = lowest_contact - M1_ENDCAP
+        rows = self.contact_rows(index)
+        bottom = rows[-1] - M1_ENDCAP
         net = self.regions[index]
         if net in self.slot_of:
             bottom = min(bottom, self.slot_y[self.slot_of[net]] - VIA_REACH)
-        top = self.height - STRAP_TOP
-        return min(bottom, top - snap(M1_AREA / STRAP))
+        return min(bottom, self.strap_top(index) - snap(M1_AREA / STRAP))
 
-    def contact_rows(self):
-        """Bottoms of a region's contacts, top down."""
+    def strap_top(self, index):
+        top = self.contact_rows(index)[0] + CNT + M1_ENDCAP
+        net = self.regions[index]
+        if net in self.slot_of:
+            top = max(top, self.slot_y[self.slot_of[net]] + VIA_REACH)
+        return top
+
+    def contact_rows(self, index=None):
+        """Bottoms of a region's contacts, top down; index picks the region, whose net may take fewer."""
         count = (self.height - 2 * CNT_ACTIV - CNT) // (CNT + CNT_SPACE) + 1
         top = self.height - CNT_ACTIV
-        return [top - CNT - k * (CNT + CNT_SPACE) for k in range(count)]
+        rows = [top - CNT - k * (CNT + CNT_SPACE) for k in range(count)]
+        net = self.regions[index] if index is not None else None
+        if net in self.short_nets:
+            return rows[:SHORT_ROWS]
+        if net in self.low_nets:
+            return rows[SHORT_ROWS + 1:] or rows[-1:]
+        return rows
 
     def lowest(self):
         """Lowest Metal1 of a channel net and the lowest poly end, island coordinates."""
@@ -337,9 +370,33 @@ class Mos:
         poly = self.height - self.width - GAT_ENDCAP
         return metal, poly
 
+    def gate_contacts(self):
+        """Left edges of the poly bar's contacts: all along it, or under a shortest Metal1 bar at its left end."""
+        xs = contact_positions(self.bar[0] + CNT_POLY, self.bar[1] - CNT_POLY)
+        if self.left_contacts:
+            end = xs[0] - M1_ENDCAP + snap(M1_AREA / GATE_M1)
+            xs = [x for x in xs if x + CNT + M1_ENDCAP <= end] or xs[:1]
+        return xs
+
+    def bar_head(self):
+        """x extent of the poly bar at its full height.
+
+        A bar contacted only at its left end narrows past the contacts to the least width, centred on
+        the gate via's height, so that a wire running over it stays off its edges. The full-height head
+        ends at a finger or a poly space short of the next one, which leaves no notch.
+        """
+        if not self.left_contacts:
+            return self.bar
+        xs = self.gate_contacts()
+        x1 = min(xs[-1] + CNT + CNT_POLY, self.bar[1])
+        for g0, g1 in self.gates:
+            if g0 < x1 + GAT_SPACE:
+                x1 = max(x1, g1)
+        return self.bar[0], min(x1, self.bar[1])
+
     def gate_metal(self, span=None):
         """x extent of the Metal1 gate bar over the poly bar's contacts and the span of the gate's vias."""
-        xs = contact_positions(self.bar[0] + CNT_POLY, self.bar[1] - CNT_POLY)
+        xs = self.gate_contacts()
         x0, x1 = xs[0] - M1_ENDCAP, xs[-1] + CNT + M1_ENDCAP
         if span:
             x0, x1 = min(x0, span[0]), max(x1, span[1])
@@ -353,8 +410,19 @@ class Mos:
         """Draw into cell in island coordinates. rail_y: the rail centre (below 0), where rail straps end."""
         top = self.height
 
-        # Activ, with contact pads on a narrow channel
-        box(cell, ACTIV, 0, top - self.width, self.size, top)
+        # Activ, with contact pads on a narrow channel. An end region contacted over part of its height
+        # keeps its full width only there and elsewhere the least drain extension, for less junction.
+        pads = {}
+        if not self.dogbone:
+            for index in (0, len(self.regions) - 1):
+                if self.regions[index] in self.short_nets + self.low_nets:
+                    rows = self.contact_rows(index)
+                    pads[index] = (rows[-1] - CNT_ACTIV, rows[0] + CNT + CNT_ACTIV)
+        x0 = self.gates[0][0] - ACT_SD if 0 in pads else 0
+        x1 = self.gates[-1][1] + ACT_SD if len(self.regions) - 1 in pads else self.size
+        box(cell, ACTIV, x0, top - self.width, x1, top)
+        for index, (y0, y1) in pads.items():
+            box(cell, ACTIV, 0 if index == 0 else x1, y0, x0 if index == 0 else self.size, y1)
         if self.dogbone:
             for x in self.centres:
                 half = CNT // 2 + CNT_ACTIV
@@ -363,20 +431,24 @@ class Mos:
         # gate fingers, bar and its contacts
         bar_low = top + GATE_BAR_GAP
         for (x0, x1), finger in zip(self.gates, self.fingers):
-            box(cell, GATPOLY, x0, top - self.width - GAT_ENDCAP, x1, bar_low)
+            box(cell, GATPOLY, x0, top - self.width - GAT_ENDCAP, x1, top + GATE_VIA)
             text(cell, TEXT, finger.label, (x0 + x1) // 2, top - self.width // 2, size=50)
-        box(cell, GATPOLY, self.bar[0], bar_low, self.bar[1], bar_low + GATE_BAR)
-        contact_row(cell, self.bar[0] + CNT_POLY, self.bar[1] - CNT_POLY, bar_low + CNT_POLY)
+        x0, x1 = self.bar_head()
+        box(cell, GATPOLY, x0, bar_low, x1, bar_low + GATE_BAR)
+        if x1 < self.bar[1]:
+            half = GAT_LENGTH // 2
+            box(cell, GATPOLY, self.bar[0], top + GATE_VIA - half, self.bar[1], top + GATE_VIA + half)
+        for x in self.gate_contacts():
+            box(cell, CONT, x, bar_low + CNT_POLY, x + CNT, bar_low + CNT_POLY + CNT)
         m1_low = top + GATE_M1_LOW
         x0, x1 = self.gate_metal(gate_span)
         box(cell, METAL1, x0, m1_low, x1, m1_low + GATE_M1)
 
         # source/drain contacts and straps
-        rows = self.contact_rows()
-        strap_top = top - STRAP_TOP
         for index, (x, net) in enumerate(zip(self.centres, self.regions)):
-            for y in rows:
+            for y in self.contact_rows(index):
                 box(cell, CONT, x - CNT // 2, y, x + CNT // 2, y + CNT)
+            strap_top = self.strap_top(index)
             if net == self.rail and rail_y is not None:
                 bottom = rail_y
             else:
@@ -385,12 +457,17 @@ class Mos:
             if net in self.slot_of:
                 via1(cell, x, self.slot_y[self.slot_of[net]], m1=False, m2=False)
 
-        # Metal2 bars of nets on more than one region
+        # Metal2 bars of nets on more than one region, and on to their exits
         for net, slot in self.slot_of.items():
             xs = [self.centres[i] for i, region in enumerate(self.regions) if region == net]
+            y = self.slot_y[slot]
             if len(xs) > 1:
-                y = self.slot_y[slot]
                 box(cell, METAL2, min(xs) - VIA_REACH, y - M2_WIDTH // 2, max(xs) + VIA_REACH, y + M2_WIDTH // 2)
+            if net in self.exits:
+                x = self.exits[net]
+                x0, x1 = min(xs) - VIA_REACH, max(xs) + VIA_REACH
+                box(cell, METAL2, min(x0, x - M2_WIDTH // 2), y - M2_WIDTH // 2, max(x1, x + M2_WIDTH // 2),
+                    y + M2_WIDTH // 2)
 
 
 def device(kind, name, w, l, ng, drain, gate, source, rail):

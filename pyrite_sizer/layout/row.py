@@ -61,9 +61,10 @@ class Row:
     groups: [(PMOS islands, NMOS islands), ...] from left to right.
     tracks: nets from the lowest track up; an entry may be a tuple of nets that share a track.
     left, right: nets that reach that cell edge on their track.
+    trackless: nets that a subclass joins without a track.
     """
 
-    def __init__(self, name, groups, tracks, left=(), right=(), rails=("VDD", "VSS")):
+    def __init__(self, name, groups, tracks, left=(), right=(), rails=("VDD", "VSS"), trackless=()):
         self.name = name
         self.groups = [(list(p), list(n)) for p, n in groups]
         self.rows = {"p": [island for p, _ in self.groups for island in p],
@@ -82,6 +83,8 @@ class Row:
                 if island.gate == rail and island.slot_of:
                     raise ValueError(f"{name}: {island.name} has its gate on the rail, so it may hold no channel net")
                 for terminal in island.terminals:
+                    if terminal.net in trackless:
+                        continue
                     if terminal.net not in self.track_of and not (terminal.kind == "gate" and terminal.net == rail):
                         raise ValueError(f"{name}: net {terminal.net} of {island.name} has no track")
 
@@ -266,6 +269,9 @@ class Row:
         return None
 
     # tracks
+    def track_height(self, net):
+        return self.frame.track_y(self.track_of[net])
+
     def extend(self, net, x):
         """Run the track of net on to x as well."""
         self.reach[net] = x

@@ -2,7 +2,8 @@
 
 The input buffer and the eight stages form one row. The control cell forms a second row above it,
 mirrored so that both rows share the VDD rail and one well, and Metal4 drops carry VBN and VBP from
-its channel to the tracks that run through every stage.
+its channel to the tracks that run through every stage. Each row has its own channel, so that the
+line's stays as low as its one signal track allows.
 """
 
 import itertools
@@ -14,15 +15,17 @@ import klayout.db as db
 from . import mos
 from .mos import Finger, Mos, nm
 from .row import WIRE_PITCH, Row, frame_for
+from .stage import Stage
 
 STAGES = 8
 MAX_PAIR_FINGERS = 16
 
-# channel tracks from the bottom up; VBN, VBP and the signal run through every cell at one height
-STAGE_TRACKS = ["nn", "VBN", ("IN", "OUT"), "x", "VBP", "np"]
-INBUF_TRACKS = [None, None, ("CLK", "S0"), "c1"]
+# channel tracks from the bottom up; the signal runs through every cell of the line at one height,
+# and the stage keeps VBN and VBP on tracks over its islands
+STAGE_TRACKS = [("IN", "OUT")]
+INBUF_TRACKS = [("CLK", "S0"), "c1"]
 CTRL_TRACKS = ["VSS", "VBN", "VCTRL", "nc", "VBP"]
-SIGNAL = 2
+SIGNAL = 0
 
 # guard ring: side strips this far out from the rows, whose well runs on past their ends for NW.e
 WELL_END = mos.NW_NTAP
@@ -119,10 +122,11 @@ def inbuf_row(sizes):
 
 
 def stage_row(sizes):
-    groups = [([transistor(sizes, "MPS", "np", "VBP", "VDD")], [transistor(sizes, "MNS", "nn", "VBN", "VSS")]),
-              ([transistor(sizes, "MP", "x", "IN", "np")], [transistor(sizes, "MN", "x", "IN", "nn")]),
-              ([transistor(sizes, "MBP", "OUT", "x", "VDD")], [transistor(sizes, "MBN", "OUT", "x", "VSS")])]
-    return Row("uwb_stage", groups, STAGE_TRACKS, left={"IN", "VBN", "VBP"}, right={"OUT", "VBN", "VBP"})
+    p = (transistor(sizes, "MPS", "np", "VBP", "VDD"), transistor(sizes, "MP", "x", "IN", "np"),
+         transistor(sizes, "MBP", "OUT", "x", "VDD"))
+    n = (transistor(sizes, "MNS", "nn", "VBN", "VSS"), transistor(sizes, "MN", "x", "IN", "nn"),
+         transistor(sizes, "MBN", "OUT", "x", "VSS"))
+    return Stage("uwb_stage", p, n, STAGE_TRACKS)
 
 
 def ctrl_row(sizes):
@@ -137,9 +141,11 @@ def build_layout(design):
     """The layout of uwb_vcdl and a summary {name: value} of its placement."""
     sizes = load_sizes(design)
     inbuf, stage, ctrl = inbuf_row(sizes["uwb_inbuf"]), stage_row(sizes["uwb_stage"]), ctrl_row(sizes["uwb_ctrl"])
-    frame = frame_for([inbuf, stage, ctrl])
-    for row in (inbuf, stage, ctrl):
+    frame = frame_for([inbuf, stage])
+    for row in (inbuf, stage):
         row.route(frame)
+    ctrl_frame = frame_for([ctrl])
+    ctrl.route(ctrl_frame)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -173,24 +179,23 @@ def build_layout(design):
         drops.append(x)
 
     # control cell above, mirrored about the shared VDD rail
-    mirror = 2 * frame.vdd
+    mirror = frame.vdd + ctrl_frame.vdd
     cells["uwb_ctrl"] = ctrl.draw(layout, ties=("ptap",))
     top.insert(db.CellInstArray(cells["uwb_ctrl"].cell_index(), db.Trans(db.Trans.M0, 0, mirror)))
-    mos.text(top, mos.METAL3_TEXT, "VCTRL", ctrl.width - mos.M3_WIDTH, mirror - signal_y)
+    mos.text(top, mos.METAL3_TEXT, "VCTRL", ctrl.width - mos.M3_WIDTH, mirror - ctrl.track_height("VCTRL"))
     for net, x in zip(("VBN", "VBP"), drops):
-        y = frame.track_y(ctrl.track_of[net])
-        mos.drop(top, x, y, mirror - y)
+        mos.drop(top, x, stage.track_height(net), mirror - ctrl.track_height(net))
     if ctrl.width > line[1]:
         mos.tie(top, "ntap", line[1], ctrl.width, frame.vdd)
 
     # guard ring; its bottom strip is the line's VSS tie, its top one the control cell's
     ring_top = mirror
     mos.ring(top, -RING_SIDE, 0, length + RING_SIDE, ring_top, open_bottom=(0, line[1]), open_top=(0, ctrl.width))
-    upper = mirror - frame.p_bottom + mos.NW_PACTIV
+    upper = mirror - ctrl_frame.p_bottom + mos.NW_PACTIV
     lower = frame.p_bottom - mos.NW_PACTIV
     mos.box(top, mos.NWELL, -WELL_END, lower, 0, upper)
     mos.box(top, mos.NWELL, line[1], lower, line[1] + WELL_END, frame.nwell_top)
-    mos.box(top, mos.NWELL, ctrl.width, mirror - frame.nwell_top, ctrl.width + WELL_END, upper)
+    mos.box(top, mos.NWELL, ctrl.width, mirror - ctrl_frame.nwell_top, ctrl.width + WELL_END, upper)
     mos.text(top, mos.METAL1_TEXT, "VSS", -RING_SIDE, ring_top // 2)
     mos.text(top, mos.METAL1_TEXT, "VDD", mos.RAIL, frame.vdd)
 

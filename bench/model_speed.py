@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Candidate evaluations per second of the stage-delay model on one core."""
+
+import os
+import sys
+import time
+
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np
+
+from pyrite_sizer import model, tables
+from pyrite_sizer.netlist import load_design
+
+CANDIDATES = 10_000
+SEED = 1
+
+
+def main():
+    design = load_design("designs/uwb_tx.toml")
+    corner = {c.name: c for c in tables.read_corners("signoff/uwb_tx.limits.toml")}["tt_1v20_27"]
+    loaded = model.load_tables("build/tables", corner)
+    rng = np.random.default_rng(SEED)
+    widths = {"MPS": rng.uniform(12, 36, CANDIDATES), "MNS": rng.uniform(12, 36, CANDIDATES)}
+    vctrl = rng.uniform(0.2, corner.vdd - 0.2, CANDIDATES)
+    cells = design["cell"]
+
+    start = time.perf_counter()
+    bias = model.control_cell(loaded, cells["uwb_ctrl"], corner.vdd, vctrl)
+    edge = model.stage_edge(loaded, cells["uwb_stage"], design["tap_load"], corner.vdd, bias.vbp, bias.vbn,
+                            model.Loads(), True, widths)
+    seconds = time.perf_counter() - start
+
+    if not np.all(np.isfinite(edge.t_stage)):
+        print("model gave a non-finite t_stage", file=sys.stderr)
+        return 1
+    print(f"{CANDIDATES} candidates (control cell and one falling edge each, random starver widths and VCTRL "
+          f"at tt_1v20_27) in {seconds:.2f} s: {CANDIDATES / seconds:.0f} evaluations per second on one core")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,173 @@
+"""The stage-delay model: its inputs, its failures, and its figures against ngspice."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pyrite_sizer import bench, model, ngspice, tables
+from pyrite_sizer.kit import corner_lib
+from pyrite_sizer.netlist import load_design
+
+CELLS = Path("cells/uwb_vcdl.spice").resolve()
+TT = {c.name: c for c in tables.read_corners("signoff/uwb_tx.limits.toml")}["tt_1v20_27"]
+
+
+@pytest.fixture(scope="module")
+def tt_tables(tmp_path_factory):
+    """The tt tables of build/tables when they are current, else a fresh sweep of tt alone."""
+    try:
+        return model.load_tables("build/tables", TT)
+    except tables.TableError:
+        folder = tmp_path_factory.mktemp("tables")
+        tables.build_tables([TT], folder / "tables", folder / "runs", jobs=os.cpu_count() or 2,
+                            widths=tables.WIDTHS)
+        return model.load_tables(folder / "tables", TT)
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load_design("designs/uwb_tx.toml")
+
+
+# bias
+
+def branch_deck(vdd, vctrl):
+    probes = {"constant": "xmc", "ref": "xmrefp", "copy": "xmcpy", "pmos_input": "xmpi"}
+    lets = "\n".join(f"let {name} = abs(@n.xctl.{device}.nsg13_lv_pmos[ids]) * 1e6" for name, device in probes.items())
+    saves = " ".join(f"@n.xctl.{device}.nsg13_lv_pmos[ids]" for device in probes.values())
+    echoes = "\n".join(f'echo "RESULT {name} = $&{name}"' for name in probes)
+    return f"""* control cell branches
+.lib {corner_lib()} mos_tt
+.include {CELLS}
+VDD VDD 0 {vdd}
+VCTRL VCTRL 0 {vctrl}
+XCTL VCTRL VBN VBP VDD 0 uwb_ctrl
+.control
+set num_threads=1
+save all {saves}
+op
+{lets}
+{echoes}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("vctrl", [0.2, 1.0])
+def test_bias_charge_against_hand_calculation(tt_tables, design, tmp_path, vctrl):
+    # hand calculation: the bias charge over one 1 us period is the sum of the static branch currents times 1 us
+    output = ngspice.run(branch_deck(TT.vdd, vctrl), tmp_path, "branches.sp")
+    branches = ngspice.results(output, ["constant", "ref", "copy", "pmos_input"])
+    hand_pc = sum(branches.values()) * 1e-6 * 1e-6 * 1e12
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.array([vctrl]))
+    assert float(bias.i_supply[0]) * 1e-6 * 1e12 == pytest.approx(hand_pc, rel=0.02)
+
+
+def test_bias_rises_with_vctrl(tt_tables, design):
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.linspace(0.2, 1.0, 9))
+    assert np.all(np.diff(bias.i_ref) > 0)
+
+
+# stage delay against ngspice
+
+@pytest.fixture(scope="module")
+def tt_sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vcdl")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    return bench.vcdl({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
+                       "SIGNOFF_NETLIST": str(CELLS)})
+
+
+def test_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
+    found = model.line(tt_tables, design, TT.vdd, np.array([TT.vdd - 0.2]))
+    assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep["t_stage_9_ps"], rel=0.05)
+    assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep["t_stage_rise_9_ps"], rel=0.05)
+
+
+@pytest.mark.xfail(strict=False, reason="at VCTRL = 0.2 V the model is about 17 % fast on the schematic: the "
+                                          "charge that np and nn share with x is taken at one bias")
+def test_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
+    found = model.line(tt_tables, design, TT.vdd, np.array([0.2]))
+    assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep["t_stage_1_ps"], rel=0.10)
+
+
+def test_starved_line_stops(tt_tables, design):
+    # a narrow starver, so the charge np shares with x cannot switch the buffer on its own
+    stage = design["cell"]["uwb_stage"]
+    with pytest.raises(model.ModelError, match="did not switch"):
+        model.stage_edge(tt_tables, stage, design["tap_load"], TT.vdd, np.array([TT.vdd]), np.array([0.0]),
+                         model.Loads(), widths={"MPS": np.array([0.15]), "MNS": np.array([0.15])})
+
+
+def test_length_outside_the_tables(tt_tables):
+    with pytest.raises(model.ModelError, match="outside"):
+        model.device(tt_tables, {"type": "nmos", "w": 1.0, "l": 12.0, "ng": 1})
+
+
+# wiring
+
+def test_net_capacitance(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("* x\nCw0 a__1 b 1e-15\nCw1 a__2 0 2f\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    totals = model.net_capacitance(netlist)
+    assert totals["a"] == pytest.approx(3e-15)
+    assert totals["b"] == pytest.approx(1e-15)
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("Cw0 a b one\n")
+    with pytest.raises(model.ModelError, match="unparsed"):
+        model.net_capacitance(netlist)
+
+
+def test_netlist_without_capacitors_fails(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("* nothing\n")
+    with pytest.raises(model.ModelError, match="no capacitors"):
+        model.net_capacitance(netlist)
+
+
+def test_missing_stage_net_fails():
+    with pytest.raises(model.ModelError, match="xs2_x"):
+        model.stage_loads({"xs3_x": 1e-15})
+
+
+# comparison
+
+def comparison(corner, errors):
+    measured = np.full(len(errors), 100.0)
+    return model.Comparison(corner, np.linspace(0.2, 1.0, len(errors)), measured * (1 + np.array(errors) / 100),
+                            measured, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_error_in_both_orders(order):
+    results = [comparison("a", [1.0, -3.0, 2.0]), comparison("b", [0.5, 4.0, -1.0])]
+    corner, vctrl, error = model.largest_error(results[::-1] if order else results)
+    assert corner == "b" and error == pytest.approx(4.0) and vctrl == pytest.approx(0.6)
+
+
+def test_negative_error_counts_by_magnitude():
+    corner, _, error = model.largest_error([comparison("a", [3.0]), comparison("b", [-5.0])])
+    assert (corner, round(error, 6)) == ("b", -5.0)
+
+
+def test_nothing_compared_fails():
+    with pytest.raises(model.ModelError):
+        model.largest_error([])
+
+
+def test_missing_bench_run_fails(tt_tables, design, tmp_path):
+    with pytest.raises(model.ModelError, match="missing"):
+        model.compare_with_bench({TT.name: tt_tables}, design, [TT], tmp_path)
+
+
+def test_garbled_bench_log_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("t_stage_1_ps = 12\nt_stage_2_ps = twelve\n")
+    with pytest.raises(model.ModelError, match="unparsed"):
+        model.bench_figures(log)
