@@ -1,8 +1,8 @@
 # Operating-point tables
 
-The sizing model reads the devices from tables rather than from ngspice. `pyrite tables` sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at every corner of signoff/uwb_tx.limits.toml and writes one table per device and corner to build/tables/. Each table holds id, gm, gds, cgg, cgd, cdd and vth per um of width, with the corner's name, process, temperature and supply, the kit name, a hash of the kit's model files and the grid.
+The sizing model reads the devices from tables rather than from ngspice. `pyrite tables` sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at every corner of signoff/uwb_tx.limits.toml and writes one table per device, corner and finger width to build/tables/. Each table holds id, gm, gds, cgg, cgd, cdd and vth per um of width, with the corner's name, process, temperature and supply, the kit name, a hash of the kit's model files and the grid.
 
-We sweep one 1 um finger (ng = 1) per length, which keeps every length inside the model's validated width range. The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
+We sweep one finger (ng = 1) per length at each of four finger widths, 0.15, 0.3, 1 and 4 um, which keeps every length inside the model's validated width range. The narrow widths are there for the mirror devices of the control cell: at tt a 0.15 um finger carries about 30 % less current per um than a 4 um one at the same bias (tests/test_bias.py), and the model takes each device's tables at its own finger width. The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
 
 The PSP model reports intrinsic charge derivatives, with the overlap and junction capacitances apart. We add them as follows.
 
@@ -40,15 +40,15 @@ A lookup interpolates linearly in VGS, VDS, VSB and log L, on the logarithm of e
 
 ## Sweep time and size
 
-Each ngspice run covers one device, corner and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 56 runs. We ran it once on this machine, whose 8 cores were shared with other work (load average 2.4 at the start).
+Each ngspice run covers one device, corner, finger width and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 224 runs. A sweep at the 1 um width alone (56 runs, 14 tables, 2,682,872 points, 75,205,804 bytes) took 44.1 s with `--jobs 8` while the 8 cores were shared with other work (load average 2.4). The sweep at all four widths was timed with `time` as below, also on a shared machine.
 
 ```
-python3 -m pyrite_sizer.cli tables --jobs 8
+python3 -m pyrite_sizer.cli tables --jobs 7
 ```
 
-| runs | tables | points | bytes | time with --jobs 8 |
+| runs | tables | points | bytes | time with --jobs 7 |
 |---|---|---|---|---|
-| 56 | 14 | 2,682,872 | 75,205,804 | 44.1 s (45.8 s for the whole command) |
+| 224 | 56 | 10,731,488 | 300,823,216 | 3 min 0.8 s wall clock, 11 min 44 s of CPU |
 
 The quantities are stored as float32, which keeps seven digits.
 
@@ -63,7 +63,7 @@ tests/test_tables.py holds the lookup against a direct ngspice .op at one point 
 | sg13_lv_pmos | 0.7125 V, 0.6125 V, 0.1 V, 3.5 um | tt_1v20_27 | -0.11 | -0.10 | +0.37 | +0.00 |
 | sg13_lv_pmos | 0.7125 V, 0.6125 V, 0.1 V, 3.5 um | ss_1v10_m40 | -0.26 | -0.19 | -0.01 | -0.01 |
 
-To see the error over the whole grid we also compared the full tables with 40 random points per table (seed 1, VGS from 0.2 V to VDD, VDS from 0.05 V to VDD, VSB from 0 to 0.6 V, L log-uniform from 0.13 to 10 um). The command was `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4`. The table below gives, for each device, the largest of each figure over the seven corners.
+To see the error over the whole grid we also compared the full 1 um tables with 40 random points per table (seed 1, VGS from 0.2 V to VDD, VDS from 0.05 V to VDD, VSB from 0 to 0.6 V, L log-uniform from 0.13 to 10 um). The command was `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4`. The table below gives, for each device, the largest of each figure over the seven corners.
 
 | device | quantity | median error % | 90th percentile % | largest error % |
 |---|---|---|---|---|
@@ -82,8 +82,8 @@ Most points are well inside 2 %, but not all. The largest current errors (about 
 
 | command | what it does |
 |---|---|
-| `python3 -m pyrite_sizer.cli tables --jobs 8` | the full sweep into build/tables/, runs under build/runs/tables/ |
+| `python3 -m pyrite_sizer.cli tables --jobs 7` | the full sweep into build/tables/, runs under build/runs/tables/ |
 | `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4` | the random-point comparison of the existing tables |
 | `python3 -m pytest -q tests/test_tables.py` | the table tests, including the check against a direct .op (about 4 s) |
 
-The full sweep is not run in CI. The tests build their own small tables.
+The full sweep is not run in CI. The table tests build their own small tables, and tests/test_model.py sweeps the tt corner at the four widths when build/tables/ holds no current tables.
