@@ -62,8 +62,8 @@ def width(cell, device):
 
 
 NARROW_REFERENCE = (
-    "the reference diodes have 0.15 um fingers against the starvers' 4 to 5 um, and the narrow-width "
-    "effect leaves the starver at about 0.7 (PMOS) and 0.83 (NMOS) of the drawn ratio at tt"
+    "the reference diodes have 0.15 um fingers against the starvers' 3 and 3.75 um, and the narrow-width "
+    "effect leaves the starver at about 0.72 (PMOS) and 0.78 (NMOS) of the drawn ratio at tt"
 )
 
 

@@ -87,7 +87,7 @@ def test_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
     assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep["t_stage_rise_9_ps"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=False, reason="at VCTRL = 0.2 V the model is about 17 % fast on the schematic: the "
+@pytest.mark.xfail(strict=False, reason="at VCTRL = 0.2 V the model is about 14 % fast on the schematic: the "
                                           "charge that np and nn share with x is taken at one bias")
 def test_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([0.2]))
