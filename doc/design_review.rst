@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the transmitter and its delay-locked loop ("pyrite-sizer architecture") was
-reviewed once before any design work, and the findings R1 to R9 stand in "Design review of the
-plan". The plan was changed for every finding, and no limit of the specification was eased. The
+The findings R1 to R9 on the plan of the transmitter and its delay-locked loop ("pyrite-sizer
+architecture") stand in "Design review of the plan". The plan was changed for every finding,
+and no limit of the specification was eased. The
 first table gives each finding with the fix we adopted and the test or run that covers it. The
 second table holds four cases that were found later by reading the plan and the specification.
 None of them was simulated when it was found, and each row says what we did about it.
