@@ -49,13 +49,14 @@ def tables(args) -> None:
             print(sweep.compare_report(loaded, args.compare, Path(args.runs) / "compare", args.jobs))
             return
         start = time.perf_counter()
-        paths = sweep.build_tables(corners, args.out, args.runs, args.jobs, widths=args.widths or sweep.WIDTHS)
+        paths = sweep.build_tables(corners, args.out, args.runs, args.jobs, widths=args.widths or sweep.WIDTHS,
+                                   pre_layouts=(1, 0))
         seconds = time.perf_counter() - start
     except (sweep.TableError, ngspice.SimulationError) as error:
         raise CommandError(str(error)) from None
 
     widths = args.widths or sweep.WIDTHS
-    points = len(sweep.kit.DEVICES) * len(widths) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
+    points = 2 * len(sweep.kit.DEVICES) * len(widths) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
     for path in paths:
         print(f"wrote {path}")
     print(f"{len(paths)} tables, {points} points, {sweep.table_bytes(paths)} bytes, "
@@ -66,7 +67,8 @@ def model(args) -> None:
     import numpy as np
 
     from . import tables as sweep
-    from .model import ModelError, compare_with_bench, comparison_markdown, line, load_tables, stage_loads, net_capacitance
+    from .model import (ModelError, compare_with_bench, comparison_markdown, line, load_tables, net_capacitance,
+                        net_junctions, stage_loads)
     from .netlist import DesignError, load_design
 
     try:
@@ -75,14 +77,15 @@ def model(args) -> None:
         chosen = [c for c in corners if args.corner in (None, c.name)]
         if not chosen:
             raise CommandError(f"no corner {args.corner} in {args.limits}")
-        loaded = {c.name: load_tables(args.tables, c) for c in chosen}
+        loaded = {c.name: load_tables(args.tables, c, extracted=bool(args.against or args.wiring)) for c in chosen}
         if args.against:
             results = compare_with_bench(loaded, design, chosen, args.against)
             print(comparison_markdown(results, "python3 -m pyrite_sizer.cli model --against " + args.against))
             return
         for corner in chosen:
             vctrl = np.linspace(0.2, corner.vdd - 0.2, 9)
-            loads = stage_loads(net_capacitance(args.wiring)) if args.wiring else None
+            loads = (stage_loads(net_capacitance(args.wiring), junctions=net_junctions(args.wiring))
+                     if args.wiring else None)
             found = line(loaded[corner.name], design, corner.vdd, vctrl, loads)
             print(f"{corner.name}: VCTRL " + " ".join(f"{v:.3f}" for v in vctrl))
             print("  t_stage falling (ps) " + " ".join(f"{t:.1f}" for t in found.t_stage_ps))

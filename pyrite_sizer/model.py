@@ -57,7 +57,7 @@ class Slice:
         upper = int(np.clip(np.searchsorted(lengths, where), 1, lengths.size - 1))
         weight = (where - lengths[upper - 1]) / (lengths[upper] - lengths[upper - 1])
         self.values = {}
-        for name in ("id", "cgg", "cgd", "cdd"):
+        for name in ("id", "cgg", "cgd", "cdd", "cjd"):
             blend = 0.0
             for part, share in parts:
                 if part.grid != grid:
@@ -130,7 +130,44 @@ class Device:
         return self.slice("cgd", vdd / 2, vdd / 2, 0.0) * self.width
 
     def drain(self, vdd):
-        return self.slice("cdd", vdd / 2, vdd / 2, 0.0) * self.width
+        """Drain capacitance without the junction, which comes from the drawn geometry instead."""
+        return (self.slice("cdd", vdd / 2, vdd / 2, 0.0) - self.slice("cjd", vdd / 2, vdd / 2, 0.0)) * self.width
+
+
+# junctions
+
+Z1 = 0.34
+Z2 = 0.38
+MIN_FINGER = 0.15
+
+
+def kit_junctions(width, fingers):
+    """Drain and source junction area (um2) and perimeter (um) that the kit's model gives a schematic device."""
+    finger = max(width / fingers, MIN_FINGER)
+    if fingers % 2:
+        area = finger * (Z1 + (fingers - 1) / 2 * Z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + Z1 + (fingers - 1) / 2 * Z2)
+        return {"drain": (area, perimeter), "source": (area, perimeter)}
+    source = (finger * (2 * Z1 + max(0, (fingers - 2) / 2) * Z2),
+              2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * Z1 + max(fingers - 2, 0) / 2 * Z2))
+    return {"drain": (finger * Z2 / 2 * fingers, (finger + Z2) * fingers), "source": source}
+
+
+def junction_coefficients(by_width, length, vdd):
+    """Junction capacitance per um2 of area and per um of perimeter at mid-supply, from two finger widths.
+
+    A table's device is one finger of width w with the kit's defaults, area w Z1 and perimeter
+    2 (w + Z1), so its junction per um of width is ca Z1 + 2 cp (1 + Z1 / w). Two widths give ca and cp.
+    """
+    narrow, wide = 1.0, 4.0
+    values = {}
+    for width in (narrow, wide):
+        if width not in by_width:
+            raise ModelError(f"junction coefficients need tables at {narrow:g} and {wide:g} um fingers")
+        values[width] = float(by_width[width].lookup(vdd / 2, vdd / 2, 0.0, length)["cjd"])
+    perimeter = (values[narrow] - values[wide]) / (2 * Z1 * (1 / narrow - 1 / wide))
+    area = (values[narrow] - 2 * perimeter * (1 + Z1 / narrow)) / Z1
+    return area, perimeter
 
 
 def device(tables, size, widths=None):
@@ -141,12 +178,16 @@ def device(tables, size, widths=None):
     return Device(size["type"], width, Slice(by_width, size["l"], finger))
 
 
-def load_tables(folder, corner, widths=None):
-    """Every table of both devices at one corner, by kit device name and finger width."""
+def load_tables(folder, corner, widths=None, extracted=False):
+    """Every table of both devices at one corner, by kit device name and finger width.
+
+    extracted takes the tables swept with pre_layout = 0, the devices of an extracted netlist.
+    """
     from . import tables
 
     widths = widths or tables.WIDTHS
-    return {name: {width: tables.load_table(folder, name, corner, width=width) for width in widths}
+    layout = 0 if extracted else 1
+    return {name: {width: tables.load_table(folder, name, corner, width=width, pre_layout=layout) for width in widths}
             for name in kit.DEVICES.values()}
 
 
@@ -214,12 +255,16 @@ def control_cell(tables, cell, vdd, vctrl):
 
 @dataclass
 class Loads:
-    """Wiring capacitance of one stage's nets and the tap's own load, in F."""
+    """Wiring capacitance of one stage's nets in F, and where known the drawn junctions on them.
+
+    junctions maps (net, kind) to the summed junction area (um2) and perimeter (um) of that kind's
+    drains and sources on the net; without it each device takes the kit's schematic defaults.
+    """
     x: float = 0.0
     np: float = 0.0
     nn: float = 0.0
     tap: float = 0.0
-    tap_gate_widths: dict = field(default_factory=dict)
+    junctions: dict | None = None
 
 
 @dataclass
@@ -240,12 +285,13 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
     # node capacitances; the input's full swing couples into x through the inverter's gate-drain
     # capacitance while x moves only half its swing, so that capacitance counts once more on x
     miller_in = d["MP"].overlap(vdd) + d["MN"].overlap(vdd)
+    junction = node_junctions(tables, stage, vdd, loads.junctions, widths)
     c_x = (d["MP"].drain(vdd) + d["MN"].drain(vdd) + d["MBP"].gate(vdd) + d["MBN"].gate(vdd)
-           + miller_in + loads.x)
-    c_np = d["MPS"].drain(vdd) + d["MP"].drain(vdd) + loads.np
-    c_nn = d["MNS"].drain(vdd) + d["MN"].drain(vdd) + loads.nn
+           + miller_in + loads.x + junction["x"])
+    c_np = d["MPS"].drain(vdd) + loads.np + junction["np"]
+    c_nn = d["MNS"].drain(vdd) + loads.nn + junction["nn"]
     c_out = (d["MBP"].drain(vdd) + d["MBN"].drain(vdd) + d["MP"].gate(vdd) + d["MN"].gate(vdd)
-             + load_p.gate(vdd) + load_n.gate(vdd) + loads.tap)
+             + load_p.gate(vdd) + load_n.gate(vdd) + loads.tap + junction["tap"])
     c_x, c_np, c_nn, c_out = (np.broadcast_to(c, shape) for c in (c_x, c_np, c_nn, c_out))
 
     # states of two stages, settled for the input level before the edge
@@ -286,6 +332,47 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
     if np.isnan(crossing).any():
         raise ModelError(f"a stage did not switch within {LIMIT_PS:g} ps (the line stops at this bias)")
     return Edge(t_stage=(crossing[1] - crossing[0]) * 1e12, charge=charge)
+
+
+def node_junctions(tables, stage, vdd, drawn=None, widths=None):
+    """Junction capacitance on the stage's nodes x, np, nn and its tap, in F."""
+    widths = widths or {}
+    coefficients = {}
+    for kind in ("nmos", "pmos"):
+        # a junction does not depend on the gate length, so any length of the stage serves
+        length = min(size["l"] for size in stage.values() if size["type"] == kind)
+        coefficients[kind] = junction_coefficients(tables[kit.DEVICES[kind]], length, vdd)
+
+    if drawn is not None:
+        found = {}
+        for node in ("x", "np", "nn", "tap"):
+            total = 0.0
+            for kind in ("nmos", "pmos"):
+                area, perimeter = drawn.get((node, kind), (0.0, 0.0))
+                ca, cp = coefficients[kind]
+                total = total + ca * area + cp * perimeter
+            found[node] = total
+        return found
+
+    # terminals of each node: (device, side)
+    terminals = {
+        "x": [("MP", "drain"), ("MN", "drain")],
+        "np": [("MPS", "drain"), ("MP", "source")],
+        "nn": [("MNS", "drain"), ("MN", "source")],
+        "tap": [("MBP", "drain"), ("MBN", "drain")],
+    }
+    found = {}
+    for node, ends in terminals.items():
+        total = 0.0
+        for name, side in ends:
+            size = stage[name]
+            width = np.asarray(widths.get(name, size["w"]), dtype=float)
+            scale = width / size["w"]
+            area, perimeter = kit_junctions(size["w"], size["ng"])[side]
+            ca, cp = coefficients[size["type"]]
+            total = total + (ca * area + cp * perimeter) * scale
+        found[node] = total
+    return found
 
 
 # the line
@@ -337,20 +424,61 @@ def net_capacitance(path):
     return totals
 
 
-def stage_loads(totals, stages=range(2, 8)):
-    """Mean wiring of the inner stages' nets; the ends see the input buffer and the open S8."""
-    def mean(names):
-        missing = [name for name in names if name not in totals]
+DEVICE = re.compile(r"^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$")
+PARAMETER = re.compile(r"(\w+)=([0-9.eE+-]+)([a-zA-Z]*)")
+
+
+def net_junctions(path):
+    """Summed drain and source junction area (um2) and perimeter (um) on each net, by device kind."""
+    totals = {}
+    kinds = {kit.NMOS: "nmos", kit.PMOS: "pmos"}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.startswith("X"):
+            continue
+        match = DEVICE.match(line.strip())
+        if not match:
+            raise ModelError(f"{path}:{number}: unparsed device line: {line.strip()}")
+        drain, source, model_name, rest = match.groups()
+        values = {}
+        for key, number_text, unit in PARAMETER.findall(rest):
+            scale = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15}.get(unit.lower())
+            if scale is None:
+                raise ModelError(f"{path}:{number}: unknown unit in {key}={number_text}{unit}")
+            values[key] = float(number_text) * scale
+        missing = [key for key in ("ad", "pd", "as", "ps") if key not in values]
+        if missing:
+            raise ModelError(f"{path}:{number}: device without {', '.join(missing)}")
+        for node, area, perimeter in ((drain, values["ad"], values["pd"]), (source, values["as"], values["ps"])):
+            key = (node.split("__")[0], kinds[model_name])
+            old = totals.get(key, (0.0, 0.0))
+            totals[key] = (old[0] + area * 1e12, old[1] + perimeter * 1e6)
+    return totals
+
+
+def stage_loads(totals, stages=range(2, 8), junctions=None):
+    """Mean wiring, and drawn junctions where given, of the inner stages' nets.
+
+    The first stage sees the input buffer and the last an open S8, so they are left out.
+    """
+    names = {"x": "xs{}_x", "np": "xs{}_np", "nn": "xs{}_nn", "tap": "S{}"}
+
+    def mean(node):
+        found = [names[node].format(k) for k in stages]
+        missing = [name for name in found if name not in totals]
         if missing:
             raise ModelError(f"extracted netlist has no wiring on {', '.join(missing)}")
-        return float(np.mean([totals[name] for name in names]))
+        return float(np.mean([totals[name] for name in found]))
 
-    return Loads(
-        x=mean([f"xs{k}_x" for k in stages]),
-        np=mean([f"xs{k}_np" for k in stages]),
-        nn=mean([f"xs{k}_nn" for k in stages]),
-        tap=mean([f"S{k}" for k in stages]),
-    )
+    drawn = None
+    if junctions is not None:
+        drawn = {}
+        for node, pattern in names.items():
+            for kind in ("nmos", "pmos"):
+                parts = [junctions.get((pattern.format(k), kind), (0.0, 0.0)) for k in stages]
+                drawn[(node, kind)] = (float(np.mean([p[0] for p in parts])), float(np.mean([p[1] for p in parts])))
+        if not any(area for area, _ in drawn.values()):
+            raise ModelError("extracted netlist has no junctions on the stages' nets")
+    return Loads(x=mean("x"), np=mean("np"), nn=mean("nn"), tap=mean("tap"), junctions=drawn)
 
 
 # against the bench
@@ -400,8 +528,8 @@ def compare_with_bench(tables_by_corner, design, corners, runs, points=9):
         except KeyError as missing:
             raise ModelError(f"{log}: no figure {missing}") from None
         vctrl = np.linspace(0.2, corner.vdd - 0.2, points)
-        prediction = line(tables_by_corner[corner.name], design, corner.vdd, vctrl,
-                          stage_loads(net_capacitance(netlist)))
+        loads = stage_loads(net_capacitance(netlist), junctions=net_junctions(netlist))
+        prediction = line(tables_by_corner[corner.name], design, corner.vdd, vctrl, loads)
         results.append(Comparison(corner.name, vctrl, prediction.t_stage_ps, measured,
                                   float(prediction.bias.i_supply[-1] * 1e6), measured_bias))
     return results

@@ -27,14 +27,14 @@ from scipy.interpolate import RegularGridInterpolator
 from . import kit, ngspice
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cdd", "vth")
-POSITIVE = QUANTITIES[:6]
+QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cjd", "vth")
+POSITIVE = QUANTITIES[:7]
 LENGTHS = (0.13, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.5, 7.5, 10.0)
 BODY_BIASES = (0.0, 0.2, 0.4, 0.6)
 VGS_STEP = 0.025
 VDS_STEP = 0.025
 HEADROOM = 0.1
-FORMAT = 1
+FORMAT = 3
 
 # One 1 um finger keeps every length inside the model's validated range (W from 0.15 to 10 um), so
 # the per-um values carry the junction perimeter and narrow-width effects of a 1 um finger. The
@@ -42,6 +42,11 @@ FORMAT = 1
 # widths, and a design's device takes the tables of its own finger width.
 WIDTH = 1.0
 WIDTHS = (0.15, 0.3, 1.0, 4.0)
+
+# The kit's pre_layout = 1 default widens the gate overlaps of a schematic device to stand for its
+# layout; an extracted netlist sets pre_layout = 0 and carries the wiring itself. Tables are kept
+# for both, so that a prediction on an extracted netlist uses the same device capacitances.
+PRE_LAYOUT = 1
 
 # operating-point quantities read from each PSP instance
 PROBES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd", "vth", "vgs", "vds", "vsb")
@@ -197,11 +202,12 @@ def header(title, device, corner) -> str:
 """
 
 
-def sweep_deck(device, corner, grid, vsb, data_name="sweep.txt", width=WIDTH) -> str:
+def sweep_deck(device, corner, grid, vsb, data_name="sweep.txt", width=WIDTH, pre_layout=PRE_LAYOUT) -> str:
     """One DC sweep of VGS (inner) and VDS (outer) at one VSB, over one instance per length."""
     sign = -1 if device == kit.PMOS else 1
     instances = "\n".join(
-        f"XM{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1" for index, length in enumerate(grid.l))
+        f"XM{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1 pre_layout={pre_layout}"
+        for index, length in enumerate(grid.l))
     probes = " ".join(probe_names(device, grid.l.size))
     vgs_step = (grid.vgs[-1] - grid.vgs[0]) / (grid.vgs.size - 1)
     vds_step = (grid.vds[-1] - grid.vds[0]) / (grid.vds.size - 1)
@@ -229,7 +235,7 @@ echo "RESULT rows = $&rows"
 """
 
 
-def point_deck(device, corner, vgs, vds, vsb, length, width=WIDTH) -> str:
+def point_deck(device, corner, vgs, vds, vsb, length, width=WIDTH, pre_layout=PRE_LAYOUT) -> str:
     """A single .op of one device, printing the quantities the tables hold."""
     sign = -1 if device == kit.PMOS else 1
     name = f"@n.xm0.n{device}"
@@ -239,7 +245,7 @@ def point_deck(device, corner, vgs, vds, vsb, length, width=WIDTH) -> str:
 VG g 0 {sign * vgs:.9g}
 VD d 0 {sign * vds:.9g}
 VB b 0 {-sign * vsb:.9g}
-XM0 d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1
+XM0 d g 0 b {device} w={width:g}u l={length:g}u ng=1 m=1 pre_layout={pre_layout}
 
 .control
 set num_threads=1
@@ -322,6 +328,7 @@ def quantities(probe, width=WIDTH):
 
     PSP reports intrinsic charge derivatives, with the overlap and junction capacitances apart, so
     cgg adds both gate overlaps, cgd the drain overlap, and cdd the drain overlap and junction.
+    The junction alone is kept too (cjd), so that a caller can put in a drawn drain's own.
     An AC run reproduces these sums at the gate, and at the drain to within the gm Rg Cgd term of
     the gate resistance, which a charge-based delay does not see.
     """
@@ -332,6 +339,7 @@ def quantities(probe, width=WIDTH):
         "cgg": (probe["cgg"] + probe["cgsol"] + probe["cgdol"]) / width,
         "cgd": (probe["cgd"] + probe["cgdol"]) / width,
         "cdd": (probe["cdd"] + probe["cgdol"] + probe["cjd"]) / width,
+        "cjd": probe["cjd"] / width,
         "vth": probe["vth"],
     }
 
@@ -352,10 +360,11 @@ class Job:
     grid: Grid
     index: int
     width: float = WIDTH
+    pre_layout: int = PRE_LAYOUT
 
     @property
     def name(self):
-        return f"{self.device}_{self.corner.name}_w{self.width:g}_vsb{self.index}"
+        return f"{self.device}_{self.corner.name}_w{self.width:g}_pre{self.pre_layout}_vsb{self.index}"
 
 
 def run_job(job, runs) -> dict:
@@ -367,7 +376,8 @@ def run_job(job, runs) -> dict:
     names = probe_names(job.device, grid.l.size)
 
     try:
-        output = ngspice.run(sweep_deck(job.device, job.corner, grid, vsb, width=job.width), folder, "sweep.sp")
+        deck = sweep_deck(job.device, job.corner, grid, vsb, width=job.width, pre_layout=job.pre_layout)
+        output = ngspice.run(deck, folder, "sweep.sp")
         found = ngspice.results(output, ["rows"])
     except ngspice.SimulationError as error:
         raise TableError(f"{job.name}: {error}") from None
@@ -429,7 +439,8 @@ class Progress:
         self.show()
 
 
-def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=None, widths=(WIDTH,)) -> list[Path]:
+def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=None, widths=(WIDTH,),
+                 pre_layouts=(PRE_LAYOUT,)) -> list[Path]:
     """Sweep every device at every corner and write one table each; grids maps corner names to Grid."""
     if jobs < 1:
         raise TableError(f"jobs must be at least 1, not {jobs}")
@@ -437,10 +448,10 @@ def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=No
     version = kit_version()
     devices = [device_name(device) for device in (devices or kit.DEVICES.values())]
     grids = grids or {}
-    plan = {(device, corner.name, width): (corner, grids.get(corner.name) or Grid.default(corner.vdd))
-            for device in devices for corner in corners for width in widths}
-    work = [Job(device, corner, grid, index, width)
-            for (device, _, width), (corner, grid) in plan.items() for index in range(grid.vsb.size)]
+    plan = {(device, corner.name, width, layout): (corner, grids.get(corner.name) or Grid.default(corner.vdd))
+            for device in devices for corner in corners for width in widths for layout in pre_layouts}
+    work = [Job(device, corner, grid, index, width, layout)
+            for (device, _, width, layout), (corner, grid) in plan.items() for index in range(grid.vsb.size)]
 
     progress = Progress(len(work), stream)
     parts = {}
@@ -456,34 +467,36 @@ def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=No
                         other.cancel()
                     progress.stream.write("\n")
                     raise error
-                parts[(job.device, job.corner.name, job.width, job.index)] = future.result()
+                parts[(job.device, job.corner.name, job.width, job.pre_layout, job.index)] = future.result()
                 progress.step()
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for (device, name, width), (corner, grid) in plan.items():
+    for (device, name, width, layout), (corner, grid) in plan.items():
         values = {
-            quantity: np.stack([parts[(device, name, width, index)][quantity] for index in range(grid.vsb.size)],
-                               axis=2)
+            quantity: np.stack([parts[(device, name, width, layout, index)][quantity]
+                                for index in range(grid.vsb.size)], axis=2)
             for quantity in QUANTITIES}
-        written.append(save_table(out, device, corner, grid, values, version, width))
+        written.append(save_table(out, device, corner, grid, values, version, width, layout))
     return written
 
 
 # storage
 
-def table_path(out, device, corner_name, width=WIDTH) -> Path:
+def table_path(out, device, corner_name, width=WIDTH, pre_layout=PRE_LAYOUT) -> Path:
     suffix = "" if width == WIDTH else f"_w{width:g}"
+    suffix += "" if pre_layout == PRE_LAYOUT else "_extracted"
     return Path(out) / f"{device}_{corner_name}{suffix}.npz"
 
 
-def save_table(out, device, corner, grid, values, version, width=WIDTH) -> Path:
-    path = table_path(out, device, corner.name, width)
+def save_table(out, device, corner, grid, values, version, width=WIDTH, pre_layout=PRE_LAYOUT) -> Path:
+    path = table_path(out, device, corner.name, width, pre_layout)
     metadata = {
         "format": np.array(FORMAT), "kit": np.array(kit.NAME), "kit_version": np.array(version),
         "device": np.array(device), "corner": np.array(corner.name), "process": np.array(corner.process),
         "vdd": np.array(corner.vdd), "temp": np.array(corner.temp), "width": np.array(width),
+        "pre_layout": np.array(pre_layout),
     }
     # seven digits are ample for a lookup and halve the files
     stored = {quantity: np.asarray(values[quantity], dtype=np.float32) for quantity in QUANTITIES}
@@ -559,11 +572,11 @@ class Table:
         return self.lookup(vgs, vds, vsb, l)[quantity]
 
 
-def load_table(out, device, corner, grid=None, width=WIDTH) -> Table:
+def load_table(out, device, corner, grid=None, width=WIDTH, pre_layout=PRE_LAYOUT) -> Table:
     """Load the table of a device at a corner, refusing one made for another request or kit."""
     device = device_name(device)
     grid = grid or Grid.default(corner.vdd)
-    path = table_path(out, device, corner.name, width)
+    path = table_path(out, device, corner.name, width, pre_layout)
     if not path.is_file():
         raise TableError(f"no table for {device} at {corner.name} and {width:g} um fingers: {path} not found "
                          "(make it with `pyrite tables`)")
@@ -573,7 +586,7 @@ def load_table(out, device, corner, grid=None, width=WIDTH) -> Table:
     except (OSError, ValueError) as error:
         raise TableError(f"{path}: not a readable table ({error})") from None
 
-    needed = {"format", "kit", "kit_version", "device", "corner", "process", "vdd", "temp", "width",
+    needed = {"format", "kit", "kit_version", "device", "corner", "process", "vdd", "temp", "width", "pre_layout",
               "vgs", "vds", "vsb", "l", *QUANTITIES}
     missing = sorted(needed - set(data))
     if missing:
@@ -582,6 +595,7 @@ def load_table(out, device, corner, grid=None, width=WIDTH) -> Table:
     expected = {
         "format": FORMAT, "kit": kit.NAME, "kit_version": kit_version(), "device": device,
         "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "width": float(width),
+        "pre_layout": int(pre_layout),
     }
     for key, wanted in expected.items():
         stored = data[key].item()

@@ -26,7 +26,7 @@ def synthetic(device=NMOS, corner=TT, grid=SMALL, scale=1.0):
     current = scale * 1e-6 * np.exp(10 * vgs + 2 * vds - vsb) / l
     values = {
         "id": current, "gm": 10 * current, "gds": 0.1 * current, "cgg": 1e-15 * l,
-        "cgd": 3e-16 + 0 * l, "cdd": 5e-16 + 0 * l, "vth": 0.3 + 0.1 * vsb - 0.01 * l,
+        "cgd": 3e-16 + 0 * l, "cdd": 5e-16 + 0 * l, "cjd": 2e-16 + 0 * l, "vth": 0.3 + 0.1 * vsb - 0.01 * l,
     }
     return tables.Table(device, corner, grid, values, "sha256:test")
 
