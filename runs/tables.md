@@ -1,8 +1,8 @@
 # Operating-point tables
 
-The sizing model reads the devices from tables rather than from ngspice. `pyrite tables` sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at every corner of signoff/uwb_tx.limits.toml and writes one table per device, corner and finger width to build/tables/. Each table holds id, gm, gds, cgg, cgd, cdd and vth per um of width, with the corner's name, process, temperature and supply, the kit name, a hash of the kit's model files and the grid.
+The sizing model reads the devices from tables rather than from ngspice. `pyrite tables` sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at every corner of signoff/uwb_tx.limits.toml and writes one table per device, corner and finger width to build/tables/. Each table holds id, gm, gds, cgg, cgd, cdd, cjd and vth per um of width, with the corner's name, process, temperature and supply, the kit name, a hash of the kit's model files and the grid.
 
-We sweep one finger (ng = 1) per length at each of four finger widths, 0.15, 0.3, 1 and 4 um, which keeps every length inside the model's validated width range. The narrow widths are there for the mirror devices of the control cell: at tt a 0.15 um finger carries about 30 % less current per um than a 4 um one at the same bias (tests/test_bias.py), and the model takes each device's tables at its own finger width. The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
+We sweep one finger (ng = 1) per length at each of four finger widths, 0.15, 0.3, 1 and 4 um, which keeps every length inside the model's validated width range. The narrow widths are there for the mirror devices of the control cell: at tt a 0.15 um finger carries about 30 % less current per um than a 4 um one at the same bias (tests/test_bias.py), and the model takes each device's tables at its own finger width. Every table is swept twice, once with the kit's pre_layout = 1 default, whose wider gate overlaps stand for a schematic device's layout, and once with pre_layout = 0, as the devices of an extracted netlist are (files ending in _extracted). The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
 
 The PSP model reports intrinsic charge derivatives, with the overlap and junction capacitances apart. We add them as follows.
 
@@ -13,6 +13,7 @@ The PSP model reports intrinsic charge derivatives, with the overlap and junctio
 | cgg | cgg + cgsol + cgdol |
 | cgd | cgd + cgdol |
 | cdd | cdd + cgdol + cjd |
+| cjd | cjd, the drain junction alone |
 | vth | vth |
 
 An AC run at 1 MHz gives the same cgg and cgd. At the drain it reads about 2 % more than cdd, because the gate resistance adds a gm Rg Cgd term that a charge-based delay does not see (test_capacitances_agree_with_an_ac_run in tests/test_tables.py).
@@ -40,15 +41,15 @@ A lookup interpolates linearly in VGS, VDS, VSB and log L, on the logarithm of e
 
 ## Sweep time and size
 
-Each ngspice run covers one device, corner, finger width and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 224 runs. A sweep at the 1 um width alone (56 runs, 14 tables, 2,682,872 points, 75,205,804 bytes) took 44.1 s with `--jobs 8` while the 8 cores were shared with other work (load average 2.4). The sweep at all four widths was timed with `time` as below, also on a shared machine.
+Each ngspice run covers one device, corner, finger width, pre_layout setting and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 448 runs. A sweep at the 1 um width alone (56 runs, 14 tables, 2,682,872 points, 75,205,804 bytes) took 44.1 s with `--jobs 8` while the 8 cores were shared with other work (load average 2.4). The whole sweep was timed with `time` on six of the cores, as below, while the other two ran a CI job.
 
 ```
-python3 -m pyrite_sizer.cli tables --jobs 7
+taskset -c 2-7 python3 -m pyrite_sizer.cli tables --jobs 6
 ```
 
-| runs | tables | points | bytes | time with --jobs 7 |
+| runs | tables | points | bytes | time with --jobs 6 |
 |---|---|---|---|---|
-| 224 | 56 | 10,731,488 | 300,823,216 | 3 min 0.8 s wall clock, 11 min 44 s of CPU |
+| 448 | 112 | 21,462,976 | 687,554,112 | 5 min 51 s wall clock, 22 min 14 s of CPU |
 
 The quantities are stored as float32, which keeps seven digits.
 
@@ -82,7 +83,7 @@ Most points are well inside 2 %, but not all. The largest current errors (about 
 
 | command | what it does |
 |---|---|
-| `python3 -m pyrite_sizer.cli tables --jobs 7` | the full sweep into build/tables/, runs under build/runs/tables/ |
+| `python3 -m pyrite_sizer.cli tables --jobs 6` | the full sweep into build/tables/, runs under build/runs/tables/ |
 | `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4` | the random-point comparison of the existing tables |
 | `python3 -m pytest -q tests/test_tables.py` | the table tests, including the check against a direct .op (about 4 s) |
 
