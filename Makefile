@@ -4,6 +4,9 @@ DESIGN ?= designs/uwb_tx.toml
 GDS = build/gds/uwb_vcdl.gds
 
 NETLIST = $(PYRITE) netlist --design $(DESIGN) --out cells
+JOBS ?= $(shell nproc)
+# the sweep bench's model reads the schematic tables; `make all` sweeps the extracted ones too
+TABLES = $(PYRITE) tables --jobs $(JOBS)
 LAYOUT = rm -f $(GDS) && $(PYRITE) layout --design $(DESIGN) --out build/gds \
 	&& { test -s $(GDS) || { echo "layout: $(GDS) was not written" >&2; false; }; }
 
@@ -17,6 +20,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: install
 	$(NETLIST)
 	$(LAYOUT)
+	$(TABLES)
 	signoff run signoff/uwb_tx.toml < /dev/null
 
 install:
@@ -34,6 +38,7 @@ test: install
 	@status=0; \
 	$(NETLIST) || status=1; \
 	( $(LAYOUT) ) || status=1; \
+	$(TABLES) --pre-layout 1 > build/tables.txt || { cat build/tables.txt; status=1; }; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	mkdir -p build/make-test; \
 	configs="$(CONFIGS)"; \

@@ -4,13 +4,16 @@ Each bench writes its own ngspice decks into $SIGNOFF_DIR, including $SIGNOFF_HE
 corner, temperature) and $SIGNOFF_NETLIST (the cells, extracted or schematic), and prints its
 figures as `name = value`. A failed simulation or measurement exits non-zero.
 """
+import math
 import os
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import kit, model, ngspice, pulse, spectrum, tables
 from .netlist import DesignError, load_design
 
 VCTRL_POINTS = 9
@@ -100,7 +103,407 @@ def vcdl_figures(found):
     return figures
 
 
-BENCHES = {"vcdl": vcdl}
+# transmitter benches
+
+DESIGN = "designs/uwb_tx.toml"
+LIMITS = "signoff/uwb_tx.limits.toml"
+TABLES = "build/tables"
+
+T_FALL = 1e-9
+EDGE = 1e-9
+# the falling clock edge, at its 50 % point, which the spectrum window is placed from
+EDGE_MIDDLE = T_FALL + EDGE / 2
+SHORT_STOP_NS = 5.2
+SHORT_STEP_LIMIT_PS = 2
+# the scan and the sweep only look for fc, which a 5 ps limit resolves to a few MHz
+SCAN_STEP_LIMIT_PS = 5
+PERIOD = 1e-6
+PERIOD_STEP_LIMIT_NS = 1
+ENERGY_RELTOL = 1e-4
+ENERGY_TRTOL = 1
+LOAD_OHM = 50
+LEG_CAP_FF = 150
+VCTRL_MARGIN = 0.2
+
+SCAN_POINTS = 5
+SCAN_TOP = 0.8
+TARGETS_GHZ = (3.6, 3.9, 4.2)
+FC_TOLERANCE_GHZ = 0.02
+
+# Time points this close to the ends of the period count as on them.
+TIME_TOLERANCE = 1e-15
+
+EXTRACTED = re.compile(r"^(Rw|Cw)\S*\s", re.M)
+PULSE_FIGURES = ("fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
+WORST = {
+    "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,
+    "psd_uwb_dbm": max, "psd_gps_dbm": max, "energy_pj": max,
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def supply_voltage(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    if not (math.isfinite(vdd) and vdd > 2 * VCTRL_MARGIN):
+        raise BenchError(f"SIGNOFF_VDD = {env['SIGNOFF_VDD']} leaves no VCTRL range")
+    return vdd
+
+
+def clock_source(vdd, falling=True, period=PERIOD):
+    """The clock with 1 ns edges; it starts high and falls at T_FALL, or the reverse."""
+    high, low = (vdd, 0) if falling else (0, vdd)
+    width = period / 2 - EDGE
+    return f"PULSE({high} {low} {T_FALL * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n {width * 1e9:g}n {period * 1e9:g}n)"
+
+
+def tx_deck(header, netlist, vdd, title, saves, blocks, clock=None):
+    """A deck of the transmitter on its port load, with control blocks that alter VCTRL and run."""
+    clock = clock or clock_source(vdd)
+    return f"""* transmitter: {title}
+.include {header}
+.include {netlist}
+
+VDD VDD 0 {vdd}
+VCTRL VCTRL 0 {VCTRL_MARGIN}
+VCLK CLK 0 {clock}
+XDUT CLK VCTRL OUTP OUTN VDD 0 uwb_tx
+RLOAD OUTP OUTN {LOAD_OHM}
+CLOADP OUTP 0 {LEG_CAP_FF}f
+CLOADN OUTN 0 {LEG_CAP_FF}f
+
+.control
+set num_threads=1
+set noaskquit
+set wr_vecnames
+set numdgt=12
+save {saves}
+{blocks}
+.endc
+.end
+"""
+
+
+def pulse_block(vctrl, name, step_limit_ps=SHORT_STEP_LIMIT_PS):
+    return "\n".join([
+        f"alter VCTRL dc = {vctrl:.6f}",
+        f"tran 1p {SHORT_STOP_NS}n 0 {step_limit_ps}p",
+        "let port = v(OUTP) - v(OUTN)",
+        f"wrdata {name} port",
+        "destroy all",
+    ])
+
+
+def energy_control(name, period=PERIOD, step_limit=PERIOD_STEP_LIMIT_NS * 1e-9):
+    """Control lines that run one whole clock period and write the current drawn from VDD.
+
+    At the default tolerances a 1 ns step limit lets the step grow through the clock edges and
+    the supply charge came out 0.6 % to 7 % off a 2 ps run; the tighter truncation-error control
+    below holds it within 0.02 %.
+    """
+    return "\n".join([
+        f"option reltol={ENERGY_RELTOL:g} trtol={ENERGY_TRTOL:g}",
+        f"tran 1p {period * 1e9:g}n 0 {step_limit * 1e12:g}p",
+        "let supply = -i(VDD)",
+        f"wrdata {name} supply",
+        "destroy all",
+    ])
+
+
+def fresh_names(folder, label, count):
+    """Names of the waveform files of a run, with any left by an earlier run removed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [f"{label}_{k}.txt" for k in range(1, count + 1)]
+    for name in names:
+        (folder / name).unlink(missing_ok=True)
+    return names
+
+
+def simulate_pulses(env, vdd, points, folder, label, step_limit_ps=SHORT_STEP_LIMIT_PS):
+    """Figures of one short pulse run at each VCTRL, all in one ngspice run."""
+    folder = Path(folder)
+    names = fresh_names(folder, label, len(points))
+    blocks = "\n".join(pulse_block(vctrl, name, step_limit_ps) for vctrl, name in zip(points, names))
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} pulses", "v(OUTP) v(OUTN)", blocks)
+    ngspice.run(deck, folder, f"{label}.sp")
+    return [pulse_figures(folder / name) for name in names]
+
+
+def simulate_energies(env, vdd, points, folder, label="period"):
+    """Supply energy in pJ over one whole clock period at each VCTRL, all in one ngspice run."""
+    folder = Path(folder)
+    names = fresh_names(folder, label, len(points))
+    blocks = "\n".join(f"alter VCTRL dc = {vctrl:.6f}\n{energy_control(name)}" for vctrl, name in zip(points, names))
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} energy", "i(VDD)", blocks)
+    ngspice.run(deck, folder, f"{label}.sp")
+    return [period_energy(folder / name, vdd) for name in names]
+
+
+# figures of one run
+
+def pulse_figures(path):
+    """Spectrum figures and vpp of the port voltage in a waveform file."""
+    time, voltage = spectrum.read_waveform(path, "port", t_fall=EDGE_MIDDLE)
+    found = spectrum.summary(time, voltage, EDGE_MIDDLE, source=str(path))
+    start, stop = spectrum.window_bounds(EDGE_MIDDLE)
+    inside = voltage[(time >= start) & (time <= stop)]
+    figures = {name: found[name] for name in PULSE_FIGURES}
+    figures["vpp_mv"] = float(inside.max() - inside.min()) * 1e3
+    return figures
+
+
+def supply_energy(time, current, vdd, start=0.0, stop=PERIOD, source="supply current"):
+    """VDD times the charge drawn from VDD between start and stop, in J, by the trapezoidal rule."""
+    time, current = spectrum.check_waveform(time, current, source)
+    if time[0] > start + TIME_TOLERANCE or time[-1] < stop - TIME_TOLERANCE:
+        raise BenchError(f"{source}: data run from {time[0]:.9g} to {time[-1]:.9g} s, "
+                         f"not over the whole of {start:.9g} to {stop:.9g} s")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return vdd * float(np.trapezoid(np.interp(times, time, current), times))
+
+
+def period_energy(path, vdd):
+    time, current = spectrum.read_waveform(path, "supply")
+    return supply_energy(time, current, vdd, source=str(path)) * 1e12
+
+
+# design values
+
+def read_design(path=DESIGN):
+    """The design file as plain tables; the benches check only the values they use."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: design file not found")
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def bridge_weights(design):
+    """The eight window weights, from [bridge] or [cell.uwb_bridge]; both, if given, must agree."""
+    places = {"[bridge]": design.get("bridge"), "[cell.uwb_bridge]": design.get("cell", {}).get("uwb_bridge")}
+    found = {}
+    for label, table in places.items():
+        if isinstance(table, dict) and "weights" in table:
+            found[label] = pulse.window_weights(table["weights"])
+    if not found:
+        raise DesignError("the design has no weights in [bridge] or [cell.uwb_bridge]")
+    first, *others = found.values()
+    if any(not np.array_equal(first, other) for other in others):
+        raise DesignError(f"the weights in {' and '.join(found)} differ")
+    return first
+
+
+def fixed_vctrl(design, vdd):
+    value = design.get("bench", {}).get("vctrl_fixed")
+    if value is None:
+        raise DesignError("the design has no vctrl_fixed in [bench]")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= vdd:
+        raise DesignError(f"vctrl_fixed = {value!r} is not a voltage from 0 to {vdd:g} V")
+    return float(value)
+
+
+# sweep
+
+def is_extracted(netlist):
+    return bool(EXTRACTED.search(Path(netlist).read_text()))
+
+
+def find_corner(name, limits=LIMITS):
+    corners = {corner.name: corner for corner in tables.read_corners(limits)}
+    if name not in corners:
+        raise BenchError(f"corner {name} is not in {limits}")
+    return corners[name]
+
+
+def model_fc_sweep(env, design, vdd, points, tables_folder=TABLES, limits=LIMITS):
+    """The sizing model's fc at each VCTRL: its t_stage, then the spectrum of its idealised pulse."""
+    weights = bridge_weights(design)
+    corner = find_corner(env["SIGNOFF_CORNER"], limits)
+    netlist = env["SIGNOFF_NETLIST"]
+    extracted = is_extracted(netlist)
+    loads = model.Loads()
+    if extracted:
+        loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist))
+    line_tables = model.load_tables(tables_folder, corner, extracted=extracted)
+    prediction = model.line(line_tables, design, vdd, points, loads)
+    return [pulse.model_fc(t_stage, weights, vdd) for t_stage in prediction.t_stage_ps]
+
+
+def rising(values):
+    return float(all(b > a for a, b in zip(values, values[1:])))
+
+
+def sweep_figures(simulated, predicted):
+    simulated = [float(value) for value in simulated]
+    predicted = [float(value) for value in predicted]
+    if len(simulated) < 2 or len(simulated) != len(predicted):
+        raise BenchError(f"{len(simulated)} simulated and {len(predicted)} predicted points do not make a sweep")
+    if not all(math.isfinite(value) and value > 0 for value in simulated + predicted):
+        raise BenchError(f"fc must be positive: simulated {simulated}, predicted {predicted}")
+    errors = [abs(p - s) / s * 100 for s, p in zip(simulated, predicted)]
+    figures = {
+        "fc_low_ghz": simulated[0],
+        "fc_high_ghz": simulated[-1],
+        "monotonic": rising(simulated),
+        "fc_model_error_pct": max(errors),
+    }
+    for k, (s, p) in enumerate(zip(simulated, predicted), 1):
+        figures[f"fc_{k}_ghz"] = s
+        figures[f"fc_model_{k}_ghz"] = p
+    return figures
+
+
+def sweep(env, design_path=DESIGN):
+    return run_sweep(env, read_design(design_path))
+
+
+def run_sweep(env, design, tables_folder=TABLES):
+    vdd = supply_voltage(env)
+    points = sweep_points(vdd)
+
+    # the model first, so that missing tables fail before any simulation
+    predicted = model_fc_sweep(env, design, vdd, points, tables_folder)
+
+    found = simulate_pulses(env, vdd, points, Path(env["SIGNOFF_DIR"]) / "sweep", "sweep", SCAN_STEP_LIMIT_PS)
+    return sweep_figures([figures["fc_ghz"] for figures in found], predicted)
+
+
+# spectrum
+
+def spectrum_bench(env, design_path=DESIGN):
+    vdd = supply_voltage(env)
+    return run_spectrum(env, fixed_vctrl(read_design(design_path), vdd))
+
+
+def run_spectrum(env, vctrl):
+    vdd = supply_voltage(env)
+    found = simulate_pulses(env, vdd, [vctrl], Path(env["SIGNOFF_DIR"]) / "spectrum", "spectrum")[0]
+    figures = {name: found[name] for name in ("fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz")}
+    figures["vctrl_v"] = vctrl
+    return figures
+
+
+# pulse: trims to three centre frequencies
+
+def checked_points(vctrl, fc):
+    vctrl = np.asarray(vctrl, dtype=float)
+    fc = np.asarray(fc, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != fc.shape or vctrl.size < 2:
+        raise BenchError(f"{vctrl.size} VCTRL and {fc.size} fc values do not make a scan")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(fc))):
+        raise BenchError(f"scan holds a value that is not finite: VCTRL {vctrl}, fc {fc}")
+    return vctrl, fc
+
+
+def interpolate_vctrl(vctrl, fc, target):
+    """VCTRL for a target fc, linear between the first two neighbouring scan points that bracket it.
+
+    Returns the VCTRL and whether the scan reaches the target. A target beyond the scan's fc takes
+    the scan point whose fc lies nearest, which is an end of the VCTRL range when fc rises.
+    """
+    vctrl, fc = checked_points(vctrl, fc)
+    for k in range(vctrl.size - 1):
+        low, high = sorted((fc[k], fc[k + 1]))
+        if low <= target <= high and fc[k] != fc[k + 1]:
+            share = (target - fc[k]) / (fc[k + 1] - fc[k])
+            return float(vctrl[k] + share * (vctrl[k + 1] - vctrl[k])), True
+    k = int(np.argmin(np.abs(fc - target)))
+    return float(vctrl[k]), False
+
+
+def secant_vctrl(known, target, low, high):
+    """One secant step to the target fc through the two known (VCTRL, fc) points of nearest fc."""
+    vctrl, fc = checked_points([point[0] for point in known], [point[1] for point in known])
+    order = np.argsort(np.abs(fc - target), kind="stable")
+    first = order[0]
+    others = [k for k in order[1:] if fc[k] != fc[first]]
+    if not others:
+        raise BenchError(f"no two points of different fc for a secant step to {target:g} GHz")
+    second = others[0]
+    step = (target - fc[first]) * (vctrl[second] - vctrl[first]) / (fc[second] - fc[first])
+    return float(np.clip(vctrl[first] + step, low, high))
+
+
+def worst_of(trims):
+    """The worst of the trims' figures: the least vpp, bw3 and PSD peak, the greatest PSDs and energy."""
+    if not trims:
+        raise BenchError("no trims to judge")
+    worst = {}
+    for name, pick in WORST.items():
+        values = [float(trim[name]) for trim in trims]
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{name} is not finite in every trim: {values}")
+        worst[name] = pick(values)
+    return worst
+
+
+def pulse_bench(env):
+    vdd = supply_voltage(env)
+    folder = Path(env["SIGNOFF_DIR"])
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+
+    # scan; the trims lie below SCAN_TOP at every corner, and above it the fast corners run the line so
+    # fast that the bridge loses windows, which would void the scan
+    points = np.linspace(low, min(high, SCAN_TOP), SCAN_POINTS)
+    scan = simulate_pulses(env, vdd, points, folder / "scan", "scan", SCAN_STEP_LIMIT_PS)
+    scan_fc = [figures["fc_ghz"] for figures in scan]
+
+    # interpolation; a target out of reach keeps the scan run at its end of the range
+    trims = []
+    for target in TARGETS_GHZ:
+        vctrl, reached = interpolate_vctrl(points, scan_fc, target)
+        trim = {"target": target, "vctrl": vctrl, "reached": reached, "figures": None}
+        if not reached:
+            trim["figures"] = scan[int(np.argmin(np.abs(points - vctrl)))]
+            print(f"pulse: fc = {target:g} GHz is out of reach, the scan spans {min(scan_fc):.4g} to "
+                  f"{max(scan_fc):.4g} GHz; figures at VCTRL = {vctrl:.4g} V", file=sys.stderr)
+        trims.append(trim)
+
+    # confirming runs
+    wanted = [trim for trim in trims if trim["reached"]]
+    if wanted:
+        confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in wanted], folder / "confirm", "confirm")
+        for trim, figures in zip(wanted, confirmed):
+            trim["figures"] = figures
+
+    # one secant correction, keeping whichever run lies nearer its target
+    known = list(zip(points, scan_fc)) + [(trim["vctrl"], trim["figures"]["fc_ghz"]) for trim in wanted]
+    off = [trim for trim in wanted if abs(trim["figures"]["fc_ghz"] - trim["target"]) > FC_TOLERANCE_GHZ]
+    if off:
+        steps = [secant_vctrl(known, trim["target"], low, high) for trim in off]
+        rerun = simulate_pulses(env, vdd, steps, folder / "secant", "secant")
+        for trim, vctrl, figures in zip(off, steps, rerun):
+            if abs(figures["fc_ghz"] - trim["target"]) < abs(trim["figures"]["fc_ghz"] - trim["target"]):
+                trim["vctrl"], trim["figures"] = vctrl, figures
+
+    # supply energy over one whole period
+    energies = simulate_energies(env, vdd, [trim["vctrl"] for trim in trims], folder / "period")
+    for trim, energy in zip(trims, energies):
+        trim["figures"] = dict(trim["figures"], energy_pj=energy)
+
+    return trim_figures(trims)
+
+
+def trim_figures(trims):
+    figures = worst_of([trim["figures"] for trim in trims])
+    for k, trim in enumerate(trims, 1):
+        figures[f"trim{k}_vctrl_v"] = trim["vctrl"]
+        figures[f"trim{k}_fc_ghz"] = trim["figures"]["fc_ghz"]
+        figures[f"trim{k}_reached"] = float(trim["reached"])
+        for name in WORST:
+            figures[f"trim{k}_{name}"] = trim["figures"][name]
+    return figures
+
+
+BENCHES = {"vcdl": vcdl, "sweep": sweep, "spectrum": spectrum_bench, "pulse": pulse_bench}
+NEEDS = {"sweep": ("SIGNOFF_CORNER",)}
+FAILURES = (ngspice.SimulationError, DesignError, OSError, ValueError, KeyError, BenchError,
+            spectrum.SpectrumError, model.ModelError, tables.TableError, kit.KitError)
 
 
 def main(argv=None):
@@ -108,13 +511,14 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m pyrite_sizer.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    missing = [k for k in ("SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(k)]
+    needed = ("SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") + NEEDS.get(argv[0], ())
+    missing = [k for k in needed if not os.environ.get(k)]
     if missing:
         print(f"bench {argv[0]}: environment lacks {', '.join(missing)}", file=sys.stderr)
         return 2
     try:
         figures = BENCHES[argv[0]](os.environ)
-    except (ngspice.SimulationError, DesignError, OSError, ValueError, KeyError) as failure:
+    except FAILURES as failure:
         print(f"bench {argv[0]}: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():

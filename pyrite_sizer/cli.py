@@ -35,6 +35,9 @@ def layout(args) -> None:
     generator.build(design, out_dir)
 
 
+LAYOUTS = {"1": (1,), "0": (0,), "both": (1, 0)}
+
+
 def tables(args) -> None:
     import time
 
@@ -50,13 +53,13 @@ def tables(args) -> None:
             return
         start = time.perf_counter()
         paths = sweep.build_tables(corners, args.out, args.runs, args.jobs, widths=args.widths or sweep.WIDTHS,
-                                   pre_layouts=(1, 0))
+                                   pre_layouts=LAYOUTS[args.pre_layout])
         seconds = time.perf_counter() - start
     except (sweep.TableError, ngspice.SimulationError) as error:
         raise CommandError(str(error)) from None
 
     widths = args.widths or sweep.WIDTHS
-    points = 2 * len(sweep.kit.DEVICES) * len(widths) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
+    points = len(LAYOUTS[args.pre_layout]) * len(sweep.kit.DEVICES) * len(widths) * sum(sweep.Grid.default(corner.vdd).points for corner in corners)
     for path in paths:
         print(f"wrote {path}")
     print(f"{len(paths)} tables, {points} points, {sweep.table_bytes(paths)} bytes, "
@@ -119,6 +122,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--limits", default="signoff/uwb_tx.limits.toml",
                          help="limits file with the corners (default signoff/uwb_tx.limits.toml)")
     command.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
+    command.add_argument("--pre-layout", choices=sorted(LAYOUTS), default="both",
+                         help="schematic devices (1), extracted ones (0) or both (default)")
     command.add_argument("--widths", type=float, nargs="+", default=None,
                          help="finger widths in um to sweep (default: all of 0.15 0.3 1 4)")
     command.add_argument("--runs", default="build/runs/tables", help="ngspice run folders (default build/runs/tables)")

@@ -163,7 +163,7 @@ def render(design: Design, template_name: str, templates_dir) -> str:
     env = environment(templates_dir)
     try:
         template = env.get_template(template_name)
-        text = template.render(cell=design.cells, design=design.label, um=um)
+        text = template.render(cell=design.cells, data=design.data, design=design.label, um=um)
     except jinja2.TemplateSyntaxError as error:
         raise DesignError(f"templates/{template_name}:{error.lineno}: {error.message}") from None
     except jinja2.UndefinedError as error:

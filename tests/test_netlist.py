@@ -38,12 +38,14 @@ def write_stage(tmp_path, device, head=None):
 
 def test_rendered_netlist_holds_design_sizes(tmp_path):
     written = render(tmp_path)
-    assert [path.name for path in written] == ["uwb_vcdl.spice"]
+    assert [path.name for path in written] == ["uwb_tx.spice", "uwb_vcdl.spice"]
 
     sizes = tomllib.loads(DESIGN.read_text())["cell"]
     subcircuits = read_spice(written[0])
     for cell_name, devices in sizes.items():
-        drawn = {device.name.removeprefix("X"): device for device in subcircuits[cell_name].devices}
+        # the bridge's window stacks are sized from [bridge]; its own devices are the ones listed
+        drawn = {device.name.removeprefix("X"): device for device in subcircuits[cell_name].devices
+                 if device.name.removeprefix("X") in devices or cell_name != "uwb_bridge"}
         assert len(drawn) == len(devices), cell_name
         assert set(drawn) == set(devices), cell_name
         for name, size in devices.items():
@@ -55,8 +57,19 @@ def test_rendered_netlist_holds_design_sizes(tmp_path):
             assert device.m == 1, name
 
 
+def test_bridge_stacks_follow_the_weights(tmp_path):
+    design = tomllib.loads(DESIGN.read_text())["bridge"]
+    weights = design["weights"] + design["weights"][::-1]
+    bridge = {device.name: device for device in read_spice(render(tmp_path)[0])["uwb_bridge"].devices}
+    for k, weight in enumerate(weights, 1):
+        for name, unit in ((f"XMPA{k}", design["unit_wp"]), (f"XMPB{k}", design["unit_wp"]),
+                           (f"XMNA{k}", design["unit_wn"]), (f"XMNB{k}", design["unit_wn"])):
+            assert bridge[name].w == pytest.approx(round(unit * weight, 2)), name
+            assert bridge[name].l == pytest.approx(design["l"]), name
+
+
 def test_delay_line_has_eight_stages(tmp_path):
-    line = read_spice(render(tmp_path)[0])["uwb_vcdl"]
+    line = read_spice(render(tmp_path)[1])["uwb_vcdl"]
     stages = [instance for instance in line.instances if instance.subcircuit == "uwb_stage"]
     assert len(stages) == 8
     assert [stage.nets[:2] for stage in stages] == [[f"S{k - 1}", f"S{k}"] for k in range(1, 9)]

@@ -83,3 +83,67 @@ def test_targets_read_from_the_configuration():
 def test_unreadable_configuration_fails(tmp_path):
     with pytest.raises(report.ReportError):
         report.stage_targets(tmp_path / "absent.toml")
+
+
+# transmitter rows
+
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+ROWS = {
+    "vpp": {"name": "vpp", "figure": "pulse.vpp_mv", "min": 250, "unit": "mV"},
+    "psd_gps": {"name": "psd_gps", "figure": "pulse.psd_gps_dbm", "max": -75, "unit": "dBm/MHz"},
+}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_in_both_orders(order):
+    found = [("a", 300.0), ("b", 260.0)]
+    found = found[::-1] if order else found
+    assert report.worst(ROWS["vpp"], found) == ("b", 260.0)
+    high = [("a", -80.0), ("b", -76.0)]
+    high = high[::-1] if order else high
+    assert report.worst(ROWS["psd_gps"], high) == ("b", -76.0)
+
+
+@pytest.mark.parametrize("value, word", [(250.0, "met"), (249.9, "missed")])
+def test_vpp_just_past_the_limit(tmp_path, value, word):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + f"vpp,tt_1v20_27,{value},mV,schematic\n")
+    text = report.schematic_markdown(report.read_values(values), ROWS, "cmd")
+    assert f"| {value:g} | tt_1v20_27 | {word} |" in text
+
+
+def test_layout_values_are_not_schematic_ones(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + "vpp,tt_1v20_27,100,mV,layout\n")
+    text = report.schematic_markdown(report.read_values(values), ROWS, "cmd")
+    assert "not measured" in text
+
+
+def test_garbled_values_fail(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + "vpp,tt_1v20_27,many,mV,schematic\n")
+    with pytest.raises(report.ReportError, match="unparsed"):
+        report.read_values(values)
+
+
+def test_values_without_header_fail(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("vpp,tt_1v20_27,300,mV,schematic\n")
+    with pytest.raises(report.ReportError, match="header"):
+        report.read_values(values)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="no values"):
+        report.read_values(tmp_path / "values.csv")
+
+
+def test_row_with_two_bounds_has_no_worst():
+    with pytest.raises(report.ReportError):
+        report.worst({"name": "x", "min": 1, "max": 2}, [("a", 1.5)])
+
+
+def test_quoted_where_is_read(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + 'fc_sigma,"tt_1v20_27, sigma of 30 samples",0.187,GHz,schematic\n')
+    assert report.read_values(values)[0][1] == "tt_1v20_27, sigma of 30 samples"

@@ -1,0 +1,653 @@
+"""The transmitter's benches sweep, spectrum and pulse: their figures, trims, energy and failures."""
+
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pyrite_sizer import bench, ngspice, pulse, spectrum
+from pyrite_sizer.kit import corner_lib
+from pyrite_sizer.netlist import DesignError
+from pyrite_sizer.spectrum import SpectrumError
+
+CASES = Path(__file__).parent / "cases"
+VCDL = Path("cells/uwb_vcdl.spice").resolve()
+STANDIN = (CASES / "tx_standin.spice").resolve()
+STANDIN_WEIGHTS = [0.5, 0.75, 0.9, 1.0]
+FIGURES = {"vpp_mv": 300.0, "bw3_mhz": 900.0, "psd_peak_dbm": -50.0,
+           "psd_uwb_dbm": -45.0, "psd_gps_dbm": -80.0, "energy_pj": 20.0}
+
+
+# worst of three
+
+@pytest.mark.parametrize("name, kind", [
+    ("vpp_mv", "least"), ("bw3_mhz", "least"), ("psd_peak_dbm", "least"),
+    ("psd_uwb_dbm", "greatest"), ("psd_gps_dbm", "greatest"), ("energy_pj", "greatest"),
+])
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_worst_of_three_takes_the_right_end(name, kind, order):
+    values = [-3.0, 1.5, 7.0] if order == "rising" else [7.0, 1.5, -3.0]
+    trims = [dict(FIGURES, **{name: value}) for value in values]
+    expected = -3.0 if kind == "least" else 7.0
+    assert bench.worst_of(trims)[name] == expected
+
+
+def test_worst_of_two_unequal_in_both_orders():
+    low, high = dict(FIGURES, vpp_mv=250.0, energy_pj=31.0), dict(FIGURES, vpp_mv=251.0, energy_pj=30.0)
+    for trims in ([low, high], [high, low]):
+        worst = bench.worst_of(trims)
+        assert worst["vpp_mv"] == 250.0
+        assert worst["energy_pj"] == 31.0
+
+
+def test_worst_of_a_missing_figure_fails():
+    partial = dict(FIGURES)
+    del partial["psd_gps_dbm"]
+    with pytest.raises(KeyError):
+        bench.worst_of([FIGURES, partial])
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_worst_of_a_value_not_finite_fails(value):
+    with pytest.raises(bench.BenchError):
+        bench.worst_of([FIGURES, dict(FIGURES, bw3_mhz=value)])
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(bench.BenchError):
+        bench.worst_of([])
+
+
+# interpolation of VCTRL
+
+SCAN_V = [0.2, 0.6, 1.0]
+SCAN_FC = [3.0, 4.0, 4.4]
+
+
+@pytest.mark.parametrize("target, vctrl", [(3.5, 0.4), (4.2, 0.8), (4.0, 0.6), (3.0, 0.2), (4.4, 1.0)])
+def test_interpolation_inside_the_scan(target, vctrl):
+    found, reached = bench.interpolate_vctrl(SCAN_V, SCAN_FC, target)
+    assert found == pytest.approx(vctrl, abs=1e-12)
+    assert reached
+
+
+@pytest.mark.parametrize("target, end", [(4.4001, 1.0), (2.9999, 0.2), (6.0, 1.0), (1.0, 0.2)])
+def test_target_just_outside_the_scan_takes_the_nearest_end(target, end):
+    found, reached = bench.interpolate_vctrl(SCAN_V, SCAN_FC, target)
+    assert found == end
+    assert not reached
+
+
+def test_interpolation_of_a_falling_scan():
+    found, reached = bench.interpolate_vctrl(SCAN_V, SCAN_FC[::-1], 3.5)
+    assert found == pytest.approx(0.8)
+    assert reached
+
+
+def test_interpolation_takes_the_first_bracket_of_a_folded_scan():
+    found, reached = bench.interpolate_vctrl([0.2, 0.6, 1.0], [3.0, 4.4, 4.0], 4.2)
+    assert found == pytest.approx(0.2 + 0.4 * 1.2 / 1.4)
+    assert reached
+
+
+@pytest.mark.parametrize("vctrl, fc", [([0.2, 0.6], [3.0, 4.0, 4.4]), ([0.2], [3.0]),
+                                       ([0.2, 0.6, 1.0], [3.0, math.nan, 4.4])])
+def test_interpolation_of_a_garbled_scan_fails(vctrl, fc):
+    with pytest.raises(bench.BenchError):
+        bench.interpolate_vctrl(vctrl, fc, 3.9)
+
+
+# secant correction
+
+def curved(v):
+    return 3.0 + 1.6 * v**2
+
+
+def steep(v):
+    return 2.0 + 3.0 * v**2
+
+
+def test_secant_step_by_hand():
+    # the two points of nearest fc to 3.9 are (0.7, 3.784) and (0.8, 4.024)
+    known = [(v, curved(v)) for v in (0.2, 0.5, 0.8, 1.0)] + [(0.7, curved(0.7))]
+    step = bench.secant_vctrl(known, 3.9, 0.2, 1.0)
+    assert step == pytest.approx(0.7 + (3.9 - 3.784) * 0.1 / (4.024 - 3.784), abs=1e-12)
+    assert abs(curved(step) - 3.9) < abs(curved(0.7) - 3.9)
+
+
+def test_secant_step_ignores_the_order_of_the_points():
+    known = [(v, curved(v)) for v in (0.2, 0.5, 0.7, 0.8, 1.0)]
+    assert bench.secant_vctrl(known, 3.9, 0.2, 1.0) == bench.secant_vctrl(known[::-1], 3.9, 0.2, 1.0)
+
+
+def test_secant_step_is_kept_inside_the_range():
+    assert bench.secant_vctrl([(0.8, 4.0), (1.0, 4.1)], 4.5, 0.2, 1.0) == 1.0
+    assert bench.secant_vctrl([(0.2, 3.5), (0.4, 3.6)], 3.0, 0.2, 1.0) == 0.2
+
+
+def test_secant_step_without_two_fc_values_fails():
+    with pytest.raises(bench.BenchError):
+        bench.secant_vctrl([(0.2, 4.0), (0.6, 4.0), (1.0, 4.0)], 3.9, 0.2, 1.0)
+
+
+# trim flow on a synthetic line
+
+def synthetic(monkeypatch, fc_of, secant_error=0.0):
+    """Stand the simulations in with fc_of(VCTRL) and record each run's label and points."""
+    calls = []
+
+    def pulses(env, vdd, points, folder, label, step_limit_ps=bench.SHORT_STEP_LIMIT_PS):
+        calls.append((label, [float(v) for v in points]))
+        error = secant_error if label == "secant" else 0.0
+        return [{"fc_ghz": fc_of(v) + error, "bw3_mhz": 800 + 100 * v, "psd_peak_dbm": -50 - v,
+                 "psd_uwb_dbm": -50 - v, "psd_gps_dbm": -90 + v, "vpp_mv": 500 - 100 * v} for v in points]
+
+    def energies(env, vdd, points, folder, label="period"):
+        calls.append((label, [float(v) for v in points]))
+        return [20 + 5 * v for v in points]
+
+    monkeypatch.setattr(bench, "simulate_pulses", pulses)
+    monkeypatch.setattr(bench, "simulate_energies", energies)
+    # these cases scan the whole control range; test_scan_stops_at_its_top covers the narrower scan
+    monkeypatch.setattr(bench, "SCAN_TOP", 10.0)
+    return calls
+
+
+def synthetic_env(tmp_path):
+    return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)}
+
+
+def test_scan_stops_at_its_top(monkeypatch, tmp_path):
+    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    monkeypatch.setattr(bench, "SCAN_TOP", 0.8)
+    bench.pulse_bench(synthetic_env(tmp_path))
+    assert calls[0][1] == pytest.approx([0.2, 0.35, 0.5, 0.65, 0.8])
+
+
+def test_a_straight_line_needs_no_secant(monkeypatch, tmp_path):
+    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert [label for label, _ in calls] == ["scan", "confirm", "period"]
+    assert calls[0][1] == pytest.approx([0.2, 0.4, 0.6, 0.8, 1.0])
+    assert calls[1][1] == pytest.approx([0.44, 0.56, 0.68])
+    for k, target in enumerate(bench.TARGETS_GHZ, 1):
+        assert figures[f"trim{k}_fc_ghz"] == pytest.approx(target)
+
+    # worst: the least vpp and bw3 and the greatest energy lie at opposite trims
+    assert figures["vpp_mv"] == pytest.approx(500 - 68)
+    assert figures["bw3_mhz"] == pytest.approx(800 + 44)
+    assert figures["energy_pj"] == pytest.approx(20 + 5 * 0.68)
+    assert figures["psd_gps_dbm"] == pytest.approx(-90 + 0.68)
+
+
+def test_a_curved_line_takes_one_secant_step_at_most(monkeypatch, tmp_path):
+    # the interpolation misses 3.6 and 4.2 GHz by 28 and 23 MHz and 3.9 GHz by 3 MHz
+    calls = synthetic(monkeypatch, steep)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    labels = [label for label, _ in calls]
+    assert labels == ["scan", "confirm", "secant", "period"]
+    assert len(calls[2][1]) == 2
+    for k, target in enumerate(bench.TARGETS_GHZ, 1):
+        assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
+    assert calls[3][1] == [figures[f"trim{k}_vctrl_v"] for k in (1, 2, 3)]
+
+
+def test_a_secant_run_that_lands_further_off_is_not_kept(monkeypatch, tmp_path):
+    calls = synthetic(monkeypatch, steep, secant_error=0.5)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    confirm = dict(calls)["confirm"]
+    assert len(dict(calls)["secant"]) == 2
+    for k in (1, 2, 3):
+        assert figures[f"trim{k}_vctrl_v"] == confirm[k - 1]
+        assert figures[f"trim{k}_fc_ghz"] == steep(confirm[k - 1])
+
+
+def test_a_target_out_of_reach_is_reported_at_the_end(monkeypatch, tmp_path, capsys):
+    calls = synthetic(monkeypatch, lambda v: 3.0 + 1.19 * (v - 0.2) / 0.8)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert "4.2 GHz is out of reach" in capsys.readouterr().err
+    assert figures["trim3_reached"] == 0
+    assert figures["trim3_vctrl_v"] == pytest.approx(1.0)
+    assert figures["trim3_fc_ghz"] == pytest.approx(4.19)
+    assert len(dict(calls)["confirm"]) == 2
+    assert dict(calls)["period"][-1] == pytest.approx(1.0)
+
+
+def test_a_target_under_the_scan_is_reported_at_the_low_end(monkeypatch, tmp_path, capsys):
+    calls = synthetic(monkeypatch, lambda v: 3.61 + 1.0 * (v - 0.2))
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert "3.6 GHz is out of reach" in capsys.readouterr().err
+    assert figures["trim1_reached"] == 0
+    assert figures["trim1_vctrl_v"] == pytest.approx(0.2)
+    assert dict(calls)["confirm"] == pytest.approx([0.49, 0.79])
+
+
+def test_a_target_on_the_end_of_the_scan_is_reached(monkeypatch, tmp_path, capsys):
+    synthetic(monkeypatch, lambda v: 3.0 + 1.2 * (v - 0.2) / 0.8)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert figures["trim3_reached"] == 1
+    assert capsys.readouterr().err == ""
+
+
+# sweep figures
+
+RISING = [3.2, 3.4, 3.55, 3.7, 3.85, 4.0, 4.15, 4.3, 4.45]
+
+
+def test_sweep_ends_and_rise():
+    figures = bench.sweep_figures(RISING, RISING)
+    assert figures["fc_low_ghz"] == 3.2
+    assert figures["fc_high_ghz"] == 4.45
+    assert figures["monotonic"] == 1
+    assert figures["fc_model_error_pct"] == 0
+
+
+@pytest.mark.parametrize("step", [0, 4, 7])
+def test_a_flat_step_is_not_monotonic(step):
+    values = list(RISING)
+    values[step + 1] = values[step]
+    assert bench.sweep_figures(values, RISING)["monotonic"] == 0
+
+
+@pytest.mark.parametrize("step", [0, 4, 7])
+def test_a_falling_step_is_not_monotonic(step):
+    values = list(RISING)
+    values[step], values[step + 1] = values[step + 1], values[step]
+    assert bench.sweep_figures(values, RISING)["monotonic"] == 0
+
+
+def test_a_tiny_rise_is_monotonic():
+    values = [3.0 + 1e-9 * k for k in range(9)]
+    assert bench.sweep_figures(values, values)["monotonic"] == 1
+
+
+@pytest.mark.parametrize("first, last", [(1.05, 0.98), (0.98, 1.05)])
+def test_model_error_is_the_largest_of_the_sweep(first, last):
+    predicted = list(RISING)
+    predicted[0] = RISING[0] * first
+    predicted[-1] = RISING[-1] * last
+    assert bench.sweep_figures(RISING, predicted)["fc_model_error_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("simulated, predicted", [
+    (RISING[:8], RISING), (RISING[:1], RISING[:1]),
+    ([0.0] + RISING[1:], RISING), (RISING, RISING[:8] + [math.nan]), (RISING, [-1.0] + RISING[1:]),
+])
+def test_garbled_sweep_fails(simulated, predicted):
+    with pytest.raises(bench.BenchError):
+        bench.sweep_figures(simulated, predicted)
+
+
+# model pulse
+
+def closed_form_fc(t_stage_ps, weights, tau_ps):
+    """fc of the RC-smoothed window sequence, from its Fourier transform on a dense grid.
+
+    Each step of height h at t_j is h (1 - exp(-(t - t_j) / tau)), whose transform is
+    h exp(-s t_j) / (s (1 + s tau)) with s = j 2 pi f.
+    """
+    times, heights = pulse.edges(t_stage_ps, weights, 1.2)
+    freq = np.linspace(0.5e9, 8e9, 750001)
+    s = 2j * np.pi * freq
+    transform = (heights * np.exp(-np.outer(s, times))).sum(axis=1) / (s * (1 + s * tau_ps * 1e-12))
+    density = np.abs(transform) ** 2
+    k = int(np.argmax(density))
+    level = density[k] / 10
+    low = freq[:k][density[:k] < level][-1]
+    high = freq[k:][density[k:] < level][0]
+    return (low + high) / 2 / 1e9
+
+
+@pytest.mark.parametrize("weights, tau", [(STANDIN_WEIGHTS, 20.0), ([0.3, 0.6, 0.85, 1.0], 20.0), ([1, 1, 1, 1], 0.0)])
+def test_model_fc_against_the_closed_form(weights, tau):
+    expected = closed_form_fc(125.0, weights, tau)
+    assert pulse.model_fc(125.0, weights, 1.2, tau_ps=tau) == pytest.approx(expected, rel=1e-3)
+
+
+def test_model_fc_of_a_tapered_pulse_lies_about_two_percent_under_half_the_stage_rate():
+    # 1 / (2 x 125 ps) = 4.0 GHz
+    fc = pulse.model_fc(125.0, STANDIN_WEIGHTS, 1.2)
+    assert 0.01 < 1 - fc / 4.0 < 0.03
+
+
+def test_model_fc_scales_with_the_stage_delay():
+    assert pulse.model_fc(100.0, STANDIN_WEIGHTS, 1.2) / pulse.model_fc(125.0, STANDIN_WEIGHTS, 1.2) == pytest.approx(
+        1.25, rel=0.01)
+
+
+def test_model_pulse_has_eight_alternating_windows():
+    time, voltage = pulse.model_pulse(125.0, STANDIN_WEIGHTS, 1.2)
+    assert spectrum.count_lobes(voltage) == 8
+    assert np.max(np.abs(voltage)) == pytest.approx(0.2 * 1.2, rel=0.01)
+
+
+def test_window_weights_mirror_four():
+    assert list(pulse.window_weights([0.5, 0.75, 0.9, 1.0])) == [0.5, 0.75, 0.9, 1.0, 1.0, 0.9, 0.75, 0.5]
+    assert list(pulse.window_weights([1.0] * 8)) == [1.0] * 8
+
+
+@pytest.mark.parametrize("weights", [[0.5, 0.75, 0.9], [0.5] * 5, [0.0, 0.5, 0.9, 1.0], [0.5, 0.75, 0.9, 1.001],
+                                     [0.5, math.nan, 0.9, 1.0], ["a", 0.75, 0.9, 1.0], 0.5])
+def test_garbled_weights_fail(weights):
+    with pytest.raises(pulse.PulseError):
+        pulse.window_weights(weights)
+
+
+@pytest.mark.parametrize("t_stage", [0.0, -10.0, math.nan, math.inf])
+def test_a_stage_delay_that_is_not_positive_fails(t_stage):
+    with pytest.raises(pulse.PulseError):
+        pulse.model_pulse(t_stage, STANDIN_WEIGHTS, 1.2)
+
+
+def test_a_pulse_too_long_for_the_window_fails():
+    # eight windows of 400 ps run past the window's flat part
+    with pytest.raises(SpectrumError):
+        pulse.model_fc(400.0, STANDIN_WEIGHTS, 1.2)
+
+
+# waveform files
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(SpectrumError, match="not found"):
+        bench.pulse_figures(tmp_path / "absent.txt")
+    with pytest.raises(SpectrumError, match="not found"):
+        bench.period_energy(tmp_path / "absent.txt", 1.2)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(SpectrumError, match="line 4"):
+        bench.pulse_figures(CASES / "tx_port_garbled.txt")
+
+
+def test_waveform_of_another_quantity_fails(tmp_path):
+    path = tmp_path / "port.txt"
+    path.write_text(" time port\n 0.0 0.1\n 1e-6 0.2\n")
+    with pytest.raises(SpectrumError, match="no column supply"):
+        bench.period_energy(path, 1.2)
+
+
+def test_short_waveform_fails(tmp_path):
+    # the data end at 2 ns, inside the spectrum's window
+    path = tmp_path / "port.txt"
+    time = np.linspace(0, 2e-9, 101)
+    path.write_text(" time port\n" + "".join(f" {t:.12e} {np.sin(1e10 * t):.12e}\n" for t in time))
+    with pytest.raises(SpectrumError, match="before the window's end"):
+        bench.pulse_figures(path)
+
+
+# energy integral
+
+def test_energy_of_a_constant_current_by_hand():
+    time = np.array([0.0, 0.3e-6, 1e-6])
+    assert bench.supply_energy(time, np.full(3, 2e-3), 1.2) == pytest.approx(1.2 * 2e-3 * 1e-6, rel=1e-12)
+
+
+def test_energy_of_a_current_ramp_by_hand():
+    # a ramp from 0 to 1 mA over the period carries half of 1 mA x 1 us
+    time = np.linspace(0, 1e-6, 11)
+    assert bench.supply_energy(time, time * 1e3, 1.2) == pytest.approx(1.2 * 0.5e-3 * 1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, fails", [
+    (0.0, 1e-6 - 2e-15, True), (0.0, 1e-6 - 0.5e-15, False), (2e-15, 1e-6, True), (0.5e-15, 1e-6, False),
+])
+def test_energy_needs_the_whole_period(start, stop, fails):
+    time = np.linspace(start, stop, 5)
+    if fails:
+        with pytest.raises(bench.BenchError):
+            bench.supply_energy(time, np.ones(5), 1.2)
+    else:
+        assert bench.supply_energy(time, np.ones(5), 1.2) == pytest.approx(1.2e-6, rel=1e-8)
+
+
+def hand_deck(circuit, name):
+    return f"""* energy by hand
+{circuit}
+.control
+set num_threads=1
+set wr_vecnames
+set numdgt=12
+{bench.energy_control(name)}
+.endc
+.end
+"""
+
+
+def test_energy_of_a_constant_current_source_in_ngspice(tmp_path):
+    # 1.2 V x 1 mA x 1 us = 1200 pJ
+    ngspice.run(hand_deck("VDD VDD 0 1.2\nI1 VDD 0 DC 1m", "supply.txt"), tmp_path, "current.sp")
+    assert bench.period_energy(tmp_path / "supply.txt", 1.2) == pytest.approx(1200.0, rel=1e-9)
+
+
+def test_energy_of_a_capacitor_charged_once_in_ngspice(tmp_path):
+    # the supply delivers C V^2 = 1 pF x 1.2 V^2 = 1.44 pJ, half stored and half lost in the switch
+    circuit = "\n".join([
+        "VDD VDD 0 1.2",
+        "VON on 0 PULSE(0 1 10n 1n 1n 1u 2u)",
+        "S1 VDD top on 0 switch",
+        ".model switch sw vt=0.5 vh=0 ron=1k roff=1e17",
+        "C1 top 0 1p",
+        "RLEAK top 0 1e11",
+    ])
+    ngspice.run(hand_deck(circuit, "supply.txt"), tmp_path, "capacitor.sp")
+    assert bench.period_energy(tmp_path / "supply.txt", 1.2) == pytest.approx(1.44, rel=2e-3)
+
+
+# design values
+
+@pytest.mark.parametrize("design", [
+    {"cell": {"uwb_bridge": {"weights": STANDIN_WEIGHTS}}}, {"bridge": {"weights": STANDIN_WEIGHTS}},
+    {"bridge": {"weights": STANDIN_WEIGHTS}, "cell": {"uwb_bridge": {"weights": STANDIN_WEIGHTS}}},
+])
+def test_bridge_weights_from_the_design(design):
+    assert list(bench.bridge_weights(design)) == STANDIN_WEIGHTS + STANDIN_WEIGHTS[::-1]
+
+
+@pytest.mark.parametrize("design", [{}, {"cell": {}}, {"cell": {"uwb_bridge": {}}}, {"bridge": {"unit_wp": 80.0}}])
+def test_missing_bridge_weights_fail(design):
+    with pytest.raises(DesignError):
+        bench.bridge_weights(design)
+
+
+def test_bridge_weights_that_disagree_fail():
+    design = {"bridge": {"weights": STANDIN_WEIGHTS}, "cell": {"uwb_bridge": {"weights": [0.5, 0.75, 0.9, 0.99]}}}
+    with pytest.raises(DesignError, match="differ"):
+        bench.bridge_weights(design)
+
+
+def test_garbled_bridge_weights_fail():
+    with pytest.raises(ValueError):
+        bench.bridge_weights({"cell": {"uwb_bridge": {"weights": "tapered"}}})
+
+
+@pytest.mark.parametrize("value, fails", [(0.5, False), (1.2, False), (0.0, False), (1.2001, True), (-0.001, True),
+                                          (True, True), ("0.5", True), (None, True)])
+def test_fixed_vctrl(value, fails):
+    design = {"bench": {"vctrl_fixed": value}} if value is not None else {"bench": {}}
+    if fails:
+        with pytest.raises(DesignError):
+            bench.fixed_vctrl(design, 1.2)
+    else:
+        assert bench.fixed_vctrl(design, 1.2) == value
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(DesignError, match="not found"):
+        bench.read_design(tmp_path / "absent.toml")
+
+
+def test_garbled_design_file_fails():
+    with pytest.raises(DesignError, match="not valid TOML"):
+        bench.read_design(CASES / "tx_design_garbled.toml")
+
+
+@pytest.mark.parametrize("text, extracted", [
+    ("* extracted\nRw0 S8 S8__a 9.28\n", True), ("* extracted\nCw12 a b 1e-18\n", True),
+    ("* schematic\nXM1 d g s b sg13_lv_nmos w=1u l=0.13u\nR1 a b 1k\nC1 a 0 1f\n", False),
+    ("* a comment naming Rw0 and Cw1 inside a line\n", False),
+])
+def test_extracted_netlist_is_told_by_its_wiring(tmp_path, text, extracted):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert bench.is_extracted(path) == extracted
+
+
+# decks and the command line
+
+def test_deck_has_the_port_load_and_a_falling_clock():
+    deck = bench.tx_deck("h.spice", "n.spice", 1.2, "test", "v(OUTP)", "* blocks")
+    assert "XDUT CLK VCTRL OUTP OUTN VDD 0 uwb_tx" in deck
+    assert "RLOAD OUTP OUTN 50" in deck
+    assert "CLOADP OUTP 0 150f" in deck and "CLOADN OUTN 0 150f" in deck
+    assert "VCLK CLK 0 PULSE(1.2 0 1n 1n 1n 499n 1000n)" in deck
+    assert "set num_threads=1" in deck
+
+
+def test_sweep_needs_the_corner(monkeypatch, tmp_path, capsys):
+    for key, value in {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h",
+                       "SIGNOFF_NETLIST": "n"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert bench.main(["sweep"]) == 2
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def project_copy(tmp_path, design_text):
+    """A folder laid out as the project's root, with a design file, the limits file and no tables."""
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "designs" / "uwb_tx.toml").write_text(design_text)
+    (tmp_path / "signoff" / "uwb_tx.limits.toml").write_text(Path(bench.LIMITS).read_text())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {VCDL}\n.include {STANDIN}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt_1v20_27"}
+
+
+def test_sweep_without_tables_exits_non_zero(monkeypatch, tmp_path, capsys):
+    env = project_copy(tmp_path, 'kit = "ihp-sg13g2"\n[bridge]\nweights = [0.5, 0.75, 0.9, 1.0]\n')
+    for key, value in env.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.chdir(tmp_path)
+    assert bench.main(["sweep"]) == 1
+    assert "no table" in capsys.readouterr().err
+    assert not (tmp_path / "run" / "sweep").exists()
+
+
+def test_spectrum_without_fixed_vctrl_exits_non_zero(monkeypatch, tmp_path, capsys):
+    env = project_copy(tmp_path, 'kit = "ihp-sg13g2"\n')
+    for key, value in env.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.chdir(tmp_path)
+    assert bench.main(["spectrum"]) == 1
+    assert "vctrl_fixed" in capsys.readouterr().err
+
+
+def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path, capsys):
+    env = project_copy(tmp_path, 'kit = "ihp-sg13g2"\n[bench]\nvctrl_fixed = 0.5\n')
+    Path(env["SIGNOFF_NETLIST"]).write_text(f".include {VCDL}\n")
+    for key, value in env.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.chdir(tmp_path)
+    assert bench.main(["spectrum"]) == 1
+    assert "ngspice" in capsys.readouterr().err
+
+
+# end to end on the stand-in transmitter
+
+SHORT_PERIOD = 60e-9
+ENERGY_VCTRL = 0.45
+
+
+def short_period_energy(env, vdd, vctrl, folder, step_limit):
+    """Supply energy in pJ over a 60 ns clock period that holds both edges, by the bench's control lines.
+
+    A 2 ps step limit over the whole microsecond takes some 20 minutes, so the comparison runs a
+    shortened period. The step limit's error arises at the edges, not in the quiet stretches.
+    """
+    blocks = f"alter VCTRL dc = {vctrl}\n" + bench.energy_control("supply.txt", SHORT_PERIOD, step_limit)
+    clock = bench.clock_source(vdd, period=SHORT_PERIOD)
+    deck = bench.tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, "short period", "i(VDD)", blocks, clock)
+    ngspice.run(deck, folder, "period.sp")
+    time, current = spectrum.read_waveform(Path(folder) / "supply.txt", "supply")
+    return bench.supply_energy(time, current, vdd, 0.0, SHORT_PERIOD) * 1e12
+
+
+@pytest.fixture(scope="module")
+def standin(tmp_path_factory):
+    """The three benches and the energy runs on the stand-in at tt, two ngspice runs at a time."""
+    folder = tmp_path_factory.mktemp("tx")
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* stand-in transmitter\n.include {VCDL}\n.include {STANDIN}\n")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    design_path = folder / "design.toml"
+    design_path.write_text("[bench]\nvctrl_fixed = 0.5\n")
+    design = tomllib.loads(Path(bench.DESIGN).read_text())
+    design["bridge"] = {"weights": STANDIN_WEIGHTS}
+    design["cell"].pop("uwb_bridge", None)
+
+    def env(name):
+        return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder / name), "SIGNOFF_HEADER": str(header),
+                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt_1v20_27"}
+
+    pool = ThreadPoolExecutor(max_workers=2)
+    jobs = {
+        "pulse": pool.submit(bench.pulse_bench, env("pulse")),
+        "sweep": pool.submit(bench.run_sweep, env("sweep"), design),
+        "spectrum": pool.submit(bench.spectrum_bench, env("spectrum"), design_path),
+        "fine": pool.submit(short_period_energy, env("fine"), 1.2, ENERGY_VCTRL, folder / "fine", 2e-12),
+        "coarse": pool.submit(short_period_energy, env("coarse"), 1.2, ENERGY_VCTRL, folder / "coarse", 1e-9),
+    }
+    yield jobs
+    pool.shutdown()
+
+
+@pytest.mark.slow
+def test_sweep_on_the_standin(standin):
+    figures = standin["sweep"].result()
+    fc = [figures[f"fc_{k}_ghz"] for k in range(1, 10)]
+    model_fc = [figures[f"fc_model_{k}_ghz"] for k in range(1, 10)]
+    assert figures["fc_low_ghz"] == fc[0]
+    assert figures["fc_high_ghz"] == fc[-1]
+    assert figures["monotonic"] == float(all(b > a for a, b in zip(fc, fc[1:])))
+    assert figures["fc_model_error_pct"] == pytest.approx(max(abs(m - s) / s * 100 for s, m in zip(fc, model_fc)))
+
+    # the line tunes the stand-in over several GHz, and the model follows it at the low end
+    assert fc[0] < 3.0 < 4.5 < max(fc)
+    assert model_fc[3] == pytest.approx(fc[3], rel=0.1)
+
+
+@pytest.mark.slow
+def test_spectrum_on_the_standin_matches_the_sweep(standin):
+    figures = standin["spectrum"].result()
+    assert set(figures) == {"fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz", "vctrl_v"}
+
+    # the sweep's fourth point lies at the stand-in's 0.5 V; its 5 ps step limit against the spectrum's 2 ps
+    assert figures["fc_ghz"] == pytest.approx(standin["sweep"].result()["fc_4_ghz"], rel=0.01)
+    assert figures["psd_gps_dbm"] < figures["psd_uwb_dbm"]
+
+
+@pytest.mark.slow
+def test_pulse_on_the_standin(standin):
+    figures = standin["pulse"].result()
+    for k, target in enumerate(bench.TARGETS_GHZ, 1):
+        assert figures[f"trim{k}_reached"] == 1
+        assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
+    for name, pick in (("vpp_mv", min), ("bw3_mhz", min), ("psd_peak_dbm", min),
+                       ("psd_uwb_dbm", max), ("psd_gps_dbm", max), ("energy_pj", max)):
+        assert figures[name] == pick(figures[f"trim{k}_{name}"] for k in (1, 2, 3))
+    assert 0 < figures["energy_pj"] < 100
+    assert figures["trim1_vctrl_v"] < figures["trim2_vctrl_v"] < figures["trim3_vctrl_v"]
+
+
+@pytest.mark.slow
+def test_coarse_period_energy_against_a_fine_one(standin):
+    coarse = standin["coarse"].result()
+    fine = standin["fine"].result()
+    assert coarse == pytest.approx(fine, rel=0.002)
