@@ -15,7 +15,7 @@ SHELL := bash
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install netlist layout test report
+.PHONY: all install netlist layout test test-slow report
 
 all: install
 	$(NETLIST)
@@ -39,7 +39,7 @@ test: install
 	$(NETLIST) || status=1; \
 	( $(LAYOUT) ) || status=1; \
 	$(TABLES) --pre-layout 1 > build/tables.txt || { cat build/tables.txt; status=1; }; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q -m "not slow" tests || status=1; \
 	mkdir -p build/make-test; \
 	configs="$(CONFIGS)"; \
 	if [ -z "$$configs" ]; then echo "no signoff configuration in signoff/" >&2; status=1; fi; \
@@ -66,3 +66,7 @@ test: install
 # runs/vcdl.md from the logs of the last signoff run
 report:
 	$(PYTHON) -m pyrite_sizer.report vcdl > runs/vcdl.md.new && mv runs/vcdl.md.new runs/vcdl.md
+
+# the benches end to end on the stand-in transmitter, some 10 CPU-minutes; CI leaves them to signoff's own runs
+test-slow: install
+	$(PYTHON) -m pytest -q -m slow tests

@@ -29,9 +29,10 @@ Findings of the design review
        edges S0 to S8 bound eight windows. The loop's replica is timed from its own S0 to S8
        (see case 3 below).
      - uwb_inbuf makes S0 in uwb_vcdl, so the line has nine edges, and bench vcdl measures it
-       from S0 to S8. Not built yet: the pulse bench row psd_gps at every corner and the test
-       that counts eight sub-pulses, which come with the H-bridge and the spectrum code. Listed
-       in signoff/pending as uwb_tx:spec:psd_gps.
+       from S0 to S8. The spectrum code fails a pulse with fewer than eight sub-pulses
+       (tests/test_spectrum.py), and the pulse bench holds psd_gps at every corner on the
+       transmitter's schematic (runs/tx_schematic.md). The row on the extracted netlist waits for
+       the transmitter layout (uwb_tx:spec:psd_gps in signoff/pending).
    * - R2
      - At tt or ff_1v30_m40 with FREF = 0.9 GHz and a line delay of 480 to 600 ps at reset,
        the detector pairs each replica edge with the FREF edge that launched it for about half
@@ -55,9 +56,10 @@ Findings of the design review
        edges between bins.
      - The control cell is built as uwb_ctrl. Bench vcdl reports falling_steps, which is 1
        when the falling-edge t_stage falls at every step of the nine-point VCTRL sweep, at
-       every corner (runs/vcdl.md). Not built yet: the sweep bench row tuning_monotonic and the
-       spectrum test with a sub-bin shift. Listed in signoff/pending as
-       uwb_tx:spec:tuning_monotonic.
+       every corner (runs/vcdl.md). tests/test_spectrum.py moves f0 by 3 MHz, under one bin,
+       and fc follows by 2.99 MHz. The sweep bench reports monotonic on the schematic, but it
+       stops at ff_1v30_m40, where the top of the range loses a window (runs/tx_schematic.md,
+       uwb_tx:spec:tuning_monotonic/schematic in signoff/pending).
    * - R4
      - A swing of 400 mV at tt falls to 203 to 250 mV at ss_1v10_80, where the DC ratio is 0.62
        and the edges and 2 ohm of wiring take more. The weakest corner for swing is ss hot, not
@@ -65,8 +67,9 @@ Findings of the design review
      - blocks vpp
      - The swing target is 280 mV at ss_1v10_80 at the 4.2 GHz trim on the extracted netlist,
        which is about 510 mV at tt.
-     - Not built yet: the pulse bench row vpp at every corner on the extracted netlist. Listed
-       in signoff/pending as uwb_tx:spec:vpp.
+     - The pulse bench holds vpp at every corner on the transmitter's schematic, and the least
+       swing lies at ss_1v10_80 as found (runs/tx_schematic.md). The row on the extracted netlist
+       waits for the transmitter layout (uwb_tx:spec:vpp in signoff/pending).
    * - R5
      - Reaching 116 ps at ss_1v10_m40 takes about 310 uA of stage current at the tt 4.2 GHz
        trim. A mirror ratio of 10 then puts 31 uA (37 pJ per period) in the reference branch,
@@ -80,9 +83,9 @@ Findings of the design review
        branch currents with a hand calculation from the mirror ratios: the copy MCPY follows its
        ratio within 5 %, and the supply current equals the sum of the branches within 2 %. The
        starvers carry only about 0.72 (PMOS) and 0.78 (NMOS) of their drawn ratio, because the
-       reference diodes have 0.15 um fingers; those two cases are listed misses. Not built yet: the pulse bench row energy at tt
-       and the test of the energy integral against a hand calculation. Listed in
-       signoff/pending as uwb_tx:spec:energy.
+       reference diodes have 0.15 um fingers; those two cases are listed misses. The pulse bench measures energy at tt on the
+       schematic (runs/tx_schematic.md), and tests/test_tx_bench.py holds the energy integral
+       against a constant current and a capacitor charged once.
    * - R6
      - A whole 1 us period at a step limit of 2 to 5 ps takes 11 to 27 minutes on one core.
        With 8-step trims and the faults, CI would need 5.7 to 13 hours on 2 cores.
@@ -91,8 +94,10 @@ Findings of the design review
        interpolation with one confirming run, and loop runs last 250 ns at a 10 ps limit. The
        budget of about 105 core-minutes is in "pyrite-sizer architecture", section Build and
        CI.
-     - The CI time is noted at every landing. Not built yet: the test of a coarse against a
-       fine step limit at one point, which comes with the pulse bench.
+     - The CI time is noted at every landing. tests/test_tx_bench.py holds a 1 ns step-limit
+       energy run against a 2 ps one over a 60 ns period with both clock edges. The 0.2 % held
+       only with reltol = 1e-4 and trtol = 1 (at the default tolerances the error was 0.6 to
+       7 % over a whole period), so the energy runs set them.
    * - R7
      - The -10 dB midpoint of a tapered eight-window pulse lies 2.1 % below 1 / (2 t_stage).
        At FREF = 0.9 GHz the loop then needs a stage delay that the margin of fc_low may not
@@ -102,9 +107,10 @@ Findings of the design review
        139 ps at VCTRL = 0.2 V and 116.5 ps at VDD - 0.2 V, and the loop benches run at FREF =
        0.9 and 1.08 GHz.
      - Bench vcdl measures the two stage targets as the stretch rows t_stage_low and
-       t_stage_high of the transmitter's signoff configuration. Not built yet: the
-       fc_prediction rows of both blocks. Listed in signoff/pending as uwb_tx:spec:fc_prediction
-       and dll:spec:fc_prediction.
+       t_stage_high of the transmitter's signoff configuration. The sweep bench computes the
+       model's fc from the spectrum of the model's pulse with the same spectrum code
+       (fc_model_error_pct, runs/tx_schematic.md). The loop's row waits for the loop
+       (dll:spec:fc_prediction).
    * - R8
      - Deleting the last stage's PMOS starver loses one window and moves fc by about 1 %,
        which still passes fc_low and tuning_monotonic. Deleting another leaves a window on for
@@ -113,8 +119,11 @@ Findings of the design review
      - The patch names one device, and its entry names the row that this device breaks, found
        by simulation. The spectrum code fails when sub-pulses are missing. A fault that
        survives is listed as a miss, and the design is not weakened to catch it.
-     - Not built yet: the faults check of uwb_tx. Listed in signoff/pending as
-       uwb_tx:faults:dropped_starver.
+     - tests/faults/dropped_starver.patch drops the fourth stage's PMOS starver. Simulated at tt
+       at VCTRL = 0.2, 0.6 and 1.0 V, the pulse with that change runs past the spectrum window,
+       and the same for the last stage's starver, so the spectrum code stops the benches, no row
+       gets a value and the fault could not be caught. Its patch is kept, without a [[fault]]
+       entry, and pyrite:fault:dropped_starver in signoff/pending says why.
    * - R9
      - The replica switches at about 1 GHz and draws about 6 pJ per reference period. That is
        about 6 nJ per 1 us pulse period, 200 times the transmitter's budget.

@@ -213,10 +213,45 @@ def schematic_markdown(values, rows, command):
     return "\n".join(lines)
 
 
+SWEEP_FIGURES = ("fc_low_ghz", "fc_high_ghz", "monotonic", "fc_model_error_pct")
+
+
+def sweep_lines(runs, limits=LIMITS):
+    """The sweep bench's figures at each corner from its logs; a corner whose bench stopped shows why."""
+    lines = [
+        "",
+        "The sweep bench at each corner, from its own logs (a corner where the bench stopped gives no values "
+        "to signoff, so the rows above show none):",
+        "",
+        "| corner | " + " | ".join(SWEEP_FIGURES) + " |",
+        "|---|" + "---|" * len(SWEEP_FIGURES),
+    ]
+    for name, _ in corners(limits):
+        log = Path(runs) / name / "command.log"
+        if not log.is_file():
+            raise ReportError(f"{log}: no sweep run at {name}")
+        text = log.read_text()
+        figures = {}
+        for line in text.splitlines():
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) in SWEEP_FIGURES:
+                figures[match.group(1)] = float(match.group(2))
+        if all(key in figures for key in SWEEP_FIGURES):
+            lines.append(f"| {name} | " + " | ".join(f"{figures[key]:g}" for key in SWEEP_FIGURES) + " |")
+            continue
+        stop = [line for line in text.splitlines() if line.startswith("bench sweep:")]
+        if not stop:
+            raise ReportError(f"{log}: neither the sweep's figures nor the reason it stopped")
+        reason = stop[-1].split(": ")[-1].replace("|", "/")
+        lines.append(f"| {name} | stopped: {reason} |" + " |" * (len(SWEEP_FIGURES) - 1))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pyrite_sizer.report")
     parser.add_argument("report", choices=["vcdl", "tx"])
     parser.add_argument("--values", default="build/signoff/uwb_tx/spec/values.csv")
+    parser.add_argument("--sweep-runs", default="build/signoff/uwb_tx/spec/sweep")
     parser.add_argument("--runs", default=RUNS)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--config", default=CONFIG)
@@ -225,6 +260,7 @@ def main(argv=None):
     try:
         if args.report == "tx":
             text = schematic_markdown(read_values(args.values), spec_rows(args.limits), args.command)
+            text += "\n".join(sweep_lines(args.sweep_runs, args.limits)) + "\n"
         else:
             text = vcdl_markdown(vcdl_rows(args.runs, args.limits), args.command, stage_targets(args.config))
     except ReportError as error:

@@ -147,3 +147,37 @@ def test_quoted_where_is_read(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(VALUES_HEADER + 'fc_sigma,"tt_1v20_27, sigma of 30 samples",0.187,GHz,schematic\n')
     assert report.read_values(values)[0][1] == "tt_1v20_27, sigma of 30 samples"
+
+
+# sweep figures by corner
+
+def write_sweep(tmp_path, logs):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(TWO_CORNERS)
+    for name, text in logs.items():
+        folder = tmp_path / "sweep" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return tmp_path / "sweep", limits
+
+
+FULL_SWEEP = "fc_low_ghz = 2.1\nfc_high_ghz = 7.0\nmonotonic = 1\nfc_model_error_pct = 7.1\n"
+
+
+def test_sweep_lines_show_a_stopped_corner(tmp_path):
+    runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP, "fast": "bench sweep: x.txt: a window is lost\n"})
+    lines = report.sweep_lines(runs, limits)
+    assert "| slow | 2.1 | 7 | 1 | 7.1 |" in lines
+    assert any(line.startswith("| fast | stopped: a window is lost") for line in lines)
+
+
+def test_sweep_log_without_figures_or_reason_fails(tmp_path):
+    runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP, "fast": "something else\n"})
+    with pytest.raises(report.ReportError, match="neither"):
+        report.sweep_lines(runs, limits)
+
+
+def test_sweep_corner_without_a_run_fails(tmp_path):
+    runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP})
+    with pytest.raises(report.ReportError, match="fast"):
+        report.sweep_lines(runs, limits)

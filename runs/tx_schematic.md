@@ -19,3 +19,15 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 | psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | -69.5623 | ss_1v10_80 | missed | stretch |
 | width | uwb_tx.width_um | at most 120 um | | | not measured | stretch |
 | height | uwb_tx.height_um | at most 80 um | | | not measured | stretch |
+
+The sweep bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
+
+| corner | fc_low_ghz | fc_high_ghz | monotonic | fc_model_error_pct |
+|---|---|---|---|---|
+| tt_1v20_27 | 2.11473 | 7.09252 | 1 | 7.06066 |
+| ss_1v10_m40 | 1.76227 | 4.98246 | 1 | 10.044 |
+| ss_1v10_80 | 1.65176 | 4.78236 | 1 | 8.09653 |
+| ff_1v30_m40 | stopped: 7 sub-pulses above 20% of the peak, fewer than the 8 designed, so a window is lost | | | |
+| ff_1v30_80 | 2.28052 | 9.07594 | 1 | 6.68427 |
+| sf_1v20_27 | 1.70024 | 6.76519 | 1 | 11.9062 |
+| fs_1v20_27 | 2.43745 | 7.29844 | 1 | 6.4432 |
