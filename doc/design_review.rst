@@ -78,8 +78,8 @@ Findings of the design review
      - The reference branch is held to 12 uA with a mirror ratio of 20 or more, and the bias
        current is a term of the search objective. Gating the bias with CLK is the fallback.
      - Bench vcdl prints i_bias_ua, the static supply current of uwb_vcdl at
-       VCTRL = VDD - 0.2 V, which is the control cell's current (14.9 uA at tt, runs/vcdl.md).
-       tests/test_bias.py holds the reference branch (9.6 uA at tt) to 12 uA and compares the
+       VCTRL = VDD - 0.2 V, which is the control cell's current (15.5 uA at tt, runs/vcdl.md).
+       tests/test_bias.py holds the reference branch (9.9 uA at tt) to 12 uA and compares the
        branch currents with a hand calculation from the mirror ratios: the copy MCPY follows its
        ratio within 5 %, and the supply current equals the sum of the branches within 2 %. The
        starvers carry only about 0.72 (PMOS) and 0.78 (NMOS) of their drawn ratio, because the
@@ -171,8 +171,8 @@ loop must follow when it is built.
        bench
      - not built yet
      - Bench vcdl measures t_stage of both edges at every corner, and the two differ far more
-       than the case assumed (runs/vcdl.md): at VCTRL = 0.2 V the falling edge takes 179.6 ps and
-       the rising edge 228.2 ps at fs, and 261.8 ps against 164.7 ps at sf. The loop's detector will compare falling edges, the edge that
+       than the case assumed (runs/vcdl.md): at VCTRL = 0.2 V the falling edge takes 162.9 ps and
+       the rising edge 206.7 ps at fs, and 227.1 ps against 151.3 ps at sf. The loop's detector will compare falling edges, the edge that
        makes the pulse. The lock bench fails when the transmitter's fc differs from
        0.98 x 4 FREF by more than a tolerance stated with that bench. The rule stands in the
        reason of the pending row dll:spec:fc_prediction.
