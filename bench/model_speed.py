@@ -26,17 +26,19 @@ def main():
     vctrl = rng.uniform(0.2, corner.vdd - 0.2, CANDIDATES)
     cells = design["cell"]
 
-    start = time.perf_counter()
-    bias = model.control_cell(loaded, cells["uwb_ctrl"], corner.vdd, vctrl)
-    edge = model.stage_edge(loaded, cells["uwb_stage"], design["tap_load"], corner.vdd, bias.vbp, bias.vbn,
-                            model.Loads(), True, widths)
-    seconds = time.perf_counter() - start
+    for charge, what in ((False, "delay alone"), (True, "delay and supply charge")):
+        start = time.perf_counter()
+        bias = model.control_cell(loaded, cells["uwb_ctrl"], corner.vdd, vctrl)
+        edge = model.stage_edge(loaded, cells["uwb_stage"], design["tap_load"], corner.vdd, bias.vbp, bias.vbn,
+                                model.Loads(), True, widths, charge=charge)
+        seconds = time.perf_counter() - start
 
-    if not np.all(np.isfinite(edge.t_stage)):
-        print("model gave a non-finite t_stage", file=sys.stderr)
-        return 1
-    print(f"{CANDIDATES} candidates (control cell and one falling edge each, random starver widths and VCTRL "
-          f"at tt_1v20_27) in {seconds:.2f} s: {CANDIDATES / seconds:.0f} evaluations per second on one core")
+        if not np.all(np.isfinite(edge.t_stage)) or (charge and not np.all(np.isfinite(edge.charge))):
+            print("model gave a figure that is not finite", file=sys.stderr)
+            return 1
+        print(f"{CANDIDATES} candidates (control cell and one falling edge each, {what}, random starver widths "
+              f"and VCTRL at tt_1v20_27) in {seconds:.2f} s: {CANDIDATES / seconds:.0f} evaluations per second "
+              f"on one core")
     return 0
 
 

@@ -247,11 +247,18 @@ def pulse_figures(path):
     """Spectrum figures and vpp of the port voltage in a waveform file."""
     time, voltage = spectrum.read_waveform(path, "port", t_fall=EDGE_MIDDLE)
     found = spectrum.summary(time, voltage, EDGE_MIDDLE, source=str(path))
-    start, stop = spectrum.window_bounds(EDGE_MIDDLE)
-    inside = voltage[(time >= start) & (time <= stop)]
     figures = {name: found[name] for name in PULSE_FIGURES}
-    figures["vpp_mv"] = float(inside.max() - inside.min()) * 1e3
+    figures["vpp_mv"] = vpp_mv(time, voltage, EDGE_MIDDLE)
     return figures
+
+
+def vpp_mv(time, voltage, t_fall):
+    """Peak-to-peak port voltage in mV over the spectrum's window: the highest sample less the lowest."""
+    start, stop = spectrum.window_bounds(t_fall)
+    inside = np.asarray(voltage)[(np.asarray(time) >= start) & (np.asarray(time) <= stop)]
+    if inside.size < 2:
+        raise BenchError(f"{inside.size} samples inside the window, too few for a peak-to-peak voltage")
+    return float(inside.max() - inside.min()) * 1e3
 
 
 def supply_energy(time, current, vdd, start=0.0, stop=PERIOD, source="supply current"):
@@ -453,27 +460,23 @@ def pulse_bench(env):
     scan = simulate_pulses(env, vdd, points, folder / "scan", "scan", SCAN_STEP_LIMIT_PS)
     scan_fc = [figures["fc_ghz"] for figures in scan]
 
-    # interpolation; a target out of reach keeps the scan run at its end of the range
+    # interpolation; the rows are judged at the named fc, so a target out of reach fails the bench
     trims = []
     for target in TARGETS_GHZ:
         vctrl, reached = interpolate_vctrl(points, scan_fc, target)
-        trim = {"target": target, "vctrl": vctrl, "reached": reached, "figures": None}
         if not reached:
-            trim["figures"] = scan[int(np.argmin(np.abs(points - vctrl)))]
-            print(f"pulse: fc = {target:g} GHz is out of reach, the scan spans {min(scan_fc):.4g} to "
-                  f"{max(scan_fc):.4g} GHz; figures at VCTRL = {vctrl:.4g} V", file=sys.stderr)
-        trims.append(trim)
+            raise BenchError(f"fc = {target:g} GHz is out of reach: the scan from VCTRL = {points[0]:.4g} to "
+                             f"{points[-1]:.4g} V spans {min(scan_fc):.4g} to {max(scan_fc):.4g} GHz")
+        trims.append({"target": target, "vctrl": vctrl, "figures": None})
 
     # confirming runs
-    wanted = [trim for trim in trims if trim["reached"]]
-    if wanted:
-        confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in wanted], folder / "confirm", "confirm")
-        for trim, figures in zip(wanted, confirmed):
-            trim["figures"] = figures
+    confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in trims], folder / "confirm", "confirm")
+    for trim, figures in zip(trims, confirmed):
+        trim["figures"] = figures
 
     # one secant correction, keeping whichever run lies nearer its target
-    known = list(zip(points, scan_fc)) + [(trim["vctrl"], trim["figures"]["fc_ghz"]) for trim in wanted]
-    off = [trim for trim in wanted if abs(trim["figures"]["fc_ghz"] - trim["target"]) > FC_TOLERANCE_GHZ]
+    known = list(zip(points, scan_fc)) + [(trim["vctrl"], trim["figures"]["fc_ghz"]) for trim in trims]
+    off = [trim for trim in trims if abs(trim["figures"]["fc_ghz"] - trim["target"]) > FC_TOLERANCE_GHZ]
     if off:
         steps = [secant_vctrl(known, trim["target"], low, high) for trim in off]
         rerun = simulate_pulses(env, vdd, steps, folder / "secant", "secant")
@@ -494,7 +497,6 @@ def trim_figures(trims):
     for k, trim in enumerate(trims, 1):
         figures[f"trim{k}_vctrl_v"] = trim["vctrl"]
         figures[f"trim{k}_fc_ghz"] = trim["figures"]["fc_ghz"]
-        figures[f"trim{k}_reached"] = float(trim["reached"])
         for name in WORST:
             figures[f"trim{k}_{name}"] = trim["figures"][name]
     return figures

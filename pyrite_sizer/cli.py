@@ -94,6 +94,7 @@ def model(args) -> None:
             print("  t_stage falling (ps) " + " ".join(f"{t:.1f}" for t in found.t_stage_ps))
             print("  t_stage rising (ps)  " + " ".join(f"{t:.1f}" for t in found.t_stage_rise_ps))
             print("  bias (uA)            " + " ".join(f"{i * 1e6:.2f}" for i in found.bias.i_supply))
+            print("  switched (pC)        " + " ".join(f"{q * 1e12:.3f}" for q in found.switched_charge))
             print("  charge per 1 us (pC) " + " ".join(f"{q * 1e12:.3f}" for q in found.charge_per_period))
     except (sweep.TableError, ModelError, DesignError) as error:
         raise CommandError(str(error)) from None

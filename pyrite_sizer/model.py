@@ -17,6 +17,9 @@ from . import kit
 
 STEP_PS = 2.0
 LIMIT_PS = 1500.0
+SETTLE_LIMIT_PS = 6000.0
+SETTLE_V = 1e-3
+SETTLE_CHECK = 10
 BISECTIONS = 32
 DRIVER_RAMP_PS = 40.0
 
@@ -273,8 +276,12 @@ class Edge:
     charge: np.ndarray
 
 
-def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widths=None):
-    """Delay and supply charge of one stage for one clock edge, by integration over a two-stage chain."""
+def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widths=None, charge=True):
+    """Delay and supply charge of one stage for one clock edge, by integration over a two-stage chain.
+
+    With charge False the integration stops once both outputs have crossed VDD/2, which gives the
+    same delay in fewer steps, and the charge is left as NaN.
+    """
     widths = widths or {}
     d = {name: device(tables, size, widths.get(name)) for name, size in stage.items()}
     load_p = device(tables, {"type": "pmos", "w": tap_load["wp"], "l": tap_load["l"]})
@@ -301,13 +308,15 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
     pnode = np.full((2,) + shape, vdd)
     nnode = np.zeros((2,) + shape)
     crossing = np.full((2,) + shape, np.nan)
-    charge = np.zeros(shape)
+    drawn = np.zeros(shape)
     dt = STEP_PS * 1e-12
-    steps = int(LIMIT_PS / STEP_PS)
     half = vdd / 2
     ramp = DRIVER_RAMP_PS * 1e-12
 
-    for n in range(steps):
+    # every node ends on a rail: x and the output on opposite ones, np on VDD and nn on VSS
+    final = {"x": vdd if falling else 0.0, "out": 0.0 if falling else vdd, "pnode": vdd, "nnode": 0.0}
+
+    for n in range(int(SETTLE_LIMIT_PS / STEP_PS)):
         t = n * dt
         drive = np.clip((t - 10e-12) / ramp, 0.0, 1.0)
         vin = np.stack([np.broadcast_to(start_in + (vdd - 2 * start_in) * drive, shape), out[0]])
@@ -317,7 +326,7 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
         i_ns = d["MNS"].rail_current(vbn, nnode, 0.0)
         i_bp = d["MBP"].rail_current(x, out, vdd)
         i_bn = d["MBN"].rail_current(x, out, 0.0)
-        charge = charge + (i_ps[1] + i_bp[1]) * dt
+        drawn = drawn + (i_ps[1] + i_bp[1]) * dt
         new_out = out + (i_bp - i_bn) * dt / c_out
         pnode = pnode + (i_ps - i_p) * dt / c_np
         x = x + (i_p - i_n) * dt / c_x
@@ -326,12 +335,23 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
         fraction = np.where(crossed, (half - out) / np.where(new_out != out, new_out - out, 1.0), 0.0)
         crossing = np.where(crossed, t + fraction * dt, crossing)
         out = new_out
-        if not np.isnan(crossing).any():
-            break
 
-    if np.isnan(crossing).any():
-        raise ModelError(f"a stage did not switch within {LIMIT_PS:g} ps (the line stops at this bias)")
-    return Edge(t_stage=(crossing[1] - crossing[0]) * 1e12, charge=charge)
+        # the supply charge keeps flowing after the output crosses VDD/2, most of it at slow edges
+        if n % SETTLE_CHECK == 0 and not np.isnan(crossing).any():
+            if not charge:
+                drawn = np.full(shape, np.nan)
+                break
+            nodes = {"x": x, "out": out, "pnode": pnode, "nnode": nnode}
+            if all(np.all(np.abs(nodes[name] - level) < SETTLE_V) for name, level in final.items()):
+                break
+        if t > LIMIT_PS * 1e-12 and np.isnan(crossing).any():
+            raise ModelError(f"a stage did not switch within {LIMIT_PS:g} ps (the line stops at this bias)")
+    else:
+        if np.isnan(crossing).any():
+            raise ModelError(f"a stage did not switch within {SETTLE_LIMIT_PS:g} ps (the line stops at this bias)")
+        raise ModelError(f"a stage's nodes did not settle within {SETTLE_V * 1e3:g} mV of the rails in "
+                         f"{SETTLE_LIMIT_PS:g} ps")
+    return Edge(t_stage=(crossing[1] - crossing[0]) * 1e12, charge=drawn)
 
 
 def node_junctions(tables, stage, vdd, drawn=None, widths=None):
@@ -383,7 +403,12 @@ class Prediction:
     t_stage_ps: np.ndarray
     t_stage_rise_ps: np.ndarray
     bias: Bias
-    charge_per_period: np.ndarray
+    switched_charge: np.ndarray
+    bias_charge: np.ndarray
+
+    @property
+    def charge_per_period(self):
+        return self.switched_charge + self.bias_charge
 
 
 def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
@@ -396,7 +421,7 @@ def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
     rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False)
     stages = 8
     switched = stages * (fall.charge + rise.charge)
-    return Prediction(vctrl, fall.t_stage, rise.t_stage, bias, switched + bias.i_supply * period)
+    return Prediction(vctrl, fall.t_stage, rise.t_stage, bias, switched, bias.i_supply * period)
 
 
 # wiring from an extracted netlist

@@ -129,8 +129,8 @@ def test_missing_netlist_exits_non_zero(tmp_path, monkeypatch):
 # second simulation
 
 def one_stage_deck(vdd, vctrl):
-    """Falling-edge delay of the fourth stage alone, measured tap to tap."""
-    return f"""* one stage of the line, falling edge
+    """Delay of the fourth stage alone on both clock edges, measured tap to tap."""
+    return f"""* one stage of the line, both edges
 .lib {corner_lib()} mos_tt
 .temp 27
 .include {CELLS}
@@ -142,32 +142,44 @@ XDUT CLK VCTRL S0 S1 S2 S3 S4 S5 S6 S7 S8 VDD 0 uwb_vcdl
 {bench.tap_loads(load_design("designs/uwb_tx.toml")["tap_load"])}
 .control
 set num_threads=1
-tran 1p 8n 0 2p
-meas tran t3 WHEN v(S3)={vdd / 2} FALL=1
-meas tran t4 WHEN v(S4)={vdd / 2} FALL=1
-let d = (t4 - t3) * 1e12
-echo "RESULT stage = $&d"
+tran 1p {bench.STOP_NS}n 0 2p
+meas tran f3 WHEN v(S3)={vdd / 2} FALL=1
+meas tran f4 WHEN v(S4)={vdd / 2} FALL=1
+meas tran r3 WHEN v(S3)={vdd / 2} RISE=1
+meas tran r4 WHEN v(S4)={vdd / 2} RISE=1
+let fall = (f4 - f3) * 1e12
+let rise = (r4 - r3) * 1e12
+echo "RESULT fall = $&fall"
+echo "RESULT rise = $&rise"
 .endc
 .end
 """
 
 
 @pytest.fixture(scope="module")
-def tt_sweep(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vcdl")
-    header = folder / "header.spice"
-    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
-    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(CELLS)}
-    return bench.vcdl(env)
+def one_stage(tmp_path_factory):
+    found = {}
+    for vctrl in (0.2, 1.0):
+        folder = tmp_path_factory.mktemp("stage")
+        found[vctrl] = ngspice.results(ngspice.run(one_stage_deck(1.2, vctrl), folder, "stage.sp"), ["fall", "rise"])
+    return found
 
 
 @pytest.mark.parametrize("point, vctrl", [(1, 0.2), (9, 1.0)])
-def test_stage_delay_against_one_stage(tt_sweep, tmp_path, point, vctrl):
-    output = ngspice.run(one_stage_deck(1.2, vctrl), tmp_path, "stage.sp")
-    stage = ngspice.results(output, ["stage"])["stage"]
-    assert tt_sweep[f"t_stage_{point}_ps"] == pytest.approx(stage, rel=0.03)
+def test_falling_stage_delay_against_one_stage(tt_sweep, one_stage, point, vctrl):
+    assert tt_sweep[f"t_stage_{point}_ps"] == pytest.approx(one_stage[vctrl]["fall"], rel=0.03)
 
 
-def test_bias_current_in_range(tt_sweep):
-    assert 1.0 < tt_sweep["i_bias_ua"] < 40.0
+@pytest.mark.parametrize("point, vctrl", [(1, 0.2), (9, 1.0)])
+def test_rising_stage_delay_against_one_stage(tt_sweep, one_stage, point, vctrl):
+    assert tt_sweep[f"t_stage_rise_{point}_ps"] == pytest.approx(one_stage[vctrl]["rise"], rel=0.03)
+
+
+def test_edges_differ_at_the_slow_end(tt_sweep):
+    # at VCTRL = 0.2 V the two edges of the schematic line differ by more than 3 %, so a swapped edge shows
+    assert abs(tt_sweep["t_stage_rise_1_ps"] / tt_sweep["t_stage_1_ps"] - 1) > 0.03
+
+
+def test_bias_current_against_the_branches(tt_sweep, tt_branches):
+    # the bench's supply current at VCTRL = 1.0 V is the control cell's four branches; the line leaks pA
+    assert tt_sweep["i_bias_ua"] == pytest.approx(sum(tt_branches(1.0).values()), rel=0.02)

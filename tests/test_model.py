@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pyrite_sizer import bench, model, ngspice, tables
+from pyrite_sizer import bench, model, ngspice, spectrum, tables
 from pyrite_sizer.kit import corner_lib
 from pyrite_sizer.netlist import load_design
 
@@ -33,36 +33,52 @@ def design():
 
 # bias
 
-def branch_deck(vdd, vctrl):
-    probes = {"constant": "xmc", "ref": "xmrefp", "copy": "xmcpy", "pmos_input": "xmpi"}
-    lets = "\n".join(f"let {name} = abs(@n.xctl.{device}.nsg13_lv_pmos[ids]) * 1e6" for name, device in probes.items())
-    saves = " ".join(f"@n.xctl.{device}.nsg13_lv_pmos[ids]" for device in probes.values())
-    echoes = "\n".join(f'echo "RESULT {name} = $&{name}"' for name in probes)
-    return f"""* control cell branches
+@pytest.mark.parametrize("vctrl", [0.2, 1.0])
+def test_bias_charge_against_hand_calculation(tt_tables, design, tt_branches, vctrl):
+    # hand calculation: the bias charge over one 1 us period is the sum of the static branch currents times 1 us
+    hand_pc = sum(tt_branches(vctrl).values()) * 1e-6 * 1e-6 * 1e12
+    found = model.line(tt_tables, design, TT.vdd, np.array([vctrl]))
+    assert float(found.bias_charge[0]) * 1e12 == pytest.approx(hand_pc, rel=0.02)
+
+
+def stages_deck(vdd, vctrl, design):
+    """The eight stages on a supply of their own, driven by the input buffer and biased by the control cell."""
+    stages = "\n".join(f"XS{k} S{k - 1} S{k} VBN VBP VDD 0 uwb_stage" for k in range(1, 9))
+    return f"""* eight stages on their own supply
 .lib {corner_lib()} mos_tt
+.temp 27
 .include {CELLS}
 VDD VDD 0 {vdd}
+VDDC VDDC 0 {vdd}
+VDDL vddl 0 {vdd}
 VCTRL VCTRL 0 {vctrl}
-XCTL VCTRL VBN VBP VDD 0 uwb_ctrl
+VCLK CLK 0 {bench.clock_source(vdd)}
+XIB CLK S0 VDDC 0 uwb_inbuf
+XCTL VCTRL VBN VBP VDDC 0 uwb_ctrl
+{stages}
+{bench.tap_loads(design["tap_load"])}
 .control
 set num_threads=1
-save all {saves}
-op
-{lets}
-{echoes}
+set wr_vecnames
+set numdgt=12
+{bench.energy_control("supply.txt")}
 .endc
 .end
 """
 
 
-@pytest.mark.parametrize("vctrl", [0.2, 1.0])
-def test_bias_charge_against_hand_calculation(tt_tables, design, tmp_path, vctrl):
-    # hand calculation: the bias charge over one 1 us period is the sum of the static branch currents times 1 us
-    output = ngspice.run(branch_deck(TT.vdd, vctrl), tmp_path, "branches.sp")
-    branches = ngspice.results(output, ["constant", "ref", "copy", "pmos_input"])
-    hand_pc = sum(branches.values()) * 1e-6 * 1e-6 * 1e12
-    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.array([vctrl]))
-    assert float(bias.i_supply[0]) * 1e-6 * 1e12 == pytest.approx(hand_pc, rel=0.02)
+@pytest.mark.parametrize("vctrl", [0.2, pytest.param(1.0, marks=pytest.mark.xfail(
+    strict=False, reason="the model gives 0.288 pC against 0.327 pC (-12 %); the buffer's gate-drain capacitance "
+                         "between x and the output, which swing in opposite directions, is taken as capacitance "
+                         "to ground"))])
+def test_switched_charge_against_ngspice(tt_tables, design, tmp_path, vctrl):
+    # the stages' own supply over one whole 1 us period: both clock edges, and leakage of a few fC
+    ngspice.run(stages_deck(TT.vdd, vctrl, design), tmp_path, "stages.sp")
+    time, current = spectrum.read_waveform(tmp_path / "supply.txt", "supply")
+    simulated_pc = bench.supply_energy(time, current, 1.0) * 1e12
+    found = model.line(tt_tables, design, TT.vdd, np.array([vctrl]))
+    assert float(found.switched_charge[0]) * 1e12 == pytest.approx(simulated_pc, rel=0.10)
+    assert float(found.charge_per_period[0]) == pytest.approx(float(found.switched_charge[0] + found.bias_charge[0]))
 
 
 def test_bias_rises_with_vctrl(tt_tables, design):
@@ -72,26 +88,45 @@ def test_bias_rises_with_vctrl(tt_tables, design):
 
 # stage delay against ngspice
 
-@pytest.fixture(scope="module")
-def tt_sweep(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vcdl")
-    header = folder / "header.spice"
-    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
-    return bench.vcdl({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
-                       "SIGNOFF_NETLIST": str(CELLS)})
-
-
 @pytest.mark.xfail(strict=False, reason="the model is 5.3 % fast at VCTRL = 1.0 V on the schematic since the "
                                           "junctions come from the area and perimeter fit; it has no gate resistance")
 def test_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([TT.vdd - 0.2]))
     assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep["t_stage_9_ps"], rel=0.05)
+
+
+def test_rising_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
+    found = model.line(tt_tables, design, TT.vdd, np.array([TT.vdd - 0.2]))
     assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep["t_stage_rise_9_ps"], rel=0.05)
+
+
+@pytest.mark.xfail(strict=False, reason="the model's rising edge is 12 % slow at VCTRL = 0.2 V on the schematic "
+                                          "(236.0 ps against 210.7 ps)")
+def test_rising_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
+    found = model.line(tt_tables, design, TT.vdd, np.array([0.2]))
+    assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep["t_stage_rise_1_ps"], rel=0.10)
 
 
 def test_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([0.2]))
     assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep["t_stage_1_ps"], rel=0.10)
+
+
+def test_delay_alone_stops_early_with_the_same_delay(tt_tables, design):
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.array([0.2, 1.0]))
+    edges = [model.stage_edge(tt_tables, design["cell"]["uwb_stage"], design["tap_load"], TT.vdd, bias.vbp, bias.vbn,
+                              model.Loads(), True, charge=charge) for charge in (True, False)]
+    assert np.array_equal(edges[0].t_stage, edges[1].t_stage)
+    assert np.all(np.isfinite(edges[0].charge)) and np.all(np.isnan(edges[1].charge))
+
+
+def test_unsettled_nodes_fail(tt_tables, design, monkeypatch):
+    # at 0.2 V the second output crosses VDD/2 after about 560 ps, and the nodes need far longer to settle
+    monkeypatch.setattr(model, "SETTLE_LIMIT_PS", 800.0)
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.array([0.2]))
+    with pytest.raises(model.ModelError, match="did not settle"):
+        model.stage_edge(tt_tables, design["cell"]["uwb_stage"], design["tap_load"], TT.vdd, bias.vbp, bias.vbn,
+                         model.Loads(), True)
 
 
 def test_starved_line_stops(tt_tables, design):

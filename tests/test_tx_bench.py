@@ -205,31 +205,34 @@ def test_a_secant_run_that_lands_further_off_is_not_kept(monkeypatch, tmp_path):
         assert figures[f"trim{k}_fc_ghz"] == steep(confirm[k - 1])
 
 
-def test_a_target_out_of_reach_is_reported_at_the_end(monkeypatch, tmp_path, capsys):
-    calls = synthetic(monkeypatch, lambda v: 3.0 + 1.19 * (v - 0.2) / 0.8)
-    figures = bench.pulse_bench(synthetic_env(tmp_path))
-    assert "4.2 GHz is out of reach" in capsys.readouterr().err
-    assert figures["trim3_reached"] == 0
-    assert figures["trim3_vctrl_v"] == pytest.approx(1.0)
-    assert figures["trim3_fc_ghz"] == pytest.approx(4.19)
-    assert len(dict(calls)["confirm"]) == 2
-    assert dict(calls)["period"][-1] == pytest.approx(1.0)
+@pytest.mark.parametrize("fc_of, target", [
+    (lambda v: 3.0 + 1.19 * (v - 0.2) / 0.8, "4.2 GHz"),
+    (lambda v: 3.61 + 1.0 * (v - 0.2), "3.6 GHz"),
+])
+def test_a_target_just_out_of_reach_fails_the_bench(monkeypatch, tmp_path, fc_of, target):
+    # 4.19 GHz at the top of the scan and 3.61 GHz at its bottom; the other two targets lie inside
+    calls = synthetic(monkeypatch, fc_of)
+    with pytest.raises(bench.BenchError, match=f"fc = {target} is out of reach"):
+        bench.pulse_bench(synthetic_env(tmp_path))
+    assert [label for label, _ in calls] == ["scan"]
 
 
-def test_a_target_under_the_scan_is_reported_at_the_low_end(monkeypatch, tmp_path, capsys):
-    calls = synthetic(monkeypatch, lambda v: 3.61 + 1.0 * (v - 0.2))
-    figures = bench.pulse_bench(synthetic_env(tmp_path))
-    assert "3.6 GHz is out of reach" in capsys.readouterr().err
-    assert figures["trim1_reached"] == 0
-    assert figures["trim1_vctrl_v"] == pytest.approx(0.2)
-    assert dict(calls)["confirm"] == pytest.approx([0.49, 0.79])
+def test_an_unreached_target_exits_non_zero(monkeypatch, tmp_path, capsys):
+    synthetic(monkeypatch, lambda v: 3.0 + 1.19 * (v - 0.2) / 0.8)
+    for key, value in {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h",
+                       "SIGNOFF_NETLIST": "n"}.items():
+        monkeypatch.setenv(key, value)
+    assert bench.main(["pulse"]) == 1
+    output = capsys.readouterr()
+    assert "out of reach" in output.err
+    assert "vpp_mv" not in output.out
 
 
-def test_a_target_on_the_end_of_the_scan_is_reached(monkeypatch, tmp_path, capsys):
+def test_a_target_on_the_end_of_the_scan_is_reached(monkeypatch, tmp_path):
     synthetic(monkeypatch, lambda v: 3.0 + 1.2 * (v - 0.2) / 0.8)
     figures = bench.pulse_bench(synthetic_env(tmp_path))
-    assert figures["trim3_reached"] == 1
-    assert capsys.readouterr().err == ""
+    assert figures["trim3_vctrl_v"] == pytest.approx(1.0)
+    assert figures["trim3_fc_ghz"] == pytest.approx(4.2)
 
 
 # sweep figures
@@ -376,6 +379,46 @@ def test_short_waveform_fails(tmp_path):
     path.write_text(" time port\n" + "".join(f" {t:.12e} {np.sin(1e10 * t):.12e}\n" for t in time))
     with pytest.raises(SpectrumError, match="before the window's end"):
         bench.pulse_figures(path)
+
+
+# vpp by hand
+
+def write_lobes(path, first_sign):
+    """A port waveform of eight half-sine windows of 124 ps, +0.3 V and -0.2 V in turn, as wrdata writes it.
+
+    Each window is an even number of 1 ps samples long, so a sample falls on every crest.
+    """
+    time = np.arange(0.0, 5.2e-9 + 0.5e-12, 1e-12)
+    voltage = np.zeros_like(time)
+    start = bench.EDGE_MIDDLE + 50e-12
+    for k in range(8):
+        positive = (k % 2 == 0) == (first_sign > 0)
+        height = 0.3 if positive else -0.2
+        inside = (time >= start + k * 124e-12) & (time <= start + (k + 1) * 124e-12)
+        voltage[inside] = height * np.sin(np.pi * (time[inside] - start - k * 124e-12) / 124e-12)
+    path.write_text(" time port\n" + "".join(f" {t:.12e} {v:.12e}\n" for t, v in zip(time, voltage)))
+    return time, voltage
+
+
+@pytest.mark.parametrize("first_sign", [1, -1])
+def test_vpp_of_unequal_lobes_by_hand(tmp_path, first_sign):
+    # 0.3 V above and 0.2 V below zero: 500 mV from peak to peak, whichever lobe comes first
+    path = tmp_path / "port.txt"
+    time, voltage = write_lobes(path, first_sign)
+    assert voltage.max() == pytest.approx(0.3, abs=1e-6) and voltage.min() == pytest.approx(-0.2, abs=1e-6)
+    assert bench.pulse_figures(path)["vpp_mv"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_vpp_counts_only_the_window(tmp_path):
+    # a spike before the window opens is no part of the pulse
+    time = np.linspace(0.0, 5.2e-9, 5201)
+    voltage = np.where(time < 0.2e-9, 1.0, 0.0) + np.where((time > 2e-9) & (time < 2.1e-9), 0.1, 0.0)
+    assert bench.vpp_mv(time, voltage, bench.EDGE_MIDDLE) == pytest.approx(100.0)
+
+
+def test_vpp_of_too_few_samples_fails():
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.vpp_mv(np.array([0.0, 1e-8]), np.array([0.0, 0.1]), bench.EDGE_MIDDLE)
 
 
 # energy integral
@@ -637,7 +680,6 @@ def test_spectrum_on_the_standin_matches_the_sweep(standin):
 def test_pulse_on_the_standin(standin):
     figures = standin["pulse"].result()
     for k, target in enumerate(bench.TARGETS_GHZ, 1):
-        assert figures[f"trim{k}_reached"] == 1
         assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
     for name, pick in (("vpp_mv", min), ("bw3_mhz", min), ("psd_peak_dbm", min),
                        ("psd_uwb_dbm", max), ("psd_gps_dbm", max), ("energy_pj", max)):

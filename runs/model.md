@@ -1,10 +1,10 @@
 # Stage-delay model against ngspice
 
-`pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period, from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its three inner nodes. A stage's edge is integrated in time over a chain of two stages, with every node moved by I dt / C at a 2 ps step, so t_stage is the charge integral of C dV / I taken along the waveform. Each device takes the tables of its own finger width, which matters for the 0.15 um fingers of the control cell's mirrors. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. The input's gate-drain capacitance counts twice on x, because the input swings fully while x moves half its swing.
+`pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its three inner nodes. A stage's edge is integrated in time over a chain of two stages, with every node moved by I dt / C at a 2 ps step, so t_stage is the charge integral of C dV / I taken along the waveform. Each device takes the tables of its own finger width, which matters for the 0.15 um fingers of the control cell's mirrors. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. The input's gate-drain capacitance counts twice on x, because the input swings fully while x moves half its swing.
 
 ## Against the extracted line
 
-The table below was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, after `signoff run signoff/uwb_tx.toml` had run the bench vcdl on the extracted netlist of uwb_vcdl at the seven corners (the figures of runs/vcdl.md, from a clean clone of commit 9578292). For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The entries are the model's error on the falling-edge t_stage in percent, at the nine VCTRL points from 0.2 V to VDD - 0.2 V.
+The table below was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, after `signoff run signoff/uwb_tx.toml` had run the bench vcdl on the extracted netlist of uwb_vcdl at the seven corners (the figures of runs/vcdl.md). It was first made from a clean clone of commit 9578292, and made again from the logs of `signoff run signoff/uwb_tx.toml` under `make test` after the model's charge integral was repaired, with the same result, because that repair leaves the stage delay as it was. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The entries are the model's error on the falling-edge t_stage in percent, at the nine VCTRL points from 0.2 V to VDD - 0.2 V.
 
 | corner | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 | bias model (uA) | bias bench (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -24,12 +24,30 @@ Two earlier versions are worth recording. With the tables swept at the kit's pre
 
 ## Against the schematic, in the tests
 
-tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. At VCTRL = 0.2 V the model is within 10 % (291.1 ps against 269.8 ps, measured with the control cell's floor devices at 10 um, before they went to 7 um). At VCTRL = VDD - 0.2 V a 5 % case failed, with the model at 64.9 ps against 68.6 ps (5.3 % fast), and stays in the file as a listed miss.
+tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` and the bench's from `signoff sim signoff/uwb_tx.toml vcdl --corner tt_1v20_27 --schematic`, both at the present sizing.
 
-## Bias charge against a hand calculation
+| edge | VCTRL | model (ps) | bench (ps) | error | test |
+|---|---|---|---|---|---|
+| falling | 0.2 V | 249.6 | 236.6 | +5.5 % | within 10 %, passes |
+| falling | 1.0 V | 64.5 | 68.1 | -5.4 % | within 5 %, a listed miss |
+| rising | 0.2 V | 236.0 | 210.7 | +12.0 % | within 10 %, a listed miss |
+| rising | 1.0 V | 68.5 | 71.3 | -3.9 % | within 5 %, passes |
 
-The bias charge per 1 us period is the sum of the control cell's static branch currents (MC, MREFP, MCPY and MPI) times 1 us. tests/test_model.py compares the model's figure with that sum, taken from the branch currents of a direct ngspice .op at tt, at VCTRL = 0.2 V and 1.0 V, within 2 %, and both pass. At tt and VCTRL = 1.0 V the model gives 15.52 uA, so 15.5 pC per period, and the bench vcdl measures 15.50 uA on the extracted line.
+The bench's own figures are held against a second simulation in tests/test_bench.py, which measures the fourth stage alone from S3 to S4 on both edges at 0.2 V and 1.0 V, within 3 %.
+
+## Supply charge against ngspice
+
+The charge per 1 us period is the bias charge plus the switched charge. The bias charge is the control cell's supply current times the period. tests/test_model.py takes it from the model and compares it with the sum of the four static branch currents (MC, MREFP, MCPY and MPI) of a direct ngspice .op at tt, times 1 us, at VCTRL = 0.2 V and 1.0 V, within 2 %. Both pass. At 1.0 V the model gives 15.52 uA, and the bench vcdl measures 15.51 uA on the schematic (tests/test_bench.py holds the bench against the same branch sum within 2 %).
+
+The switched charge is eight times what the second stage of the model's chain draws from VDD on a falling and a rising edge. The integration runs until every node of both stages lies within 1 mV of its rail, because at slow edges most of the charge arrives after the output has crossed VDD / 2, and a stage that has not settled within 6 ns is an error. tests/test_model.py holds the figure against a second simulation, in which the eight stages have a supply of their own, the input buffer drives them and the control cell biases them at tt with the tap loads, and i(VDD) is integrated over one whole 1 us period by the bench's energy control lines. The limit is 10 %.
+
+| VCTRL | model (pC) | ngspice (pC) | error | test |
+|---|---|---|---|---|
+| 0.2 V | 0.339 | 0.358 | -5.3 % | passes |
+| 1.0 V | 0.288 | 0.327 | -12.0 % | a listed miss |
+
+The model's figures are from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` (the line "switched"), and ngspice's from the test's deck. Before the integration ran on to the settled nodes, it stopped when the output crossed VDD / 2, and the model gave 0.157 pC at 0.2 V. The miss at 1.0 V remains. We take it to come from the buffer's gate-drain capacitance between x and the output, which swing in opposite directions, so that the charge through it is twice what the model's capacitance to ground carries. This is not yet shown by a separate run.
 
 ## Evaluation speed
 
-`taskset -c 5 python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core. With the junction terms it measured 1,084 and 1,028 evaluations per second in two runs (1,279 before they were added), against a target of 10,000. This is a miss. The time loop runs until the slowest candidate has switched, and each step interpolates six devices, so a batch near VCTRL = 0.2 V costs most.
+`taskset -c 7 python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. The delay alone stops the integration when both outputs have crossed VDD / 2, and it measured 933 and 947 evaluations per second in two runs. With the supply charge the integration runs on until the nodes settle, and it measured 377 and 346 evaluations per second. The target is 10,000, so both are misses. Before the junction terms were added, the delay alone ran at 1,279 evaluations per second. The time loop runs until the slowest candidate has switched (or settled), and each step interpolates six devices, so a batch near VCTRL = 0.2 V costs most.

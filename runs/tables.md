@@ -31,9 +31,11 @@ The VDD of the corner sets the voltage range, so the tables differ in size.
 
 | corners | VDD | shape (VGS, VDS, VSB, L) | points | bytes per table |
 |---|---|---|---|---|
-| ss_1v10_m40, ss_1v10_80 | 1.1 V | 49 x 49 x 4 x 17 | 163,268 | 4,577,542 |
-| tt_1v20_27, sf_1v20_27, fs_1v20_27 | 1.2 V | 53 x 53 x 4 x 17 | 191,012 | 5,354,434 |
-| ff_1v30_m40, ff_1v30_80 | 1.3 V | 57 x 57 x 4 x 17 | 220,932 | 6,192,262 |
+| ss_1v10_m40, ss_1v10_80 | 1.1 V | 49 x 49 x 4 x 17 | 163,268 | 5,231,112 and 5,231,108 |
+| tt_1v20_27, sf_1v20_27, fs_1v20_27 | 1.2 V | 53 x 53 x 4 x 17 | 191,012 | 6,118,980 |
+| ff_1v30_m40, ff_1v30_80 | 1.3 V | 57 x 57 x 4 x 17 | 220,932 | 7,076,488 and 7,076,484 |
+
+The byte counts are the sizes of the files that `python3 -m pyrite_sizer.cli tables` wrote, read with `ls -l build/tables`. A table stores its corner's name, so the two corners whose names hold m40 take 4 bytes more. The 112 files of the full sweep add up to 687,554,112 bytes.
 
 The lengths between 0.13 and 0.5 um are close together because the NMOS threshold changes fastest with L there, and the current near threshold follows it exponentially.
 
@@ -41,7 +43,7 @@ A lookup interpolates linearly in VGS, VDS, VSB and log L, on the logarithm of e
 
 ## Sweep time and size
 
-Each ngspice run covers one device, corner, finger width, pre_layout setting and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 448 runs. A sweep at the 1 um width alone (56 runs, 14 tables, 2,682,872 points, 75,205,804 bytes) took 44.1 s with `--jobs 8` while the 8 cores were shared with other work (load average 2.4). The whole sweep was timed with `time` on six of the cores, as below, while the other two ran a CI job.
+Each ngspice run covers one device, corner, finger width, pre_layout setting and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 448 runs. A sweep at the 1 um width alone, `python3 -m pyrite_sizer.cli tables --widths 1 --pre-layout 1 --jobs 8` (56 runs, 14 tables, 2,682,872 points, 85,944,264 bytes), took 51.3 s while the 8 cores were shared with other ngspice work (load average 3.8 before and 6.2 after). The whole sweep was timed with `time` on six of the cores, as below, while the other two ran a CI job.
 
 ```
 taskset -c 2-7 python3 -m pyrite_sizer.cli tables --jobs 6
