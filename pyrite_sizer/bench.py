@@ -20,12 +20,19 @@ VCTRL_POINTS = 9
 STOP_NS = 11.0
 STEP_LIMIT_PS = 10
 
+# the line clocked as the loop's replica is, at the VCTRL where fc is about 3.6 GHz (0.98 / (2 t_stage))
+CLOCKED_FREF_HZ = 0.9e9
+CLOCKED_EDGES = 12
+CLOCKED_EDGE_PS = 50
+CLOCKED_START_PS = 500
+TRIM_T_STAGE_PS = 0.98 / (2 * 3.6e9) * 1e12
+
 
 def sweep_points(vdd, count=VCTRL_POINTS):
     return np.linspace(0.2, vdd - 0.2, count)
 
 
-def tap_loads(load, supply="vddl"):
+def tap_loads(load, supply="vtap"):
     lines = []
     for k in range(9):
         lines.append(f"XLP{k} tl{k} S{k} {supply} {supply} sg13_lv_pmos w={load['wp']}u l={load['l']}u ng=1 m=1")
@@ -34,37 +41,63 @@ def tap_loads(load, supply="vddl"):
     return "\n".join(lines)
 
 
+def line_deck(header, netlist, vdd, design, title, clock, control):
+    """The line on its own supply VDDL, every tap loaded by a tap driver's input on a supply apart."""
+    taps = " ".join(f"S{k}" for k in range(9))
+    return f"""* delay line: {title}
+.include {header}
+.include {netlist}
+
+VDDL VDDL 0 {vdd}
+VTAP vtap 0 {vdd}
+VCTRL VCTRL 0 0.2
+VCLK CLK 0 {clock}
+XDUT CLK VCTRL {taps} VBN VBP VDDL 0 uwb_vcdl
+{tap_loads(design['tap_load'])}
+
+.control
+set num_threads=1
+set noaskquit
+{control}
+.endc
+.end
+"""
+
+
 def vcdl_deck(header, netlist, vdd, design):
     """t_stage of both clock edges at the nine VCTRL points, and the static bias current."""
-    taps = " ".join(f"S{k}" for k in range(9))
     points = sweep_points(vdd)
     half = vdd / 2
     measures = []
     for edge, word in (("fall", "FALL"), ("rise", "RISE")):
         for k in (0, 8):
             measures.append(f"meas tran t{edge}{k} WHEN v(S{k})={half:.4f} {word}=1")
-    return f"""* delay line: stage delay against VCTRL
-.include {header}
-.include {netlist}
+    control = "\n".join([
+        f"alter VCTRL dc = {points[-1]:.4f}",
+        "op",
+        "let bias = -i(VDDL) * 1e6",
+        'echo "RESULT i_bias_ua = $&bias"',
+        sweep_blocks(points, measures),
+    ])
+    return line_deck(header, netlist, vdd, design, "stage delay against VCTRL",
+                     f"PULSE({vdd} 0 0.5n 1n 1n 5n 1u)", control)
 
-VDD VDD 0 {vdd}
-VDDL vddl 0 {vdd}
-VCTRL VCTRL 0 0.2
-VCLK CLK 0 PULSE({vdd} 0 0.5n 1n 1n 5n 1u)
-XDUT CLK VCTRL {taps} VDD 0 uwb_vcdl
-{tap_loads(design['tap_load'])}
 
-.control
-set num_threads=1
-set noaskquit
-alter VCTRL dc = {points[-1]:.4f}
-op
-let bias = -i(VDD) * 1e6
-echo "RESULT i_bias_ua = $&bias"
-{sweep_blocks(points, measures)}
-.endc
-.end
-"""
+def clocked_deck(header, netlist, vdd, design, vctrl):
+    """The line clocked at FREF, t_stage of each of its first falling edges."""
+    period = 1 / CLOCKED_FREF_HZ
+    edge = CLOCKED_EDGE_PS * 1e-12
+    clock = (f"PULSE({vdd} 0 {CLOCKED_START_PS}p {CLOCKED_EDGE_PS}p {CLOCKED_EDGE_PS}p "
+             f"{(period / 2 - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
+    stop = CLOCKED_START_PS * 1e-12 + (CLOCKED_EDGES + 1) * period + 1.5e-9
+    half = vdd / 2
+    lines = [f"alter VCTRL dc = {vctrl:.6f}", f"tran 1p {stop * 1e9:.4f}n 0 {STEP_LIMIT_PS}p"]
+    for n in range(1, CLOCKED_EDGES + 1):
+        lines.append(f"meas tran a{n} WHEN v(S0)={half:.4f} FALL={n}")
+        lines.append(f"meas tran b{n} WHEN v(S8)={half:.4f} FALL={n}")
+        lines.append(f"let ts{n} = (b{n} - a{n}) / 8 * 1e12")
+        lines.append(f'echo "RESULT t_stage_edge_{n} = $&ts{n}"')
+    return line_deck(header, netlist, vdd, design, f"clocked at {CLOCKED_FREF_HZ / 1e9:g} GHz", clock, "\n".join(lines))
 
 
 def sweep_blocks(points, measures):
@@ -87,8 +120,42 @@ def vcdl(env, design_path="designs/uwb_tx.toml"):
     deck = vcdl_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, design)
     output = ngspice.run(deck, folder, "vcdl.sp")
     names = ["i_bias_ua"] + [f"t_stage_{e}_{k}" for e in ("fall", "rise") for k in range(1, VCTRL_POINTS + 1)]
-    found = ngspice.results(output, names)
-    return vcdl_figures(found)
+    figures = vcdl_figures(ngspice.results(output, names))
+
+    # the line clocked at FREF, at the VCTRL of the 3.6 GHz trim
+    falling = [figures[f"t_stage_{k}_ps"] for k in range(1, VCTRL_POINTS + 1)]
+    vctrl = trim_vctrl(sweep_points(vdd), falling, TRIM_T_STAGE_PS)
+    deck = clocked_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, design, vctrl)
+    output = ngspice.run(deck, folder, "clocked.sp")
+    found = ngspice.results(output, [f"t_stage_edge_{n}" for n in range(1, CLOCKED_EDGES + 1)])
+    figures.update(clocked_figures([found[f"t_stage_edge_{n}"] for n in range(1, CLOCKED_EDGES + 1)], vctrl))
+    return figures
+
+
+def trim_vctrl(vctrl, t_stage, target):
+    """VCTRL at which the falling t_stage, which falls as VCTRL rises, equals the target, linear between points."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    t_stage = np.asarray(t_stage, dtype=float)
+    if vctrl.size < 2 or vctrl.shape != t_stage.shape or not np.all(np.isfinite(t_stage)):
+        raise BenchError(f"{vctrl.size} VCTRL points and t_stage {list(t_stage)} do not make a sweep")
+    for k in range(vctrl.size - 1):
+        if t_stage[k] >= target >= t_stage[k + 1] and t_stage[k] != t_stage[k + 1]:
+            share = (t_stage[k] - target) / (t_stage[k] - t_stage[k + 1])
+            return float(vctrl[k] + share * (vctrl[k + 1] - vctrl[k]))
+    raise BenchError(f"t_stage = {target:.4g} ps lies outside the sweep's {t_stage.min():.4g} to {t_stage.max():.4g} ps")
+
+
+def clocked_figures(t_stage, vctrl):
+    """t_stage of the first and last clocked edge and the change between them in percent, as a magnitude."""
+    t_stage = [float(value) for value in t_stage]
+    if len(t_stage) < 2 or not all(math.isfinite(value) and value > 0 for value in t_stage):
+        raise BenchError(f"clocked t_stage must be positive at two edges or more: {t_stage}")
+    return {
+        "clocked_vctrl_v": vctrl,
+        "t_stage_first_ps": t_stage[0],
+        "t_stage_last_ps": t_stage[-1],
+        "t_stage_drift_pct": abs(t_stage[-1] - t_stage[0]) / t_stage[0] * 100,
+    }
 
 
 def vcdl_figures(found):
@@ -123,10 +190,11 @@ ENERGY_RELTOL = 1e-4
 ENERGY_TRTOL = 1
 LOAD_OHM = 50
 LEG_CAP_FF = 150
+BOND_NH = 1
+BOND_OHM = 0.1
 VCTRL_MARGIN = 0.2
 
 SCAN_POINTS = 5
-SCAN_TOP = 0.8
 TARGETS_GHZ = (3.6, 3.9, 4.2)
 FC_TOLERANCE_GHZ = 0.02
 
@@ -134,9 +202,9 @@ FC_TOLERANCE_GHZ = 0.02
 TIME_TOLERANCE = 1e-15
 
 EXTRACTED = re.compile(r"^(Rw|Cw)\S*\s", re.M)
-PULSE_FIGURES = ("fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
+PULSE_FIGURES = ("sub_pulses", "fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
 WORST = {
-    "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,
+    "sub_pulses": min, "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,
     "psd_uwb_dbm": max, "psd_gps_dbm": max, "energy_pj": max,
 }
 
@@ -160,19 +228,30 @@ def clock_source(vdd, falling=True, period=PERIOD):
 
 
 def tx_deck(header, netlist, vdd, title, saves, blocks, clock=None):
-    """A deck of the transmitter on its port load, with control blocks that alter VCTRL and run."""
+    """A deck of the transmitter on its port load, with control blocks that alter VCTRL and run.
+
+    VDD, VDDL and the VSS return each pass a bond-wire model, which belongs to the bench, and the
+    supply currents are those of the sources outside it.
+    """
     clock = clock or clock_source(vdd)
     return f"""* transmitter: {title}
 .include {header}
 .include {netlist}
 
-VDD VDD 0 {vdd}
+VDD vdd_source 0 {vdd}
+LVDD vdd_source vdd_wire {BOND_NH}n
+RVDD vdd_wire VDD {BOND_OHM}
+VDDL vddl_source 0 {vdd}
+LVDDL vddl_source vddl_wire {BOND_NH}n
+RVDDL vddl_wire VDDL {BOND_OHM}
+LVSS VSS vss_wire {BOND_NH}n
+RVSS vss_wire 0 {BOND_OHM}
 VCTRL VCTRL 0 {VCTRL_MARGIN}
 VCLK CLK 0 {clock}
-XDUT CLK VCTRL OUTP OUTN VDD 0 uwb_tx
+XDUT CLK VCTRL OUTP OUTN VBN VBP VDDL VDD VSS uwb_tx
 RLOAD OUTP OUTN {LOAD_OHM}
-CLOADP OUTP 0 {LEG_CAP_FF}f
-CLOADN OUTN 0 {LEG_CAP_FF}f
+CLOADP OUTP VSS {LEG_CAP_FF}f
+CLOADN OUTN VSS {LEG_CAP_FF}f
 
 .control
 set num_threads=1
@@ -196,18 +275,22 @@ def pulse_block(vctrl, name, step_limit_ps=SHORT_STEP_LIMIT_PS):
     ])
 
 
-def energy_control(name, period=PERIOD, step_limit=PERIOD_STEP_LIMIT_NS * 1e-9):
-    """Control lines that run one whole clock period and write the current drawn from VDD.
+SUPPLIES = ("VDD", "VDDL")
+
+
+def energy_control(name, period=PERIOD, step_limit=PERIOD_STEP_LIMIT_NS * 1e-9, supplies=SUPPLIES):
+    """Control lines that run one whole clock period and write the current drawn from each supply source.
 
     At the default tolerances a 1 ns step limit lets the step grow through the clock edges and
     the supply charge came out 0.6 % to 7 % off a 2 ps run; the tighter truncation-error control
     below holds it within 0.02 %.
     """
+    lets = [f"let {supply.lower()}_current = -i({supply})" for supply in supplies]
     return "\n".join([
         f"option reltol={ENERGY_RELTOL:g} trtol={ENERGY_TRTOL:g}",
         f"tran 1p {period * 1e9:g}n 0 {step_limit * 1e12:g}p",
-        "let supply = -i(VDD)",
-        f"wrdata {name} supply",
+        *lets,
+        f"wrdata {name} " + " ".join(f"{supply.lower()}_current" for supply in supplies),
         "destroy all",
     ])
 
@@ -236,9 +319,10 @@ def simulate_energies(env, vdd, points, folder, label="period"):
     folder = Path(folder)
     names = fresh_names(folder, label, len(points))
     blocks = "\n".join(f"alter VCTRL dc = {vctrl:.6f}\n{energy_control(name)}" for vctrl, name in zip(points, names))
-    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} energy", "i(VDD)", blocks)
+    saves = " ".join(f"i({supply})" for supply in SUPPLIES)
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} energy", saves, blocks)
     ngspice.run(deck, folder, f"{label}.sp")
-    return [period_energy(folder / name, vdd) for name in names]
+    return [period_energy(folder / name, {supply: vdd for supply in SUPPLIES}) for name in names]
 
 
 # figures of one run
@@ -262,7 +346,7 @@ def vpp_mv(time, voltage, t_fall):
 
 
 def supply_energy(time, current, vdd, start=0.0, stop=PERIOD, source="supply current"):
-    """VDD times the charge drawn from VDD between start and stop, in J, by the trapezoidal rule."""
+    """vdd times the charge drawn between start and stop, in J, by the trapezoidal rule."""
     time, current = spectrum.check_waveform(time, current, source)
     if time[0] > start + TIME_TOLERANCE or time[-1] < stop - TIME_TOLERANCE:
         raise BenchError(f"{source}: data run from {time[0]:.9g} to {time[-1]:.9g} s, "
@@ -272,9 +356,18 @@ def supply_energy(time, current, vdd, start=0.0, stop=PERIOD, source="supply cur
     return vdd * float(np.trapezoid(np.interp(times, time, current), times))
 
 
-def period_energy(path, vdd):
-    time, current = spectrum.read_waveform(path, "supply")
-    return supply_energy(time, current, vdd, source=str(path)) * 1e12
+def period_energy(path, voltages):
+    """Energy in pJ over the whole period: each supply's voltage times the charge drawn from it, summed.
+
+    voltages maps each supply source's name to its voltage; the file holds a column NAME_current for each.
+    """
+    if not voltages:
+        raise BenchError("no supply to take the energy of")
+    total = 0.0
+    for supply, voltage in voltages.items():
+        time, current = spectrum.read_waveform(path, f"{supply.lower()}_current")
+        total += supply_energy(time, current, voltage, source=f"{path} ({supply})")
+    return total * 1e12
 
 
 # design values
@@ -345,23 +438,30 @@ def rising(values):
     return float(all(b > a for a, b in zip(values, values[1:])))
 
 
-def sweep_figures(simulated, predicted):
+def sweep_figures(simulated, predicted, counts):
+    """Figures of the sweep from the simulated and predicted fc and the sub-pulses at each point."""
     simulated = [float(value) for value in simulated]
     predicted = [float(value) for value in predicted]
-    if len(simulated) < 2 or len(simulated) != len(predicted):
-        raise BenchError(f"{len(simulated)} simulated and {len(predicted)} predicted points do not make a sweep")
+    counts = [float(value) for value in counts]
+    if len(simulated) < 2 or not len(simulated) == len(predicted) == len(counts):
+        raise BenchError(f"{len(simulated)} simulated and {len(predicted)} predicted points and {len(counts)} "
+                         "sub-pulse counts do not make a sweep")
     if not all(math.isfinite(value) and value > 0 for value in simulated + predicted):
         raise BenchError(f"fc must be positive: simulated {simulated}, predicted {predicted}")
+    if not all(math.isfinite(value) and value >= 1 for value in counts):
+        raise BenchError(f"sub-pulse counts must be whole numbers from 1: {counts}")
     errors = [abs(p - s) / s * 100 for s, p in zip(simulated, predicted)]
     figures = {
+        "sub_pulses": min(counts),
         "fc_low_ghz": simulated[0],
         "fc_high_ghz": simulated[-1],
         "monotonic": rising(simulated),
         "fc_model_error_pct": max(errors),
     }
-    for k, (s, p) in enumerate(zip(simulated, predicted), 1):
+    for k, (s, p, count) in enumerate(zip(simulated, predicted, counts), 1):
         figures[f"fc_{k}_ghz"] = s
         figures[f"fc_model_{k}_ghz"] = p
+        figures[f"sub_pulses_{k}"] = count
     return figures
 
 
@@ -377,7 +477,8 @@ def run_sweep(env, design, tables_folder=TABLES):
     predicted = model_fc_sweep(env, design, vdd, points, tables_folder)
 
     found = simulate_pulses(env, vdd, points, Path(env["SIGNOFF_DIR"]) / "sweep", "sweep", SCAN_STEP_LIMIT_PS)
-    return sweep_figures([figures["fc_ghz"] for figures in found], predicted)
+    return sweep_figures([figures["fc_ghz"] for figures in found], predicted,
+                         [figures["sub_pulses"] for figures in found])
 
 
 # spectrum
@@ -390,7 +491,7 @@ def spectrum_bench(env, design_path=DESIGN):
 def run_spectrum(env, vctrl):
     vdd = supply_voltage(env)
     found = simulate_pulses(env, vdd, [vctrl], Path(env["SIGNOFF_DIR"]) / "spectrum", "spectrum")[0]
-    figures = {name: found[name] for name in ("fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz")}
+    figures = {name: found[name] for name in ("sub_pulses", "fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz")}
     figures["vctrl_v"] = vctrl
     return figures
 
@@ -437,7 +538,7 @@ def secant_vctrl(known, target, low, high):
 
 
 def worst_of(trims):
-    """The worst of the trims' figures: the least vpp, bw3 and PSD peak, the greatest PSDs and energy."""
+    """The worst of the trims' figures: the least sub-pulses, vpp, bw3 and PSD peak, the greatest PSDs and energy."""
     if not trims:
         raise BenchError("no trims to judge")
     worst = {}
@@ -454,9 +555,8 @@ def pulse_bench(env):
     folder = Path(env["SIGNOFF_DIR"])
     low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
 
-    # scan; the trims lie below SCAN_TOP at every corner, and above it the fast corners run the line so
-    # fast that the bridge loses windows, which would void the scan
-    points = np.linspace(low, min(high, SCAN_TOP), SCAN_POINTS)
+    # scan over the whole control range
+    points = np.linspace(low, high, SCAN_POINTS)
     scan = simulate_pulses(env, vdd, points, folder / "scan", "scan", SCAN_STEP_LIMIT_PS)
     scan_fc = [figures["fc_ghz"] for figures in scan]
 
@@ -489,11 +589,13 @@ def pulse_bench(env):
     for trim, energy in zip(trims, energies):
         trim["figures"] = dict(trim["figures"], energy_pj=energy)
 
-    return trim_figures(trims)
+    return trim_figures(trims, [figures["sub_pulses"] for figures in scan])
 
 
-def trim_figures(trims):
+def trim_figures(trims, scan_counts=()):
+    """The worst figures of the trims; sub_pulses is the least of every trim and scan point."""
     figures = worst_of([trim["figures"] for trim in trims])
+    figures["sub_pulses"] = min([figures["sub_pulses"], *scan_counts])
     for k, trim in enumerate(trims, 1):
         figures[f"trim{k}_vctrl_v"] = trim["vctrl"]
         figures[f"trim{k}_fc_ghz"] = trim["figures"]["fc_ghz"]

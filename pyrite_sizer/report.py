@@ -63,7 +63,8 @@ def vcdl_rows(runs=RUNS, limits=LIMITS):
     for name, vdd in corners(limits):
         figures = read_figures(Path(runs) / name / "command.log")
         needed = [f"t_stage_{k}_ps" for k in range(1, VCTRL_POINTS + 1)] + [
-            "t_stage_rise_1_ps", f"t_stage_rise_{VCTRL_POINTS}_ps", "falling_steps", "i_bias_ua"]
+            "t_stage_rise_1_ps", f"t_stage_rise_{VCTRL_POINTS}_ps", "falling_steps", "i_bias_ua",
+            "clocked_vctrl_v", "t_stage_first_ps", "t_stage_last_ps", "t_stage_drift_pct"]
         missing = [key for key in needed if key not in figures]
         if missing:
             raise ReportError(f"{runs}/{name}: figures missing: {', '.join(missing)}")
@@ -79,6 +80,11 @@ def slowest_low(rows):
 def slowest_high(rows):
     """The corner whose t_stage at VCTRL = VDD - 0.2 V is greatest, the one that binds t_stage_high."""
     return max(rows, key=lambda row: row[2][f"t_stage_{VCTRL_POINTS}_ps"])
+
+
+def greatest_drift(rows):
+    """The corner whose clocked t_stage changes most from the first edge to the last."""
+    return max(rows, key=lambda row: row[2]["t_stage_drift_pct"])
 
 
 def vcdl_markdown(rows, command, targets):
@@ -118,6 +124,18 @@ def vcdl_markdown(rows, command, targets):
     for name, vdd, figures in rows:
         lines.append(f"| {name} | {figures['t_stage_rise_1_ps']:.1f} | {figures[f't_stage_rise_{last}_ps']:.1f} | "
                      f"{figures['i_bias_ua']:.2f} |")
+    lines += [
+        "",
+        "The line clocked at 0.9 GHz, as the loop's replica is, at the VCTRL where 0.98 / (2 t_stage) is 3.6 GHz "
+        "on the sweep above. The change is that of the falling-edge t_stage from the 1st to the 12th edge:",
+        "",
+        "| corner | VCTRL (V) | 1st edge (ps) | 12th edge (ps) | change (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for name, vdd, figures in rows:
+        lines.append(f"| {name} | {figures['clocked_vctrl_v']:.4f} | {figures['t_stage_first_ps']:.1f} | "
+                     f"{figures['t_stage_last_ps']:.1f} | {figures['t_stage_drift_pct']:.2f} |")
+    drift = greatest_drift(rows)
     low, high = slowest_low(rows), slowest_high(rows)
     low_value, high_value = low[2]["t_stage_1_ps"], high[2][f"t_stage_{last}_ps"]
     falls = all(figures["falling_steps"] == 1 for _, _, figures in rows)
@@ -127,7 +145,8 @@ def vcdl_markdown(rows, command, targets):
         f"{'met' if low_value >= low_min else 'missed'}). "
         f"Greatest t_stage at VDD - 0.2 V: {high_value:.1f} ps at {high[0]} (target at most {high_max:g} ps, "
         f"{'met' if high_value <= high_max else 'missed'}). "
-        f"t_stage falls at every step at {'every corner' if falls else 'some corners only'}.",
+        f"t_stage falls at every step at {'every corner' if falls else 'some corners only'}. "
+        f"The clocked line changes most at {drift[0]}, by {drift[2]['t_stage_drift_pct']:.2f} %.",
         "",
     ]
     return "\n".join(lines)
@@ -213,7 +232,7 @@ def schematic_markdown(values, rows, command):
     return "\n".join(lines)
 
 
-SWEEP_FIGURES = ("fc_low_ghz", "fc_high_ghz", "monotonic", "fc_model_error_pct")
+SWEEP_FIGURES = ("fc_low_ghz", "fc_high_ghz", "monotonic", "sub_pulses", "fc_model_error_pct")
 
 
 def sweep_lines(runs, limits=LIMITS):

@@ -4,6 +4,7 @@ The port voltage v(OUTP) - v(OUTN) is resampled onto a 1 ps grid over a 4 ns win
 0.5 ns before the falling clock edge, tapered by a Tukey window and zero-padded to 2^16 points.
 The one-sided energy spectral density into 50 ohm, times the pulse rate, gives the average PSD in
 dBm/MHz, from which we take the band maxima, the peak, fc (midpoint of the -10 dB edges) and bw3.
+The sub-pulses are counted on the same window, and a pulse that lost one is measured all the same.
 """
 import math
 from dataclasses import dataclass
@@ -25,7 +26,6 @@ PRF = 1e6
 TAPER = 0.2
 TAPER_LIMIT = 0.01
 
-SUB_PULSES = 8
 LOBE_THRESHOLD = 0.2
 
 UWB_BAND = (3.1e9, 10.6e9)
@@ -350,7 +350,7 @@ def bandwidth_3db(freq, psd):
     return high - low
 
 
-# sub-pulses
+# sub-pulses, eight in a whole pulse
 
 def count_lobes(voltage, threshold=LOBE_THRESHOLD):
     """Alternating-sign excursions of the voltage beyond threshold times its peak magnitude."""
@@ -362,15 +362,6 @@ def count_lobes(voltage, threshold=LOBE_THRESHOLD):
         raise SpectrumError("no pulse in the window: the port voltage is zero throughout")
     signs = np.sign(voltage[np.abs(voltage) > threshold * magnitude])
     return 1 + int(np.count_nonzero(np.diff(signs)))
-
-
-def check_sub_pulses(voltage, designed=SUB_PULSES, source="waveform"):
-    count = count_lobes(voltage)
-    if count < designed:
-        raise SpectrumError(
-            f"{source}: {count} sub-pulses above {LOBE_THRESHOLD:.0%} of the peak, fewer than the "
-            f"{designed} designed, so a window is lost")
-    return count
 
 
 # energy
@@ -390,12 +381,12 @@ def pulse_energy(time, voltage, start=None, stop=None, load=LOAD, source="wavefo
 
 # figures
 
-def summary(time, voltage, t_fall, prf=PRF, sub_pulses=SUB_PULSES, source="waveform"):
-    """The bench figures of one pulse; a lost sub-pulse or a cut pulse raises SpectrumError."""
+def summary(time, voltage, t_fall, prf=PRF, source="waveform"):
+    """The bench figures of one pulse, a broken one too; a waveform that the window cuts raises SpectrumError."""
     result = spectrum(time, voltage, t_fall, prf, source)
-    check_sub_pulses(result.voltage, sub_pulses, source)
     start, stop = window_bounds(t_fall)
     return {
+        "sub_pulses": float(count_lobes(result.voltage)),
         "fc_ghz": centre_frequency(result.freq, result.psd) / 1e9,
         "bw3_mhz": bandwidth_3db(result.freq, result.psd) / 1e6,
         "psd_peak_dbm": peak(result.freq, result.psd)[0],

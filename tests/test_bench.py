@@ -65,6 +65,52 @@ def test_sweep_points():
     assert points[-1] == pytest.approx(0.9)
 
 
+# the clocked line
+
+def test_trim_vctrl_by_hand():
+    # 150 ps at 0.3 V and 130 ps at 0.4 V put 136.1 ps at 0.3 + 0.1 x 13.9 / 20 V
+    vctrl = bench.trim_vctrl([0.2, 0.3, 0.4, 0.5], [180.0, 150.0, 130.0, 110.0], 136.1)
+    assert vctrl == pytest.approx(0.3 + 0.1 * 13.9 / 20)
+
+
+@pytest.mark.parametrize("target, fails", [(180.0, False), (180.001, True), (110.0, False), (109.999, True)])
+def test_trim_vctrl_at_the_ends(target, fails):
+    points, t_stage = [0.2, 0.3, 0.4, 0.5], [180.0, 150.0, 130.0, 110.0]
+    if fails:
+        with pytest.raises(bench.BenchError, match="outside"):
+            bench.trim_vctrl(points, t_stage, target)
+    else:
+        assert bench.trim_vctrl(points, t_stage, target) in (0.2, 0.5)
+
+
+@pytest.mark.parametrize("t_stage", [[180.0, 150.0, 130.0], [180.0, float("nan"), 130.0, 110.0]])
+def test_trim_vctrl_of_a_garbled_sweep_fails(t_stage):
+    with pytest.raises(bench.BenchError):
+        bench.trim_vctrl([0.2, 0.3, 0.4, 0.5], t_stage, 140.0)
+
+
+@pytest.mark.parametrize("first, last", [(100.0, 101.0), (101.0, 100.0)])
+def test_drift_is_a_magnitude_in_both_directions(first, last):
+    figures = bench.clocked_figures([first] + [100.5] * 10 + [last], 0.4)
+    assert figures["t_stage_drift_pct"] == pytest.approx(abs(last - first) / first * 100)
+    assert figures["t_stage_first_ps"] == first and figures["t_stage_last_ps"] == last
+    assert figures["clocked_vctrl_v"] == 0.4
+
+
+@pytest.mark.parametrize("t_stage", [[100.0], [100.0, 0.0], [100.0, float("nan")], [-5.0, 100.0]])
+def test_garbled_clocked_run_fails(t_stage):
+    with pytest.raises(bench.BenchError):
+        bench.clocked_figures(t_stage, 0.4)
+
+
+def test_clocked_deck_runs_twelve_edges_at_0_9_ghz():
+    deck = bench.clocked_deck("h.spice", "n.spice", 1.2, load_design("designs/uwb_tx.toml"), 0.45)
+    assert "VCLK CLK 0 PULSE(1.2 0 500p 50p 50p 505.556p 1111.111p)" in deck
+    assert "meas tran b12 WHEN v(S8)=0.6000 FALL=12" in deck
+    assert "meas tran b13" not in deck
+    assert "alter VCTRL dc = 0.450000" in deck
+
+
 # result lines
 
 def test_results_parse():
@@ -134,11 +180,11 @@ def one_stage_deck(vdd, vctrl):
 .lib {corner_lib()} mos_tt
 .temp 27
 .include {CELLS}
-VDD VDD 0 {vdd}
-VDDL vddl 0 {vdd}
+VDDL VDDL 0 {vdd}
+VTAP vtap 0 {vdd}
 VCTRL VCTRL 0 {vctrl}
 VCLK CLK 0 PULSE({vdd} 0 0.5n 1n 1n 5n 1u)
-XDUT CLK VCTRL S0 S1 S2 S3 S4 S5 S6 S7 S8 VDD 0 uwb_vcdl
+XDUT CLK VCTRL S0 S1 S2 S3 S4 S5 S6 S7 S8 VBN VBP VDDL 0 uwb_vcdl
 {bench.tap_loads(load_design("designs/uwb_tx.toml")["tap_load"])}
 .control
 set num_threads=1

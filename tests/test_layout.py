@@ -12,7 +12,7 @@ from pyrite_sizer.netlist import load_design, render_design
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "uwb_tx.toml"
 SCHEMATIC = ROOT / "cells" / "uwb_vcdl.spice"
-PORTS = {"CLK", "VCTRL", "VDD", "VSS", *(f"S{k}" for k in range(9))}
+PORTS = {"CLK", "VCTRL", "VBN", "VBP", "VDDL", "VSS", *(f"S{k}" for k in range(9))}
 
 
 @pytest.fixture(scope="module")

@@ -50,7 +50,7 @@ def stages_deck(vdd, vctrl, design):
 .include {CELLS}
 VDD VDD 0 {vdd}
 VDDC VDDC 0 {vdd}
-VDDL vddl 0 {vdd}
+VTAP vtap 0 {vdd}
 VCTRL VCTRL 0 {vctrl}
 VCLK CLK 0 {bench.clock_source(vdd)}
 XIB CLK S0 VDDC 0 uwb_inbuf
@@ -61,7 +61,7 @@ XCTL VCTRL VBN VBP VDDC 0 uwb_ctrl
 set num_threads=1
 set wr_vecnames
 set numdgt=12
-{bench.energy_control("supply.txt")}
+{bench.energy_control("supply.txt", supplies=("VDD",))}
 .endc
 .end
 """
@@ -74,7 +74,7 @@ set numdgt=12
 def test_switched_charge_against_ngspice(tt_tables, design, tmp_path, vctrl):
     # the stages' own supply over one whole 1 us period: both clock edges, and leakage of a few fC
     ngspice.run(stages_deck(TT.vdd, vctrl, design), tmp_path, "stages.sp")
-    time, current = spectrum.read_waveform(tmp_path / "supply.txt", "supply")
+    time, current = spectrum.read_waveform(tmp_path / "supply.txt", "vdd_current")
     simulated_pc = bench.supply_energy(time, current, 1.0) * 1e12
     found = model.line(tt_tables, design, TT.vdd, np.array([vctrl]))
     assert float(found.switched_charge[0]) * 1e12 == pytest.approx(simulated_pc, rel=0.10)

@@ -14,9 +14,11 @@ vdd = 1.3
 """
 
 
-def figures(low, high, steps=1):
+def figures(low, high, steps=1, drift=0.5):
     values = {f"t_stage_{k}_ps": low - (low - high) * (k - 1) / 8 for k in range(1, 10)}
-    values.update({"t_stage_rise_1_ps": low, "t_stage_rise_9_ps": high, "falling_steps": steps, "i_bias_ua": 9.5})
+    values.update({"t_stage_rise_1_ps": low, "t_stage_rise_9_ps": high, "falling_steps": steps, "i_bias_ua": 9.5,
+                   "clocked_vctrl_v": 0.44, "t_stage_first_ps": 136.0, "t_stage_last_ps": 136.0 * (1 + drift / 100),
+                   "t_stage_drift_pct": drift})
     return values
 
 
@@ -161,14 +163,14 @@ def write_sweep(tmp_path, logs):
     return tmp_path / "sweep", limits
 
 
-FULL_SWEEP = "fc_low_ghz = 2.1\nfc_high_ghz = 7.0\nmonotonic = 1\nfc_model_error_pct = 7.1\n"
+FULL_SWEEP = "fc_low_ghz = 2.1\nfc_high_ghz = 7.0\nmonotonic = 1\nsub_pulses = 7\nfc_model_error_pct = 7.1\n"
 
 
 def test_sweep_lines_show_a_stopped_corner(tmp_path):
-    runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP, "fast": "bench sweep: x.txt: a window is lost\n"})
+    runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP, "fast": "bench sweep: x.txt: data end at 2 ns\n"})
     lines = report.sweep_lines(runs, limits)
-    assert "| slow | 2.1 | 7 | 1 | 7.1 |" in lines
-    assert any(line.startswith("| fast | stopped: a window is lost") for line in lines)
+    assert "| slow | 2.1 | 7 | 1 | 7 | 7.1 |" in lines
+    assert any(line.startswith("| fast | stopped: data end at 2 ns") for line in lines)
 
 
 def test_sweep_log_without_figures_or_reason_fails(tmp_path):
@@ -181,3 +183,12 @@ def test_sweep_corner_without_a_run_fails(tmp_path):
     runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP})
     with pytest.raises(report.ReportError, match="fast"):
         report.sweep_lines(runs, limits)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_greatest_drift_in_both_orders(tmp_path, order):
+    given = {"slow": figures(200, 110, drift=0.4), "fast": figures(150, 60, drift=0.9)}
+    runs, limits = write_runs(tmp_path, {name: given[name] for name in order})
+    text = report.vcdl_markdown(report.vcdl_rows(runs, limits), "signoff run x", (139, 116.5))
+    assert "The clocked line changes most at fast, by 0.90 %." in text
+    assert "| slow | 0.4400 | 136.0 | 136.5 | 0.40 |" in text

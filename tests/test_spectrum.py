@@ -95,9 +95,10 @@ def test_a_shift_smaller_than_a_bin_moves_fc_by_that_much():
 
 def test_summary_of_the_tone_gives_every_figure_as_a_float():
     time, voltage = tone()
-    figures = spectrum.summary(time, voltage, T_FALL, sub_pulses=1)
+    figures = spectrum.summary(time, voltage, T_FALL)
 
-    assert set(figures) == {"fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm", "energy_pj"}
+    assert set(figures) == {"sub_pulses", "fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm",
+                            "energy_pj"}
     assert all(isinstance(value, float) for value in figures.values())
     assert figures["fc_ghz"] == pytest.approx(3.9, rel=0.01)
     peak_esd = math.pi * AMPLITUDE**2 * SIGMA**2 / 50
@@ -219,7 +220,8 @@ WEIGHTS = [0.4, 0.7, 0.9, 1.0, 1.0, 0.9, 0.7, 0.4]
 
 def test_eight_weighted_sub_pulses_count_eight():
     time, voltage = lobes(WEIGHTS)
-    assert spectrum.check_sub_pulses(voltage) == 8
+    assert spectrum.count_lobes(voltage) == 8
+    assert spectrum.summary(time, voltage, T_FALL)["sub_pulses"] == 8
 
 
 def test_eight_sub_pulses_of_120_ps_centre_near_4_2_ghz():
@@ -228,32 +230,32 @@ def test_eight_sub_pulses_of_120_ps_centre_near_4_2_ghz():
     assert 0.9 * 4.17 < figures["fc_ghz"] < 4.17
 
 
-@pytest.mark.parametrize("lost", [0, 3, 7])
-def test_a_lost_window_fails_the_sub_pulse_count(lost):
+@pytest.mark.parametrize("lost, count", [(0, 7), (3, 6), (7, 7)])
+def test_a_lost_window_counts_fewer_than_eight(lost, count):
+    # a window lost inside the pulse joins its two neighbours, which have one sign, into one excursion
     weights = list(WEIGHTS)
     weights[lost] = 0.0
     time, voltage = lobes(weights)
-    with pytest.raises(SpectrumError, match="fewer than the 8 designed"):
-        spectrum.check_sub_pulses(voltage)
+    assert spectrum.count_lobes(voltage) == count
 
 
-def test_a_lost_window_fails_the_summary():
+def test_a_lost_window_is_measured_all_the_same():
+    # a pulse with a window lost is a broken pulse, whose figures a fault must be caught by
     weights = list(WEIGHTS)
     weights[4] = 0.0
     time, voltage = lobes(weights)
-    with pytest.raises(SpectrumError, match="a window is lost"):
-        spectrum.summary(time, voltage, T_FALL)
+    figures = spectrum.summary(time, voltage, T_FALL)
+    whole = spectrum.summary(*lobes(WEIGHTS), T_FALL)
+    assert figures["sub_pulses"] == 6
+    assert all(math.isfinite(value) for value in figures.values())
+    assert figures["energy_pj"] < whole["energy_pj"]
 
 
 @pytest.mark.parametrize("last, count", [(0.19, 7), (0.21, 8)])
 def test_a_sub_pulse_counts_only_above_20_percent_of_the_peak(last, count):
     time, voltage = lobes([1.0] * 7 + [last])
     assert spectrum.count_lobes(voltage) == count
-    if count < 8:
-        with pytest.raises(SpectrumError):
-            spectrum.check_sub_pulses(voltage)
-    else:
-        assert spectrum.check_sub_pulses(voltage) == 8
+    assert spectrum.summary(time, voltage, T_FALL)["sub_pulses"] == count
 
 
 def test_a_zero_waveform_fails():
@@ -330,7 +332,7 @@ def test_a_bad_array_fails(change):
     else:
         voltage = voltage[:-1]
     with pytest.raises(SpectrumError):
-        spectrum.summary(time, voltage, T_FALL, sub_pulses=1)
+        spectrum.summary(time, voltage, T_FALL)
 
 
 # files

@@ -17,14 +17,14 @@ CASES = Path(__file__).parent / "cases"
 VCDL = Path("cells/uwb_vcdl.spice").resolve()
 STANDIN = (CASES / "tx_standin.spice").resolve()
 STANDIN_WEIGHTS = [0.5, 0.75, 0.9, 1.0]
-FIGURES = {"vpp_mv": 300.0, "bw3_mhz": 900.0, "psd_peak_dbm": -50.0,
+FIGURES = {"sub_pulses": 8.0, "vpp_mv": 300.0, "bw3_mhz": 900.0, "psd_peak_dbm": -50.0,
            "psd_uwb_dbm": -45.0, "psd_gps_dbm": -80.0, "energy_pj": 20.0}
 
 
 # worst of three
 
 @pytest.mark.parametrize("name, kind", [
-    ("vpp_mv", "least"), ("bw3_mhz", "least"), ("psd_peak_dbm", "least"),
+    ("sub_pulses", "least"), ("vpp_mv", "least"), ("bw3_mhz", "least"), ("psd_peak_dbm", "least"),
     ("psd_uwb_dbm", "greatest"), ("psd_gps_dbm", "greatest"), ("energy_pj", "greatest"),
 ])
 @pytest.mark.parametrize("order", ["rising", "falling"])
@@ -135,7 +135,7 @@ def test_secant_step_without_two_fc_values_fails():
 
 # trim flow on a synthetic line
 
-def synthetic(monkeypatch, fc_of, secant_error=0.0):
+def synthetic(monkeypatch, fc_of, secant_error=0.0, counts_of=lambda v: 8):
     """Stand the simulations in with fc_of(VCTRL) and record each run's label and points."""
     calls = []
 
@@ -143,7 +143,8 @@ def synthetic(monkeypatch, fc_of, secant_error=0.0):
         calls.append((label, [float(v) for v in points]))
         error = secant_error if label == "secant" else 0.0
         return [{"fc_ghz": fc_of(v) + error, "bw3_mhz": 800 + 100 * v, "psd_peak_dbm": -50 - v,
-                 "psd_uwb_dbm": -50 - v, "psd_gps_dbm": -90 + v, "vpp_mv": 500 - 100 * v} for v in points]
+                 "psd_uwb_dbm": -50 - v, "psd_gps_dbm": -90 + v, "vpp_mv": 500 - 100 * v,
+                 "sub_pulses": float(counts_of(v))} for v in points]
 
     def energies(env, vdd, points, folder, label="period"):
         calls.append((label, [float(v) for v in points]))
@@ -151,8 +152,6 @@ def synthetic(monkeypatch, fc_of, secant_error=0.0):
 
     monkeypatch.setattr(bench, "simulate_pulses", pulses)
     monkeypatch.setattr(bench, "simulate_energies", energies)
-    # these cases scan the whole control range; test_scan_stops_at_its_top covers the narrower scan
-    monkeypatch.setattr(bench, "SCAN_TOP", 10.0)
     return calls
 
 
@@ -160,11 +159,22 @@ def synthetic_env(tmp_path):
     return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)}
 
 
-def test_scan_stops_at_its_top(monkeypatch, tmp_path):
+def test_scan_spans_the_control_range(monkeypatch, tmp_path):
     calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
-    monkeypatch.setattr(bench, "SCAN_TOP", 0.8)
-    bench.pulse_bench(synthetic_env(tmp_path))
-    assert calls[0][1] == pytest.approx([0.2, 0.35, 0.5, 0.65, 0.8])
+    bench.pulse_bench({"SIGNOFF_VDD": "1.1", "SIGNOFF_DIR": str(tmp_path)})
+    assert calls[0][1] == pytest.approx([0.2, 0.375, 0.55, 0.725, 0.9])
+
+
+@pytest.mark.parametrize("broken", [0.2, 0.56])
+def test_sub_pulses_is_the_least_of_scan_and_trims(monkeypatch, tmp_path, broken):
+    # a scan point at the end of the range and a trim in the middle, each with seven sub-pulses
+    synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v, counts_of=lambda v: 7 if abs(v - broken) < 0.01 else 8)
+    assert bench.pulse_bench(synthetic_env(tmp_path))["sub_pulses"] == 7
+
+
+def test_a_whole_pulse_bench_counts_eight(monkeypatch, tmp_path):
+    synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    assert bench.pulse_bench(synthetic_env(tmp_path))["sub_pulses"] == 8
 
 
 def test_a_straight_line_needs_no_secant(monkeypatch, tmp_path):
@@ -238,10 +248,11 @@ def test_a_target_on_the_end_of_the_scan_is_reached(monkeypatch, tmp_path):
 # sweep figures
 
 RISING = [3.2, 3.4, 3.55, 3.7, 3.85, 4.0, 4.15, 4.3, 4.45]
+EIGHT = [8] * 9
 
 
 def test_sweep_ends_and_rise():
-    figures = bench.sweep_figures(RISING, RISING)
+    figures = bench.sweep_figures(RISING, RISING, EIGHT)
     assert figures["fc_low_ghz"] == 3.2
     assert figures["fc_high_ghz"] == 4.45
     assert figures["monotonic"] == 1
@@ -252,19 +263,19 @@ def test_sweep_ends_and_rise():
 def test_a_flat_step_is_not_monotonic(step):
     values = list(RISING)
     values[step + 1] = values[step]
-    assert bench.sweep_figures(values, RISING)["monotonic"] == 0
+    assert bench.sweep_figures(values, RISING, EIGHT)["monotonic"] == 0
 
 
 @pytest.mark.parametrize("step", [0, 4, 7])
 def test_a_falling_step_is_not_monotonic(step):
     values = list(RISING)
     values[step], values[step + 1] = values[step + 1], values[step]
-    assert bench.sweep_figures(values, RISING)["monotonic"] == 0
+    assert bench.sweep_figures(values, RISING, EIGHT)["monotonic"] == 0
 
 
 def test_a_tiny_rise_is_monotonic():
     values = [3.0 + 1e-9 * k for k in range(9)]
-    assert bench.sweep_figures(values, values)["monotonic"] == 1
+    assert bench.sweep_figures(values, values, EIGHT)["monotonic"] == 1
 
 
 @pytest.mark.parametrize("first, last", [(1.05, 0.98), (0.98, 1.05)])
@@ -272,16 +283,24 @@ def test_model_error_is_the_largest_of_the_sweep(first, last):
     predicted = list(RISING)
     predicted[0] = RISING[0] * first
     predicted[-1] = RISING[-1] * last
-    assert bench.sweep_figures(RISING, predicted)["fc_model_error_pct"] == pytest.approx(5.0)
+    assert bench.sweep_figures(RISING, predicted, EIGHT)["fc_model_error_pct"] == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("simulated, predicted", [
-    (RISING[:8], RISING), (RISING[:1], RISING[:1]),
-    ([0.0] + RISING[1:], RISING), (RISING, RISING[:8] + [math.nan]), (RISING, [-1.0] + RISING[1:]),
+@pytest.mark.parametrize("simulated, predicted, counts", [
+    (RISING[:8], RISING, EIGHT), (RISING[:1], RISING[:1], EIGHT[:1]), (RISING, RISING, EIGHT[:8]),
+    ([0.0] + RISING[1:], RISING, EIGHT), (RISING, RISING[:8] + [math.nan], EIGHT), (RISING, [-1.0] + RISING[1:], EIGHT),
+    (RISING, RISING, [8] * 8 + [math.nan]), (RISING, RISING, [0] + [8] * 8),
 ])
-def test_garbled_sweep_fails(simulated, predicted):
+def test_garbled_sweep_fails(simulated, predicted, counts):
     with pytest.raises(bench.BenchError):
-        bench.sweep_figures(simulated, predicted)
+        bench.sweep_figures(simulated, predicted, counts)
+
+
+@pytest.mark.parametrize("counts", [[7] + [8] * 8, [8] * 8 + [6]])
+def test_sweep_sub_pulses_is_the_least_of_the_points(counts):
+    figures = bench.sweep_figures(RISING, RISING, counts)
+    assert figures["sub_pulses"] == min(counts)
+    assert figures["fc_low_ghz"] == RISING[0] and figures["fc_high_ghz"] == RISING[-1]
 
 
 # model pulse
@@ -357,7 +376,7 @@ def test_missing_waveform_fails(tmp_path):
     with pytest.raises(SpectrumError, match="not found"):
         bench.pulse_figures(tmp_path / "absent.txt")
     with pytest.raises(SpectrumError, match="not found"):
-        bench.period_energy(tmp_path / "absent.txt", 1.2)
+        bench.period_energy(tmp_path / "absent.txt", {"VDD": 1.2, "VDDL": 1.2})
 
 
 def test_garbled_waveform_fails():
@@ -368,8 +387,20 @@ def test_garbled_waveform_fails():
 def test_waveform_of_another_quantity_fails(tmp_path):
     path = tmp_path / "port.txt"
     path.write_text(" time port\n 0.0 0.1\n 1e-6 0.2\n")
-    with pytest.raises(SpectrumError, match="no column supply"):
-        bench.period_energy(path, 1.2)
+    with pytest.raises(SpectrumError, match="no column vdd_current"):
+        bench.period_energy(path, {"VDD": 1.2, "VDDL": 1.2})
+
+
+def test_waveform_without_the_second_supply_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text(" time vdd_current\n 0.0 0.1\n 1e-6 0.2\n")
+    with pytest.raises(SpectrumError, match="no column vddl_current"):
+        bench.period_energy(path, {"VDD": 1.2, "VDDL": 1.2})
+
+
+def test_energy_of_no_supply_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.period_energy(tmp_path / "supply.txt", {})
 
 
 def test_short_waveform_fails(tmp_path):
@@ -459,24 +490,30 @@ set numdgt=12
 """
 
 
-def test_energy_of_a_constant_current_source_in_ngspice(tmp_path):
-    # 1.2 V x 1 mA x 1 us = 1200 pJ
-    ngspice.run(hand_deck("VDD VDD 0 1.2\nI1 VDD 0 DC 1m", "supply.txt"), tmp_path, "current.sp")
-    assert bench.period_energy(tmp_path / "supply.txt", 1.2) == pytest.approx(1200.0, rel=1e-9)
+def test_energy_of_two_constant_current_sources_in_ngspice(tmp_path):
+    # 1.2 V x 1 mA x 1 us + 1.1 V x 0.25 mA x 1 us = 1200 + 275 pJ; with the voltages swapped it would be 1400
+    circuit = "VDD VDD 0 1.2\nI1 VDD 0 DC 1m\nVDDL VDDL 0 1.1\nI2 VDDL 0 DC 0.25m"
+    ngspice.run(hand_deck(circuit, "supply.txt"), tmp_path, "current.sp")
+    assert bench.period_energy(tmp_path / "supply.txt", {"VDD": 1.2, "VDDL": 1.1}) == pytest.approx(1475.0, rel=1e-9)
 
 
 def test_energy_of_a_capacitor_charged_once_in_ngspice(tmp_path):
-    # the supply delivers C V^2 = 1 pF x 1.2 V^2 = 1.44 pJ, half stored and half lost in the switch
+    # VDD delivers C V^2 = 1 pF x 1.2 V^2 = 1.44 pJ, half stored and half lost in the switch,
+    # and VDDL charges 2 pF to 1.1 V through its own switch: 2 pF x 1.1 V^2 = 2.42 pJ
     circuit = "\n".join([
         "VDD VDD 0 1.2",
+        "VDDL VDDL 0 1.1",
         "VON on 0 PULSE(0 1 10n 1n 1n 1u 2u)",
         "S1 VDD top on 0 switch",
+        "S2 VDDL low on 0 switch",
         ".model switch sw vt=0.5 vh=0 ron=1k roff=1e17",
         "C1 top 0 1p",
+        "C2 low 0 2p",
         "RLEAK top 0 1e11",
+        "RLEAKL low 0 1e11",
     ])
     ngspice.run(hand_deck(circuit, "supply.txt"), tmp_path, "capacitor.sp")
-    assert bench.period_energy(tmp_path / "supply.txt", 1.2) == pytest.approx(1.44, rel=2e-3)
+    assert bench.period_energy(tmp_path / "supply.txt", {"VDD": 1.2, "VDDL": 1.1}) == pytest.approx(3.86, rel=2e-3)
 
 
 # design values
@@ -540,13 +577,23 @@ def test_extracted_netlist_is_told_by_its_wiring(tmp_path, text, extracted):
 
 # decks and the command line
 
-def test_deck_has_the_port_load_and_a_falling_clock():
+def test_deck_has_the_port_load_the_bond_wires_and_a_falling_clock():
     deck = bench.tx_deck("h.spice", "n.spice", 1.2, "test", "v(OUTP)", "* blocks")
-    assert "XDUT CLK VCTRL OUTP OUTN VDD 0 uwb_tx" in deck
+    assert "XDUT CLK VCTRL OUTP OUTN VBN VBP VDDL VDD VSS uwb_tx" in deck
     assert "RLOAD OUTP OUTN 50" in deck
-    assert "CLOADP OUTP 0 150f" in deck and "CLOADN OUTN 0 150f" in deck
+    assert "CLOADP OUTP VSS 150f" in deck and "CLOADN OUTN VSS 150f" in deck
+    for lines in (["VDD vdd_source 0 1.2", "LVDD vdd_source vdd_wire 1n", "RVDD vdd_wire VDD 0.1"],
+                  ["VDDL vddl_source 0 1.2", "LVDDL vddl_source vddl_wire 1n", "RVDDL vddl_wire VDDL 0.1"],
+                  ["LVSS VSS vss_wire 1n", "RVSS vss_wire 0 0.1"]):
+        assert all(line in deck.splitlines() for line in lines)
     assert "VCLK CLK 0 PULSE(1.2 0 1n 1n 1n 499n 1000n)" in deck
     assert "set num_threads=1" in deck
+
+
+def test_energy_runs_write_both_supplies():
+    lines = bench.energy_control("supply.txt").splitlines()
+    assert "let vdd_current = -i(VDD)" in lines and "let vddl_current = -i(VDDL)" in lines
+    assert "wrdata supply.txt vdd_current vddl_current" in lines
 
 
 def test_sweep_needs_the_corner(monkeypatch, tmp_path, capsys):
@@ -615,10 +662,14 @@ def short_period_energy(env, vdd, vctrl, folder, step_limit):
     """
     blocks = f"alter VCTRL dc = {vctrl}\n" + bench.energy_control("supply.txt", SHORT_PERIOD, step_limit)
     clock = bench.clock_source(vdd, period=SHORT_PERIOD)
-    deck = bench.tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, "short period", "i(VDD)", blocks, clock)
+    deck = bench.tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, "short period", "i(VDD) i(VDDL)",
+                         blocks, clock)
     ngspice.run(deck, folder, "period.sp")
-    time, current = spectrum.read_waveform(Path(folder) / "supply.txt", "supply")
-    return bench.supply_energy(time, current, vdd, 0.0, SHORT_PERIOD) * 1e12
+    total = 0.0
+    for supply in bench.SUPPLIES:
+        time, current = spectrum.read_waveform(Path(folder) / "supply.txt", f"{supply.lower()}_current")
+        total += bench.supply_energy(time, current, vdd, 0.0, SHORT_PERIOD)
+    return total * 1e12
 
 
 @pytest.fixture(scope="module")
@@ -669,7 +720,7 @@ def test_sweep_on_the_standin(standin):
 @pytest.mark.slow
 def test_spectrum_on_the_standin_matches_the_sweep(standin):
     figures = standin["spectrum"].result()
-    assert set(figures) == {"fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz", "vctrl_v"}
+    assert set(figures) == {"sub_pulses", "fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz", "vctrl_v"}
 
     # the sweep's fourth point lies at the stand-in's 0.5 V; its 5 ps step limit against the spectrum's 2 ps
     assert figures["fc_ghz"] == pytest.approx(standin["sweep"].result()["fc_4_ghz"], rel=0.01)

@@ -1,7 +1,7 @@
 """The delay line uwb_vcdl inside a guard ring.
 
 The input buffer and the eight stages form one row. The control cell forms a second row above it,
-mirrored so that both rows share the VDD rail and one well, and Metal4 drops carry VBN and VBP from
+mirrored so that both rows share the VDDL rail and one well, and Metal4 drops carry VBN and VBP from
 its channel to the tracks that run through every stage. Each row has its own channel, so that the
 line's stays as low as its one signal track allows.
 """
@@ -178,13 +178,14 @@ def build_layout(design):
             ctrl.extend(net, x)
         drops.append(x)
 
-    # control cell above, mirrored about the shared VDD rail
+    # control cell above, mirrored about the shared VDDL rail
     mirror = frame.vdd + ctrl_frame.vdd
     cells["uwb_ctrl"] = ctrl.draw(layout, ties=("ptap",))
     top.insert(db.CellInstArray(cells["uwb_ctrl"].cell_index(), db.Trans(db.Trans.M0, 0, mirror)))
     mos.text(top, mos.METAL3_TEXT, "VCTRL", ctrl.width - mos.M3_WIDTH, mirror - ctrl.track_height("VCTRL"))
     for net, x in zip(("VBN", "VBP"), drops):
         mos.drop(top, x, stage.track_height(net), mirror - ctrl.track_height(net))
+        mos.text(top, mos.METAL3_TEXT, net, x, mirror - ctrl.track_height(net))
     if ctrl.width > line[1]:
         mos.tie(top, "ntap", line[1], ctrl.width, frame.vdd)
 
@@ -197,7 +198,7 @@ def build_layout(design):
     mos.box(top, mos.NWELL, line[1], lower, line[1] + WELL_END, frame.nwell_top)
     mos.box(top, mos.NWELL, ctrl.width, mirror - ctrl_frame.nwell_top, ctrl.width + WELL_END, upper)
     mos.text(top, mos.METAL1_TEXT, "VSS", -RING_SIDE, ring_top // 2)
-    mos.text(top, mos.METAL1_TEXT, "VDD", mos.RAIL, frame.vdd)
+    mos.text(top, mos.METAL1_TEXT, "VDDL", mos.RAIL, frame.vdd)
 
     bbox = top.dbbox()
     summary = {"width_um": bbox.width(), "height_um": bbox.height(), "inbuf_um": inbuf.width / 1000,

@@ -13,8 +13,8 @@ XMP4 T B VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 m=1
 XMN4 T B VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 .ends
 
-.subckt uwb_tx CLK VCTRL OUTP OUTN VDD VSS
-XL CLK VCTRL S0 S1 S2 S3 S4 S5 S6 S7 S8 VDD VSS uwb_vcdl
+.subckt uwb_tx CLK VCTRL OUTP OUTN VBN VBP VDDL VDD VSS
+XL CLK VCTRL S0 S1 S2 S3 S4 S5 S6 S7 S8 VBN VBP VDDL VSS uwb_vcdl
 XD0 S0 T0 B0 VDD VSS tx_tap_driver
 XD1 S1 T1 B1 VDD VSS tx_tap_driver
 XD2 S2 T2 B2 VDD VSS tx_tap_driver
