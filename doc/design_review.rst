@@ -5,7 +5,8 @@ The findings R1 to R9 on the plan of the transmitter and its delay-locked loop (
 architecture") stand in "Design review of the plan". The plan was changed for every finding,
 and no limit of the specification was eased. The
 first table gives each finding with the fix we adopted and the test or run that covers it. The
-second table holds four cases that were found later by reading the plan and the specification.
+second table does the same for the findings R10 to R17 on the hand-sized design. The
+third table holds four cases that were found later by reading the plan and the specification.
 None of them was simulated when it was found, and each row says what we did about it.
 
 Findings of the design review
@@ -117,13 +118,15 @@ Findings of the design review
        500 ns.
      - breaks the fault gate
      - The patch names one device, and its entry names the row that this device breaks, found
-       by simulation. The spectrum code fails when sub-pulses are missing. A fault that
-       survives is listed as a miss, and the design is not weakened to catch it.
-     - tests/faults/dropped_starver.patch drops the fourth stage's PMOS starver. Simulated at tt
-       at VCTRL = 0.2, 0.6 and 1.0 V, the pulse with that change runs past the spectrum window,
-       and the same for the last stage's starver, so the spectrum code stops the benches, no row
-       gets a value and the fault could not be caught. Its patch is kept, without a [[fault]]
-       entry, and pyrite:fault:dropped_starver in signoff/pending says why.
+       by simulation. The benches count the sub-pulses as the figure sub_pulses, and measure a
+       pulse that lost a window. A fault that survives is listed as a miss, and the design is
+       not weakened to catch it.
+     - tests/faults/dropped_starver.patch drops the fourth stage's PMOS starver. With the patch,
+       `signoff sim signoff/uwb_tx.toml sweep --corner tt_1v20_27 --schematic` stopped at
+       VCTRL = 0.2 V, where 17.5 % of the pulse's energy lay in the spectrum window's taper.
+       A pulse that the window cuts still stops the bench, so no tuning row got a value and the
+       fault could not be caught. Its patch is kept, without a [[fault]] entry, and
+       pyrite:fault:dropped_starver in signoff/pending says why.
    * - R9
      - The replica switches at about 1 GHz and draws about 6 pJ per reference period. That is
        about 6 nJ per 1 us pulse period, 200 times the transmitter's budget.
@@ -132,6 +135,99 @@ Findings of the design review
        value. Its power and droop are reported in its datasheet and gate no row. Holding VCTRL
        needs a hold input (case 1 below).
      - Not built yet: the loop and its datasheet figures.
+
+Findings on the hand-sized design and the changed plan
+------------------------------------------------------
+
+The findings R10 to R17 stand in "Design review of the plan", sections "Review of the first
+hand-sized design" and "Review of the changed plan". R10 to R12 changed the line's bias and
+supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure and budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 11 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - Each falling edge kicks the undecoupled VBP, so at tt and the 3.6 GHz trim the line
+       clocked at 0.9 GHz ran 8 % slower by its 12th edge than on its first.
+     - breaks the loop's replica premise
+     - MOS capacitors inside uwb_vcdl decouple VBN to VSS and VBP to VDDL, about 3 pF each,
+       and a third decouples VDDL to VSS. They were drawn and passed drc, lvs and pex, but are
+       not in the line yet. Without the kicks the present control cell leaves the line so slow
+       at VCTRL = 0.2 V that at four corners the eight windows ran past the spectrum window,
+       and at fs_1v20_27 the rising edge is so much slower than the falling one that the line
+       dropped the 0.9 GHz clock's high pulse. The capacitors come back with a control cell
+       sized for them.
+     - Bench vcdl clocks the line at 0.9 GHz at the VCTRL where 0.98 / (2 t_stage) is 3.6 GHz,
+       and reports how many of 12 edges came through (clocked_edges) and the change of t_stage
+       from the 1st to the 12th edge (runs/vcdl.md). Our configuration holds the change to 1 %
+       as the stretch row t_stage_drift, which becomes binding with the capacitors. On the
+       schematic at tt, `signoff sim signoff/uwb_tx.toml vcdl --corner tt_1v20_27 --schematic`
+       gave 8.02 % without the capacitors and 0.03 % with them. With them, `signoff run
+       signoff/uwb_tx.toml` gave at most 0.22 % (ff_1v30_m40) on the extracted line at six corners.
+   * - R11
+     - One sigma of VT on the control cell's 0.15 um mirror devices moves t_stage by 6 %, and
+       two lines with their own control cells differ by about 9 % in fc.
+     - blocks the loop's fc and the fc sigma row
+     - uwb_tx brings out VBN and VBP, so the loop's replica takes its bias from the
+       transmitter's control cell and its mismatch is common. The matched control cell is
+       not built yet.
+     - The spectrum bench's Monte Carlo measures the fc sigma (stretch row fc_sigma,
+       runs/tx_schematic.md). The matched control cell is not built yet, and the reason of
+       pyrite:core:search in signoff/pending names it.
+   * - R12
+     - At tt with 1 nH and 0.1 ohm in shared supplies, the bridge's charge moves fc by 3.2 %,
+       which the replica cannot see.
+     - uses 40 % of the band's margin
+     - The line, its input buffer and the control cell run from their own pin VDDL. The
+       transmitter benches feed VDD and VDDL each through 1 nH and 0.1 ohm and return VSS the
+       same way. The on-chip decoupling of both supplies is not built yet. The VDDL capacitor
+       waits with the bias capacitors of R10. A 1000 um by 2 um MOS capacitor from VDD to VSS
+       in uwb_tx stopped the pulse and sweep benches at ff_1v30_m40 with a time step too small
+       at the start of the run, so it was left out.
+     - The pulse, spectrum and sweep benches run with the bond-wire models (the deck test in
+       tests/test_tx_bench.py checks their elements).
+   * - R13
+     - The replica clocked at 0.9 GHz runs 1.7 % slower than the one-shot line, so a 2 %
+       bench rule cannot hold.
+     - leaves every loop row unmeasured
+     - The lock deck reports line_match_pct and fc_lock_error_pct as figures with rows of our
+       own.
+     - Not built yet: the loop (dll:spec:locked in signoff/pending).
+   * - R14
+     - With the detector's release keyed to FREF and its reference at S0, the first edge after
+       release at ff_1v30_m40 and 1.08 GHz is S0, which drives VCTRL to the rail.
+     - blocks every loop row where it occurs
+     - A flop clocked by the replica's falling S0 enables the detector after RESETN, and a
+       frequency hop goes through RESETN.
+     - Not built yet: the loop and its lock bench.
+   * - R15
+     - VDD x Q(VDD) alone misses the VDDL pin, and with 1 nH and on-chip decoupling the
+       pulse's charge reaches the pins as a ring of about 20 ns.
+     - can pass or fail the energy row falsely
+     - energy_pj is VDD x Q(VDD) + VDDL x Q(VDDL), both charges at the bench's sources
+       outside the bond wires, over the whole 1 us period.
+     - tests/test_tx_bench.py holds the sum against two hand calculations in ngspice, two
+       constant currents on 1.2 V and 1.1 V supplies (1475 pJ) and two capacitors charged
+       once (3.86 pJ), and checks that the energy runs write both supplies.
+   * - R16
+     - The measured split of the energy (17.3 pJ of switching) did not fit the budget, and at
+       12 uA of control-cell current the total is about 31.8 pJ.
+     - blocks energy
+     - The control cell is held to 6 uA at the tt 4.2 GHz trim, a constraint of the search.
+     - The pulse bench measures energy at tt. The 6 uA cap waits for the matched control cell
+       and the search (pyrite:core:search in signoff/pending).
+   * - R17
+     - A 250 ns lock run with the bridge took 378 s at tt, so 28 runs would break CI.
+     - CI past 60 minutes on 2 cores
+     - The lock deck leaves out the tap drivers and the bridge, and the locked pulse runs as
+       its own short deck.
+     - Not built yet: the loop. The CI time is stated at every landing.
 
 Cases from a second review
 --------------------------

@@ -25,6 +25,8 @@ CLOCKED_FREF_HZ = 0.9e9
 CLOCKED_EDGES = 12
 CLOCKED_EDGE_PS = 50
 CLOCKED_START_PS = 500
+# time after the last clock edge for it to reach S8, four times the line's delay at the trim
+CLOCKED_TAIL_NS = 4.5
 TRIM_T_STAGE_PS = 0.98 / (2 * 3.6e9) * 1e12
 
 
@@ -83,21 +85,47 @@ def vcdl_deck(header, netlist, vdd, design):
                      f"PULSE({vdd} 0 0.5n 1n 1n 5n 1u)", control)
 
 
-def clocked_deck(header, netlist, vdd, design, vctrl):
-    """The line clocked at FREF, t_stage of each of its first falling edges."""
+def clocked_deck(header, netlist, vdd, design, vctrl, name="clocked.txt"):
+    """The line clocked at FREF; S0 and S8 are written for the edge times."""
     period = 1 / CLOCKED_FREF_HZ
     edge = CLOCKED_EDGE_PS * 1e-12
     clock = (f"PULSE({vdd} 0 {CLOCKED_START_PS}p {CLOCKED_EDGE_PS}p {CLOCKED_EDGE_PS}p "
              f"{(period / 2 - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
-    stop = CLOCKED_START_PS * 1e-12 + (CLOCKED_EDGES + 1) * period + 1.5e-9
-    half = vdd / 2
-    lines = [f"alter VCTRL dc = {vctrl:.6f}", f"tran 1p {stop * 1e9:.4f}n 0 {STEP_LIMIT_PS}p"]
-    for n in range(1, CLOCKED_EDGES + 1):
-        lines.append(f"meas tran a{n} WHEN v(S0)={half:.4f} FALL={n}")
-        lines.append(f"meas tran b{n} WHEN v(S8)={half:.4f} FALL={n}")
-        lines.append(f"let ts{n} = (b{n} - a{n}) / 8 * 1e12")
-        lines.append(f'echo "RESULT t_stage_edge_{n} = $&ts{n}"')
-    return line_deck(header, netlist, vdd, design, f"clocked at {CLOCKED_FREF_HZ / 1e9:g} GHz", clock, "\n".join(lines))
+    stop = CLOCKED_START_PS * 1e-12 + CLOCKED_EDGES * period + CLOCKED_TAIL_NS * 1e-9
+    control = "\n".join([
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"alter VCTRL dc = {vctrl:.6f}",
+        f"tran 1p {stop * 1e9:.4f}n 0 {STEP_LIMIT_PS}p",
+        f"wrdata {name} v(S0) v(S8)",
+    ])
+    return line_deck(header, netlist, vdd, design, f"clocked at {CLOCKED_FREF_HZ / 1e9:g} GHz", clock, control)
+
+
+def falling_crossings(time, voltage, level):
+    """Times at which the voltage falls through the level, interpolated between samples."""
+    above = voltage >= level
+    k = np.nonzero(above[:-1] & ~above[1:])[0]
+    return time[k] + (voltage[k] - level) / (voltage[k] - voltage[k + 1]) * (time[k + 1] - time[k])
+
+
+def clocked_edges(path, vdd, edges=CLOCKED_EDGES):
+    """t_stage in ps of each of the first clock edges, from the falling crossings of S0 and S8 in a wrdata file.
+
+    The n-th fall of S8 belongs to the n-th fall of S0. A line whose rising edge is much slower than
+    its falling one shrinks the clock's high pulse from stage to stage until S8 drops it, and then S8
+    falls fewer times. Only the edges that came through are returned, so a short list means lost edges.
+    """
+    data = spectrum.read_wrdata(path)
+    lower = [name.lower() for name in data.names or []]
+    if "v(s0)" not in lower or "v(s8)" not in lower:
+        raise BenchError(f"{path}: no columns v(S0) and v(S8)")
+    first = falling_crossings(data.time, data.values[:, lower.index("v(s0)")], vdd / 2)
+    last = falling_crossings(data.time, data.values[:, lower.index("v(s8)")], vdd / 2)
+    if first.size < edges:
+        raise BenchError(f"{path}: S0 falls {first.size} times, fewer than the {edges} clock edges")
+    count = min(last.size, edges)
+    return [float((last[k] - first[k]) / 8 * 1e12) for k in range(count)]
 
 
 def sweep_blocks(points, measures):
@@ -125,10 +153,10 @@ def vcdl(env, design_path="designs/uwb_tx.toml"):
     # the line clocked at FREF, at the VCTRL of the 3.6 GHz trim
     falling = [figures[f"t_stage_{k}_ps"] for k in range(1, VCTRL_POINTS + 1)]
     vctrl = trim_vctrl(sweep_points(vdd), falling, TRIM_T_STAGE_PS)
+    (folder / "clocked.txt").unlink(missing_ok=True)
     deck = clocked_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, design, vctrl)
-    output = ngspice.run(deck, folder, "clocked.sp")
-    found = ngspice.results(output, [f"t_stage_edge_{n}" for n in range(1, CLOCKED_EDGES + 1)])
-    figures.update(clocked_figures([found[f"t_stage_edge_{n}"] for n in range(1, CLOCKED_EDGES + 1)], vctrl))
+    ngspice.run(deck, folder, "clocked.sp")
+    figures.update(clocked_figures(clocked_edges(folder / "clocked.txt", vdd), vctrl))
     return figures
 
 
@@ -145,17 +173,22 @@ def trim_vctrl(vctrl, t_stage, target):
     raise BenchError(f"t_stage = {target:.4g} ps lies outside the sweep's {t_stage.min():.4g} to {t_stage.max():.4g} ps")
 
 
-def clocked_figures(t_stage, vctrl):
-    """t_stage of the first and last clocked edge and the change between them in percent, as a magnitude."""
+def clocked_figures(t_stage, vctrl, edges=CLOCKED_EDGES):
+    """The count of clock edges through the line and, when all came through, the change of t_stage in percent.
+
+    The change is a magnitude, from the first edge to the last.
+    """
     t_stage = [float(value) for value in t_stage]
-    if len(t_stage) < 2 or not all(math.isfinite(value) and value > 0 for value in t_stage):
-        raise BenchError(f"clocked t_stage must be positive at two edges or more: {t_stage}")
-    return {
-        "clocked_vctrl_v": vctrl,
-        "t_stage_first_ps": t_stage[0],
-        "t_stage_last_ps": t_stage[-1],
-        "t_stage_drift_pct": abs(t_stage[-1] - t_stage[0]) / t_stage[0] * 100,
-    }
+    if not all(math.isfinite(value) and value > 0 for value in t_stage):
+        raise BenchError(f"clocked t_stage must be positive: {t_stage}")
+    figures = {"clocked_vctrl_v": vctrl, "clocked_edges": float(len(t_stage))}
+    if len(t_stage) >= max(edges, 2):
+        figures.update({
+            "t_stage_first_ps": t_stage[0],
+            "t_stage_last_ps": t_stage[edges - 1],
+            "t_stage_drift_pct": abs(t_stage[edges - 1] - t_stage[0]) / t_stage[0] * 100,
+        })
+    return figures
 
 
 def vcdl_figures(found):

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pyrite_sizer import bench, ngspice
@@ -94,20 +95,56 @@ def test_drift_is_a_magnitude_in_both_directions(first, last):
     figures = bench.clocked_figures([first] + [100.5] * 10 + [last], 0.4)
     assert figures["t_stage_drift_pct"] == pytest.approx(abs(last - first) / first * 100)
     assert figures["t_stage_first_ps"] == first and figures["t_stage_last_ps"] == last
-    assert figures["clocked_vctrl_v"] == 0.4
+    assert figures["clocked_vctrl_v"] == 0.4 and figures["clocked_edges"] == 12
 
 
-@pytest.mark.parametrize("t_stage", [[100.0], [100.0, 0.0], [100.0, float("nan")], [-5.0, 100.0]])
+def test_a_line_that_loses_an_edge_reports_the_count_and_no_drift():
+    figures = bench.clocked_figures([100.0] * 11, 0.4)
+    assert figures["clocked_edges"] == 11
+    assert "t_stage_drift_pct" not in figures
+
+
+@pytest.mark.parametrize("t_stage", [[100.0, 0.0], [100.0, float("nan")], [-5.0, 100.0]])
 def test_garbled_clocked_run_fails(t_stage):
     with pytest.raises(bench.BenchError):
         bench.clocked_figures(t_stage, 0.4)
 
 
-def test_clocked_deck_runs_twelve_edges_at_0_9_ghz():
+def write_clocked(path, lost=None):
+    """S0 falling every 1 ns from 1 ns, and S8 falling 800 ps later, or never after the edge numbered lost."""
+    time = np.arange(0.0, 16e-9, 5e-12)
+    phase = np.mod(time, 1e-9)
+    s0 = np.where(phase < 0.5e-9, 0.0, 1.2)
+    s0[time < 1e-9] = 1.2
+    s8 = np.interp(time - 0.8e-9, time, s0, left=1.2)
+    if lost is not None:
+        s8[time > 1e-9 * lost + 0.8e-9] = 0.0
+    path.write_text(" time v(S0) v(S8)\n" + "".join(f" {t:.12e} {a:.6e} {b:.6e}\n" for t, a, b in zip(time, s0, s8)))
+
+
+def test_clocked_edges_by_hand(tmp_path):
+    # S8 falls 800 ps after S0, so t_stage is 100 ps at every edge
+    write_clocked(tmp_path / "clocked.txt")
+    found = bench.clocked_edges(tmp_path / "clocked.txt", 1.2)
+    assert len(found) == 12 and found == pytest.approx([100.0] * 12, abs=1.0)
+
+
+def test_clocked_edges_after_a_lost_one_are_not_paired(tmp_path):
+    write_clocked(tmp_path / "clocked.txt", lost=5)
+    assert len(bench.clocked_edges(tmp_path / "clocked.txt", 1.2)) == 5
+
+
+def test_clocked_file_without_s8_fails(tmp_path):
+    path = tmp_path / "clocked.txt"
+    path.write_text(" time v(S0)\n 0 1.2\n 1e-9 0\n")
+    with pytest.raises(bench.BenchError, match="v\\(S8\\)"):
+        bench.clocked_edges(path, 1.2)
+
+
+def test_clocked_deck_runs_at_0_9_ghz_and_writes_both_ends():
     deck = bench.clocked_deck("h.spice", "n.spice", 1.2, load_design("designs/uwb_tx.toml"), 0.45)
     assert "VCLK CLK 0 PULSE(1.2 0 500p 50p 50p 505.556p 1111.111p)" in deck
-    assert "meas tran b12 WHEN v(S8)=0.6000 FALL=12" in deck
-    assert "meas tran b13" not in deck
+    assert "wrdata clocked.txt v(S0) v(S8)" in deck
     assert "alter VCTRL dc = 0.450000" in deck
 
 
