@@ -88,9 +88,7 @@ def vcdl_deck(header, netlist, vdd, design):
 def clocked_deck(header, netlist, vdd, design, vctrl, name="clocked.txt"):
     """The line clocked at FREF; S0 and S8 are written for the edge times."""
     period = 1 / CLOCKED_FREF_HZ
-    edge = CLOCKED_EDGE_PS * 1e-12
-    clock = (f"PULSE({vdd} 0 {CLOCKED_START_PS}p {CLOCKED_EDGE_PS}p {CLOCKED_EDGE_PS}p "
-             f"{(period / 2 - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
+    clock = clocked_source(vdd, period)
     stop = CLOCKED_START_PS * 1e-12 + CLOCKED_EDGES * period + CLOCKED_TAIL_NS * 1e-9
     control = "\n".join([
         "set wr_vecnames",
@@ -100,6 +98,18 @@ def clocked_deck(header, netlist, vdd, design, vctrl, name="clocked.txt"):
         f"wrdata {name} v(S0) v(S8)",
     ])
     return line_deck(header, netlist, vdd, design, f"clocked at {CLOCKED_FREF_HZ / 1e9:g} GHz", clock, control)
+
+
+def clocked_source(vdd, period, edges=CLOCKED_EDGES):
+    """A clock of exactly edges falling edges at FREF, which then stays low, so S8 can fall no more often."""
+    edge = CLOCKED_EDGE_PS * 1e-12
+    points = [(0.0, vdd)]
+    for n in range(edges):
+        fall = CLOCKED_START_PS * 1e-12 + n * period
+        points += [(fall, vdd), (fall + edge, 0.0)]
+        if n < edges - 1:
+            points += [(fall + period / 2, 0.0), (fall + period / 2 + edge, vdd)]
+    return "PWL(" + " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points) + ")"
 
 
 def falling_crossings(time, voltage, level):

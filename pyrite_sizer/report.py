@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .bench import VCTRL_POINTS, sweep_points
+from .bench import CLOCKED_EDGES, VCTRL_POINTS, sweep_points
 
 LIMITS = "signoff/uwb_tx.limits.toml"
 CONFIG = "signoff/uwb_tx.toml"
@@ -64,7 +64,9 @@ def vcdl_rows(runs=RUNS, limits=LIMITS):
         figures = read_figures(Path(runs) / name / "command.log")
         needed = [f"t_stage_{k}_ps" for k in range(1, VCTRL_POINTS + 1)] + [
             "t_stage_rise_1_ps", f"t_stage_rise_{VCTRL_POINTS}_ps", "falling_steps", "i_bias_ua",
-            "clocked_vctrl_v", "t_stage_first_ps", "t_stage_last_ps", "t_stage_drift_pct"]
+            "clocked_vctrl_v", "clocked_edges"]
+        if figures.get("clocked_edges") == CLOCKED_EDGES:
+            needed += ["t_stage_first_ps", "t_stage_last_ps", "t_stage_drift_pct"]
         missing = [key for key in needed if key not in figures]
         if missing:
             raise ReportError(f"{runs}/{name}: figures missing: {', '.join(missing)}")
@@ -83,8 +85,9 @@ def slowest_high(rows):
 
 
 def greatest_drift(rows):
-    """The corner whose clocked t_stage changes most from the first edge to the last."""
-    return max(rows, key=lambda row: row[2]["t_stage_drift_pct"])
+    """Of the corners where every clocked edge came through, the one whose t_stage changes most; None if none."""
+    whole = [row for row in rows if row[2]["clocked_edges"] == CLOCKED_EDGES]
+    return max(whole, key=lambda row: row[2]["t_stage_drift_pct"]) if whole else None
 
 
 def vcdl_markdown(rows, command, targets):
@@ -133,9 +136,14 @@ def vcdl_markdown(rows, command, targets):
         "|---|---|---|---|---|",
     ]
     for name, vdd, figures in rows:
-        lines.append(f"| {name} | {figures['clocked_vctrl_v']:.4f} | {figures['t_stage_first_ps']:.1f} | "
-                     f"{figures['t_stage_last_ps']:.1f} | {figures['t_stage_drift_pct']:.2f} |")
+        if figures["clocked_edges"] == CLOCKED_EDGES:
+            lines.append(f"| {name} | {figures['clocked_vctrl_v']:.4f} | {figures['t_stage_first_ps']:.1f} | "
+                         f"{figures['t_stage_last_ps']:.1f} | {figures['t_stage_drift_pct']:.2f} |")
+        else:
+            lines.append(f"| {name} | {figures['clocked_vctrl_v']:.4f} | | | only {figures['clocked_edges']:.0f} "
+                         f"of {CLOCKED_EDGES} edges came through |")
     drift = greatest_drift(rows)
+    lost = [name for name, _, figures in rows if figures["clocked_edges"] != CLOCKED_EDGES]
     low, high = slowest_low(rows), slowest_high(rows)
     low_value, high_value = low[2]["t_stage_1_ps"], high[2][f"t_stage_{last}_ps"]
     falls = all(figures["falling_steps"] == 1 for _, _, figures in rows)
@@ -146,7 +154,9 @@ def vcdl_markdown(rows, command, targets):
         f"Greatest t_stage at VDD - 0.2 V: {high_value:.1f} ps at {high[0]} (target at most {high_max:g} ps, "
         f"{'met' if high_value <= high_max else 'missed'}). "
         f"t_stage falls at every step at {'every corner' if falls else 'some corners only'}. "
-        f"The clocked line changes most at {drift[0]}, by {drift[2]['t_stage_drift_pct']:.2f} %.",
+        + (f"The clocked line changes most at {drift[0]}, by {drift[2]['t_stage_drift_pct']:.2f} %."
+           if drift else "No corner passed every clocked edge.")
+        + (f" The clocked line lost edges at {', '.join(lost)}." if lost else ""),
         "",
     ]
     return "\n".join(lines)

@@ -141,9 +141,16 @@ def test_clocked_file_without_s8_fails(tmp_path):
         bench.clocked_edges(path, 1.2)
 
 
+def test_clocked_source_has_twelve_falling_edges_and_stays_low():
+    values = bench.clocked_source(1.2, 1 / 0.9e9)[4:-1].split()
+    levels = [float(v) for v in values[1::2]]
+    falls = sum(1 for a, b in zip(levels, levels[1:]) if a > b)
+    assert falls == 12 and levels[-1] == 0
+
+
 def test_clocked_deck_runs_at_0_9_ghz_and_writes_both_ends():
     deck = bench.clocked_deck("h.spice", "n.spice", 1.2, load_design("designs/uwb_tx.toml"), 0.45)
-    assert "VCLK CLK 0 PULSE(1.2 0 500p 50p 50p 505.556p 1111.111p)" in deck
+    assert "VCLK CLK 0 PWL(0.000p 1.2 500.000p 1.2 550.000p 0 1055.556p 0 1105.556p 1.2 1611.111p 1.2" in deck
     assert "wrdata clocked.txt v(S0) v(S8)" in deck
     assert "alter VCTRL dc = 0.450000" in deck
 

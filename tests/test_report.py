@@ -17,8 +17,12 @@ vdd = 1.3
 def figures(low, high, steps=1, drift=0.5):
     values = {f"t_stage_{k}_ps": low - (low - high) * (k - 1) / 8 for k in range(1, 10)}
     values.update({"t_stage_rise_1_ps": low, "t_stage_rise_9_ps": high, "falling_steps": steps, "i_bias_ua": 9.5,
-                   "clocked_vctrl_v": 0.44, "t_stage_first_ps": 136.0, "t_stage_last_ps": 136.0 * (1 + drift / 100),
-                   "t_stage_drift_pct": drift})
+                   "clocked_vctrl_v": 0.44, "clocked_edges": 12})
+    if drift is None:
+        values["clocked_edges"] = 9
+    else:
+        values.update({"t_stage_first_ps": 136.0, "t_stage_last_ps": 136.0 * (1 + drift / 100),
+                       "t_stage_drift_pct": drift})
     return values
 
 
@@ -192,3 +196,18 @@ def test_greatest_drift_in_both_orders(tmp_path, order):
     text = report.vcdl_markdown(report.vcdl_rows(runs, limits), "signoff run x", (139, 116.5))
     assert "The clocked line changes most at fast, by 0.90 %." in text
     assert "| slow | 0.4400 | 136.0 | 136.5 | 0.40 |" in text
+
+
+def test_a_corner_that_lost_clocked_edges_is_named(tmp_path):
+    runs, limits = write_runs(tmp_path, {"slow": figures(200, 110, drift=0.4), "fast": figures(150, 60, drift=None)})
+    text = report.vcdl_markdown(report.vcdl_rows(runs, limits), "signoff run x", (139, 116.5))
+    assert "| fast | 0.4400 | | | only 9 of 12 edges came through |" in text
+    assert "changes most at slow, by 0.40 %. The clocked line lost edges at fast." in text
+
+
+def test_a_whole_clocked_run_without_its_drift_fails(tmp_path):
+    values = figures(200, 110)
+    del values["t_stage_drift_pct"]
+    runs, limits = write_runs(tmp_path, {"slow": values, "fast": figures(150, 60)})
+    with pytest.raises(report.ReportError, match="t_stage_drift_pct"):
+        report.vcdl_rows(runs, limits)
