@@ -170,6 +170,8 @@ supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure 
        schematic at tt, `signoff sim signoff/uwb_tx.toml vcdl --corner tt_1v20_27 --schematic`
        gave 8.02 % without the capacitors and 0.03 % with them. With them, `signoff run
        signoff/uwb_tx.toml` gave at most 0.22 % (ff_1v30_m40) on the extracted line at six corners.
+       Without them the extracted line changes by 4.2 to 10.7 % where all 12 edges came through,
+       and loses edges at ff_1v30_m40, ff_1v30_80 and fs_1v20_27 (runs/vcdl.md).
    * - R11
      - One sigma of VT on the control cell's 0.15 um mirror devices moves t_stage by 6 %, and
        two lines with their own control cells differ by about 9 % in fc.

@@ -5,29 +5,29 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 
 | row | figure | limit | worst | where | status | binding |
 |---|---|---|---|---|---|---|
-| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | | | not measured | yes |
-| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | | | not measured | yes |
-| tuning_monotonic | sweep.monotonic | at least 1 | | | not measured | yes |
-| fc_prediction | sweep.fc_model_error_pct | at most 10 % | | | not measured | yes |
-| psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | -56.7102 | ff_1v30_m40 | met | yes |
-| psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | -77.8274 | ff_1v30_m40 | met | yes |
-| bw3 | pulse.bw3_mhz | at least 450 MHz | 947.005 | ff_1v30_m40 | met | yes |
-| vpp | pulse.vpp_mv | at least 250 mV | 291.103 | ss_1v10_80 | met | yes |
-| energy | pulse.energy_pj | at most 30 pJ | 22.6279 | tt_1v20_27 | met | yes |
-| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -79.5534 | tt_1v20_27 sample 5 | met | yes |
-| fc_sigma | spectrum.fc_ghz | none GHz | 0.187497 to 0.187497 | 1 values | measured | stretch |
-| psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | -69.5623 | ss_1v10_80 | missed | stretch |
+| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 2.46016 | fs_1v20_27 | met | yes |
+| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.9974 | ss_1v10_80 | met | yes |
+| tuning_monotonic | sweep.monotonic | at least 1 | 0 | tt_1v20_27 | missed | yes |
+| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 18.2424 | ff_1v30_m40 | missed | yes |
+| psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | -56.7945 | ff_1v30_m40 | met | yes |
+| psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | -77.5778 | ff_1v30_m40 | met | yes |
+| bw3 | pulse.bw3_mhz | at least 450 MHz | 955.426 | ss_1v10_m40 | met | yes |
+| vpp | pulse.vpp_mv | at least 250 mV | 287.079 | ss_1v10_80 | met | yes |
+| energy | pulse.energy_pj | at most 30 pJ | 22.221 | tt_1v20_27 | met | yes |
+| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -78.4841 | tt_1v20_27 sample 5 | met | yes |
+| fc_sigma | spectrum.fc_ghz | none GHz | 0.217003 to 0.217003 | 1 values | measured | stretch |
+| psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | -69.5594 | ss_1v10_80 | missed | stretch |
 | width | uwb_tx.width_um | at most 120 um | | | not measured | stretch |
 | height | uwb_tx.height_um | at most 80 um | | | not measured | stretch |
 
 The sweep bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
 
-| corner | fc_low_ghz | fc_high_ghz | monotonic | fc_model_error_pct |
-|---|---|---|---|---|
-| tt_1v20_27 | 2.11473 | 7.09252 | 1 | 7.06066 |
-| ss_1v10_m40 | 1.76227 | 4.98246 | 1 | 10.044 |
-| ss_1v10_80 | 1.65176 | 4.78236 | 1 | 8.09653 |
-| ff_1v30_m40 | stopped: 7 sub-pulses above 20% of the peak, fewer than the 8 designed, so a window is lost | | | |
-| ff_1v30_80 | 2.28052 | 9.07594 | 1 | 6.68427 |
-| sf_1v20_27 | 1.70024 | 6.76519 | 1 | 11.9062 |
-| fs_1v20_27 | 2.43745 | 7.29844 | 1 | 6.4432 |
+| corner | fc_low_ghz | fc_high_ghz | monotonic | sub_pulses | fc_model_error_pct |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 2.13235 | 6.85548 | 0 | 8 | 10.1805 |
+| ss_1v10_m40 | 1.77357 | 5.2125 | 1 | 8 | 6.20486 |
+| ss_1v10_80 | 1.65857 | 4.9974 | 1 | 8 | 3.6575 |
+| ff_1v30_m40 | 2.27395 | 9.44944 | 1 | 7 | 18.2424 |
+| ff_1v30_80 | 2.31543 | 8.71251 | 0 | 8 | 11.1344 |
+| sf_1v20_27 | 1.71651 | 6.53225 | 0 | 8 | 12.741 |
+| fs_1v20_27 | 2.46016 | 7.06347 | 0 | 8 | 9.98408 |

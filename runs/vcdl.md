@@ -37,4 +37,16 @@ The rising edge, which the pulse does not use, and the static bias current at VC
 | sf_1v20_27 | 151.3 | 62.7 | 14.94 |
 | fs_1v20_27 | 206.7 | 67.1 | 15.76 |
 
-Least t_stage at 0.2 V: 162.9 ps at fs_1v20_27 (target at least 139 ps, met). Greatest t_stage at VDD - 0.2 V: 91.6 ps at ss_1v10_80 (target at most 116.5 ps, met). t_stage falls at every step at every corner.
+The line clocked at 0.9 GHz, as the loop's replica is, at the VCTRL where 0.98 / (2 t_stage) is 3.6 GHz on the sweep above. The change is that of the falling-edge t_stage from the 1st to the 12th edge:
+
+| corner | VCTRL (V) | 1st edge (ps) | 12th edge (ps) | change (%) |
+|---|---|---|---|---|
+| tt_1v20_27 | 0.3516 | 136.3 | 148.9 | 9.26 |
+| ss_1v10_m40 | 0.5257 | 135.9 | 143.1 | 5.27 |
+| ss_1v10_80 | 0.5005 | 135.8 | 141.6 | 4.21 |
+| ff_1v30_m40 | 0.3026 | | | only 8 of 12 edges came through |
+| ff_1v30_80 | 0.2846 | | | only 10 of 12 edges came through |
+| sf_1v20_27 | 0.4408 | 136.5 | 151.1 | 10.67 |
+| fs_1v20_27 | 0.2856 | | | only 11 of 12 edges came through |
+
+Least t_stage at 0.2 V: 162.9 ps at fs_1v20_27 (target at least 139 ps, met). Greatest t_stage at VDD - 0.2 V: 91.6 ps at ss_1v10_80 (target at most 116.5 ps, met). t_stage falls at every step at every corner. The clocked line changes most at sf_1v20_27, by 10.67 %. The clocked line lost edges at ff_1v30_m40, ff_1v30_80, fs_1v20_27.
