@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "uwb_tx.toml"
 SCHEMATIC = ROOT / "cells" / "uwb_vcdl.spice"
 PORTS = {"CLK", "VCTRL", "VBN", "VBP", "VDDL", "VSS", *(f"S{k}" for k in range(9))}
+DECAPS = ("MCN", "MCP", "MCL")
 
 
 @pytest.fixture(scope="module")
@@ -49,8 +50,30 @@ def test_every_port_is_labelled_in_the_top_cell(gds):
 
 
 def test_drawn_sizes_equal_the_schematic(expected, drawn):
-    assert sum(len(placements) for placements in expected.values()) == 60
+    assert sum(len(placements) for placements in expected.values()) == 63
     assert compare(expected, drawn) == []
+
+
+def test_decaps_are_drawn_at_the_design_sizes(expected, drawn):
+    sizes = tomllib.loads(DESIGN.read_text())["cell"]["uwb_decap"]
+    assert set(sizes) == set(DECAPS)
+    for name in DECAPS:
+        size = {"w": sizes[name]["w"], "l": sizes[name]["l"], "fingers": sizes[name]["ng"]}
+        assert expected[("uwb_vcdl", name)] == [size]
+        assert drawn[("uwb_vcdl", name)] == [size]
+
+
+def test_every_gate_lies_inside_the_guard_ring(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("uwb_vcdl")
+    region = lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()  # noqa: E731
+    ties = region(mos.ACTIV) & region(mos.PSD) & region(mos.METAL1)
+    holes = [db.Polygon(list(polygon.each_point_hole(0))) for polygon in ties.each() if polygon.holes() == 1]
+    gates = region(mos.ACTIV) & region(mos.GATPOLY)
+    assert len(holes) == 1
+    assert gates.count() > 0
+    assert (gates - db.Region(holes[0])).is_empty()
 
 
 def test_dummies_are_drawn_but_not_compared(gds, drawn):
@@ -72,6 +95,14 @@ def test_a_wrong_width_is_caught(expected, drawn):
 def test_a_missing_device_is_caught(expected, drawn):
     fewer = {key: sizes for key, sizes in drawn.items() if key != ("uwb_ctrl", "MCM")}
     assert compare(expected, fewer) == ["uwb_ctrl/MCM: 1 in the schematic, 0 drawn"]
+
+
+def test_a_wrong_decap_length_is_caught(expected, drawn):
+    wrong = {key: [dict(size) for size in sizes] for key, sizes in expected.items()}
+    wrong[("uwb_vcdl", "MCP")][0]["l"] += 0.5
+    problems = compare(wrong, drawn)
+    assert len(problems) == 1
+    assert "uwb_vcdl/MCP" in problems[0]
 
 
 def test_a_missing_gds_is_reported(tmp_path):
@@ -142,6 +173,25 @@ def test_layout_follows_the_design(tmp_path):
     assert compare(expected, drawn) == []
     assert drawn[("uwb_stage", "MPS")][0] == {"w": 6.0, "l": 0.4, "fingers": 3}
     assert drawn[("uwb_ctrl", "MCM")] == [{"w": 0.6, "l": 4.0, "fingers": 4}]
+
+
+# decap resizes: a wider MCL, a short MCN of odd fingers, and long narrow devices on a short row
+DECAP_SIZES = [
+    {"MCL": (480.0, 2.0, 15)},
+    {"MCN": (27.0, 0.5, 9), "MCP": (64.0, 1.0, 16)},
+    {"MCN": (6.0, 10.0, 2), "MCP": (4.0, 8.0, 2), "MCL": (12.0, 10.0, 3)},
+]
+
+
+@pytest.mark.parametrize("resize", DECAP_SIZES)
+def test_decaps_follow_the_design(tmp_path, resize):
+    data = tomllib.loads(DESIGN.read_text())
+    for name, (w, l, ng) in resize.items():
+        data["cell"]["uwb_decap"][name].update(w=w, l=l, ng=ng)
+    drawn, expected = drawn_variant(tmp_path, data)
+    assert compare(expected, drawn) == []
+    for name, (w, l, ng) in resize.items():
+        assert drawn[("uwb_vcdl", name)] == [{"w": w, "l": l, "fingers": ng}]
 
 
 # stage foldings from even to odd finger counts, with one to three switch fingers

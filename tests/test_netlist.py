@@ -42,9 +42,12 @@ def test_rendered_netlist_holds_design_sizes(tmp_path):
 
     sizes = tomllib.loads(DESIGN.read_text())["cell"]
     subcircuits = read_spice(written[0])
+    # the decoupling devices sit in the line's own subcircuit
+    owners = {"uwb_decap": "uwb_vcdl"}
     for cell_name, devices in sizes.items():
         # the bridge's window stacks are sized from [bridge]; its own devices are the ones listed
-        drawn = {device.name.removeprefix("X"): device for device in subcircuits[cell_name].devices
+        subcircuit = subcircuits[owners.get(cell_name, cell_name)]
+        drawn = {device.name.removeprefix("X"): device for device in subcircuit.devices
                  if device.name.removeprefix("X") in devices or cell_name != "uwb_bridge"}
         assert len(drawn) == len(devices), cell_name
         assert set(drawn) == set(devices), cell_name

@@ -52,6 +52,7 @@ CNT_GATE = 110  # Cnt.f
 # Metal1 and Via1
 M1_SPACE = 180  # M1.b
 M1_WIDE_SPACE = 220  # M1.e
+M1_HUGE_SPACE = 600  # M1.f, beside Metal1 over 10 um wide
 M1_ENDCAP = 50  # M1.c1
 M1_AREA = 90_000  # M1.d, nm2
 V1 = 190  # V1.a
@@ -74,6 +75,7 @@ V3 = 190  # V3.a
 M4_WIDTH = 200  # M4.a
 M4_SPACE = 210  # M4.b
 V3_M4_ENDCAP = 50  # M4.c1
+MN_WIDE_SPACE = 240  # Mn.e, beside Metal2 to Metal4 over 0.39 um wide
 
 # implants and wells
 PSD_ACTIV_NWELL = 180  # pSD.c
@@ -170,6 +172,33 @@ def drop(cell, x, y0, y1):
     via3(cell, x, y1)
     reach = V3 // 2 + V3_M4_ENDCAP
     box(cell, METAL4, x - M4_WIDTH // 2, min(y0, y1) - reach, x + M4_WIDTH // 2, max(y0, y1) + reach)
+
+
+def supply_strap(cell: db.Cell, x0: int, y0: int, y1: int, width: int = 2000) -> None:
+    """A Metal4 strap that joins two Metal1 supply rails, with a via stack down to each.
+
+    Args:
+        cell: the cell drawn into.
+        x0: left side of the strap, nm.
+        y0, y1: centres of the two rails, nm.
+        width: strap width, nm.
+
+    Each end has a Metal2 and a Metal3 pad the size of the rail, and one row of Via1, Via2 and Via3
+    through them, kept an endcap from the strap's sides.
+    """
+    x1 = x0 + width
+    pitch = max(V1 + V1_SPACE, V2 + V2_SPACE)
+    count = max(1, (width - 2 * V1_M1_ENDCAP - V1) // pitch + 1)
+    start = snap(x0 + (width - (count - 1) * pitch) / 2, up=False)
+    for y in (y0, y1):
+        box(cell, METAL2, x0, y - RAIL // 2, x1, y + RAIL // 2)
+        box(cell, METAL3, x0, y - RAIL // 2, x1, y + RAIL // 2)
+        for k in range(count):
+            x = start + k * pitch
+            via1(cell, x, y, m1=False, m2=False)
+            via2(cell, x, y)
+            via3(cell, x, y)
+    box(cell, METAL4, x0, min(y0, y1) - RAIL // 2, x1, max(y0, y1) + RAIL // 2)
 
 
 def tie(cell, kind, x0, x1, yc):

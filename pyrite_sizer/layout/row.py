@@ -62,6 +62,7 @@ class Row:
     tracks: nets from the lowest track up; an entry may be a tuple of nets that share a track.
     left, right: nets that reach that cell edge on their track.
     trackless: nets that a subclass joins without a track.
+    A gate on either rail needs no track: its column runs on to that rail.
     """
 
     def __init__(self, name, groups, tracks, left=(), right=(), rails=("VDD", "VSS"), trackless=()):
@@ -85,11 +86,14 @@ class Row:
                 for terminal in island.terminals:
                     if terminal.net in trackless:
                         continue
-                    if terminal.net not in self.track_of and not (terminal.kind == "gate" and terminal.net == rail):
+                    if terminal.net not in self.track_of and not (terminal.kind == "gate" and terminal.net in rails):
                         raise ValueError(f"{name}: net {terminal.net} of {island.name} has no track")
 
     def rail_of(self, side):
         return self.vdd if side == "p" else self.vss
+
+    def rail_y(self, net):
+        return self.frame.vdd if net == self.vdd else 0
 
     # heights that this row needs
     def needs(self):
@@ -163,8 +167,8 @@ class Row:
         for side, _, terminal in terminals:
             sides.add(side)
             ys.append(self.via_y(side, terminal))
-            if terminal.kind == "gate" and terminal.net == self.rail_of(side):
-                ys.append(0 if side == "n" else self.frame.vdd)
+            if terminal.kind == "gate" and terminal.net in (self.vdd, self.vss):
+                ys.append(self.rail_y(terminal.net))
         if net in self.track_of:
             ys.append(self.frame.track_y(self.track_of[net]))
         low, high = min(ys) - VIA_REACH, max(ys) + VIA_REACH
@@ -339,8 +343,8 @@ class Row:
             for side, _, terminal in column.terminals:
                 if terminal.kind == "gate":
                     via1(cell, column.x, self.via_y(side, terminal), m1=False, m2=False)
-                    if terminal.net == self.rail_of(side):
-                        via1(cell, column.x, 0 if side == "n" else frame.vdd, m1=False, m2=False)
+                    if terminal.net in (self.vdd, self.vss):
+                        via1(cell, column.x, self.rail_y(terminal.net), m1=False, m2=False)
             if column.net in self.track_of:
                 via2(cell, column.x, frame.track_y(self.track_of[column.net]))
             box(cell, METAL2, column.x - M2_WIDTH // 2, column.low, column.x + M2_WIDTH // 2, column.high)

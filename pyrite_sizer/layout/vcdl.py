@@ -3,7 +3,9 @@
 The input buffer and the eight stages form one row. The control cell forms a second row above it,
 mirrored so that both rows share the VDDL rail and one well, and Metal4 drops carry VBN and VBP from
 its channel to the tracks that run through every stage. Each row has its own channel, so that the
-line's stays as low as its one signal track allows.
+line's stays as low as its one signal track allows. The MOS decoupling forms a third row on top,
+mirrored so that its VDDL rail faces the control cell. The drops run on to its channel, a Metal1
+plate beside the control cell joins its VDDL rail to the line's, and Metal4 straps join the VSS rails.
 """
 
 import itertools
@@ -13,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import mos
-from .mos import Finger, Mos, nm
+from .mos import Finger, Mos, nm, snap
 from .row import WIRE_PITCH, Row, frame_for
 from .stage import Stage
 
@@ -25,11 +27,18 @@ MAX_PAIR_FINGERS = 16
 STAGE_TRACKS = [("IN", "OUT")]
 INBUF_TRACKS = [("CLK", "S0"), "c1"]
 CTRL_TRACKS = ["VSS", "VBN", "VCTRL", "nc", "VBP"]
+DECAP_TRACKS = ["VBN", "VBP"]
 SIGNAL = 0
 
 # guard ring: side strips this far out from the rows, whose well runs on past their ends for NW.e
 WELL_END = mos.NW_NTAP
 RING_SIDE = WELL_END + mos.NW_PTAP + mos.TIE_ACTIV // 2
+
+# decoupling row: its VDDL tie lies this far above the control cell's VSS tie (NW.e and NW.f)
+DECAP_GAP = mos.TIE_ACTIV + mos.NW_NTAP + mos.NW_PTAP
+VDDL_PLATE = 2000  # least width of the VDDL plate beside the control cell
+VSS_STRAP = 2000
+VSS_PITCH = 10000
 
 
 def load_sizes(design):
@@ -37,7 +46,7 @@ def load_sizes(design):
     with open(design, "rb") as handle:
         data = tomllib.load(handle)
     cells = data.get("cell", {})
-    for name in ("uwb_inbuf", "uwb_stage", "uwb_ctrl"):
+    for name in ("uwb_inbuf", "uwb_stage", "uwb_ctrl", "uwb_decap"):
         if name not in cells:
             raise ValueError(f"{design}: no [cell.{name}] sizes")
     return cells
@@ -137,6 +146,49 @@ def ctrl_row(sizes):
     return Row("uwb_ctrl", [(p, n)], CTRL_TRACKS, right={"VCTRL"})
 
 
+def decap_row(sizes: dict) -> Row:
+    """MCP over MCN and MCL. MCL's gate is on the VDD rail, so its column crosses the channel to it."""
+    p = [transistor(sizes, "MCP", "VDD", "VBP", "VDD")]
+    n = [transistor(sizes, "MCN", "VSS", "VBN", "VSS"), transistor(sizes, "MCL", "VSS", "VDD", "VSS")]
+    return Row("uwb_decap", [(p, n)], DECAP_TRACKS)
+
+
+def has_room(metals: dict, x0: int, x1: int, y0: int, y1: int) -> bool:
+    """Whether a strap from x0 to x1 between the rails at y0 and y1 (nm) keeps Mn.e from other Metal2 to Metal4."""
+    half = mos.RAIL // 2
+    pads = [db.Box(x0, y - half, x1, y + half) for y in (y0, y1)]
+    wanted = {mos.METAL2: pads, mos.METAL3: pads, mos.METAL4: [db.Box(x0, min(y0, y1) - half, x1, max(y0, y1) + half)]}
+    for layer, boxes in wanted.items():
+        for shape in boxes:
+            near = db.Region(shape.enlarged(mos.MN_WIDE_SPACE, mos.MN_WIDE_SPACE))
+            if not metals[layer].interacting(near).is_empty():
+                return False
+    return True
+
+
+def strap_places(metals: dict, reach: int, y0: int, y1: int) -> list:
+    """Left edges (nm) of the VSS straps between 0 and reach, one in each share of about VSS_PITCH.
+
+    Each strap takes the free place nearest its share's middle. metals: the Metal2 to Metal4 drawn so far.
+    """
+    count = max(1, round(reach / VSS_PITCH))
+    share = reach // count
+    moves = sorted({sign * step * WIRE_PITCH for step in range(share // (2 * WIRE_PITCH) + 1) for sign in (1, -1)},
+                   key=lambda move: (abs(move), move))
+    places = []
+    for k in range(count):
+        middle = snap(k * share + (share - VSS_STRAP) / 2)
+        for x0 in (middle + move for move in moves):
+            if 0 <= x0 and x0 + VSS_STRAP <= reach and has_room(metals, x0, x0 + VSS_STRAP, y0, y1):
+                places.append(x0)
+                taken = db.Region(db.Box(x0, y0 - mos.RAIL, x0 + VSS_STRAP, y1 + mos.RAIL))
+                metals = {layer: region + taken for layer, region in metals.items()}
+                break
+    if not places:
+        raise ValueError("no room for a VSS strap from the decoupling row to the line")
+    return places
+
+
 def build_layout(design):
     """The layout of uwb_vcdl and a summary {name: value} of its placement."""
     sizes = load_sizes(design)
@@ -146,6 +198,9 @@ def build_layout(design):
         row.route(frame)
     ctrl_frame = frame_for([ctrl])
     ctrl.route(ctrl_frame)
+    decap = decap_row(sizes["uwb_decap"])
+    decap_frame = frame_for([decap])
+    decap.route(decap_frame)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -166,16 +221,18 @@ def build_layout(design):
     line = (inbuf.width, x)
     length = max(x, ctrl.width)
 
-    # VBN and VBP drops, over the stages and where possible over the control cell's own tracks
+    # VBN and VBP drops, over the stages and where possible over the control cell's own tracks,
+    # on to the decoupling row's tracks
     drops = []
     for net in ("VBN", "VBP"):
         x = max(line[0], ctrl.spans[net][0]) + 2 * mos.VIA_REACH
         while any(abs(x - other) < mos.M4_WIDTH + mos.M4_SPACE for other in drops):
             x += WIRE_PITCH
-        if x > min(line[1], ctrl.width) - 2 * mos.VIA_REACH:
+        if x > min(line[1], ctrl.width, decap.width) - 2 * mos.VIA_REACH:
             raise ValueError(f"no room for the {net} drop from the control cell to the stages")
         if x > ctrl.spans[net][1] - mos.VIA_REACH:
             ctrl.extend(net, x)
+        decap.extend(net, x)
         drops.append(x)
 
     # control cell above, mirrored about the shared VDDL rail
@@ -183,26 +240,57 @@ def build_layout(design):
     cells["uwb_ctrl"] = ctrl.draw(layout, ties=("ptap",))
     top.insert(db.CellInstArray(cells["uwb_ctrl"].cell_index(), db.Trans(db.Trans.M0, 0, mirror)))
     mos.text(top, mos.METAL3_TEXT, "VCTRL", ctrl.width - mos.M3_WIDTH, mirror - ctrl.track_height("VCTRL"))
-    for net, x in zip(("VBN", "VBP"), drops):
-        mos.drop(top, x, stage.track_height(net), mirror - ctrl.track_height(net))
-        mos.text(top, mos.METAL3_TEXT, net, x, mirror - ctrl.track_height(net))
     if ctrl.width > line[1]:
         mos.tie(top, "ntap", line[1], ctrl.width, frame.vdd)
 
-    # guard ring; its bottom strip is the line's VSS tie, its top one the control cell's
-    ring_top = mirror
-    mos.ring(top, -RING_SIDE, 0, length + RING_SIDE, ring_top, open_bottom=(0, line[1]), open_top=(0, ctrl.width))
+    # decoupling row on top, mirrored about its VDDL rail. The capacitors are devices of uwb_vcdl
+    # itself, as in the schematic, so the row cell is flattened into the top cell.
+    decap_vdd = mirror + DECAP_GAP
+    decap_top = decap_vdd + decap_frame.vdd
+    instance = top.insert(db.CellInstArray(decap.draw(layout).cell_index(), db.Trans(db.Trans.M0, 0, decap_top)))
+    row_cell = instance.cell_index
+    instance.flatten(1)
+    layout.delete_cell(row_cell)
+    for net, x in zip(("VBN", "VBP"), drops):
+        ctrl_y = mirror - ctrl.track_height(net)
+        mos.drop(top, x, stage.track_height(net), decap_top - decap.track_height(net))
+        mos.via3(top, x, ctrl_y)
+        mos.text(top, mos.METAL3_TEXT, net, x, ctrl_y)
+
+    # VDDL plate beside the control cell; rails that stop short of it run on to it
+    plate = (ctrl.width + mos.M1_HUGE_SPACE, max(line[1], decap.width, ctrl.width + mos.M1_HUGE_SPACE + VDDL_PLATE))
+    mos.box(top, mos.METAL1, plate[0], frame.vdd - mos.RAIL // 2, plate[1], decap_vdd + mos.RAIL // 2)
+    for y, end in ((frame.vdd, max(line[1], ctrl.width)), (decap_vdd, decap.width)):
+        if end < plate[0]:
+            mos.box(top, mos.METAL1, end, y - mos.RAIL // 2, plate[0], y + mos.RAIL // 2)
+    length = max(length, plate[1])
+
+    # VSS straps from the decoupling row's rail to the line's
+    metals = {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+              for layer in (mos.METAL2, mos.METAL3, mos.METAL4)}
+    for x0 in strap_places(metals, min(line[1], decap.width), 0, decap_top):
+        mos.supply_strap(top, x0, 0, decap_top, VSS_STRAP)
+
+    # guard ring; its bottom strip is the line's VSS tie, its top one the decoupling row's, and a
+    # Metal1 stub joins the control cell's VSS tie to it
+    ring_top = decap_top
+    mos.ring(top, -RING_SIDE, 0, length + RING_SIDE, ring_top, open_bottom=(0, line[1]), open_top=(0, decap.width))
+    mos.box(top, mos.METAL1, -RING_SIDE, mirror - mos.RAIL // 2, 0, mirror + mos.RAIL // 2)
     upper = mirror - ctrl_frame.p_bottom + mos.NW_PACTIV
     lower = frame.p_bottom - mos.NW_PACTIV
     mos.box(top, mos.NWELL, -WELL_END, lower, 0, upper)
     mos.box(top, mos.NWELL, line[1], lower, line[1] + WELL_END, frame.nwell_top)
     mos.box(top, mos.NWELL, ctrl.width, mirror - ctrl_frame.nwell_top, ctrl.width + WELL_END, upper)
+    decap_well = (decap_vdd - mos.TIE_ACTIV // 2 - mos.NW_NTAP, decap_top - decap_frame.p_bottom + mos.NW_PACTIV)
+    mos.box(top, mos.NWELL, -WELL_END, decap_well[0], 0, decap_well[1])
+    mos.box(top, mos.NWELL, decap.width, decap_well[0], decap.width + WELL_END, decap_well[1])
     mos.text(top, mos.METAL1_TEXT, "VSS", -RING_SIDE, ring_top // 2)
     mos.text(top, mos.METAL1_TEXT, "VDDL", mos.RAIL, frame.vdd)
 
     bbox = top.dbbox()
     summary = {"width_um": bbox.width(), "height_um": bbox.height(), "inbuf_um": inbuf.width / 1000,
-               "stage_um": stage.width / 1000, "ctrl_um": ctrl.width / 1000, "tracks": frame.tracks}
+               "stage_um": stage.width / 1000, "ctrl_um": ctrl.width / 1000, "decap_um": decap.width / 1000,
+               "tracks": frame.tracks}
     return layout, summary
 
 
