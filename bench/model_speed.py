@@ -28,7 +28,7 @@ def main():
 
     for charge, what in ((False, "delay alone"), (True, "delay and supply charge")):
         start = time.perf_counter()
-        bias = model.control_cell(loaded, cells["uwb_ctrl"], corner.vdd, vctrl)
+        bias = model.control_cell(loaded, cells["uwb_ctrl"], design.get("chain", {}), corner.vdd, vctrl)
         edge = model.stage_edge(loaded, cells["uwb_stage"], design["tap_load"], corner.vdd, bias.vbp, bias.vbn,
                                 model.Loads(), True, widths, charge=charge)
         seconds = time.perf_counter() - start

@@ -580,12 +580,13 @@ def secant_vctrl(known, target, low, high):
     return float(np.clip(vctrl[first] + step, low, high))
 
 
-def worst_of(trims):
+def worst_of(trims, names=tuple(WORST)):
     """The worst of the trims' figures: the least sub-pulses, vpp, bw3 and PSD peak, the greatest PSDs and energy."""
     if not trims:
         raise BenchError("no trims to judge")
     worst = {}
-    for name, pick in WORST.items():
+    for name in names:
+        pick = WORST[name]
         values = [float(trim[name]) for trim in trims]
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"{name} is not finite in every trim: {values}")
@@ -627,22 +628,50 @@ def pulse_bench(env):
             if abs(figures["fc_ghz"] - trim["target"]) < abs(trim["figures"]["fc_ghz"] - trim["target"]):
                 trim["vctrl"], trim["figures"] = vctrl, figures
 
-    # supply energy over one whole period
-    energies = simulate_energies(env, vdd, [trim["vctrl"] for trim in trims], folder / "period")
-    for trim, energy in zip(trims, energies):
-        trim["figures"] = dict(trim["figures"], energy_pj=energy)
+    # supply energy over one whole period, at the corners where the specification judges it
+    names = tuple(WORST)
+    if env["SIGNOFF_CORNER"] in energy_corners(env["SIGNOFF_CORNER"]):
+        energies = simulate_energies(env, vdd, [trim["vctrl"] for trim in trims], folder / "period")
+        for trim, energy in zip(trims, energies):
+            trim["figures"] = dict(trim["figures"], energy_pj=energy)
+    else:
+        names = tuple(name for name in WORST if name != "energy_pj")
 
-    return trim_figures(trims, [figures["sub_pulses"] for figures in scan])
+    return trim_figures(trims, [figures["sub_pulses"] for figures in scan], names)
 
 
-def trim_figures(trims, scan_counts=()):
+def energy_corners(corner, limits=LIMITS, figure="pulse.energy_pj"):
+    """The corners at which the specification's rows read the pulse bench's energy.
+
+    A row without a corner list reads it at every corner. The whole-period run is the bench's longest,
+    so it runs only where a row reads it. A limits file that is missing or garbled fails.
+    """
+    path = Path(limits)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: cannot read the rows ({error})") from None
+    corners = set()
+    for row in data.get("spec", []):
+        if row.get("figure") != figure:
+            continue
+        named = row.get("corners")
+        if named is None:
+            return {corner}
+        if not isinstance(named, list) or not all(isinstance(name, str) for name in named):
+            raise BenchError(f"{path}: row {row.get('name')} has corners {named!r}, not a list of names")
+        corners.update(named)
+    return corners
+
+
+def trim_figures(trims, scan_counts=(), names=tuple(WORST)):
     """The worst figures of the trims; sub_pulses is the least of every trim and scan point."""
-    figures = worst_of([trim["figures"] for trim in trims])
+    figures = worst_of([trim["figures"] for trim in trims], names)
     figures["sub_pulses"] = min([figures["sub_pulses"], *scan_counts])
     for k, trim in enumerate(trims, 1):
         figures[f"trim{k}_vctrl_v"] = trim["vctrl"]
         figures[f"trim{k}_fc_ghz"] = trim["figures"]["fc_ghz"]
-        for name in WORST:
+        for name in names:
             figures[f"trim{k}_{name}"] = trim["figures"][name]
     return figures
 

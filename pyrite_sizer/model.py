@@ -1,6 +1,6 @@
 """Stage-delay model of the delay line, from the operating-point tables.
 
-The control cell's DC point is found by bisection on its three inner nodes. A stage's edge is
+The control cell's DC point is found by bisection on its inner nodes, one after the other. A stage's edge is
 then integrated in time as a chain of two stages driven by a ramp: at every step each node moves
 by I dt / C, with I and C from the tables, which is the charge integral of C dV / I taken along
 the waveform. t_stage is the delay of the second stage, whose input has the line's own edge rate.
@@ -214,29 +214,64 @@ def bisect(function, low, high, count=BISECTIONS):
 class Bias:
     vbp: np.ndarray
     vbn: np.ndarray
-    nc: np.ndarray
+    ls: np.ndarray
     i_ref: np.ndarray
     i_copy: np.ndarray
-    i_constant: np.ndarray
-    i_pmos_input: np.ndarray
+    i_shift: np.ndarray
+    i_return: np.ndarray
 
     @property
     def i_supply(self):
-        return self.i_ref + self.i_copy + self.i_constant + self.i_pmos_input
+        """Every branch that the control cell draws from its supply: the follower's load, the reference
+        diode, the low-end return and the copy."""
+        return self.i_ref + self.i_copy + self.i_shift + self.i_return
 
 
-def control_cell(tables, cell, vdd, vctrl):
-    c = {name: device(tables, size) for name, size in cell.items()}
-    zero = np.zeros_like(np.asarray(vctrl, dtype=float))
+def chained(size, count, longest=None):
+    """A chain of count equal segments in series on one gate, as (size, width) for device().
 
-    # constant branch
-    nc = bisect(lambda v: c["MC"].current(0.0, v, vdd, vdd) - c["MCD"].current(v, v, 0.0, 0.0),
-                zero, zero + vdd)
+    Series devices on one gate and body share one channel, so in the gradual-channel picture the chain
+    conducts as a single device of the summed length. Past the tables' longest length the current of a
+    long channel falls as 1/L, so the device keeps the longest length and its width shrinks by that
+    ratio; the finger width, which picks the tables, stays the drawn one.
+    """
+    from . import tables
 
-    # summing node, the reference diode's gate
+    longest = longest or tables.LENGTHS[-1]
+    length = size["l"] * count
+    if length <= longest:
+        return dict(size, l=length), size["w"]
+    return dict(size, l=longest), size["w"] * longest / length
+
+
+def control_cell(tables, cell, chains, vdd, vctrl):
+    """DC point of the control cell at each VCTRL.
+
+    MLS follows VCTRL up to ls on the current of its load MLB; MNB (gate ls) and MNT (gate VCTRL) sink
+    the reference diode's current, and MPI returns current to VBP at the low end. chains gives the
+    segment count of each chained device ([chain] of the design).
+    """
+    chains = chains or {}
+    missing = [name for name in ("MLB", "MLS", "MNB", "MNT", "MPI", "MREFP", "MCPY", "MREFN") if name not in cell]
+    if missing:
+        raise ModelError(f"the control cell has no {', '.join(missing)}")
+    c = {}
+    for name, size in cell.items():
+        count = int(chains.get(name, 1))
+        if count < 1:
+            raise ModelError(f"{name}: a chain of {count} segments")
+        c[name] = device(tables, *chained(size, count))
+    vctrl = np.asarray(vctrl, dtype=float)
+    zero = np.zeros_like(vctrl)
+
+    # the follower's source, between its load from VDD and its drain at VSS; its body is on VDD
+    ls = bisect(lambda v: c["MLB"].current(0.0, v, vdd, vdd) - c["MLS"].current(vctrl, 0.0, v, vdd),
+                vctrl, zero + vdd)
+
+    # the reference diode's gate, where the sinks meet the reference and the return
     def excess(v):
         into = c["MREFP"].current(v, v, vdd, vdd) + c["MPI"].current(vctrl, v, vdd, vdd)
-        out = c["MCM"].current(nc, v, 0.0, 0.0) + c["MNI"].current(vctrl, v, 0.0, 0.0)
+        out = c["MNB"].current(ls, v, 0.0, 0.0) + c["MNT"].current(vctrl, v, 0.0, 0.0)
         return into - out
 
     vbp = bisect(excess, zero, zero + vdd)
@@ -246,11 +281,11 @@ def control_cell(tables, cell, vdd, vctrl):
                  zero, zero + vdd)
 
     return Bias(
-        vbp=vbp, vbn=vbn, nc=nc,
+        vbp=vbp, vbn=vbn, ls=ls,
         i_ref=c["MREFP"].current(vbp, vbp, vdd, vdd),
         i_copy=c["MCPY"].current(vbp, vbn, vdd, vdd),
-        i_constant=c["MC"].current(0.0, nc, vdd, vdd),
-        i_pmos_input=c["MPI"].current(vctrl, vbp, vdd, vdd),
+        i_shift=c["MLB"].current(0.0, ls, vdd, vdd),
+        i_return=c["MPI"].current(vctrl, vbp, vdd, vdd),
     )
 
 
@@ -416,7 +451,7 @@ def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
     loads = loads or Loads()
     cells = design["cell"]
     vctrl = np.asarray(vctrl, dtype=float)
-    bias = control_cell(tables, cells["uwb_ctrl"], vdd, vctrl)
+    bias = control_cell(tables, cells["uwb_ctrl"], design.get("chain", {}), vdd, vctrl)
     fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True)
     rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False)
     stages = 8

@@ -41,6 +41,9 @@ class Design:
     def __getitem__(self, key):
         return self.data[key]
 
+    def get(self, key, default=None):
+        return self.data.get(key, default)
+
 
 # design files
 

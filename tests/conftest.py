@@ -8,7 +8,8 @@ from pyrite_sizer import bench, ngspice
 from pyrite_sizer.kit import corner_lib
 
 CELLS = Path("cells/uwb_vcdl.spice").resolve()
-BRANCHES = {"constant": "xmc", "ref": "xmrefp", "copy": "xmcpy", "pmos_input": "xmpi"}
+# the control cell's branches from its supply; a chain's first segment carries the chain's current
+BRANCHES = {"shift": "xmlb1", "ref": "xmrefp", "copy": "xmcpy", "return": "xmpi1"}
 
 
 def tt_header(folder):

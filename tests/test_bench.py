@@ -265,9 +265,10 @@ def test_rising_stage_delay_against_one_stage(tt_sweep, one_stage, point, vctrl)
     assert tt_sweep[f"t_stage_rise_{point}_ps"] == pytest.approx(one_stage[vctrl]["rise"], rel=0.03)
 
 
-def test_edges_differ_at_the_slow_end(tt_sweep):
-    # at VCTRL = 0.2 V the two edges of the schematic line differ by more than 3 %, so a swapped edge shows
-    assert abs(tt_sweep["t_stage_rise_1_ps"] / tt_sweep["t_stage_1_ps"] - 1) > 0.03
+def test_edges_differ_at_the_fast_end(tt_sweep):
+    # at VCTRL = 1.0 V the two edges of the schematic line differ by more than twice the 3 % of the
+    # comparisons above (9 %), so an edge swapped in the bench's deck shows there; at 0.2 V they differ by 2 %
+    assert abs(tt_sweep["t_stage_rise_9_ps"] / tt_sweep["t_stage_9_ps"] - 1) > 0.06
 
 
 def test_bias_current_against_the_branches(tt_sweep, tt_branches):

@@ -1,4 +1,4 @@
-"""The control cell's currents against a hand calculation from its mirror ratios."""
+"""The control cell's currents against its mirror ratio, its budget and the sum of its branches."""
 
 from pathlib import Path
 
@@ -12,14 +12,19 @@ DESIGN = "designs/uwb_tx.toml"
 PROBES = {
     "ref": "@n.xctl.xmrefp.nsg13_lv_pmos[ids]",
     "copy": "@n.xctl.xmcpy.nsg13_lv_pmos[ids]",
-    "constant": "@n.xctl.xmc.nsg13_lv_pmos[ids]",
-    "pmos_input": "@n.xctl.xmpi.nsg13_lv_pmos[ids]",
+    "shift": "@n.xctl.xmlb1.nsg13_lv_pmos[ids]",
+    "return": "@n.xctl.xmpi1.nsg13_lv_pmos[ids]",
     "pstarver": "@n.xps.nsg13_lv_pmos[ids]",
     "nstarver": "@n.xns.nsg13_lv_nmos[ids]",
 }
 
 
-def bias_deck(vdd=1.2, vctrl=1.0):
+# VCTRL of the 4.2 GHz trim at tt (trim3_vctrl_v of `signoff sim signoff/uwb_tx.toml pulse --corner tt_1v20_27
+# --schematic`), where the specification's budget of 6 uA for the control cell applies
+TRIM_4G2_VCTRL = 0.374
+
+
+def bias_deck(vdd=1.2, vctrl=TRIM_4G2_VCTRL):
     design = load_design(DESIGN)
     stage = design.cells["uwb_stage"]
     ps, ns = stage["MPS"], stage["MNS"]
@@ -61,35 +66,26 @@ def width(cell, device):
     return load_design(DESIGN).cells[cell][device]["w"]
 
 
-NARROW_REFERENCE = (
-    "the reference diodes have 0.15 um fingers against the starvers' 3 and 3.75 um, and the narrow-width "
-    "effect leaves the starver at about 0.72 (PMOS) and 0.78 (NMOS) of the drawn ratio at tt"
-)
-
-
-@pytest.mark.xfail(strict=False, reason=NARROW_REFERENCE)
-def test_pmos_starver_follows_mirror_ratio(currents):
-    ratio = width("uwb_stage", "MPS") / width("uwb_ctrl", "MREFP")
-    assert currents["pstarver"] == pytest.approx(ratio * currents["ref"], rel=0.05)
-
-
 def test_copy_follows_mirror_ratio(currents):
     copy = width("uwb_ctrl", "MCPY") / width("uwb_ctrl", "MREFP")
-    # the copy's drain sits at VBN, not at VBP, so a few percent of difference is expected
+    # one length and one finger width; the copy's drain sits at VBN, not at VBP, so a few percent of difference is expected
     assert currents["copy"] == pytest.approx(copy * currents["ref"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=False, reason=NARROW_REFERENCE)
-def test_nmos_starver_follows_mirror_ratio(currents):
-    ratio = width("uwb_stage", "MNS") / width("uwb_ctrl", "MREFN")
-    assert currents["nstarver"] == pytest.approx(ratio * currents["copy"], rel=0.05)
+@pytest.mark.xfail(strict=False, reason="in this deck, with its drain at VBP, the PMOS starver carries 36.3 times the "
+                                          "reference at tt, not the 66 to 82 that the bias study of the line gave")
+def test_starvers_carry_the_reference_many_times(currents):
+    # the 0.3 um starvers take 66 to 82 times the 2 um reference's current over the corners (bias study of the line)
+    assert 60 <= currents["pstarver"] / currents["ref"] <= 90
+    assert 60 <= currents["nstarver"] / currents["copy"] <= 120
 
 
-def test_reference_branch_within_budget(currents):
-    assert currents["ref"] <= 12.0
+def test_control_cell_within_budget(currents):
+    branches = currents["shift"] + currents["ref"] + currents["return"] + currents["copy"]
+    assert branches <= 6.0
 
 
 def test_supply_current_is_the_sum_of_the_branches(currents):
     # the extra starver copies of this deck draw from VDD too
-    branches = currents["constant"] + currents["ref"] + currents["pmos_input"] + currents["copy"]
+    branches = currents["shift"] + currents["ref"] + currents["return"] + currents["copy"]
     assert currents["total"] == pytest.approx(branches + currents["pstarver"], rel=0.02)

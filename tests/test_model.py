@@ -82,7 +82,7 @@ def test_switched_charge_against_ngspice(tt_tables, design, tmp_path, vctrl):
 
 
 def test_bias_rises_with_vctrl(tt_tables, design):
-    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.linspace(0.2, 1.0, 9))
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], design.get("chain", {}), TT.vdd, np.linspace(0.2, 1.0, 9))
     assert np.all(np.diff(bias.i_ref) > 0)
 
 
@@ -113,7 +113,7 @@ def test_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
 
 
 def test_delay_alone_stops_early_with_the_same_delay(tt_tables, design):
-    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.array([0.2, 1.0]))
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], design.get("chain", {}), TT.vdd, np.array([0.2, 1.0]))
     edges = [model.stage_edge(tt_tables, design["cell"]["uwb_stage"], design["tap_load"], TT.vdd, bias.vbp, bias.vbn,
                               model.Loads(), True, charge=charge) for charge in (True, False)]
     assert np.array_equal(edges[0].t_stage, edges[1].t_stage)
@@ -123,7 +123,7 @@ def test_delay_alone_stops_early_with_the_same_delay(tt_tables, design):
 def test_unsettled_nodes_fail(tt_tables, design, monkeypatch):
     # at 0.2 V the second output crosses VDD/2 after about 560 ps, and the nodes need far longer to settle
     monkeypatch.setattr(model, "SETTLE_LIMIT_PS", 800.0)
-    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], TT.vdd, np.array([0.2]))
+    bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], design.get("chain", {}), TT.vdd, np.array([0.2]))
     with pytest.raises(model.ModelError, match="did not settle"):
         model.stage_edge(tt_tables, design["cell"]["uwb_stage"], design["tap_load"], TT.vdd, bias.vbp, bias.vbn,
                          model.Loads(), True)

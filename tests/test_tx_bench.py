@@ -155,13 +155,13 @@ def synthetic(monkeypatch, fc_of, secant_error=0.0, counts_of=lambda v: 8):
     return calls
 
 
-def synthetic_env(tmp_path):
-    return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path)}
+def synthetic_env(tmp_path, corner="tt_1v20_27"):
+    return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner}
 
 
 def test_scan_spans_the_control_range(monkeypatch, tmp_path):
     calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
-    bench.pulse_bench({"SIGNOFF_VDD": "1.1", "SIGNOFF_DIR": str(tmp_path)})
+    bench.pulse_bench({"SIGNOFF_VDD": "1.1", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "ss_1v10_80"})
     assert calls[0][1] == pytest.approx([0.2, 0.375, 0.55, 0.725, 0.9])
 
 
@@ -191,6 +191,38 @@ def test_a_straight_line_needs_no_secant(monkeypatch, tmp_path):
     assert figures["bw3_mhz"] == pytest.approx(800 + 44)
     assert figures["energy_pj"] == pytest.approx(20 + 5 * 0.68)
     assert figures["psd_gps_dbm"] == pytest.approx(-90 + 0.68)
+
+
+def test_energy_runs_only_where_a_row_reads_it(monkeypatch, tmp_path):
+    # the specification reads the energy at tt alone, so ss_1v10_80 runs no whole period
+    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    figures = bench.pulse_bench(synthetic_env(tmp_path, "ss_1v10_80"))
+    assert [label for label, _ in calls] == ["scan", "confirm"]
+    assert "energy_pj" not in figures and "trim1_energy_pj" not in figures
+    assert figures["vpp_mv"] == pytest.approx(500 - 68)
+
+
+ENERGY_ROW = '[[spec]]\nname = "energy"\nfigure = "pulse.energy_pj"\nmax = 30\n'
+
+
+@pytest.mark.parametrize("rows, expected", [
+    (ENERGY_ROW + 'corners = ["tt_1v20_27"]\n', {"tt_1v20_27"}),
+    (ENERGY_ROW, {"ss_1v10_80"}),
+    ('[[spec]]\nname = "vpp"\nfigure = "pulse.vpp_mv"\nmin = 250\n', set()),
+])
+def test_energy_corners_follow_the_rows(tmp_path, rows, expected):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(rows)
+    assert bench.energy_corners("ss_1v10_80", limits) == expected
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\nname = ", ENERGY_ROW + 'corners = "tt_1v20_27"\n'])
+def test_energy_corners_of_a_missing_or_garbled_file_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.energy_corners("tt_1v20_27", limits)
 
 
 def test_a_curved_line_takes_one_secant_step_at_most(monkeypatch, tmp_path):
