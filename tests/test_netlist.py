@@ -40,15 +40,22 @@ def test_rendered_netlist_holds_design_sizes(tmp_path):
     written = render(tmp_path)
     assert [path.name for path in written] == ["uwb_tx.spice", "uwb_vcdl.spice"]
 
-    sizes = tomllib.loads(DESIGN.read_text())["cell"]
+    design = tomllib.loads(DESIGN.read_text())
+    sizes = design["cell"]
     subcircuits = read_spice(written[0])
-    # the decoupling devices sit in the line's own subcircuit
+    # the decoupling devices sit in the line's own subcircuit, beside its dummy load
     owners = {"uwb_decap": "uwb_vcdl"}
-    for cell_name, devices in sizes.items():
+    for cell_name, listed in sizes.items():
+        # a device of [chain] is rendered as its segments, each of the listed size
+        devices = {}
+        for name, size in listed.items():
+            count = design["chain"].get(name, 1) if cell_name == "uwb_ctrl" else 1
+            devices.update({name: size} if count == 1 else {f"{name}{k}": size for k in range(1, count + 1)})
+
         # the bridge's window stacks are sized from [bridge]; its own devices are the ones listed
         subcircuit = subcircuits[owners.get(cell_name, cell_name)]
         drawn = {device.name.removeprefix("X"): device for device in subcircuit.devices
-                 if device.name.removeprefix("X") in devices or cell_name != "uwb_bridge"}
+                 if device.name.removeprefix("X") in devices or cell_name not in ("uwb_bridge", "uwb_decap")}
         assert len(drawn) == len(devices), cell_name
         assert set(drawn) == set(devices), cell_name
         for name, size in devices.items():
@@ -58,6 +65,27 @@ def test_rendered_netlist_holds_design_sizes(tmp_path):
             assert device.l == pytest.approx(size["l"]), name
             assert device.ng == size["ng"], name
             assert device.m == 1, name
+
+
+def test_chains_run_from_drain_to_source(tmp_path):
+    chains = tomllib.loads(DESIGN.read_text())["chain"]
+    control = {device.name: device for device in read_spice(render(tmp_path)[0])["uwb_ctrl"].devices}
+    ends = {"MLB": ("ls", "VDD"), "MNB": ("VBP", "VSS"), "MNT": ("VBP", "VSS"), "MPI": ("VBP", "VDD")}
+    for name, count in chains.items():
+        inner = [f"{name[1:].lower()}{k}" for k in range(1, count)]
+        nodes = [ends[name][0], *inner, ends[name][1]]
+        for k in range(1, count + 1):
+            drain, _, source, _ = control[f"X{name}{k}"].nets
+            assert (drain, source) == (nodes[k - 1], nodes[k]), f"{name}{k}"
+
+
+def test_dummy_load_on_s8_is_a_stage_input(tmp_path):
+    stage = tomllib.loads(DESIGN.read_text())["cell"]["uwb_stage"]
+    line = {device.name: device for device in read_spice(render(tmp_path)[1])["uwb_vcdl"].devices}
+    for load, switch, rail in (("XMDP", "MP", "VDDL"), ("XMDN", "MN", "VSS")):
+        assert line[load].nets == ["x9", "S8", rail, rail]
+        size = stage[switch]
+        assert (line[load].w, line[load].l, line[load].ng) == (size["w"], size["l"], size["ng"])
 
 
 def test_bridge_stacks_follow_the_weights(tmp_path):
