@@ -63,6 +63,35 @@ def test_decaps_are_drawn_at_the_design_sizes(expected, drawn):
         assert drawn[("uwb_vcdl", name)] == [size]
 
 
+def test_chain_segments_share_their_inner_diffusion(tmp_path):
+    island = mos.chain("p", "MPI", 1.0, 10.0, range(1, 4), "VBP", "VCTRL", "VDD", "VDD")
+    assert island.regions == ["VBP", "pi1", "pi2", "VDD"]
+    assert [b[0] - a[1] for a, b in zip(island.gates, island.gates[1:])] == [mos.GAT_SPACE] * 2
+    assert {(terminal.net, terminal.kind) for terminal in island.terminals} == {("VCTRL", "gate"), ("VBP", "channel")}
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    cell = mos.standalone(layout, island)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    path = tmp_path / "chain.gds"
+    layout.write(str(path))
+    segment = [{"w": 1.0, "l": 10.0, "fingers": 1}]
+    assert drawn_devices(path, top="top") == {("top", f"MPI{k}"): segment for k in (1, 2, 3)}
+
+    # contacts only in the two end regions and the gate bar
+    contacts = db.Region(cell.shapes(layout.layer(*mos.CONT)))
+    inner = db.Region(db.Box(island.gates[0][1], 0, island.gates[-1][0], island.height))
+    assert (contacts & inner).is_empty()
+    assert not (contacts & db.Region(db.Box(0, 0, island.gates[0][0], island.height))).is_empty()
+
+
+def test_a_flipped_chain_part_starts_at_its_source():
+    island = mos.chain("p", "MPI", 1.0, 10.0, range(5, 13), "pi4", "VCTRL", "VDD", "VDD", flip=True)
+    assert island.regions == ["VDD", *(f"pi{k}" for k in range(11, 4, -1)), "pi4"]
+    assert [finger.label for finger in island.fingers] == [f"MPI{k}" for k in range(12, 4, -1)]
+
+
 def test_every_gate_lies_inside_the_guard_ring(gds):
     layout = db.Layout()
     layout.read(str(gds))

@@ -1,7 +1,8 @@
 """SG13G2 1.2 V MOS devices, ties and vias, drawn in klayout.db from the kit's layout rules.
 
 A device is an island of gate fingers over one Activ. Each finger has its own channel net on either
-side, so one island can hold a plain multi-finger transistor or an interleaved pair. The gate bar
+side, so one island can hold a plain multi-finger transistor, an interleaved pair or a chain of
+segments in series, whose inner regions are bare diffusion. The gate bar
 lies on the island's top side (local y above the Activ) and the Metal1 source/drain straps run
 down towards the rail side. Every length is in nm on the kit's 5 nm grid.
 """
@@ -271,12 +272,17 @@ class Mos:
     short_nets: tuple = ()  # nets contacted only in the SHORT_ROWS rows next to the gate side, on short straps
     low_nets: tuple = ()  # nets contacted only below those rows, so that their straps never run beside short ones
     left_contacts: bool = False  # the gate bar is contacted only at its left end and narrows past the contacts
+    bare_nets: tuple = ()  # nets of inner regions between fingers in series, without contacts or straps
 
     def __post_init__(self):
         if len({finger.gate for finger in self.fingers}) != 1:
             raise ValueError(f"{self.name}: all fingers of one island share one gate bar")
         if len(self.regions) != len(self.fingers) + 1:
             raise ValueError(f"{self.name}: {len(self.fingers)} fingers need {len(self.fingers) + 1} regions")
+        for net in self.bare_nets:
+            places = [index for index, region in enumerate(self.regions) if region == net]
+            if len(places) != 1 or places[0] in (0, len(self.fingers)):
+                raise ValueError(f"{self.name}: the bare net {net} must be one inner region")
         if self.width < ACT_WIDTH:
             raise ValueError(f"{self.name}: finger width {self.width} nm is under Act.a")
         for finger in self.fingers:
@@ -298,9 +304,13 @@ class Mos:
         self.centres, self.gates = [], []
         x = 0
         for index, finger in enumerate(self.fingers):
-            left = end if index == 0 else inner
-            self.centres.append(x + left - self.contact_gate - CNT // 2)
-            x += left
+            if self.regions[index] in self.bare_nets:
+                self.centres.append(x + GAT_SPACE // 2)
+                x += GAT_SPACE
+            else:
+                left = end if index == 0 else inner
+                self.centres.append(x + left - self.contact_gate - CNT // 2)
+                x += left
             self.gates.append((x, x + finger.length))
             x += finger.length
         self.centres.append(x + self.contact_gate + CNT // 2)
@@ -315,7 +325,7 @@ class Mos:
     def _plan_slots(self):
         top = self.height
         self.slot_y = [top - STRAP_TOP - VIA_REACH - k * SLOT_PITCH for k in range(SLOTS)]
-        nets = [net for net in dict.fromkeys(self.regions) if net != self.rail]
+        nets = [net for net in dict.fromkeys(self.regions) if net != self.rail and net not in self.bare_nets]
         if len(nets) > 2:
             raise ValueError(f"{self.name}: at most two channel nets besides the rail")
         places = {net: [i for i, region in enumerate(self.regions) if region == net] for net in nets}
@@ -339,7 +349,7 @@ class Mos:
 
     def plan(self, slots, local=()):
         """Put each net of slots on that slot. A local net gets no terminal: the row joins its bars."""
-        nets = {net for net in self.regions if net != self.rail}
+        nets = {net for net in self.regions if net != self.rail and net not in self.bare_nets}
         if set(slots) != nets:
             raise ValueError(f"{self.name}: slots for {sorted(slots)}, but the channel nets are {sorted(nets)}")
         self.slot_of = dict(slots)
@@ -395,7 +405,8 @@ class Mos:
 
     def lowest(self):
         """Lowest Metal1 of a channel net and the lowest poly end, island coordinates."""
-        metal = min([self.strap_bottom(i) for i, net in enumerate(self.regions) if net != self.rail], default=0)
+        metal = min([self.strap_bottom(i) for i, net in enumerate(self.regions)
+                     if net != self.rail and net not in self.bare_nets], default=0)
         poly = self.height - self.width - GAT_ENDCAP
         return metal, poly
 
@@ -453,7 +464,7 @@ class Mos:
         for index, (y0, y1) in pads.items():
             box(cell, ACTIV, 0 if index == 0 else x1, y0, x0 if index == 0 else self.size, y1)
         if self.dogbone:
-            for x in self.centres:
+            for x in (x for x, net in zip(self.centres, self.regions) if net not in self.bare_nets):
                 half = CNT // 2 + CNT_ACTIV
                 box(cell, ACTIV, max(0, x - half), 0, min(self.size, x + half), top)
 
@@ -475,6 +486,8 @@ class Mos:
 
         # source/drain contacts and straps
         for index, (x, net) in enumerate(zip(self.centres, self.regions)):
+            if net in self.bare_nets:
+                continue
             for y in self.contact_rows(index):
                 box(cell, CONT, x - CNT // 2, y, x + CNT // 2, y + CNT)
             strap_top = self.strap_top(index)
@@ -505,6 +518,27 @@ def device(kind, name, w, l, ng, drain, gate, source, rail):
     fingers = [Finger(nm(l), gate, name) for _ in range(ng)]
     regions = [(source, drain)[k % 2] for k in range(ng + 1)]
     return Mos(kind, name, width, fingers, regions, rail)
+
+
+def chain(kind, name, w, l, segments, drain, gate, source, rail, flip=False):
+    """Equal segments of width w and length l (um) in series on one island.
+
+    Args:
+        segments: the numbers of the segments drawn, from the drain end; finger k carries the label
+            name + k and the node after it is named as the schematic's chain names it.
+        drain, source: the nets at the two ends.
+        flip: draw the source end on the left.
+
+    The segments share their inner diffusion, so the inner nodes need no wiring.
+    """
+    segments = list(segments)
+    inner = tuple(f"{name[1:].lower()}{k}" for k in segments[:-1])
+    fingers = [Finger(nm(l), gate, f"{name}{k}") for k in segments]
+    regions = [drain, *inner, source]
+    if flip:
+        fingers.reverse()
+        regions.reverse()
+    return Mos(kind, name, nm(w), fingers, regions, rail, bare_nets=inner)
 
 
 def standalone(layout, island, name=None):
