@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pyrite_sizer.layout import build, mos
+from pyrite_sizer.layout import build, mos, vcdl
 from pyrite_sizer.layout.readback import DUMMY, ReadbackError, compare, drawn_devices, schematic_devices
 from pyrite_sizer.netlist import load_design, render_design
 
@@ -14,6 +14,7 @@ DESIGN = ROOT / "designs" / "uwb_tx.toml"
 SCHEMATIC = ROOT / "cells" / "uwb_vcdl.spice"
 PORTS = {"CLK", "VCTRL", "VBN", "VBP", "VDDL", "VSS", *(f"S{k}" for k in range(9))}
 DECAPS = ("MCN", "MCP", "MCL")
+CHAINS = tomllib.loads(DESIGN.read_text())["chain"]
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +51,7 @@ def test_every_port_is_labelled_in_the_top_cell(gds):
 
 
 def test_drawn_sizes_equal_the_schematic(expected, drawn):
-    assert sum(len(placements) for placements in expected.values()) == 63
+    assert sum(len(placements) for placements in expected.values()) == 84
     assert compare(expected, drawn) == []
 
 
@@ -61,6 +62,22 @@ def test_decaps_are_drawn_at_the_design_sizes(expected, drawn):
         size = {"w": sizes[name]["w"], "l": sizes[name]["l"], "fingers": sizes[name]["ng"]}
         assert expected[("uwb_vcdl", name)] == [size]
         assert drawn[("uwb_vcdl", name)] == [size]
+
+
+def test_each_chain_is_drawn_as_its_series_segments(drawn):
+    sizes = tomllib.loads(DESIGN.read_text())["cell"]["uwb_ctrl"]
+    for name, count in CHAINS.items():
+        size = {"w": sizes[name]["w"], "l": sizes[name]["l"], "fingers": 1}
+        assert ("uwb_ctrl", name) not in drawn
+        assert [drawn[("uwb_ctrl", f"{name}{k}")] for k in range(1, count + 1)] == [[size]] * count
+        assert ("uwb_ctrl", f"{name}{count + 1}") not in drawn
+
+
+def test_the_dummy_load_on_s8_has_the_stage_switch_sizes(drawn):
+    sizes = tomllib.loads(DESIGN.read_text())["cell"]["uwb_stage"]
+    for load, switch in (("MDP", "MP"), ("MDN", "MN")):
+        size = {"w": sizes[switch]["w"], "l": sizes[switch]["l"], "fingers": sizes[switch]["ng"]}
+        assert drawn[("uwb_vcdl", load)] == [size]
 
 
 def test_chain_segments_share_their_inner_diffusion(tmp_path):
@@ -92,6 +109,28 @@ def test_a_flipped_chain_part_starts_at_its_source():
     assert [finger.label for finger in island.fingers] == [f"MPI{k}" for k in range(12, 4, -1)]
 
 
+def test_mpi_is_split_between_the_control_rows():
+    sizes, chains = vcdl.load_sizes(DESIGN)
+    rows = vcdl.control_cell(sizes["uwb_ctrl"], chains)
+    lower, upper = ([island for island in row.rows["p"] if island.name == "MPI"] for row in rows)
+    assert len(lower) == len(upper) == 1
+    assert len(lower[0].fingers) + len(upper[0].fingers) == chains["MPI"]
+
+    # the lower part runs from VBP to the split node, the upper one, flipped, from VDD to it
+    node = lower[0].regions[-1]
+    assert (lower[0].regions[0], upper[0].regions[0], upper[0].regions[-1]) == ("VBP", "VDD", node)
+    assert all(node in row.track_of for row in rows)
+
+
+def test_control_and_decoupling_rows_fit_over_the_line():
+    _, summary = vcdl.build_layout(DESIGN)
+    line = summary["inbuf_um"] + vcdl.STAGES * summary["stage_um"] + summary["load_um"]
+    assert max(summary["ctrl_um"], summary["ctrl_upper_um"], summary["decap_um"]) <= line
+
+    # the guard ring adds under 2 um
+    assert summary["width_um"] < line + 2
+
+
 def test_every_gate_lies_inside_the_guard_ring(gds):
     layout = db.Layout()
     layout.read(str(gds))
@@ -110,7 +149,7 @@ def test_dummies_are_drawn_but_not_compared(gds, drawn):
     layout = db.Layout()
     layout.read(str(gds))
     texts = db.Texts(layout.top_cell().begin_shapes_rec(layout.find_layer(63, 0)))
-    assert sum(1 for text in texts.each() if text.string == DUMMY) == 4
+    assert sum(1 for text in texts.each() if text.string == DUMMY) == 2
 
 
 def test_a_wrong_width_is_caught(expected, drawn):
@@ -122,8 +161,8 @@ def test_a_wrong_width_is_caught(expected, drawn):
 
 
 def test_a_missing_device_is_caught(expected, drawn):
-    fewer = {key: sizes for key, sizes in drawn.items() if key != ("uwb_ctrl", "MCM")}
-    assert compare(expected, fewer) == ["uwb_ctrl/MCM: 1 in the schematic, 0 drawn"]
+    fewer = {key: sizes for key, sizes in drawn.items() if key != ("uwb_ctrl", "MPI7")}
+    assert compare(expected, fewer) == ["uwb_ctrl/MPI7: 1 in the schematic, 0 drawn"]
 
 
 def test_a_wrong_decap_length_is_caught(expected, drawn):
@@ -196,12 +235,16 @@ def drawn_variant(tmp_path, data):
 def test_layout_follows_the_design(tmp_path):
     data = tomllib.loads(DESIGN.read_text())
     data["cell"]["uwb_stage"]["MPS"].update(w=6.0, l=0.4, ng=3)
-    for name in ("MCD", "MCM"):
-        data["cell"]["uwb_ctrl"][name].update(w=0.6, ng=4)
+    data["cell"]["uwb_ctrl"]["MREFP"].update(w=6.0, l=3.0, ng=2)
+    data["cell"]["uwb_ctrl"]["MCPY"].update(w=3.0, l=3.0)
+    data["cell"]["uwb_ctrl"]["MNT"].update(w=2.0)
+    data["chain"].update(MPI=6, MNT=1)
     drawn, expected = drawn_variant(tmp_path, data)
     assert compare(expected, drawn) == []
     assert drawn[("uwb_stage", "MPS")][0] == {"w": 6.0, "l": 0.4, "fingers": 3}
-    assert drawn[("uwb_ctrl", "MCM")] == [{"w": 0.6, "l": 4.0, "fingers": 4}]
+    assert drawn[("uwb_ctrl", "MCPY")] == [{"w": 3.0, "l": 3.0, "fingers": 1}]
+    assert drawn[("uwb_ctrl", "MNT")] == [{"w": 2.0, "l": 5.0, "fingers": 1}]
+    assert ("uwb_ctrl", "MPI6") in drawn and ("uwb_ctrl", "MPI7") not in drawn
 
 
 # decap resizes: a wider MCL, a short MCN of odd fingers, and long narrow devices on a short row

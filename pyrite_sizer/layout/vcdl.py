@@ -1,11 +1,10 @@
 """The delay line uwb_vcdl inside a guard ring.
 
-The input buffer and the eight stages form one row. The control cell forms a second row above it,
-mirrored so that both rows share the VDDL rail and one well, and Metal4 drops carry VBN and VBP from
-its channel to the tracks that run through every stage. Each row has its own channel, so that the
-line's stays as low as its one signal track allows. The MOS decoupling forms a third row on top,
-mirrored so that its VDDL rail faces the control cell. The drops run on to its channel, a Metal1
-plate beside the control cell joins its VDDL rail to the line's, and Metal4 straps join the VSS rails.
+The input buffer, the eight stages and the dummy load on S8 form one row. Above it lie the control
+cell's two rows, which share first the line's VDDL rail and then one VSS tie, and the MOS decoupling
+on top, which shares the upper control row's VDDL rail. Metal4 drops carry VBN and VBP from the
+stages' tracks through every channel above, a Metal1 plate beside the control cell joins the VDDL
+rails, and Metal4 straps join the VSS rails.
 """
 
 import itertools
@@ -16,7 +15,7 @@ import klayout.db as db
 
 from . import mos
 from .mos import Finger, Mos, nm, snap
-from .row import WIRE_PITCH, Row, frame_for
+from .row import EDGE, WIRE_PITCH, Row, frame_for
 from .stage import Stage
 
 STAGES = 8
@@ -26,7 +25,9 @@ MAX_PAIR_FINGERS = 16
 # and the stage keeps VBN and VBP on tracks over its islands
 STAGE_TRACKS = [("IN", "OUT")]
 INBUF_TRACKS = [("CLK", "S0"), "c1"]
-CTRL_TRACKS = ["VSS", "VBN", "VCTRL", "nc", "VBP"]
+LOAD_TRACKS = ["S8", "x9"]
+CTRL_TRACKS = ["VSS", "VBN", "VCTRL", "ls", "VBP"]
+CTRL_UPPER_TRACKS = ["VBN", "VBP"]
 DECAP_TRACKS = ["VBN", "VBP"]
 SIGNAL = 0
 
@@ -34,29 +35,46 @@ SIGNAL = 0
 WELL_END = mos.NW_NTAP
 RING_SIDE = WELL_END + mos.NW_PTAP + mos.TIE_ACTIV // 2
 
-# decoupling row: its VDDL tie lies this far above the control cell's VSS tie (NW.e and NW.f)
-DECAP_GAP = mos.TIE_ACTIV + mos.NW_NTAP + mos.NW_PTAP
 VDDL_PLATE = 2000  # least width of the VDDL plate beside the control cell
 VSS_STRAP = 2000
 VSS_PITCH = 10000
 
 
 def load_sizes(design):
-    """{cell: {device: {type, w, l, ng}}} from a design file."""
+    """{cell: {device: {type, w, l, ng}}} and the segment counts {device: count} of [chain], from a design file."""
     with open(design, "rb") as handle:
         data = tomllib.load(handle)
     cells = data.get("cell", {})
     for name in ("uwb_inbuf", "uwb_stage", "uwb_ctrl", "uwb_decap"):
         if name not in cells:
             raise ValueError(f"{design}: no [cell.{name}] sizes")
-    return cells
+    return cells, data.get("chain", {})
 
 
-def transistor(sizes, name, drain, gate, source):
+def transistor(sizes, name, drain, gate, source, label=None):
+    """The device sized as sizes[name]; label names it in the layout when it is a copy of that size."""
     size = sizes[name]
     kind = {"nmos": "n", "pmos": "p"}[size["type"]]
     rail = "VDD" if kind == "p" else "VSS"
-    return mos.device(kind, name, size["w"], size["l"], int(size.get("ng", 1)), drain, gate, source, rail)
+    return mos.device(kind, label or name, size["w"], size["l"], int(size.get("ng", 1)), drain, gate, source, rail)
+
+
+def series(sizes, chains, name, drain, gate, source, segments=None, flip=False):
+    """A device of [chain] as its segments on one island, or a plain transistor when it has no entry there.
+
+    segments: the numbers of the segments drawn, from the drain end (all by default); drain and
+    source are then the nets at the ends of that part. flip draws the source end on the left.
+    """
+    count = int(chains.get(name, 1))
+    if count == 1:
+        return transistor(sizes, name, drain, gate, source)
+    size = sizes[name]
+    if int(size.get("ng", 1)) != 1:
+        raise ValueError(f"{name}: the segments of a chain have one finger each")
+    kind = {"nmos": "n", "pmos": "p"}[size["type"]]
+    rail = "VDD" if kind == "p" else "VSS"
+    segments = segments or range(1, count + 1)
+    return mos.chain(kind, name, size["w"], size["l"], segments, drain, gate, source, rail, flip)
 
 
 def pair_sequence(count_a, count_b):
@@ -138,12 +156,52 @@ def stage_row(sizes):
     return Stage("uwb_stage", p, n, STAGE_TRACKS)
 
 
-def ctrl_row(sizes):
-    p_pair = common_centroid(sizes, "MREFP", "MCPY", ("VBP", "VBN"), "VBP", "VDD", "mirror_p")
-    n_pair = common_centroid(sizes, "MCD", "MCM", ("nc", "VBP"), "nc", "VSS", "mirror_n")
-    p = [transistor(sizes, "MC", "nc", "VSS", "VDD"), transistor(sizes, "MPI", "VBP", "VCTRL", "VDD"), *p_pair]
-    n = [*n_pair, transistor(sizes, "MNI", "VBP", "VCTRL", "VSS"), transistor(sizes, "MREFN", "VBN", "VBN", "VSS")]
-    return Row("uwb_ctrl", [(p, n)], CTRL_TRACKS, right={"VCTRL"})
+def load_row(sizes):
+    """The dummy inverter on S8, sized as the stage's switches, so that the last stage drives a stage's input."""
+    groups = [([transistor(sizes, "MP", "x9", "S8", "VDD", label="MDP")],
+               [transistor(sizes, "MN", "x9", "S8", "VSS", label="MDN")])]
+    return Row("uwb_load", groups, LOAD_TRACKS, left={"S8"})
+
+
+def ctrl_rows(sizes, chains, split):
+    """The control cell's two rows, with the first split segments of MPI's chain in the lower one.
+
+    The lower row holds the level shift, the sinks and MREFN, and the upper row the mirror pair and
+    the rest of MPI. Where the chain is split, its inner node there runs on a track in both rows.
+    """
+    count = int(chains.get("MPI", 1))
+    lower_p = [series(sizes, chains, "MLB", "ls", "VSS", "VDD"), transistor(sizes, "MLS", "VSS", "VCTRL", "ls")]
+    upper_p = list(common_centroid(sizes, "MREFP", "MCPY", ("VBP", "VBN"), "VBP", "VDD", "mirror_p"))
+    n = [series(sizes, chains, "MNB", "VBP", "ls", "VSS"), series(sizes, chains, "MNT", "VBP", "VCTRL", "VSS"),
+         transistor(sizes, "MREFN", "VBN", "VBN", "VSS")]
+    lower_tracks, upper_tracks = list(CTRL_TRACKS), list(CTRL_UPPER_TRACKS)
+    if split == count:
+        lower_p.append(series(sizes, chains, "MPI", "VBP", "VCTRL", "VDD"))
+    elif split == 0:
+        upper_p.append(series(sizes, chains, "MPI", "VBP", "VCTRL", "VDD", flip=True))
+        upper_tracks.append("VCTRL")
+    else:
+        node = f"pi{split}"
+        lower_p.append(series(sizes, chains, "MPI", "VBP", "VCTRL", node, range(1, split + 1)))
+        upper_p.append(series(sizes, chains, "MPI", node, "VCTRL", "VDD", range(split + 1, count + 1), flip=True))
+        lower_tracks.append(node)
+        upper_tracks += ["VCTRL", node]
+    lower = Row("uwb_ctrl", [(lower_p, n)], lower_tracks, right={"VCTRL"})
+    upper = Row("uwb_ctrl_upper", [(upper_p, [])], upper_tracks)
+    return lower, upper
+
+
+def control_cell(sizes, chains):
+    """The control cell's two rows, routed, at the split of MPI where the longer row is shortest."""
+    best = None
+    for split in range(int(chains.get("MPI", 1)) + 1):
+        rows = ctrl_rows(sizes, chains, split)
+        for row in rows:
+            row.route(frame_for([row]))
+        width = max(row.width for row in rows)
+        if best is None or width < best[0]:
+            best = (width, rows)
+    return best[1]
 
 
 def decap_row(sizes: dict) -> Row:
@@ -189,25 +247,46 @@ def strap_places(metals: dict, reach: int, y0: int, y1: int) -> list:
     return places
 
 
+def insert_flat(top, cell, trans):
+    """Place cell in top and flatten it there, so that its islands count as devices of top."""
+    instance = top.insert(db.CellInstArray(cell.cell_index(), trans))
+    instance.flatten(1)
+    top.layout().delete_cell(cell.cell_index())
+
+
+def free_x(preferred, low, high, taken):
+    """The x nearest preferred, in wire pitches, within [low, high] and M4.b clear of the Metal4 wires at taken."""
+    for step in range((high - low) // WIRE_PITCH + 1):
+        for x in (preferred + step * WIRE_PITCH, preferred - step * WIRE_PITCH):
+            if low <= x <= high and all(abs(x - other) >= mos.M4_WIDTH + mos.M4_SPACE for other in taken):
+                return x
+    raise ValueError(f"no room for a Metal4 wire between {low} and {high} nm")
+
+
 def build_layout(design):
     """The layout of uwb_vcdl and a summary {name: value} of its placement."""
-    sizes = load_sizes(design)
-    inbuf, stage, ctrl = inbuf_row(sizes["uwb_inbuf"]), stage_row(sizes["uwb_stage"]), ctrl_row(sizes["uwb_ctrl"])
-    frame = frame_for([inbuf, stage])
-    for row in (inbuf, stage):
+    sizes, chains = load_sizes(design)
+    inbuf, stage, load = inbuf_row(sizes["uwb_inbuf"]), stage_row(sizes["uwb_stage"]), load_row(sizes["uwb_stage"])
+    frame = frame_for([inbuf, stage, load])
+    for row in (inbuf, stage, load):
         row.route(frame)
-    ctrl_frame = frame_for([ctrl])
-    ctrl.route(ctrl_frame)
+    ctrl, upper = control_cell(sizes["uwb_ctrl"], chains)
     decap = decap_row(sizes["uwb_decap"])
-    decap_frame = frame_for([decap])
-    decap.route(decap_frame)
+    decap.route(frame_for([decap]))
+
+    # heights in the top cell: the control cell's lower row is mirrored about the line's VDDL rail, its
+    # upper row stands on their shared VSS tie, and the decoupling row is mirrored about the upper row's VDDL rail
+    mirror = frame.vdd + ctrl.frame.vdd
+    decap_vdd = mirror + upper.frame.vdd
+    decap_top = decap_vdd + decap.frame.vdd
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("uwb_vcdl")
     cells = {row.name: row.draw(layout) for row in (inbuf, stage)}
 
-    # the line: buffer and stages, with a tap label at every cell boundary
+    # the line: buffer, stages and the load on S8, with a tap label at every cell boundary. The load's
+    # devices belong to uwb_vcdl itself, as in the schematic, so its row cell is flattened into the top cell.
     x = 0
     signal_y = frame.track_y(SIGNAL)
     top.insert(db.CellInstArray(cells["uwb_inbuf"].cell_index(), db.Trans(x, 0)))
@@ -217,53 +296,63 @@ def build_layout(design):
     for k in range(1, STAGES + 1):
         top.insert(db.CellInstArray(cells["uwb_stage"].cell_index(), db.Trans(x, 0)))
         x += stage.width
-        mos.text(top, mos.METAL3_TEXT, f"S{k}", x - (mos.M3_WIDTH if k == STAGES else 0), signal_y)
-    line = (inbuf.width, x)
-    length = max(x, ctrl.width)
+        mos.text(top, mos.METAL3_TEXT, f"S{k}", x, signal_y)
+    stages = (inbuf.width, x)
+    insert_flat(top, load.draw(layout), db.Trans(x, 0))
+    line = (inbuf.width, x + load.width)
+    ctrl_end = max(ctrl.width, upper.width)
 
-    # VBN and VBP drops, over the stages and where possible over the control cell's own tracks,
-    # on to the decoupling row's tracks
+    # VBN and VBP drops from the stages' bias tracks through both control rows to the decoupling row,
+    # near the control cell's own columns of the net
     drops = []
+    low, high = stages[0] + 2 * mos.VIA_REACH, min(stages[1], ctrl.width, upper.width, decap.width) - EDGE
     for net in ("VBN", "VBP"):
-        x = max(line[0], ctrl.spans[net][0]) + 2 * mos.VIA_REACH
-        while any(abs(x - other) < mos.M4_WIDTH + mos.M4_SPACE for other in drops):
-            x += WIRE_PITCH
-        if x > min(line[1], ctrl.width, decap.width) - 2 * mos.VIA_REACH:
-            raise ValueError(f"no room for the {net} drop from the control cell to the stages")
-        if x > ctrl.spans[net][1] - mos.VIA_REACH:
-            ctrl.extend(net, x)
-        decap.extend(net, x)
+        preferred = snap(min(ctrl.spans[net][0], upper.spans[net][0]) + 2 * mos.VIA_REACH)
+        x = free_x(max(preferred, low), low, high, drops)
+        for row in (ctrl, upper, decap):
+            row.extend(net, x)
         drops.append(x)
 
-    # control cell above, mirrored about the shared VDDL rail
-    mirror = frame.vdd + ctrl_frame.vdd
-    cells["uwb_ctrl"] = ctrl.draw(layout, ties=("ptap",))
-    top.insert(db.CellInstArray(cells["uwb_ctrl"].cell_index(), db.Trans(db.Trans.M0, 0, mirror)))
+    # the other nets of both control rows (VCTRL and the node where MPI is split) join on Metal4,
+    # halfway between their tracks' ends
+    joins = {}
+    for net in (net for net in upper.track_of if net in ctrl.track_of and net not in ("VBN", "VBP")):
+        (a0, a1), (b0, b1) = ctrl.spans[net], upper.spans[net]
+        x = free_x(snap((max(a0, b0) + min(a1, b1)) / 2), EDGE, min(ctrl.width, upper.width) - EDGE,
+                   drops + list(joins.values()))
+        ctrl.extend(net, x)
+        upper.extend(net, x)
+        joins[net] = x
+
+    # control cell above the line, its upper row drawn into the lower row's cell
+    cell = ctrl.draw(layout, ties=("ptap",))
+    insert_flat(cell, upper.draw(layout, ties=("ntap",)), db.Trans(db.Trans.M0, 0, 0))
+    for net, x in joins.items():
+        mos.drop(cell, x, ctrl.track_height(net), -upper.track_height(net))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, 0, mirror)))
     mos.text(top, mos.METAL3_TEXT, "VCTRL", ctrl.width - mos.M3_WIDTH, mirror - ctrl.track_height("VCTRL"))
     if ctrl.width > line[1]:
         mos.tie(top, "ntap", line[1], ctrl.width, frame.vdd)
 
-    # decoupling row on top, mirrored about its VDDL rail. The capacitors are devices of uwb_vcdl
-    # itself, as in the schematic, so the row cell is flattened into the top cell.
-    decap_vdd = mirror + DECAP_GAP
-    decap_top = decap_vdd + decap_frame.vdd
-    instance = top.insert(db.CellInstArray(decap.draw(layout).cell_index(), db.Trans(db.Trans.M0, 0, decap_top)))
-    row_cell = instance.cell_index
-    instance.flatten(1)
-    layout.delete_cell(row_cell)
+    # decoupling row on top. The capacitors are devices of uwb_vcdl itself, as in the schematic, so
+    # the row cell is flattened into the top cell.
+    insert_flat(top, decap.draw(layout), db.Trans(db.Trans.M0, 0, decap_top))
     for net, x in zip(("VBN", "VBP"), drops):
         ctrl_y = mirror - ctrl.track_height(net)
         mos.drop(top, x, stage.track_height(net), decap_top - decap.track_height(net))
         mos.via3(top, x, ctrl_y)
+        mos.via3(top, x, mirror + upper.track_height(net))
         mos.text(top, mos.METAL3_TEXT, net, x, ctrl_y)
 
-    # VDDL plate beside the control cell; rails that stop short of it run on to it
-    plate = (ctrl.width + mos.M1_HUGE_SPACE, max(line[1], decap.width, ctrl.width + mos.M1_HUGE_SPACE + VDDL_PLATE))
+    # VDDL plate beside the control cell; rails that stop short of it run on to it. A plate over
+    # 10 um wide must keep M1.f from the guard ring, so it ends that far short of the ring's strip.
+    start = ctrl_end + mos.M1_HUGE_SPACE
+    length = max(line[1], decap.width, start + VDDL_PLATE)
+    plate = (start, max(start + VDDL_PLATE, length + RING_SIDE - mos.RAIL // 2 - mos.M1_HUGE_SPACE))
     mos.box(top, mos.METAL1, plate[0], frame.vdd - mos.RAIL // 2, plate[1], decap_vdd + mos.RAIL // 2)
-    for y, end in ((frame.vdd, max(line[1], ctrl.width)), (decap_vdd, decap.width)):
+    for y, end in ((frame.vdd, max(line[1], ctrl.width)), (decap_vdd, max(decap.width, upper.width))):
         if end < plate[0]:
             mos.box(top, mos.METAL1, end, y - mos.RAIL // 2, plate[0], y + mos.RAIL // 2)
-    length = max(length, plate[1])
 
     # VSS straps from the decoupling row's rail to the line's
     metals = {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer)))
@@ -272,25 +361,25 @@ def build_layout(design):
         mos.supply_strap(top, x0, 0, decap_top, VSS_STRAP)
 
     # guard ring; its bottom strip is the line's VSS tie, its top one the decoupling row's, and a
-    # Metal1 stub joins the control cell's VSS tie to it
-    ring_top = decap_top
-    mos.ring(top, -RING_SIDE, 0, length + RING_SIDE, ring_top, open_bottom=(0, line[1]), open_top=(0, decap.width))
+    # Metal1 stub joins the control cell's VSS tie to it. The wells run on past the ends of their ties.
+    mos.ring(top, -RING_SIDE, 0, length + RING_SIDE, decap_top, open_bottom=(0, line[1]), open_top=(0, decap.width))
     mos.box(top, mos.METAL1, -RING_SIDE, mirror - mos.RAIL // 2, 0, mirror + mos.RAIL // 2)
-    upper = mirror - ctrl_frame.p_bottom + mos.NW_PACTIV
-    lower = frame.p_bottom - mos.NW_PACTIV
-    mos.box(top, mos.NWELL, -WELL_END, lower, 0, upper)
-    mos.box(top, mos.NWELL, line[1], lower, line[1] + WELL_END, frame.nwell_top)
-    mos.box(top, mos.NWELL, ctrl.width, mirror - ctrl_frame.nwell_top, ctrl.width + WELL_END, upper)
-    decap_well = (decap_vdd - mos.TIE_ACTIV // 2 - mos.NW_NTAP, decap_top - decap_frame.p_bottom + mos.NW_PACTIV)
-    mos.box(top, mos.NWELL, -WELL_END, decap_well[0], 0, decap_well[1])
-    mos.box(top, mos.NWELL, decap.width, decap_well[0], decap.width + WELL_END, decap_well[1])
-    mos.text(top, mos.METAL1_TEXT, "VSS", -RING_SIDE, ring_top // 2)
+    lower_well = (frame.p_bottom - mos.NW_PACTIV, mirror - ctrl.frame.p_bottom + mos.NW_PACTIV)
+    mos.box(top, mos.NWELL, -WELL_END, lower_well[0], 0, lower_well[1])
+    mos.box(top, mos.NWELL, line[1], lower_well[0], line[1] + WELL_END, frame.nwell_top)
+    mos.box(top, mos.NWELL, ctrl.width, mirror - ctrl.frame.nwell_top, ctrl.width + WELL_END, lower_well[1])
+    upper_well = (mirror + upper.frame.p_bottom - mos.NW_PACTIV, decap_top - decap.frame.p_bottom + mos.NW_PACTIV)
+    mos.box(top, mos.NWELL, -WELL_END, upper_well[0], 0, upper_well[1])
+    mos.box(top, mos.NWELL, upper.width, upper_well[0], upper.width + WELL_END, mirror + upper.frame.nwell_top)
+    mos.box(top, mos.NWELL, decap.width, decap_vdd - mos.TIE_ACTIV // 2 - mos.NW_NTAP, decap.width + WELL_END,
+            upper_well[1])
+    mos.text(top, mos.METAL1_TEXT, "VSS", -RING_SIDE, decap_top // 2)
     mos.text(top, mos.METAL1_TEXT, "VDDL", mos.RAIL, frame.vdd)
 
     bbox = top.dbbox()
     summary = {"width_um": bbox.width(), "height_um": bbox.height(), "inbuf_um": inbuf.width / 1000,
-               "stage_um": stage.width / 1000, "ctrl_um": ctrl.width / 1000, "decap_um": decap.width / 1000,
-               "tracks": frame.tracks}
+               "stage_um": stage.width / 1000, "load_um": load.width / 1000, "ctrl_um": ctrl.width / 1000,
+               "ctrl_upper_um": upper.width / 1000, "decap_um": decap.width / 1000, "tracks": frame.tracks}
     return layout, summary
 
 
