@@ -17,17 +17,22 @@ from . import kit, model, ngspice, pulse, spectrum, tables
 from .netlist import DesignError, load_design
 
 VCTRL_POINTS = 9
-STOP_NS = 11.0
+# the clock falls at 0.5 ns and rises 4 ns later; at 290 ps a stage, the slowest edge of the corners, both
+# edges reach S8 more than 1 ns before the stop
+STOP_NS = 8.5
+LINE_CLOCK_LOW_NS = 3
 STEP_LIMIT_PS = 10
 
-# the line clocked as the loop's replica is, at the VCTRL where fc is about 3.6 GHz (0.98 / (2 t_stage))
+# the line clocked as the loop's replica is, at the VCTRL of the schematic transmitter's 3.6 GHz trim
 CLOCKED_FREF_HZ = 0.9e9
 CLOCKED_EDGES = 12
 CLOCKED_EDGE_PS = 50
 CLOCKED_START_PS = 500
 # time after the last clock edge for it to reach S8, four times the line's delay at the trim
 CLOCKED_TAIL_NS = 4.5
-TRIM_T_STAGE_PS = 0.98 / (2 * 3.6e9) * 1e12
+CLOCKED_TRIM_GHZ = 3.6
+# the rendered schematic of the transmitter, in which the clocked run finds its trim
+TX_CELLS = "cells/uwb_tx.spice"
 
 
 def sweep_points(vdd, count=VCTRL_POINTS):
@@ -82,7 +87,7 @@ def vcdl_deck(header, netlist, vdd, design):
         sweep_blocks(points, measures),
     ])
     return line_deck(header, netlist, vdd, design, "stage delay against VCTRL",
-                     f"PULSE({vdd} 0 0.5n 1n 1n 5n 1u)", control)
+                     f"PULSE({vdd} 0 0.5n 1n 1n {LINE_CLOCK_LOW_NS}n 1u)", control)
 
 
 def clocked_deck(header, netlist, vdd, design, vctrl, name="clocked.txt"):
@@ -160,9 +165,8 @@ def vcdl(env, design_path="designs/uwb_tx.toml"):
     names = ["i_bias_ua"] + [f"t_stage_{e}_{k}" for e in ("fall", "rise") for k in range(1, VCTRL_POINTS + 1)]
     figures = vcdl_figures(ngspice.results(output, names))
 
-    # the line clocked at FREF, at the VCTRL of the 3.6 GHz trim
-    falling = [figures[f"t_stage_{k}_ps"] for k in range(1, VCTRL_POINTS + 1)]
-    vctrl = trim_vctrl(sweep_points(vdd), falling, TRIM_T_STAGE_PS)
+    # the line clocked at FREF, at the VCTRL of the schematic transmitter's 3.6 GHz trim
+    vctrl = transmitter_trim(env, vdd, CLOCKED_TRIM_GHZ, folder / "trim")
     (folder / "clocked.txt").unlink(missing_ok=True)
     deck = clocked_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, design, vctrl)
     ngspice.run(deck, folder, "clocked.sp")
@@ -170,17 +174,25 @@ def vcdl(env, design_path="designs/uwb_tx.toml"):
     return figures
 
 
-def trim_vctrl(vctrl, t_stage, target):
-    """VCTRL at which the falling t_stage, which falls as VCTRL rises, equals the target, linear between points."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    t_stage = np.asarray(t_stage, dtype=float)
-    if vctrl.size < 2 or vctrl.shape != t_stage.shape or not np.all(np.isfinite(t_stage)):
-        raise BenchError(f"{vctrl.size} VCTRL points and t_stage {list(t_stage)} do not make a sweep")
-    for k in range(vctrl.size - 1):
-        if t_stage[k] >= target >= t_stage[k + 1] and t_stage[k] != t_stage[k + 1]:
-            share = (t_stage[k] - target) / (t_stage[k] - t_stage[k + 1])
-            return float(vctrl[k] + share * (vctrl[k + 1] - vctrl[k]))
-    raise BenchError(f"t_stage = {target:.4g} ps lies outside the sweep's {t_stage.min():.4g} to {t_stage.max():.4g} ps")
+def transmitter_trim(env, vdd, target, folder, netlist=TX_CELLS):
+    """VCTRL at which the schematic transmitter's pulse has the target fc: the pulse bench's scan over the
+    control range, a run at the VCTRL interpolated from it, and one secant step through the runs nearest
+    the target.
+
+    The taps' windows run longer than t_stage by the tap drivers' own delays, which differ by corner, so
+    the trim is found on the transmitter rather than from the line's t_stage alone.
+    """
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+    tx = dict(env, SIGNOFF_NETLIST=str(Path(netlist).resolve()))
+    points = list(np.linspace(low, high, SCAN_POINTS))
+    scan = simulate_pulses(tx, vdd, points, folder, "scan", SCAN_STEP_LIMIT_PS)
+    fc = [figures["fc_ghz"] for figures in scan]
+    guess, reached = interpolate_vctrl(points, fc, target)
+    if not reached:
+        raise BenchError(f"the schematic transmitter's fc spans {min(fc):.4g} to {max(fc):.4g} GHz over VCTRL = "
+                         f"{low:.4g} to {high:.4g} V, so {target:g} GHz is out of reach")
+    check = simulate_pulses(tx, vdd, [guess], folder, "check", SCAN_STEP_LIMIT_PS)[0]["fc_ghz"]
+    return secant_vctrl(list(zip(points, fc)) + [(guess, check)], target, low, high)
 
 
 def clocked_figures(t_stage, vctrl, edges=CLOCKED_EDGES):
@@ -224,7 +236,9 @@ EDGE = 1e-9
 # the falling clock edge, at its 50 % point, which the spectrum window is placed from
 EDGE_MIDDLE = T_FALL + EDGE / 2
 SHORT_STOP_NS = 5.2
-SHORT_STEP_LIMIT_PS = 2
+# the confirming runs and the spectrum bench: at the three tt trims a 5 ps limit gave fc within 3 MHz, the PSD
+# figures within 0.02 dB and vpp within 0.25 % of a 2 ps one, in 40 % of its time (doc/design_review.rst, CI time)
+SHORT_STEP_LIMIT_PS = 5
 # the scan and the sweep only look for fc, which a 5 ps limit resolves to a few MHz
 SCAN_STEP_LIMIT_PS = 5
 PERIOD = 1e-6

@@ -68,26 +68,41 @@ def test_sweep_points():
 
 # the clocked line
 
-def test_trim_vctrl_by_hand():
-    # 150 ps at 0.3 V and 130 ps at 0.4 V put 136.1 ps at 0.3 + 0.1 x 13.9 / 20 V
-    vctrl = bench.trim_vctrl([0.2, 0.3, 0.4, 0.5], [180.0, 150.0, 130.0, 110.0], 136.1)
-    assert vctrl == pytest.approx(0.3 + 0.1 * 13.9 / 20)
+def fake_transmitter(monkeypatch, fc_of):
+    """simulate_pulses answered by an fc law of VCTRL; the calls are kept as (label, points, netlist)."""
+    calls = []
+
+    def pulses(env, vdd, points, folder, label, step_limit_ps=bench.SHORT_STEP_LIMIT_PS):
+        calls.append((label, list(points), env["SIGNOFF_NETLIST"]))
+        return [{"fc_ghz": fc_of(v)} for v in points]
+
+    monkeypatch.setattr(bench, "simulate_pulses", pulses)
+    return calls
 
 
-@pytest.mark.parametrize("target, fails", [(180.0, False), (180.001, True), (110.0, False), (109.999, True)])
-def test_trim_vctrl_at_the_ends(target, fails):
-    points, t_stage = [0.2, 0.3, 0.4, 0.5], [180.0, 150.0, 130.0, 110.0]
-    if fails:
-        with pytest.raises(bench.BenchError, match="outside"):
-            bench.trim_vctrl(points, t_stage, target)
-    else:
-        assert bench.trim_vctrl(points, t_stage, target) in (0.2, 0.5)
+def test_transmitter_trim_on_a_straight_line(monkeypatch, tmp_path):
+    # fc = 2.5 + 2.5 VCTRL GHz puts 3.6 GHz at 0.44 V; the scan spans the control range of the schematic
+    calls = fake_transmitter(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    vctrl = bench.transmitter_trim({"SIGNOFF_VDD": "1.2"}, 1.2, 3.6, tmp_path)
+    assert vctrl == pytest.approx(0.44)
+    assert [label for label, _, _ in calls] == ["scan", "check"]
+    assert calls[0][1] == pytest.approx([0.2, 0.4, 0.6, 0.8, 1.0])
+    assert all(netlist == str(Path(bench.TX_CELLS).resolve()) for _, _, netlist in calls)
 
 
-@pytest.mark.parametrize("t_stage", [[180.0, 150.0, 130.0], [180.0, float("nan"), 130.0, 110.0]])
-def test_trim_vctrl_of_a_garbled_sweep_fails(t_stage):
-    with pytest.raises(bench.BenchError):
-        bench.trim_vctrl([0.2, 0.3, 0.4, 0.5], t_stage, 140.0)
+def test_transmitter_trim_takes_a_secant_step(monkeypatch, tmp_path):
+    # on fc = 10 VCTRL^2 GHz, 3.6 GHz lies at 0.6 V; the chord from 0.4 to 0.6 V lands at 0.58 V, where fc is
+    # 3.364 GHz, and the secant through (0.58, 3.364) and (0.6, 3.6) gives 0.6 V
+    fake_transmitter(monkeypatch, lambda v: 10 * v * v)
+    vctrl = bench.transmitter_trim({"SIGNOFF_VDD": "1.2"}, 1.2, 3.6, tmp_path)
+    assert vctrl == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("target", [2.999, 5.501])
+def test_transmitter_trim_out_of_reach_fails(monkeypatch, tmp_path, target):
+    fake_transmitter(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    with pytest.raises(bench.BenchError, match="out of reach"):
+        bench.transmitter_trim({"SIGNOFF_VDD": "1.2"}, 1.2, target, tmp_path)
 
 
 @pytest.mark.parametrize("first, last", [(100.0, 101.0), (101.0, 100.0)])
@@ -272,5 +287,7 @@ def test_edges_differ_at_the_fast_end(tt_sweep):
 
 
 def test_bias_current_against_the_branches(tt_sweep, tt_branches):
-    # the bench's supply current at VCTRL = 1.0 V is the control cell's four branches; the line leaks pA
-    assert tt_sweep["i_bias_ua"] == pytest.approx(sum(tt_branches(1.0).values()), rel=0.02)
+    # the bench's supply current at VCTRL = 1.0 V is the control cell's four branches and the leakage of the
+    # line and its MOS capacitors, which came to 0.36 uA (2.4 %) at tt; a doubled or lost figure falls outside
+    branches = sum(tt_branches(1.0).values())
+    assert branches <= tt_sweep["i_bias_ua"] <= 1.05 * branches

@@ -21,7 +21,7 @@ PROBES = {
 
 # VCTRL of the 4.2 GHz trim at tt (trim3_vctrl_v of `signoff sim signoff/uwb_tx.toml pulse --corner tt_1v20_27
 # --schematic`), where the specification's budget of 6 uA for the control cell applies
-TRIM_4G2_VCTRL = 0.374
+TRIM_4G2_VCTRL = 0.404
 
 
 def bias_deck(vdd=1.2, vctrl=TRIM_4G2_VCTRL):
@@ -72,8 +72,9 @@ def test_copy_follows_mirror_ratio(currents):
     assert currents["copy"] == pytest.approx(copy * currents["ref"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=False, reason="in this deck, with its drain at VBP, the PMOS starver carries 36.3 times the "
-                                          "reference at tt, not the 66 to 82 that the bias study of the line gave")
+@pytest.mark.xfail(strict=False, reason="in this deck, with its drain at VBP, the PMOS starver carries 37.0 times the "
+                                          "reference at tt and the NMOS one 154 times the copy, not the 66 to 82 "
+                                          "that the bias study of the line gave")
 def test_starvers_carry_the_reference_many_times(currents):
     # the 0.3 um starvers take 66 to 82 times the 2 um reference's current over the corners (bias study of the line)
     assert 60 <= currents["pstarver"] / currents["ref"] <= 90

@@ -754,7 +754,7 @@ def test_spectrum_on_the_standin_matches_the_sweep(standin):
     figures = standin["spectrum"].result()
     assert set(figures) == {"sub_pulses", "fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz", "vctrl_v"}
 
-    # the sweep's fourth point lies at the stand-in's 0.5 V; its 5 ps step limit against the spectrum's 2 ps
+    # the sweep's fourth point lies at the stand-in's 0.5 V, run with the spectrum's own step limit
     assert figures["fc_ghz"] == pytest.approx(standin["sweep"].result()["fc_4_ghz"], rel=0.01)
     assert figures["psd_gps_dbm"] < figures["psd_uwb_dbm"]
 
