@@ -156,44 +156,38 @@ supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure 
      - Each falling edge kicks the undecoupled VBP, so at tt and the 3.6 GHz trim the line
        clocked at 0.9 GHz ran 8 % slower by its 12th edge than on its first.
      - breaks the loop's replica premise
-     - MOS capacitors inside uwb_vcdl decouple VBN to VSS and VBP to VDDL, about 3 pF each,
-       and a third decouples VDDL to VSS. They were drawn and passed drc, lvs and pex, but are
-       not in the line yet. Without the kicks the present control cell leaves the line so slow
-       at VCTRL = 0.2 V that at four corners the eight windows ran past the spectrum window,
-       and at fs_1v20_27 the rising edge is so much slower than the falling one that the line
-       dropped the 0.9 GHz clock's high pulse. The capacitors come back with a control cell
-       sized for them.
-     - Bench vcdl clocks the line at 0.9 GHz at the VCTRL where 0.98 / (2 t_stage) is 3.6 GHz,
-       and reports how many of 12 edges came through (clocked_edges) and the change of t_stage
-       from the 1st to the 12th edge (runs/vcdl.md). Our configuration holds the change to 1 %
-       as the stretch row t_stage_drift, which becomes binding with the capacitors. On the
-       schematic at tt, `signoff sim signoff/uwb_tx.toml vcdl --corner tt_1v20_27 --schematic`
-       gave 8.02 % without the capacitors and 0.03 % with them. With them, `signoff run
-       signoff/uwb_tx.toml` gave at most 0.22 % (ff_1v30_m40) on the extracted line at six corners.
-       Without them the extracted line changes by 4.2 to 10.7 % where all 12 edges came through,
-       and loses edges at ff_1v30_m40, ff_1v30_80 and fs_1v20_27 (runs/vcdl.md).
+     - MOS capacitors inside uwb_vcdl's guard ring decouple VBN to VSS (MCN, 160 um by 2 um)
+       and VBP to VDDL (MCP, 160 um by 2 um), and a third decouples VDDL to VSS (MCL, 400 um
+       by 2 um). With the bias held, the control cell was resized (R11), because the kicks had
+       sped up the slow end of the old one.
+     - Bench vcdl clocks the extracted line with 12 falling edges at 0.9 GHz at the VCTRL of
+       the schematic transmitter's 3.6 GHz trim, which it finds with the pulse bench's scan and
+       one secant step, and prints the change of t_stage from the 1st to the 12th edge. The
+       trim is taken on the transmitter because the windows run longer than t_stage by the tap
+       drivers' own delays (see "The line's t_stage and the pulse's fc" below). The row
+       t_stage_drift holds the change to 1 % at every corner (runs/vcdl.md).
    * - R11
      - One sigma of VT on the control cell's 0.15 um mirror devices moves t_stage by 6 %, and
        two lines with their own control cells differ by about 9 % in fc.
      - blocks the loop's fc and the fc sigma row
-     - uwb_tx brings out VBN and VBP, so the loop's replica takes its bias from the
-       transmitter's control cell and its mismatch is common. The matched control cell is
-       not built yet.
-     - The spectrum bench's Monte Carlo measures the fc sigma (stretch row fc_sigma,
-       runs/tx_schematic.md). The matched control cell is not built yet, and the reason of
-       pyrite:core:search in signoff/pending names it.
+     - A control cell of long devices (see "The control cell" below): the reference MREFP
+       (4 um by 2 um), the copy MCPY (2 um by 2 um) and MREFN (1 um by 6 um), with no finger
+       under 1 um. uwb_tx brings out VBN and VBP, so the loop's replica takes its bias from
+       the transmitter's control cell and its mismatch is common.
+     - The spectrum bench's 30 mismatch samples at tt give the fc sigma (stretch row
+       fc_sigma, runs/tx_schematic.md, with the figure before the change).
    * - R12
      - At tt with 1 nH and 0.1 ohm in shared supplies, the bridge's charge moves fc by 3.2 %,
        which the replica cannot see.
      - uses 40 % of the band's margin
-     - The line, its input buffer and the control cell run from their own pin VDDL. The
-       transmitter benches feed VDD and VDDL each through 1 nH and 0.1 ohm and return VSS the
-       same way. The on-chip decoupling of both supplies is not built yet. The VDDL capacitor
-       waits with the bias capacitors of R10. A 1000 um by 2 um MOS capacitor from VDD to VSS
-       in uwb_tx stopped the pulse and sweep benches at ff_1v30_m40 with a time step too small
-       at the start of the run, so it was left out.
+     - The line, its input buffer and the control cell run from their own pin VDDL, decoupled
+       by MCL. uwb_tx decouples VDD to VSS with MCDD (3800 um by 2 um, about 48 pF) in series
+       with MRDD, an NMOS of 125 um held on by VDD, about 5 ohm, which damps the ring of the
+       capacitor with the bond wires (see "The supply capacitor" below). The transmitter benches
+       feed VDD and VDDL each through 1 nH and 0.1 ohm and return VSS the same way.
      - The pulse, spectrum and sweep benches run with the bond-wire models (the deck test in
-       tests/test_tx_bench.py checks their elements).
+       tests/test_tx_bench.py checks their elements), and the row tuning_monotonic holds on the
+       schematic at every corner with them.
    * - R13
      - The replica clocked at 0.9 GHz runs 1.7 % slower than the one-shot line, so a 2 %
        bench rule cannot hold.
@@ -221,15 +215,121 @@ supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure 
      - The measured split of the energy (17.3 pJ of switching) did not fit the budget, and at
        12 uA of control-cell current the total is about 31.8 pJ.
      - blocks energy
-     - The control cell is held to 6 uA at the tt 4.2 GHz trim, a constraint of the search.
-     - The pulse bench measures energy at tt. The 6 uA cap waits for the matched control cell
-       and the search (pyrite:core:search in signoff/pending).
+     - The control cell draws 3.85 uA at the tt 4.2 GHz trim (VCTRL = 0.404 V), under the cap
+       of 6 uA. The energy per period at tt came to 26.3 pJ, of which some 9 pJ are static:
+       3.5 uA from VDD, nearly all of it the gate leakage of MCDD, and 4.2 uA from VDDL.
+     - tests/test_bias.py holds the control cell's four branches to 6 uA at that VCTRL in a
+       direct .op; the pulse bench measures the energy at tt (runs/tx_schematic.md).
    * - R17
      - A 250 ns lock run with the bridge took 378 s at tt, so 28 runs would break CI.
      - CI past 60 minutes on 2 cores
      - The lock deck leaves out the tap drivers and the bridge, and the locked pulse runs as
        its own short deck.
      - Not built yet: the loop. The CI time is stated at every landing.
+
+The control cell
+----------------
+
+The falling clock edge makes the pulse, and a falling tap edge travels through the PMOS half of
+each stage, so fc follows VBP. The control cell turns VCTRL into the current of MREFP, a long
+PMOS diode, whose gate is VBP. Two NMOS sinks pull that current: MNT, with VCTRL on its gate,
+carries the top of the range, and MNB, whose gate is VCTRL lifted by the PMOS source follower
+MLS on its load MLB, conducts from VCTRL = 0.2 V at every corner and gives the bottom of the range
+its slope. MPI, a long PMOS with VCTRL on its gate, hands current back to VBP where VDDL - VCTRL
+is large. MCPY copies the reference into MREFN, which sets VBN. The long devices are chains of
+1 um wide segments in series ([chain] in designs/uwb_tx.toml), which the layout draws as one
+island with bare diffusion between the segments. The starvers are 0.3 um long, so that they
+follow the long reference devices at every corner, and a dummy inverter loads S8 as a stage
+input does, so that the last window is as long as the others.
+
+MLS sits in the row's n-well with its body on VDDL, so it needs no well of its own. Its body
+effect lifts the level shift, which its width takes back: at 8 um by 1 um, VBP at VCTRL =
+0.2 V lies within 7 mV of a 1 um wide follower with its body at its source at tt, ss_1v10_80
+and ff_1v30_m40, in DC sweeps of the cell alone. The model's control cell (pyrite_sizer/model.py)
+takes a chain as one device of the summed length, and past the tables' 10 um it scales the
+current as 1/L. Against those DC sweeps it gave VBP within 5 mV at tt, ff_1v30_m40 and
+ss_1v10_80 over VCTRL = 0.2 to 0.95 V.
+
+We chose this cell over a source-degenerated converter with a kit poly resistor. A
+degenerated converter's top current rises with VDD - 0.2 V and falls with the resistor's wcs
+corner at ss, while the slow cold corner needs several times the current of the fast hot one at
+the top of the range, so the resistor would correct the wrong spread. At the currents that our
+budget allows, a linear converter needs 160 to 320 kohm, some 600 to 1200 squares of rppd. These
+resistances are estimates by hand; only a level-shifted variant with an rppd source resistor was
+simulated in a scratch deck, and its current stopped rising above VCTRL = 0.7 V because the
+follower reached VDD.
+
+The range with the bond-wire supply model, from the schematic sweep of the signoff run in
+runs/tx_schematic.md: fc at VCTRL = 0.2 V is at most 3.30 GHz (ff_1v30_m40) against the 3.5 GHz
+of our row fc_low_margin, fc at VDD - 0.2 V is at least 4.84 GHz (ss_1v10_80) against 4.3 GHz,
+every sweep point has eight sub-pulses, and fc rises at every step at every corner.
+
+The supply capacitor
+--------------------
+
+With the bond-wire model, and before MCDD was damped to 5 ohm, fc fell by 130 to 340 MHz at one
+step of the upper sweep at tt, sf, fs and ss_1v10_m40. The pulse's peak still rose at every step.
+The pulse is short and weak there (0.06 to 0.09 pJ in the port at tt, against 0.3 pJ at 5.3 GHz),
+and the ring of VDD and VSS on the bond wires modulates its sub-pulses, which puts side bands
+within 10 dB of the peak and moves the lower -10 dB edge. At the sixth point at tt the lower
+edge lay at 3.72 GHz with the bond wires and at 5.32 GHz with ideal supplies, so fc, the middle
+of the two edges, fell. The bridge's current through the 50 ohm port, about 10 mA for some
+0.6 ns, needs a capacitor that holds the supply at gigahertz, so the capacitor must be large and
+its damping close to the square root of L / C of the two bond wires and the capacitor
+(6.5 ohm for 2 nH and 48 pF). `python3 bench/supply_study.py` reruns the top sweep points of a
+finished schematic sweep with other capacitors; its results are in runs/tx_schematic.md.
+A 48 pF capacitor with 5 ohm is the smallest of those variants that rose at each of these steps,
+and the whole sweep then rose at every corner. It costs 3800 um2 of gate, and its gate leakage of
+3.4 uA at tt adds about 4 pJ to the energy per period (R16). A MIM capacitor would have no such
+leakage and is left to the search.
+
+The line's t_stage and the pulse's fc
+-------------------------------------
+
+The plan takes fc as 0.98 / (2 t_stage), the relation on which the loop's FREF of 0.9 GHz for
+3.6 GHz rests. In the transmitter each window runs from a T edge to the next tap's C edge, and
+the tap driver's C path is slower than its T path, so the windows are longer than t_stage. At the
+schematic transmitter's 3.6 GHz trims of the pulse bench, the extracted line's t_stage was
+117.3 ps at tt, 111.1 ps at fs_1v20_27, 101.6 ps at ff_1v30_m40 and 100.4 ps at ff_1v30_80,
+against the 136.1 ps of the relation (scratch runs of bench vcdl's clocked deck at those VCTRL).
+A line clocked at 0.9 GHz at the VCTRL where its own t_stage is 136.1 ps ran at the bottom of its
+range at ff_1v30_80 and swallowed 11 of 12 edges there, and ff_1v30_m40 and fs_1v20_27 could not
+reach 136.1 ps at all. Bench vcdl therefore finds the trim on the transmitter. The loop must
+lock to the transmitter's fc rather than to 8 t_stage = 1 / FREF; the lock bench's check of fc
+against 0.98 x 4 FREF (pending row dll:spec:fc_prediction) will see this offset.
+
+CI time
+-------
+
+The time of a CI run on 2 cores grew with the matched cell, the decoupling and the clocked run.
+These changes shortened it without changing what a row reads:
+
+- The whole-period energy runs only at the corners where a row reads pulse.energy_pj, which the
+  specification limits to tt (bench.energy_corners reads the limits file). Each period takes
+  some 4 minutes of one core.
+- The confirming runs of the pulse bench and the spectrum bench use a 5 ps step limit instead of
+  2 ps. At the three trims at tt on the schematic, fc moved by at most 3 MHz, the PSD figures by
+  at most 0.02 dB, bw3 by 0.8 MHz and vpp by 0.25 % (1.3 mV), in 42 % of the time (48 against
+  116 s for the three runs, the confirming deck of `signoff sim signoff/uwb_tx.toml pulse
+  --corner tt_1v20_27 --schematic` rerun with each limit).
+- The line's one-shot runs stop at 8.5 ns instead of 11 ns, with the clock low for 3 ns.
+- Bench vcdl runs the line one-shot at the two ends of the control range, which the rows
+  t_stage_low and t_stage_high read, instead of nine points, and takes the static bias current
+  from the operating point at the start of the run at VDD - 0.2 V instead of a separate one. On
+  the extracted line at tt the nine-point runs took 6.7 minutes of one core, against 9.3 minutes
+  for the whole bench with the clocked run (`signoff run signoff/uwb_tx.toml` on 6 cores). The
+  model's comparison with the extracted line (runs/model.md) therefore has two points per
+  corner, where it had nine.
+- The whole-period energy runs at ngspice's default reltol of 1e-3 with trtol = 1, where it ran
+  at reltol = 1e-4. At the tt 3.6 GHz trim it gave 26.319 against 26.305 pJ (+0.05 %) in 198
+  against 361 s (one period from the deck of the pulse bench, run with each setting while other
+  runs shared the machine).
+
+We tried ngspice's KLU solver on the extracted line: one run took 36 against 64 s with equal
+figures, but the whole bench deck then stopped on a warning of a singular matrix at an inner node
+of a stage, so the default solver stays. The extracted line with the decoupling has 341 device
+instances and 1509 resistors, and each operating point there takes some 20 s, so bench vcdl
+stays the longest bench per corner.
 
 Cases from a second review
 --------------------------

@@ -17,6 +17,9 @@ from . import kit, model, ngspice, pulse, spectrum, tables
 from .netlist import DesignError, load_design
 
 VCTRL_POINTS = 9
+# the line's one-shot runs at the ends of the control range, which the rows read; each run on the extracted
+# line costs about a minute of one core, most of it in the operating point (doc/design_review.rst, CI time)
+LINE_POINTS = 2
 # the clock falls at 0.5 ns and rises 4 ns later; at 290 ps a stage, the slowest edge of the corners, both
 # edges reach S8 more than 1 ns before the stop
 STOP_NS = 8.5
@@ -71,20 +74,19 @@ set noaskquit
 """
 
 
-def vcdl_deck(header, netlist, vdd, design):
-    """t_stage of both clock edges at the nine VCTRL points, and the static bias current."""
-    points = sweep_points(vdd)
+def vcdl_deck(header, netlist, vdd, design, count=LINE_POINTS):
+    """t_stage of both clock edges at count VCTRL points from 0.2 V to VDD - 0.2 V, and the static bias
+    current at VDD - 0.2 V, taken at the start of that point's run, which is its operating point."""
+    points = sweep_points(vdd, count)
     half = vdd / 2
     measures = []
     for edge, word in (("fall", "FALL"), ("rise", "RISE")):
         for k in (0, 8):
             measures.append(f"meas tran t{edge}{k} WHEN v(S{k})={half:.4f} {word}=1")
     control = "\n".join([
-        f"alter VCTRL dc = {points[-1]:.4f}",
-        "op",
-        "let bias = -i(VDDL) * 1e6",
-        'echo "RESULT i_bias_ua = $&bias"',
         sweep_blocks(points, measures),
+        "let bias = -i(VDDL)[0] * 1e6",
+        'echo "RESULT i_bias_ua = $&bias"',
     ])
     return line_deck(header, netlist, vdd, design, "stage delay against VCTRL",
                      f"PULSE({vdd} 0 0.5n 1n 1n {LINE_CLOCK_LOW_NS}n 1u)", control)
@@ -156,14 +158,21 @@ def sweep_blocks(points, measures):
     return "\n".join(blocks)
 
 
+def line_sweep(env, design_path="designs/uwb_tx.toml"):
+    """The line's one-shot runs at the ends of the control range and its static bias current."""
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = vcdl_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, load_design(design_path))
+    output = ngspice.run(deck, folder, "vcdl.sp")
+    names = ["i_bias_ua"] + [f"t_stage_{e}_{k}" for e in ("fall", "rise") for k in range(1, LINE_POINTS + 1)]
+    return vcdl_figures(ngspice.results(output, names))
+
+
 def vcdl(env, design_path="designs/uwb_tx.toml"):
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
     design = load_design(design_path)
-    deck = vcdl_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, design)
-    output = ngspice.run(deck, folder, "vcdl.sp")
-    names = ["i_bias_ua"] + [f"t_stage_{e}_{k}" for e in ("fall", "rise") for k in range(1, VCTRL_POINTS + 1)]
-    figures = vcdl_figures(ngspice.results(output, names))
+    figures = line_sweep(env, design_path)
 
     # the line clocked at FREF, at the VCTRL of the schematic transmitter's 3.6 GHz trim
     vctrl = transmitter_trim(env, vdd, CLOCKED_TRIM_GHZ, folder / "trim")
@@ -213,9 +222,9 @@ def clocked_figures(t_stage, vctrl, edges=CLOCKED_EDGES):
     return figures
 
 
-def vcdl_figures(found):
-    fall = [found[f"t_stage_fall_{k}"] for k in range(1, VCTRL_POINTS + 1)]
-    rise = [found[f"t_stage_rise_{k}"] for k in range(1, VCTRL_POINTS + 1)]
+def vcdl_figures(found, count=LINE_POINTS):
+    fall = [found[f"t_stage_fall_{k}"] for k in range(1, count + 1)]
+    rise = [found[f"t_stage_rise_{k}"] for k in range(1, count + 1)]
     figures = {f"t_stage_{k}_ps": value for k, value in enumerate(fall, 1)}
     figures.update({f"t_stage_rise_{k}_ps": value for k, value in enumerate(rise, 1)})
     figures["t_stage_low_ps"] = fall[0]
@@ -243,7 +252,9 @@ SHORT_STEP_LIMIT_PS = 5
 SCAN_STEP_LIMIT_PS = 5
 PERIOD = 1e-6
 PERIOD_STEP_LIMIT_NS = 1
-ENERGY_RELTOL = 1e-4
+# ngspice's own reltol; at the tt 3.6 GHz trim a 1e-4 run gave 26.305 pJ and this one 26.319 pJ (+0.05 %)
+# in 55 % of the time (doc/design_review.rst, CI time)
+ENERGY_RELTOL = 1e-3
 ENERGY_TRTOL = 1
 LOAD_OHM = 50
 LEG_CAP_FF = 150
@@ -338,9 +349,10 @@ SUPPLIES = ("VDD", "VDDL")
 def energy_control(name, period=PERIOD, step_limit=PERIOD_STEP_LIMIT_NS * 1e-9, supplies=SUPPLIES):
     """Control lines that run one whole clock period and write the current drawn from each supply source.
 
-    At the default tolerances a 1 ns step limit lets the step grow through the clock edges and
-    the supply charge came out 0.6 % to 7 % off a 2 ps run; the tighter truncation-error control
-    below holds it within 0.02 %.
+    At ngspice's default tolerances a 1 ns step limit lets the step grow through the clock edges,
+    and on an earlier design the supply charge came out 0.6 % to 7 % off a 2 ps run; trtol = 1 with
+    reltol = 1e-4 held it within 0.02 %. With the default reltol of 1e-3 and trtol = 1 the present
+    transmitter's energy at the tt 3.6 GHz trim moved by 0.05 % against reltol = 1e-4.
     """
     lets = [f"let {supply.lower()}_current = -i({supply})" for supply in supplies]
     return "\n".join([

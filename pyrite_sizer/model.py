@@ -572,7 +572,7 @@ def bench_figures(path):
     return figures
 
 
-def compare_with_bench(tables_by_corner, design, corners, runs, points=9):
+def compare_with_bench(tables_by_corner, design, corners, runs, points=2):
     """Model t_stage against the vcdl bench's logs, using each run's own extracted wiring."""
     results = []
     for corner in corners:
@@ -614,7 +614,7 @@ def comparison_markdown(results, command, limit_pct=10.0):
         "of the bench vcdl left by `signoff run signoff/uwb_tx.toml`, which ran on the extracted netlist of "
         "uwb_vcdl. The model takes each corner's wiring from that run's own extracted netlist (the mean of "
         "stages 2 to 7). The table gives the model's error on the falling-edge t_stage, in percent, at the "
-        "nine VCTRL points from 0.2 V to VDD - 0.2 V.",
+        f"{results[0].vctrl.size} VCTRL points from 0.2 V to VDD - 0.2 V in equal steps that the bench ran.",
         "",
         "| corner | " + " | ".join(f"p{k}" for k in range(1, results[0].vctrl.size + 1))
         + " | bias model (uA) | bias bench (uA) |",

@@ -20,9 +20,9 @@ def tt_header(folder):
 
 @pytest.fixture(scope="session")
 def tt_sweep(tmp_path_factory):
-    """The bench vcdl on the schematic of the line at tt."""
+    """The one-shot runs of the bench vcdl on the schematic of the line at tt."""
     folder = tmp_path_factory.mktemp("vcdl")
-    return bench.vcdl({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(tt_header(folder)),
+    return bench.line_sweep({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(tt_header(folder)),
                        "SIGNOFF_NETLIST": str(CELLS)})
 
 

@@ -26,7 +26,7 @@ FALLING = [200, 180, 160, 140, 130, 120, 110, 100, 95]
 # figures
 
 def test_ends_of_the_sweep():
-    figures = bench.vcdl_figures(found(FALLING))
+    figures = bench.vcdl_figures(found(FALLING), len(FALLING))
     assert figures["t_stage_low_ps"] == 200
     assert figures["t_stage_high_ps"] == 95
     assert figures["falling_steps"] == 1
@@ -36,18 +36,18 @@ def test_ends_of_the_sweep():
 def test_a_rising_step_is_not_falling(step):
     values = list(FALLING)
     values[step], values[step + 1] = values[step + 1], values[step]
-    assert bench.vcdl_figures(found(values))["falling_steps"] == 0
+    assert bench.vcdl_figures(found(values), len(FALLING))["falling_steps"] == 0
 
 
 def test_a_flat_step_is_not_falling():
     values = list(FALLING)
     values[4] = values[3]
-    assert bench.vcdl_figures(found(values))["falling_steps"] == 0
+    assert bench.vcdl_figures(found(values), len(FALLING))["falling_steps"] == 0
 
 
 def test_rising_edge_kept_apart():
     rise = [v - 30 for v in FALLING]
-    figures = bench.vcdl_figures(found(FALLING, rise))
+    figures = bench.vcdl_figures(found(FALLING, rise), len(FALLING))
     assert figures["t_stage_rise_1_ps"] == 170
     assert figures["t_stage_low_ps"] == 200
 
@@ -56,7 +56,7 @@ def test_missing_point_fails():
     values = found(FALLING)
     del values["t_stage_fall_5"]
     with pytest.raises(KeyError):
-        bench.vcdl_figures(values)
+        bench.vcdl_figures(values, len(FALLING))
 
 
 def test_sweep_points():
@@ -270,12 +270,12 @@ def one_stage(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("point, vctrl", [(1, 0.2), (9, 1.0)])
+@pytest.mark.parametrize("point, vctrl", [(1, 0.2), (bench.LINE_POINTS, 1.0)])
 def test_falling_stage_delay_against_one_stage(tt_sweep, one_stage, point, vctrl):
     assert tt_sweep[f"t_stage_{point}_ps"] == pytest.approx(one_stage[vctrl]["fall"], rel=0.03)
 
 
-@pytest.mark.parametrize("point, vctrl", [(1, 0.2), (9, 1.0)])
+@pytest.mark.parametrize("point, vctrl", [(1, 0.2), (bench.LINE_POINTS, 1.0)])
 def test_rising_stage_delay_against_one_stage(tt_sweep, one_stage, point, vctrl):
     assert tt_sweep[f"t_stage_rise_{point}_ps"] == pytest.approx(one_stage[vctrl]["rise"], rel=0.03)
 
@@ -283,7 +283,8 @@ def test_rising_stage_delay_against_one_stage(tt_sweep, one_stage, point, vctrl)
 def test_edges_differ_at_the_fast_end(tt_sweep):
     # at VCTRL = 1.0 V the two edges of the schematic line differ by more than twice the 3 % of the
     # comparisons above (9 %), so an edge swapped in the bench's deck shows there; at 0.2 V they differ by 2 %
-    assert abs(tt_sweep["t_stage_rise_9_ps"] / tt_sweep["t_stage_9_ps"] - 1) > 0.06
+    last = bench.LINE_POINTS
+    assert abs(tt_sweep[f"t_stage_rise_{last}_ps"] / tt_sweep[f"t_stage_{last}_ps"] - 1) > 0.06
 
 
 def test_bias_current_against_the_branches(tt_sweep, tt_branches):

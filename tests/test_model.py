@@ -87,14 +87,14 @@ def test_bias_rises_with_vctrl(tt_tables, design):
 
 def test_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([TT.vdd - 0.2]))
-    assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep["t_stage_9_ps"], rel=0.05)
+    assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep[f"t_stage_{bench.LINE_POINTS}_ps"], rel=0.05)
 
 
 @pytest.mark.xfail(strict=False, reason="the model's rising edge is 7.7 % fast at VCTRL = 1.0 V on the schematic "
                                           "of the line with the matched control cell (63.0 ps against 68.3 ps)")
 def test_rising_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([TT.vdd - 0.2]))
-    assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep["t_stage_rise_9_ps"], rel=0.05)
+    assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep[f"t_stage_rise_{bench.LINE_POINTS}_ps"], rel=0.05)
 
 
 @pytest.mark.xfail(strict=False, reason="the model's rising edge is 21.5 % fast at VCTRL = 0.2 V on the schematic "

@@ -15,8 +15,9 @@ vdd = 1.3
 
 
 def figures(low, high, steps=1, drift=0.5):
-    values = {f"t_stage_{k}_ps": low - (low - high) * (k - 1) / 8 for k in range(1, 10)}
-    values.update({"t_stage_rise_1_ps": low, "t_stage_rise_9_ps": high, "falling_steps": steps, "i_bias_ua": 9.5,
+    last = report.LINE_POINTS
+    values = {f"t_stage_{k}_ps": low - (low - high) * (k - 1) / (last - 1) for k in range(1, last + 1)}
+    values.update({"t_stage_rise_1_ps": low, f"t_stage_rise_{last}_ps": high, "falling_steps": steps, "i_bias_ua": 9.5,
                    "clocked_vctrl_v": 0.44, "clocked_edges": 12})
     if drift is None:
         values["clocked_edges"] = 9
@@ -76,9 +77,9 @@ def test_garbled_line_fails(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     values = figures(150, 60)
-    del values["t_stage_5_ps"]
+    del values[f"t_stage_{report.LINE_POINTS}_ps"]
     runs, limits = write_runs(tmp_path, {"slow": figures(200, 110), "fast": values})
-    with pytest.raises(report.ReportError, match="t_stage_5_ps"):
+    with pytest.raises(report.ReportError, match=f"t_stage_{report.LINE_POINTS}_ps"):
         report.vcdl_rows(runs, limits)
 
 
@@ -211,3 +212,19 @@ def test_a_whole_clocked_run_without_its_drift_fails(tmp_path):
     runs, limits = write_runs(tmp_path, {"slow": values, "fast": figures(150, 60)})
     with pytest.raises(report.ReportError, match="t_stage_drift_pct"):
         report.vcdl_rows(runs, limits)
+
+
+def test_fc_sigma_after_the_change_in_mhz(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + "fc_sigma,tt_1v20_27,0.051,GHz,schematic\n")
+    lines = report.change_lines(report.read_values(values))
+    assert f"| fc sigma, 30 mismatch samples at tt | {report.BEFORE_FC_SIGMA_MHZ:.0f} MHz | 51 MHz |" in lines
+
+
+@pytest.mark.parametrize("rows", ["", "fc_sigma,tt_1v20_27,0.051,GHz,schematic\nfc_sigma,tt_1v20_27,0.06,GHz,schematic\n",
+                                  "fc_sigma,tt_1v20_27,0.051,GHz,layout\n"])
+def test_fc_sigma_missing_or_twice_fails(tmp_path, rows):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + rows)
+    with pytest.raises(report.ReportError):
+        report.change_lines(report.read_values(values))

@@ -2,7 +2,7 @@
 
 pyrite-sizer sizes transistor-level blocks of the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos and sg13_lv_pmos). The plan is to predict a block's figures from operating-point tables of the kit's models, search the device sizes, and confirm the chosen sizes in ngspice at the corners. The first block is an impulse-radio UWB transmitter for 3.6 to 4.2 GHz. Its pulse is timed by an eight-stage current-starved delay line, and a delay-locked loop sets the line's control voltage.
 
-Built so far is the delay line uwb_vcdl, sized by hand: its netlist is rendered from `designs/uwb_tx.toml`, its layout is drawn by our own klayout.db generator, and the bench `vcdl` measures its stage delay over the control range on the extracted netlist at every corner, and the drift of the line clocked at 0.9 GHz (`runs/vcdl.md`). The line runs from its own supply pin VDDL and brings out its bias nets VBN and VBP for the loop's replica. The transmitter's schematic (the line with a tap-driven H-bridge, `cells/uwb_tx.spice`) is held to the specification's rows by the benches `pulse`, `spectrum` and `sweep` in the layout's place (`runs/tx_schematic.md`). These benches feed VDD and VDDL through bond-wire models and report a pulse that lost a window by its figures, with the count sub_pulses. `pyrite tables` sweeps the kit's devices into operating-point tables (`runs/tables.md`), and `pyrite model` predicts the line's stage delay, bias current and supply charge from them (`runs/model.md`). Everything not built yet is listed in `signoff/pending`.
+Built so far is the delay line uwb_vcdl, sized by hand: its netlist is rendered from `designs/uwb_tx.toml`, its layout is drawn by our own klayout.db generator, and the bench `vcdl` measures its stage delay over the control range on the extracted netlist at every corner, and the drift of the line clocked at 0.9 GHz at the transmitter's 3.6 GHz trim (`runs/vcdl.md`). The line runs from its own supply pin VDDL, its control cell is drawn from long matched devices, MOS capacitors inside its guard ring hold VBN, VBP and VDDL, and it brings out VBN and VBP for the loop's replica. The transmitter decouples VDD with a damped MOS capacitor. The transmitter's schematic (the line with a tap-driven H-bridge, `cells/uwb_tx.spice`) is held to the specification's rows by the benches `pulse`, `spectrum` and `sweep` in the layout's place (`runs/tx_schematic.md`). These benches feed VDD and VDDL through bond-wire models and report a pulse that lost a window by its figures, with the count sub_pulses. `pyrite tables` sweeps the kit's devices into operating-point tables (`runs/tables.md`), and `pyrite model` predicts the line's stage delay, bias current and supply charge from them (`runs/model.md`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 

@@ -1,6 +1,6 @@
 # Stage-delay model against ngspice
 
-`pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its three inner nodes. A stage's edge is integrated in time over a chain of two stages, with every node moved by I dt / C at a 2 ps step, so t_stage is the charge integral of C dV / I taken along the waveform. Each device takes the tables of its own finger width, which matters for the 0.15 um fingers of the control cell's mirrors. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. The input's gate-drain capacitance counts twice on x, because the input swings fully while x moves half its swing.
+`pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its inner nodes one after the other: the follower's source ls, then VBP, then VBN. A chain of series segments counts as one device of the summed length, with its current scaled as 1/L past the tables' 10 um. A stage's edge is integrated in time over a chain of two stages, with every node moved by I dt / C at a 2 ps step, so t_stage is the charge integral of C dV / I taken along the waveform. Each device takes the tables of its own finger width. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. The input's gate-drain capacitance counts twice on x, because the input swings fully while x moves half its swing.
 
 ## Against the extracted line
 
@@ -28,25 +28,27 @@ tests/test_model.py runs the bench vcdl on the schematic at tt and holds the mod
 
 | edge | VCTRL | model (ps) | bench (ps) | error | test |
 |---|---|---|---|---|---|
-| falling | 0.2 V | 249.6 | 236.6 | +5.5 % | within 10 %, passes |
-| falling | 1.0 V | 64.5 | 68.1 | -5.4 % | within 5 %, a listed miss |
-| rising | 0.2 V | 236.0 | 210.7 | +12.0 % | within 10 %, a listed miss |
-| rising | 1.0 V | 68.5 | 71.3 | -3.9 % | within 5 %, passes |
+| falling | 0.2 V | 161.8 | 200.6 | -19.4 % | within 10 %, a listed miss |
+| falling | 1.0 V | 61.3 | 62.6 | -2.2 % | within 5 %, passes |
+| rising | 0.2 V | 154.4 | 196.6 | -21.5 % | within 10 %, a listed miss |
+| rising | 1.0 V | 63.0 | 68.3 | -7.7 % | within 5 %, a listed miss |
+
+With the matched control cell, the 0.3 um starvers and the decoupled bias, the model runs fast at the slow end on both edges. Its control cell gives VBP within 5 mV of DC sweeps of the cell, so the miss lies in the stage's edge; its cause is not traced yet.
 
 The bench's own figures are held against a second simulation in tests/test_bench.py, which measures the fourth stage alone from S3 to S4 on both edges at 0.2 V and 1.0 V, within 3 %.
 
 ## Supply charge against ngspice
 
-The charge per 1 us period is the bias charge plus the switched charge. The bias charge is the control cell's supply current times the period. tests/test_model.py takes it from the model and compares it with the sum of the four static branch currents (MC, MREFP, MCPY and MPI) of a direct ngspice .op at tt, times 1 us, at VCTRL = 0.2 V and 1.0 V, within 2 %. Both pass. At 1.0 V the model gives 15.52 uA, and the bench vcdl measures 15.51 uA on the schematic (tests/test_bench.py holds the bench against the same branch sum within 2 %).
+The charge per 1 us period is the bias charge plus the switched charge. The bias charge is the control cell's supply current times the period. tests/test_model.py takes it from the model and compares it with the sum of the four static branch currents (MLB, MREFP, MCPY and MPI) of a direct ngspice .op at tt, times 1 us, at VCTRL = 0.2 V and 1.0 V, within 2 %. Both pass. At 1.0 V the bench vcdl measures 15.51 uA on the schematic, which holds the four branches (15.15 uA in the .op) and the leakage of the line and its MOS capacitors; tests/test_bench.py holds the bench between the branch sum and 5 % over it.
 
 The switched charge is eight times what the second stage of the model's chain draws from VDD on a falling and a rising edge. The integration runs until every node of both stages lies within 1 mV of its rail, because at slow edges most of the charge arrives after the output has crossed VDD / 2, and a stage that has not settled within 6 ns is an error. tests/test_model.py holds the figure against a second simulation, in which the eight stages have a supply of their own, the input buffer drives them and the control cell biases them at tt with the tap loads, and i(VDD) is integrated over one whole 1 us period by the bench's energy control lines. The limit is 10 %.
 
 | VCTRL | model (pC) | ngspice (pC) | error | test |
 |---|---|---|---|---|
-| 0.2 V | 0.339 | 0.358 | -5.3 % | passes |
-| 1.0 V | 0.288 | 0.327 | -12.0 % | a listed miss |
+| 0.2 V | 0.356 | 0.386 | -7.6 % | passes |
+| 1.0 V | 0.339 | 0.373 | -9.2 % | passes |
 
-The model's figures are from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` (the line "switched"), and ngspice's from the test's deck. Before the integration ran on to the settled nodes, it stopped when the output crossed VDD / 2, and the model gave 0.157 pC at 0.2 V. The miss at 1.0 V remains. We take it to come from the buffer's gate-drain capacitance between x and the output, which swing in opposite directions, so that the charge through it is twice what the model's capacitance to ground carries. This is not yet shown by a separate run.
+The model's figures are from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` (the line "switched"), and ngspice's from the test's deck, both on the present sizing. Before the integration ran on to the settled nodes, it stopped when the output crossed VDD / 2, and the model gave 0.157 pC at 0.2 V on an earlier sizing. On the sizing before the matched control cell the model missed by 12.0 % at 1.0 V (0.288 against 0.327 pC); with the 6 um MP and the 0.3 um starvers it now lies within 10 % at both points.
 
 ## Evaluation speed
 
