@@ -98,7 +98,7 @@ def main(argv=None):
     if not SWEEP.is_dir():
         raise SystemExit(f"{SWEEP}: run `signoff sim signoff/uwb_tx.toml sweep --schematic` first")
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    os.environ["PDK"] = "ihp-sg13g2"  # the .spiceinit loads the kit's osdi models by $PDK
     with ThreadPoolExecutor(args.jobs) as pool:
         jobs = [pool.submit(run, corner, name, points) for corner, points in POINTS.items() for name in names]
         for job in jobs:

@@ -271,15 +271,50 @@ With the bond-wire model, and before MCDD was damped to 5 ohm, fc fell by 130 to
 step of the upper sweep at tt, sf, fs and ss_1v10_m40. The pulse's peak still rose at every step.
 The pulse is short and weak there (0.06 to 0.09 pJ in the port at tt, against 0.3 pJ at 5.3 GHz),
 and the ring of VDD and VSS on the bond wires modulates its sub-pulses, which puts side bands
-within 10 dB of the peak and moves the lower -10 dB edge. At the sixth point at tt the lower
+within 10 dB of the peak and moves the lower -10 dB edge. At the sixth point at tt, with a 10 pF capacitor and 25 ohm, the lower
 edge lay at 3.72 GHz with the bond wires and at 5.32 GHz with ideal supplies, so fc, the middle
 of the two edges, fell. The bridge's current through the 50 ohm port, about 10 mA for some
 0.6 ns, needs a capacitor that holds the supply at gigahertz, so the capacitor must be large and
 its damping close to the square root of L / C of the two bond wires and the capacitor
-(6.5 ohm for 2 nH and 48 pF). `python3 bench/supply_study.py` reruns the top sweep points of a
-finished schematic sweep with other capacitors; its results are in runs/tx_schematic.md.
-A 48 pF capacitor with 5 ohm is the smallest of those variants that rose at each of these steps,
-and the whole sweep then rose at every corner. It costs 3800 um2 of gate, and its gate leakage of
+(6.5 ohm for 2 nH and 48 pF). `python3 bench/supply_study.py base,ideal,nocap,c10r25,c40r6,c96r3
+--jobs 6` reruns the top sweep points of a finished schematic sweep (`signoff sim
+signoff/uwb_tx.toml sweep --schematic`) with other capacitors in place of MCDD and MRDD. It gave fc
+in GHz at the sweep points named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD capacitor
+     - tt, points 5, 6, 7
+     - ss_1v10_m40, points 7, 8, 9
+     - rises at each step
+   * - 48 pF with 5 ohm (MCDD and MRDD as drawn)
+     - 5.854, 6.438, 6.818
+     - 4.750, 4.921, 5.028
+     - yes
+   * - ideal supplies, no bond wires
+     - 6.082, 6.778, 7.267
+     - 4.942, 5.158, 5.304
+     - yes
+   * - none
+     - 6.341, 6.185, 6.671
+     - 5.130, 5.311, 4.864
+     - no
+   * - 10 pF with 25 ohm
+     - 6.166, 6.039, 6.437
+     - 5.005, 4.662, 4.789
+     - no
+   * - 40 pF with 6 ohm
+     - 5.865, 6.401, 6.344
+     - 4.762, 4.566, 4.684
+     - no
+   * - 96 pF with 3 ohm
+     - 5.879, 6.501, 6.926
+     - 4.762, 4.950, 5.074
+     - yes
+
+A 48 pF capacitor with 5 ohm is the smallest of these that rose at each of these steps, and the
+whole sweep then rose at every corner. It costs 3800 um2 of gate, and its gate leakage of
 3.4 uA at tt adds about 4 pJ to the energy per period (R16). A MIM capacitor would have no such
 leakage and is left to the search.
 
