@@ -126,7 +126,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--pre-layout", choices=sorted(LAYOUTS), default="both",
                          help="schematic devices (1), extracted ones (0) or both (default)")
     command.add_argument("--widths", type=float, nargs="+", default=None,
-                         help="finger widths in um to sweep (default: all of 0.15 0.3 1 4)")
+                         help="finger widths in um to sweep (default: all of 0.3 1 4)")
     command.add_argument("--runs", default="build/runs/tables", help="ngspice run folders (default build/runs/tables)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (default 4)")
     command.add_argument("--compare", type=int, default=0, metavar="COUNT",

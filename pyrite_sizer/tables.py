@@ -29,7 +29,9 @@ from . import kit, ngspice
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cjd", "vth")
 POSITIVE = QUANTITIES[:7]
-LENGTHS = (0.13, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.5, 7.5, 10.0)
+# close together where the NMOS threshold moves fastest with L, and around the design's lengths (0.13 and 0.3 um
+# in the line and the bridge, 1 to 10 um in the control cell, whose chains run past 10 um)
+LENGTHS = (0.13, 0.15, 0.175, 0.2, 0.3, 0.5, 1.0, 2.0, 3.0, 4.0, 5.5, 7.5, 10.0)
 BODY_BIASES = (0.0, 0.2, 0.4, 0.6)
 VGS_STEP = 0.025
 VDS_STEP = 0.025
@@ -37,11 +39,12 @@ HEADROOM = 0.1
 FORMAT = 3
 
 # One 1 um finger keeps every length inside the model's validated range (W from 0.15 to 10 um), so
-# the per-um values carry the junction perimeter and narrow-width effects of a 1 um finger. The
-# narrow mirror devices differ by up to 30 % per um from that, so tables are swept at more finger
-# widths, and a design's device takes the tables of its own finger width.
+# the per-um values carry the junction perimeter and narrow-width effects of a 1 um finger. Narrow
+# fingers differ by up to 30 % per um from that, so tables are swept at more finger widths, and a
+# design's device takes the tables of its own finger width. The design's narrowest finger is 0.5 um
+# (the tap driver's first NMOS), so the sweep starts at 0.3 um.
 WIDTH = 1.0
-WIDTHS = (0.15, 0.3, 1.0, 4.0)
+WIDTHS = (0.3, 1.0, 4.0)
 
 # The kit's pre_layout = 1 default widens the gate overlaps of a schematic device to stand for its
 # layout; an extracted netlist sets pre_layout = 0 and carries the wiring itself. Tables are kept
