@@ -347,6 +347,13 @@ These changes shortened it without changing what a row reads:
   at most 0.02 dB, bw3 by 0.8 MHz and vpp by 0.25 % (1.3 mV), in 42 % of the time (48 against
   116 s for the three runs, the confirming deck of `signoff sim signoff/uwb_tx.toml pulse
   --corner tt_1v20_27 --schematic` rerun with each limit).
+- The sweep bench and the scans that place the trims use a 10 ps step limit instead of 5 ps. On
+  the nine sweep points at tt (the sweep deck of the signoff run, rerun with each limit) fc came
+  out 1 MHz lower at 0.2 V and up to 34 MHz lower at 1.0 V, the steps between points changed by
+  at most 11 MHz against a least step of 107 MHz over the corners, and the runs took 83 against
+  122 s.
+- The clocked run ends 2 ns after the last clock edge instead of 4.5 ns, twice the line's delay
+  at the trim.
 - The line's one-shot runs stop at 8.5 ns instead of 11 ns, with the clock low for 3 ns.
 - Bench vcdl runs the line one-shot at the two ends of the control range, which the rows
   t_stage_low and t_stage_high read, instead of nine points, and takes the static bias current

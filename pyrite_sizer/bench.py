@@ -31,8 +31,8 @@ CLOCKED_FREF_HZ = 0.9e9
 CLOCKED_EDGES = 12
 CLOCKED_EDGE_PS = 50
 CLOCKED_START_PS = 500
-# time after the last clock edge for it to reach S8, four times the line's delay at the trim
-CLOCKED_TAIL_NS = 4.5
+# time after the last clock edge for it to reach S8, twice the line's delay of about 1 ns at the trim
+CLOCKED_TAIL_NS = 2
 CLOCKED_TRIM_GHZ = 3.6
 # the rendered schematic of the transmitter, in which the clocked run finds its trim
 TX_CELLS = "cells/uwb_tx.spice"
@@ -248,8 +248,10 @@ SHORT_STOP_NS = 5.2
 # the confirming runs and the spectrum bench: at the three tt trims a 5 ps limit gave fc within 3 MHz, the PSD
 # figures within 0.02 dB and vpp within 0.25 % of a 2 ps one, in 40 % of its time (doc/design_review.rst, CI time)
 SHORT_STEP_LIMIT_PS = 5
-# the scan and the sweep only look for fc, which a 5 ps limit resolves to a few MHz
-SCAN_STEP_LIMIT_PS = 5
+# the scans and the sweep look for fc. At tt on the schematic a 10 ps limit gave the nine sweep points' fc
+# from 1 MHz (0.2 V) to 34 MHz (1.0 V) under a 5 ps one, and the steps between points within 11 MHz of
+# theirs, in 68 % of the time (doc/design_review.rst, CI time)
+SCAN_STEP_LIMIT_PS = 10
 PERIOD = 1e-6
 PERIOD_STEP_LIMIT_NS = 1
 # ngspice's own reltol; at the tt 3.6 GHz trim a 1e-4 run gave 26.305 pJ and this one 26.319 pJ (+0.05 %)

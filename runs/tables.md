@@ -2,7 +2,7 @@
 
 The sizing model reads the devices from tables rather than from ngspice. `pyrite tables` sweeps sg13_lv_nmos and sg13_lv_pmos in batch ngspice at every corner of signoff/uwb_tx.limits.toml and writes one table per device, corner and finger width to build/tables/. Each table holds id, gm, gds, cgg, cgd, cdd, cjd and vth per um of width, with the corner's name, process, temperature and supply, the kit name, a hash of the kit's model files and the grid.
 
-We sweep one finger (ng = 1) per length at each of four finger widths, 0.15, 0.3, 1 and 4 um, which keeps every length inside the model's validated width range. The narrow widths are there for the mirror devices of the control cell: at tt a 0.15 um finger carries about 30 % less current per um than a 4 um one at the same bias (tests/test_bias.py), and the model takes each device's tables at its own finger width. Every table is swept twice, once with the kit's pre_layout = 1 default, whose wider gate overlaps stand for a schematic device's layout, and once with pre_layout = 0, as the devices of an extracted netlist are (files ending in _extracted). The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
+We sweep one finger (ng = 1) per length at each of three finger widths, 0.3, 1 and 4 um, which keeps every length inside the model's validated width range. A narrow finger carries less current per um than a wide one at the same bias, and the model takes each device's tables at its own finger width. The design's narrowest finger is 0.5 um (the tap driver's first NMOS), so the sweep starts at 0.3 um; until the control cell was rebuilt from long devices it also swept 0.15 um for that cell's mirror fingers. Every table is swept twice, once with the kit's pre_layout = 1 default, whose wider gate overlaps stand for a schematic device's layout, and once with pre_layout = 0, as the devices of an extracted netlist are (files ending in _extracted). The models come from cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or mos_fs by the corner's process. The temperature is the corner's. PMOS tables hold magnitudes, so both devices conduct for positive VGS and VDS and see reverse body bias for positive VSB.
 
 The PSP model reports intrinsic charge derivatives, with the overlap and junction capacitances apart. We add them as follows.
 
@@ -25,17 +25,19 @@ An AC run at 1 MHz gives the same cgg and cgd. At the drain it reads about 2 % m
 | VGS | 0 to VDD + 0.1 V | 0.025 V |
 | VDS | 0 to VDD + 0.1 V | 0.025 V |
 | VSB | 0 to 0.6 V | 0, 0.2, 0.4, 0.6 V |
-| L | 0.13 to 10 um | 0.13, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5.5, 7.5, 10 um |
+| L | 0.13 to 10 um | 0.13, 0.15, 0.175, 0.2, 0.3, 0.5, 1, 2, 3, 4, 5.5, 7.5, 10 um |
 
 The VDD of the corner sets the voltage range, so the tables differ in size.
 
 | corners | VDD | shape (VGS, VDS, VSB, L) | points | bytes per table |
 |---|---|---|---|---|
-| ss_1v10_m40, ss_1v10_80 | 1.1 V | 49 x 49 x 4 x 17 | 163,268 | 5,231,112 and 5,231,108 |
-| tt_1v20_27, sf_1v20_27, fs_1v20_27 | 1.2 V | 53 x 53 x 4 x 17 | 191,012 | 6,118,980 |
-| ff_1v30_m40, ff_1v30_80 | 1.3 V | 57 x 57 x 4 x 17 | 220,932 | 7,076,488 and 7,076,484 |
+| ss_1v10_m40, ss_1v10_80 | 1.1 V | 49 x 49 x 4 x 13 | 124,852 | 4,001,768 and 4,001,764 |
+| tt_1v20_27, sf_1v20_27, fs_1v20_27 | 1.2 V | 53 x 53 x 4 x 13 | 146,068 | 4,680,740 |
+| ff_1v30_m40, ff_1v30_80 | 1.3 V | 57 x 57 x 4 x 13 | 168,948 | 5,412,968 and 5,412,964 |
 
-The byte counts are the sizes of the files that `python3 -m pyrite_sizer.cli tables` wrote, read with `ls -l build/tables`. A table stores its corner's name, so the two corners whose names hold m40 take 4 bytes more. The 112 files of the full sweep add up to 687,554,112 bytes.
+The byte counts are the sizes of the files that `python3 -m pyrite_sizer.cli tables --pre-layout 1` wrote under `make test`, read with `ls -l build/tables`. A table stores its corner's name, so the two corners whose names hold m40 take 4 bytes more. That sweep (pre_layout = 1 only) wrote 42 tables of 197,230,104 bytes in 131.6 s with 6 jobs.
+
+The grid had 17 lengths and 4 widths until the CI time on 2 cores ran past 60 minutes. The lengths 0.25, 0.4, 0.7 and 1.5 um were dropped, which no device of the design uses, and 0.175 um stays, because without it the lookup at L = 0.16 um missed the direct .op by 2.4 % in id at ss_1v10_m40 (tests/test_tables.py, limit 2 %). The sweep time and the random-point comparison below were made on the earlier grid (runs/tables.md of commit 11c1f20) and have not been repeated; the wider gaps between the remaining lengths can only raise the interpolation error there.
 
 The lengths between 0.13 and 0.5 um are close together because the NMOS threshold changes fastest with L there, and the current near threshold follows it exponentially.
 
@@ -43,7 +45,7 @@ A lookup interpolates linearly in VGS, VDS, VSB and log L, on the logarithm of e
 
 ## Sweep time and size
 
-Each ngspice run covers one device, corner, finger width, pre_layout setting and VSB value. It is a DC sweep of VGS and VDS over 17 instances, one per length, with one thread, so the full sweep is 448 runs. A sweep at the 1 um width alone, `python3 -m pyrite_sizer.cli tables --widths 1 --pre-layout 1 --jobs 8` (56 runs, 14 tables, 2,682,872 points, 85,944,264 bytes), took 51.3 s while the 8 cores were shared with other ngspice work (load average 3.8 before and 6.2 after). The whole sweep was timed with `time` on six of the cores, as below, while the other two ran a CI job.
+Each ngspice run covers one device, corner, finger width, pre_layout setting and VSB value. It is a DC sweep of VGS and VDS over one instance per length, with one thread. On the earlier grid it swept 17 instances, and the full sweep was 448 runs; on the present one it sweeps 13, and the full sweep is 336 runs. A sweep at the 1 um width alone, `python3 -m pyrite_sizer.cli tables --widths 1 --pre-layout 1 --jobs 8` (56 runs, 14 tables, 2,682,872 points, 85,944,264 bytes), took 51.3 s while the 8 cores were shared with other ngspice work (load average 3.8 before and 6.2 after). The whole sweep was timed with `time` on six of the cores, as below, while the other two ran a CI job.
 
 ```
 taskset -c 2-7 python3 -m pyrite_sizer.cli tables --jobs 6
@@ -89,4 +91,4 @@ Most points are well inside 2 %, but not all. The largest current errors (about 
 | `python3 -m pyrite_sizer.cli tables --compare 40 --jobs 4` | the random-point comparison of the existing tables |
 | `python3 -m pytest -q tests/test_tables.py` | the table tests, including the check against a direct .op (about 4 s) |
 
-The full sweep is not run in CI. The table tests build their own small tables, and tests/test_model.py sweeps the tt corner at the four widths when build/tables/ holds no current tables.
+The full sweep is not run in CI. The table tests build their own small tables, and tests/test_model.py sweeps the tt corner at the three widths when build/tables/ holds no current tables. `make test` sweeps every corner with pre_layout = 1, the tables that the sweep bench's model reads.
