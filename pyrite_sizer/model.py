@@ -573,7 +573,10 @@ def bench_figures(path):
 
 
 def compare_with_bench(tables_by_corner, design, corners, runs, points=2):
-    """Model t_stage against the vcdl bench's logs, using each run's own extracted wiring."""
+    """Model t_stage against the vcdl bench's logs, using each run's own extracted wiring.
+
+    points is the count of the bench's one-shot runs (bench.LINE_POINTS), from 0.2 V to VDD - 0.2 V.
+    """
     results = []
     for corner in corners:
         folder = Path(runs) / corner.name

@@ -118,6 +118,17 @@ def load_design(path, root=None) -> Design:
         for device_name, device in devices.items():
             _check_device(f"{path}: device {cell_name}.{device_name}", device)
 
+    # [chain]: a device drawn as that many equal segments in series
+    chains = data.get("chain", {})
+    if not isinstance(chains, dict):
+        raise DesignError(f"{path}: [chain] must be a table of device names and segment counts")
+    known = {device_name for devices in cells.values() for device_name in devices}
+    for device_name, count in chains.items():
+        if device_name not in known:
+            raise DesignError(f"{path}: [chain] names {device_name}, which no cell holds")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise DesignError(f"{path}: [chain] {device_name} = {count!r}, not a count of one or more segments")
+
     return Design(path=path, label=_label(path, root), kit=data["kit"], cells=cells, data=data)
 
 

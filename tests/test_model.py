@@ -235,3 +235,35 @@ def test_device_without_junctions_fails(tmp_path):
     netlist.write_text("X0 a g b VSS sg13_lv_nmos w=1u l=0.13u\n")
     with pytest.raises(model.ModelError, match="without"):
         model.net_junctions(netlist)
+
+
+# chains of the control cell
+
+@pytest.mark.parametrize("count, length, width", [(1, 5.0, 1.0), (2, 10.0, 1.0), (3, 10.0, 10.0 / 15.0)])
+def test_chain_as_one_device(count, length, width):
+    # up to the tables' 10 um the chain is one device of the summed length; past it the width shrinks as 1/L
+    size, scaled = model.chained({"type": "nmos", "w": 1.0, "l": 5.0, "ng": 1}, count)
+    assert size["l"] == pytest.approx(length)
+    assert scaled == pytest.approx(width)
+    assert size["w"] == 1.0
+
+
+def test_chain_just_past_the_longest_table(tt_tables):
+    # 10.01 um of chain conducts a hair less than the 10 um device, not twice or half as much
+    base, _ = model.chained({"type": "nmos", "w": 1.0, "l": 5.0, "ng": 1}, 2)
+    past, width = model.chained({"type": "nmos", "w": 1.0, "l": 5.005, "ng": 1}, 2)
+    at = model.device(tt_tables, base, 1.0).current(0.8, 0.6, 0.0, 0.0)
+    beyond = model.device(tt_tables, past, width).current(0.8, 0.6, 0.0, 0.0)
+    assert float(beyond) == pytest.approx(float(at) * 10.0 / 10.01, rel=1e-6)
+
+
+def test_control_cell_without_a_device_fails(tt_tables, design):
+    cell = dict(design["cell"]["uwb_ctrl"])
+    del cell["MLS"]
+    with pytest.raises(model.ModelError, match="no MLS"):
+        model.control_cell(tt_tables, cell, design.get("chain", {}), TT.vdd, np.array([0.5]))
+
+
+def test_control_cell_with_an_empty_chain_fails(tt_tables, design):
+    with pytest.raises(model.ModelError, match="a chain of 0 segments"):
+        model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], {"MNT": 0}, TT.vdd, np.array([0.5]))

@@ -161,6 +161,25 @@ def test_sizes_on_the_limits_pass(tmp_path):
     assert (device["w"], device["l"], device["ng"]) == (0.3, 0.13, 2)
 
 
+@pytest.mark.parametrize("chain, message", [
+    ("[chain]\nMN = 0\n", r"\[chain\] MN = 0, not a count"),
+    ("[chain]\nMN = 2.0\n", r"\[chain\] MN = 2.0, not a count"),
+    ("[chain]\nMX = 2\n", r"\[chain\] names MX, which no cell holds"),
+    ("chain = 3\n", r"\[chain\] must be a table"),
+])
+def test_bad_chain_fails(tmp_path, chain, message):
+    path = write_stage(tmp_path, 'type = "nmos", w = 0.5, l = 0.13, ng = 1')
+    path.write_text(chain + path.read_text() if not chain.startswith("[") else path.read_text() + "\n" + chain)
+    with pytest.raises(DesignError, match=message):
+        load_design(path)
+
+
+def test_chain_of_one_segment_passes(tmp_path):
+    path = write_stage(tmp_path, 'type = "nmos", w = 0.5, l = 0.13, ng = 1')
+    path.write_text(path.read_text() + "\n[chain]\nMN = 1\n")
+    assert load_design(path)["chain"] == {"MN": 1}
+
+
 def test_design_without_kit_fails(tmp_path):
     path = write_stage(tmp_path, 'type = "nmos", w = 0.5, l = 0.13, ng = 1', head="")
     with pytest.raises(DesignError, match="no kit given"):
