@@ -22,7 +22,7 @@ def main():
     corner = {c.name: c for c in tables.read_corners("signoff/uwb_tx.limits.toml")}["tt_1v20_27"]
     loaded = model.load_tables("build/tables", corner)
     rng = np.random.default_rng(SEED)
-    widths = {"MPS": rng.uniform(12, 36, CANDIDATES), "MNS": rng.uniform(12, 36, CANDIDATES)}
+    widths = {"MPS": rng.uniform(24, 48, CANDIDATES), "MNS": rng.uniform(20, 40, CANDIDATES)}
     vctrl = rng.uniform(0.2, corner.vdd - 0.2, CANDIDATES)
     cells = design["cell"]
 

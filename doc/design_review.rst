@@ -261,7 +261,7 @@ follower reached VDD.
 
 The range with the bond-wire supply model, from the schematic sweep of the signoff run in
 runs/tx_schematic.md: fc at VCTRL = 0.2 V is at most 3.30 GHz (ff_1v30_m40) against the 3.5 GHz
-of our row fc_low_margin, fc at VDD - 0.2 V is at least 4.84 GHz (ss_1v10_80) against 4.3 GHz,
+of our row fc_low_margin, fc at VDD - 0.2 V is at least 4.83 GHz (ss_1v10_80) against 4.3 GHz,
 every sweep point has eight sub-pulses, and fc rises at every step at every corner.
 
 The supply capacitor
@@ -322,15 +322,16 @@ The line's t_stage and the pulse's fc
 -------------------------------------
 
 The plan takes fc as 0.98 / (2 t_stage), the relation on which the loop's FREF of 0.9 GHz for
-3.6 GHz rests. In the transmitter each window runs from a T edge to the next tap's C edge, and
-the tap driver's C path is slower than its T path, so the windows are longer than t_stage. At the
-schematic transmitter's 3.6 GHz trims of the pulse bench, the extracted line's t_stage was
-117.3 ps at tt, 111.1 ps at fs_1v20_27, 101.6 ps at ff_1v30_m40 and 100.4 ps at ff_1v30_80,
-against the 136.1 ps of the relation (scratch runs of bench vcdl's clocked deck at those VCTRL).
-A line clocked at 0.9 GHz at the VCTRL where its own t_stage is 136.1 ps ran at the bottom of its
-range at ff_1v30_80 and swallowed 11 of 12 edges there, and ff_1v30_m40 and fs_1v20_27 could not
-reach 136.1 ps at all. Bench vcdl therefore finds the trim on the transmitter. The loop must
-lock to the transmitter's fc rather than to 8 t_stage = 1 / FREF; the lock bench's check of fc
+3.6 GHz rests. In the transmitter each window runs from a T edge of one tap driver to the C edge
+of the next, and the two reach the stacks through different paths (three inverters for T, a pass
+gate and two inverters for C), so a window need not last t_stage. We take that difference to be
+the cause of what follows; it was not measured apart. At the schematic transmitter's 3.6 GHz trims, the extracted line's t_stage on the first clocked edge was
+110.8 ps at tt, 110.9 ps at fs_1v20_27, 101.3 ps at ff_1v30_m40 and 100.2 ps at ff_1v30_80
+(runs/vcdl.md), against the 136.1 ps of the relation. A line clocked at 0.9 GHz at the VCTRL where
+its own t_stage is 136.1 ps ran at the bottom of its range at ff_1v30_80 and passed only 1 of 12
+edges there, and ff_1v30_m40 and fs_1v20_27 could not reach 136.1 ps at all (`signoff sim
+signoff/uwb_tx.toml vcdl` before the bench took the trim from the transmitter). Bench vcdl
+therefore finds the trim on the transmitter. The loop must lock to the transmitter's fc rather than to 8 t_stage = 1 / FREF; the lock bench's check of fc
 against 0.98 x 4 FREF (pending row dll:spec:fc_prediction) will see this offset.
 
 CI time
@@ -350,7 +351,7 @@ These changes shortened it without changing what a row reads:
 - The sweep bench and the scans that place the trims use a 10 ps step limit instead of 5 ps. On
   the nine sweep points at tt (the sweep deck of the signoff run, rerun with each limit) fc came
   out 1 MHz lower at 0.2 V and up to 34 MHz lower at 1.0 V, the steps between points changed by
-  at most 11 MHz against a least step of 107 MHz over the corners, and the runs took 83 against
+  at most 11 MHz against a least step of 107 MHz over the corners at 5 ps, and the runs took 83 against
   122 s.
 - The clocked run ends 2 ns after the last clock edge instead of 4.5 ns, twice the line's delay
   at the trim.

@@ -4,23 +4,19 @@
 
 ## Against the extracted line
 
-The table below was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, after `signoff run signoff/uwb_tx.toml` had run the bench vcdl on the extracted netlist of uwb_vcdl at the seven corners (the figures of runs/vcdl.md). It was first made from a clean clone of commit 9578292, and made again from the logs of `signoff run signoff/uwb_tx.toml` under `make test` after the model's charge integral was repaired, with the same result, because that repair leaves the stage delay as it was. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The entries are the model's error on the falling-edge t_stage in percent, at the nine VCTRL points from 0.2 V to VDD - 0.2 V.
+The table below was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, in a clean clone whose `.ci/run` (`make test`, on 2 cores) had run `signoff run signoff/uwb_tx.toml`, after `python3 -m pyrite_sizer.cli tables --pre-layout 0 --jobs 8` there. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The bench vcdl now runs the line one-shot at the two ends of the range only (doc/design_review.rst, CI time), so each corner has two points. The entries are the model's error on the falling-edge t_stage in percent.
 
-| corner | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 | bias model (uA) | bias bench (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27 | -0.5 | -3.2 | -5.6 | -7.2 | -8.7 | -10.1 | -11.8 | -13.3 | -14.5 | 15.52 | 15.50 |
-| ss_1v10_m40 | +1.2 | -1.1 | -2.9 | -5.5 | -7.9 | -10.5 | -13.0 | -15.1 | -16.5 | 11.61 | 11.59 |
-| ss_1v10_80 | -3.1 | -4.8 | -6.2 | -7.7 | -9.1 | -10.6 | -12.2 | -13.7 | -14.8 | 8.10 | 8.09 |
-| ff_1v30_m40 | +10.2 | +2.7 | -3.0 | -6.2 | -8.1 | -9.7 | -11.5 | -13.3 | -15.0 | 29.51 | 29.45 |
-| ff_1v30_80 | -2.5 | -6.4 | -8.7 | -10.0 | -10.7 | -11.5 | -12.3 | -13.5 | -14.4 | 19.29 | 19.40 |
-| sf_1v20_27 | +5.6 | +1.7 | -2.3 | -5.0 | -6.9 | -8.4 | -10.0 | -11.6 | -13.2 | 14.96 | 14.94 |
-| fs_1v20_27 | -4.4 | -6.1 | -7.6 | -8.8 | -10.2 | -11.7 | -13.4 | -14.6 | -15.5 | 15.79 | 15.76 |
+| corner | 0.2 V | VDD - 0.2 V | bias model (uA) | bias bench (uA) |
+|---|---|---|---|---|
+| tt_1v20_27 | -22.3 | -13.2 | 15.38 | 15.50 |
+| ss_1v10_m40 | -14.0 | -16.3 | 14.04 | 13.84 |
+| ss_1v10_80 | -21.0 | -12.8 | 8.73 | 8.59 |
+| ff_1v30_m40 | -23.1 | -15.0 | 28.24 | 29.43 |
+| ff_1v30_80 | -37.0 | -12.8 | 16.92 | 19.83 |
+| sf_1v20_27 | -28.0 | -12.9 | 15.04 | 14.98 |
+| fs_1v20_27 | -18.9 | -13.6 | 15.62 | 16.08 |
 
-Largest error: -16.5 % at ss_1v10_m40, VCTRL = 0.900 V. 28 of 63 points lie over 10 %.
-
-The bias current is predicted within 0.6 % at every corner. The stage delay is within 10 % at 35 of the 63 points. Each of the other 28 is a miss, and all of them follow one pattern: the model runs fast at the upper end of the range, by 13 to 16.5 % at VDD - 0.2 V at every corner, and at ff_1v30_m40 it runs 10.2 % slow at 0.2 V. The extraction (parasitics rc) carries the resistance of the gate poly and of the wiring, which the model leaves out, and the fast edges at the top of the range feel it most. The charge that np and nn share with x when the switch turns on is taken at one bias, which bears on the slow end.
-
-Two earlier versions are worth recording. With the tables swept at the kit's pre_layout = 1 default, whose wider gate overlaps stand for a schematic device's layout, the model ran 14 to 31 % slow against the extracted line, because it counted that allowance on top of the extracted wiring. Before the input's gate-drain term was added, the model agreed within 5 % at many points of the previous layout, but it was 36 % fast against the schematic, so that agreement came from two missing terms, and we dropped it.
+Largest error: -37.0 % at ff_1v30_80, VCTRL = 0.2 V. All 14 points lie over 10 %, and the model is fast at every one. On the line before the matched control cell it was within 10 % at 35 of 63 points and missed by 16.5 % at most. The fast slow end matches the schematic comparison below; its cause is not traced yet. The bias current at VDD - 0.2 V now misses by up to 15 % at ff_1v30_80, where the bench's supply current also carries the leakage of the line and its MOS capacitors at 80 C, which the model's control cell leaves out.
 
 ## Against the schematic, in the tests
 
@@ -52,4 +48,4 @@ The model's figures are from `python3 -m pyrite_sizer.cli model --corner tt_1v20
 
 ## Evaluation speed
 
-`taskset -c 7 python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. The delay alone stops the integration when both outputs have crossed VDD / 2, and it measured 933 and 947 evaluations per second in two runs. With the supply charge the integration runs on until the nodes settle, and it measured 377 and 346 evaluations per second. The target is 10,000, so both are misses. Before the junction terms were added, the delay alone ran at 1,279 evaluations per second. The time loop runs until the slowest candidate has switched (or settled), and each step interpolates six devices, so a batch near VCTRL = 0.2 V costs most.
+`taskset -c 7 python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. With the 0.3 um starvers the widths are drawn from 24 to 48 um (PMOS) and 20 to 40 um (NMOS) around the design's 36 and 30 um, since at 12 um a candidate at VCTRL = 0.2 V did not switch within the model's 1.5 ns and the bench stopped. Run in a clean clone after its `make test`, the delay alone measured 1,459 and 1,227 evaluations per second in two runs, and with the supply charge, where the integration runs on until the nodes settle, 371 and 363. The target is 10,000, so both are misses. The time loop runs until the slowest candidate has switched (or settled), and each step interpolates six devices, so a batch near VCTRL = 0.2 V costs most.

@@ -5,18 +5,18 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 
 | row | figure | limit | worst | where | status | binding |
 |---|---|---|---|---|---|---|
-| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 2.46016 | fs_1v20_27 | met | yes |
-| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.9974 | ss_1v10_80 | met | yes |
-| tuning_monotonic | sweep.monotonic | at least 1 | 0 | tt_1v20_27 | missed | yes |
-| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 18.2424 | ff_1v30_m40 | missed | yes |
-| psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | -56.7945 | ff_1v30_m40 | met | yes |
-| psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | -77.5778 | ff_1v30_m40 | met | yes |
-| bw3 | pulse.bw3_mhz | at least 450 MHz | 955.426 | ss_1v10_m40 | met | yes |
-| vpp | pulse.vpp_mv | at least 250 mV | 287.079 | ss_1v10_80 | met | yes |
-| energy | pulse.energy_pj | at most 30 pJ | 22.221 | tt_1v20_27 | met | yes |
-| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -78.4841 | tt_1v20_27 sample 5 | met | yes |
-| fc_sigma | spectrum.fc_ghz | none GHz | 0.217003 to 0.217003 | 1 values | measured | stretch |
-| psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | -69.5594 | ss_1v10_80 | missed | stretch |
+| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 3.2986 | ff_1v30_m40 | met | yes |
+| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.82996 | ss_1v10_80 | met | yes |
+| tuning_monotonic | sweep.monotonic | at least 1 | 1 | tt_1v20_27 | met | yes |
+| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 59.3242 | ff_1v30_80 | missed | yes |
+| psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | -57.3358 | ff_1v30_m40 | met | yes |
+| psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | -76.8759 | ff_1v30_m40 | met | yes |
+| bw3 | pulse.bw3_mhz | at least 450 MHz | 926.504 | ss_1v10_m40 | met | yes |
+| vpp | pulse.vpp_mv | at least 250 mV | 254.427 | ss_1v10_80 | met | yes |
+| energy | pulse.energy_pj | at most 30 pJ | 26.3203 | tt_1v20_27 | met | yes |
+| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -78.6465 | tt_1v20_27 sample 2 | met | yes |
+| fc_sigma | spectrum.fc_ghz | none GHz | 0.0417689 to 0.0417689 | 1 values | measured | stretch |
+| psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | -70.5752 | ss_1v10_80 | missed | stretch |
 | width | uwb_tx.width_um | at most 120 um | | | not measured | stretch |
 | height | uwb_tx.height_um | at most 80 um | | | not measured | stretch |
 
@@ -24,10 +24,17 @@ The sweep bench at each corner, from its own logs (a corner where the bench stop
 
 | corner | fc_low_ghz | fc_high_ghz | monotonic | sub_pulses | fc_model_error_pct |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 2.13235 | 6.85548 | 0 | 8 | 10.1805 |
-| ss_1v10_m40 | 1.77357 | 5.2125 | 1 | 8 | 6.20486 |
-| ss_1v10_80 | 1.65857 | 4.9974 | 1 | 8 | 3.6575 |
-| ff_1v30_m40 | 2.27395 | 9.44944 | 1 | 7 | 18.2424 |
-| ff_1v30_80 | 2.31543 | 8.71251 | 0 | 8 | 11.1344 |
-| sf_1v20_27 | 1.71651 | 6.53225 | 0 | 8 | 12.741 |
-| fs_1v20_27 | 2.46016 | 7.06347 | 0 | 8 | 9.98408 |
+| tt_1v20_27 | 2.47843 | 7.1615 | 1 | 8 | 22.189 |
+| ss_1v10_m40 | 1.8275 | 5.01577 | 1 | 8 | 13.4241 |
+| ss_1v10_80 | 1.67951 | 4.82996 | 1 | 8 | 18.0507 |
+| ff_1v30_m40 | 3.2986 | 10.2181 | 1 | 8 | 27.6048 |
+| ff_1v30_80 | 2.46507 | 9.38656 | 1 | 8 | 59.3242 |
+| sf_1v20_27 | 1.84691 | 6.97562 | 1 | 8 | 32.8455 |
+| fs_1v20_27 | 3.05968 | 7.44414 | 1 | 8 | 16.6622 |
+
+The matched control cell against the one before it. The figures before come from the signoff run of commit 017fd4a (fc sigma) and from a direct .op of that cell (current); the fc sigma after is this run's, and the current after comes from the .op deck of tests/test_bias.py.
+
+| figure | before | after |
+|---|---|---|
+| fc sigma, 30 mismatch samples at tt | 217 MHz | 42 MHz |
+| control cell's supply current at the tt 4.2 GHz trim | 4.01 uA at VCTRL = 0.493 V | 3.85 uA at VCTRL = 0.404 V |
