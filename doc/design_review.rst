@@ -337,8 +337,9 @@ against 0.98 x 4 FREF (pending row dll:spec:fc_prediction) will see this offset.
 CI time
 -------
 
-The time of a CI run on 2 cores grew with the matched cell, the decoupling and the clocked run.
-These changes shortened it without changing what a row reads:
+The time of a CI run on 2 cores grew with the matched cell, the decoupling and the clocked run,
+to over 60 minutes. These changes shortened it; a clean clone's `.ci/run` under `taskset -c 0,1`
+with an empty HOME then took 47 min 50 s (commit b83cc0c):
 
 - The whole-period energy runs only at the corners where a row reads pulse.energy_pj, which the
   specification limits to tt (bench.energy_corners reads the limits file). Each period takes
