@@ -367,7 +367,10 @@ with an empty HOME then took 47 min 50 s (commit b83cc0c):
 - The whole-period energy runs at ngspice's default reltol of 1e-3 with trtol = 1, where it ran
   at reltol = 1e-4. At the tt 3.6 GHz trim it gave 26.319 against 26.305 pJ (+0.05 %) in 198
   against 361 s (one period from the deck of the pulse bench, run with each setting while other
-  runs shared the machine).
+  runs shared the machine). On the stand-in of tests/test_tx_bench.py, the slow test that holds
+  the 1 ns step-limit run to a 2 ps one over a 60 ns period now misses: 4.8456 against 4.8732 pJ
+  (-0.57 %, limit 0.2 %), where at reltol = 1e-4 it agreed within 0.02 %. It is kept as a listed
+  miss (`make test-slow`); the energy row's limit lies 12 % over the measured figure.
 
 We tried ngspice's KLU solver on the extracted line: one run took 36 against 64 s with equal
 figures, but the whole bench deck then stopped on a warning of a singular matrix at an inner node

@@ -354,7 +354,9 @@ def energy_control(name, period=PERIOD, step_limit=PERIOD_STEP_LIMIT_NS * 1e-9, 
     At ngspice's default tolerances a 1 ns step limit lets the step grow through the clock edges,
     and on an earlier design the supply charge came out 0.6 % to 7 % off a 2 ps run; trtol = 1 with
     reltol = 1e-4 held it within 0.02 %. With the default reltol of 1e-3 and trtol = 1 the present
-    transmitter's energy at the tt 3.6 GHz trim moved by 0.05 % against reltol = 1e-4.
+    transmitter's energy at the tt 3.6 GHz trim moved by 0.05 % against reltol = 1e-4, and on the
+    stand-in of tests/test_tx_bench.py the 1 ns run fell 0.57 % under a 2 ps one (a listed miss of
+    the slow test, whose limit is 0.2 %).
     """
     lets = [f"let {supply.lower()}_current = -i({supply})" for supply in supplies]
     return "\n".join([
