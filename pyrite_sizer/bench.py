@@ -188,8 +188,9 @@ def transmitter_trim(env, vdd, target, folder, netlist=TX_CELLS):
     control range, a run at the VCTRL interpolated from it, and one secant step through the runs nearest
     the target.
 
-    The taps' windows run longer than t_stage by the tap drivers' own delays, which differ by corner, so
-    the trim is found on the transmitter rather than from the line's t_stage alone.
+    At the trims the line's t_stage is 100 to 111 ps over the corners, not the 136 ps of 0.98 / (2 fc):
+    the windows come out longer than t_stage, by an amount that differs by corner (doc/design_review.rst,
+    "The line's t_stage and the pulse's fc"), so the trim is found on the transmitter.
     """
     low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
     tx = dict(env, SIGNOFF_NETLIST=str(Path(netlist).resolve()))
