@@ -421,17 +421,30 @@ def operating_point(device, corner, vgs, vds, vsb, length, folder, width=WIDTH) 
 
 
 class Progress:
-    """A plain-text count of finished runs on stderr."""
+    """A count of finished runs on stderr: a bar redrawn in place on a terminal, else a line per 10 %.
+
+    A log that is not a terminal gets one line whenever the runs done cross a 10 % step, labelled with
+    the highest step crossed. Under ten runs each run crosses a step, so each run gets its own line.
+    """
 
     def __init__(self, total, stream=None, width=30):
+        if isinstance(total, bool) or not isinstance(total, int) or total < 1:
+            raise ValueError(f"progress needs a positive whole count of runs, not {total!r}")
         self.total = total
         self.done = 0
         self.stream = stream or sys.stderr
         self.width = width
-        self.show()
+        isatty = getattr(self.stream, "isatty", None)
+        self.terminal = bool(isatty and isatty())
+        if self.terminal:
+            self.draw()
 
-    def show(self):
-        filled = self.width * self.done // max(self.total, 1)
+    def percent(self, done):
+        """The last 10 % step reached after done runs, in %."""
+        return 10 * (10 * done // self.total)
+
+    def draw(self):
+        filled = self.width * self.done // self.total
         self.stream.write(f"\rtables [{'#' * filled}{'.' * (self.width - filled)}] {self.done}/{self.total} runs")
         if self.done == self.total:
             self.stream.write("\n")
@@ -439,7 +452,20 @@ class Progress:
 
     def step(self):
         self.done += 1
-        self.show()
+        if self.terminal:
+            self.draw()
+            return
+
+        reached = self.percent(self.done)
+        if reached > self.percent(self.done - 1):
+            self.stream.write(f"tables: {self.done}/{self.total} runs ({reached} %)\n")
+            self.stream.flush()
+
+    def stop(self):
+        """End an unfinished bar's line, so that what follows starts on its own."""
+        if self.terminal and self.done < self.total:
+            self.stream.write("\n")
+            self.stream.flush()
 
 
 def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=None, widths=(WIDTH,),
@@ -456,6 +482,9 @@ def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=No
     work = [Job(device, corner, grid, index, width, layout)
             for (device, _, width, layout), (corner, grid) in plan.items() for index in range(grid.vsb.size)]
 
+    if not work:
+        raise TableError("nothing to sweep: no device, corner, width or layout given")
+
     progress = Progress(len(work), stream)
     parts = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -468,7 +497,7 @@ def build_tables(corners, out, runs, jobs=4, devices=None, grids=None, stream=No
                 if error is not None:
                     for other in pending:
                         other.cancel()
-                    progress.stream.write("\n")
+                    progress.stop()
                     raise error
                 parts[(job.device, job.corner.name, job.width, job.pre_layout, job.index)] = future.result()
                 progress.step()

@@ -1,5 +1,6 @@
 """Operating-point tables: parsing, storage, lookup, corner ranking, and the lookup against a direct .op."""
 
+import io
 from dataclasses import replace
 from pathlib import Path
 
@@ -345,22 +346,59 @@ def test_sweep_without_the_kit_fails(tmp_path, monkeypatch):
         tables.build_tables([TT], tmp_path / "tables", tmp_path / "runs", 1, [NMOS], {TT.name: SMALL})
 
 
-def test_progress_counts_runs():
-    class Stream:
-        text = ""
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
 
-        def write(self, text):
-            self.text += text
 
-        def flush(self):
-            pass
-
-    stream = Stream()
+def test_progress_redraws_the_bar_on_a_terminal():
+    stream = Terminal()
     progress = tables.Progress(2, stream, width=4)
     progress.step()
     progress.step()
-    assert stream.text.endswith("[####] 2/2 runs\n")
-    assert "[##..] 1/2 runs" in stream.text
+    assert stream.getvalue() == "\rtables [....] 0/2 runs\rtables [##..] 1/2 runs\rtables [####] 2/2 runs\n"
+
+
+def test_progress_in_a_log_prints_a_line_per_tenth():
+    stream = io.StringIO()
+    progress = tables.Progress(224, stream)
+    for _ in range(224):
+        progress.step()
+    lines = stream.getvalue().splitlines(keepends=True)
+    assert lines[0] == "tables: 23/224 runs (10 %)\n"
+    assert [line.split()[1] for line in lines] == [
+        "23/224", "45/224", "68/224", "90/224", "112/224", "135/224", "157/224", "180/224", "202/224", "224/224"]
+    assert [line.split("(")[1] for line in lines] == [f"{percent} %)\n" for percent in range(10, 101, 10)]
+    assert "\r" not in stream.getvalue()
+
+
+def test_progress_in_a_log_under_ten_runs_prints_every_run():
+    stream = io.StringIO()
+    progress = tables.Progress(4, stream)
+    assert stream.getvalue() == ""
+    for _ in range(4):
+        progress.step()
+    assert stream.getvalue() == (
+        "tables: 1/4 runs (20 %)\n"
+        "tables: 2/4 runs (50 %)\n"
+        "tables: 3/4 runs (70 %)\n"
+        "tables: 4/4 runs (100 %)\n")
+
+
+def test_progress_stop_ends_only_an_unfinished_bar():
+    terminal, log = Terminal(), io.StringIO()
+    for stream in (terminal, log):
+        progress = tables.Progress(3, stream, width=3)
+        progress.step()
+        progress.stop()
+    assert terminal.getvalue().endswith("1/3 runs\n")
+    assert log.getvalue() == "tables: 1/3 runs (30 %)\n"
+
+
+@pytest.mark.parametrize("total", [0, -5])
+def test_progress_without_runs_fails(total):
+    with pytest.raises(ValueError, match=f"positive whole count of runs, not {total}"):
+        tables.Progress(total, io.StringIO())
 
 
 # held against ngspice
