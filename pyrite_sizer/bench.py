@@ -188,9 +188,10 @@ def transmitter_trim(env, vdd, target, folder, netlist=TX_CELLS):
     control range, a run at the VCTRL interpolated from it, and one secant step through the runs nearest
     the target.
 
-    At the trims the line's t_stage is 100 to 111 ps over the corners, not the 136 ps of 0.98 / (2 fc):
-    the windows come out longer than t_stage, by an amount that differs by corner (doc/design_review.rst,
-    "The line's t_stage and the pulse's fc"), so the trim is found on the transmitter.
+    At these trims the extracted line's t_stage is 100 to 111 ps over the corners, not the 136 ps of
+    0.98 / (2 fc): the extracted devices carry shorter gate overlaps than the schematic's, and the
+    extracted wiring gives back only part of that (doc/design_review.rst, "The line's t_stage and the
+    pulse's fc"), so the trim is found on the schematic transmitter.
     """
     low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
     tx = dict(env, SIGNOFF_NETLIST=str(Path(netlist).resolve()))
@@ -495,8 +496,8 @@ def find_corner(name, limits=LIMITS):
 
 
 def model_fc_sweep(env, design, vdd, points, tables_folder=TABLES, limits=LIMITS):
-    """The sizing model's fc at each VCTRL: its t_stage, then the spectrum of its idealised pulse."""
-    weights = bridge_weights(design)
+    """The sizing model's fc at each VCTRL: its t_stage, then the spectrum of the bridge's pulse."""
+    bridge_weights(design)
     corner = find_corner(env["SIGNOFF_CORNER"], limits)
     netlist = env["SIGNOFF_NETLIST"]
     extracted = is_extracted(netlist)
@@ -504,8 +505,11 @@ def model_fc_sweep(env, design, vdd, points, tables_folder=TABLES, limits=LIMITS
     if extracted:
         loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist))
     line_tables = model.load_tables(tables_folder, corner, extracted=extracted)
-    prediction = model.line(line_tables, design, vdd, points, loads)
-    return [pulse.model_fc(t_stage, weights, vdd) for t_stage in prediction.t_stage_ps]
+    # the bridge always takes the schematic tables, since only the line is extracted
+    bridge_tables = model.load_tables(tables_folder, corner) if extracted else line_tables
+    prediction = model.line(line_tables, design, vdd, points, loads, charge=False)
+    found = model.transmitter(bridge_tables, design, vdd, points, energy=False, t_stage_ps=prediction.t_stage_ps)
+    return [float(fc) for fc in found["fc_ghz"]]
 
 
 def rising(values):

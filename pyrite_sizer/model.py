@@ -173,12 +173,28 @@ def junction_coefficients(by_width, length, vdd):
     return area, perimeter
 
 
+# slices already blended, by tables, length and finger; each entry keeps its tables alive, so that an id
+# is never reused for other tables while its entry stands
+SLICES = {}
+SLICES_KEPT = 4096
+
+
+def table_slice(by_width, length, finger):
+    key = (id(by_width), round(float(length), 9), round(float(finger), 9))
+    found = SLICES.get(key)
+    if found is None:
+        if len(SLICES) >= SLICES_KEPT:
+            SLICES.clear()
+        found = SLICES[key] = (by_width, Slice(by_width, length, finger))
+    return found[1]
+
+
 def device(tables, size, widths=None):
     """tables maps each kit device name to its tables by finger width: {name: {width: Table}}."""
     by_width = tables[kit.DEVICES[size["type"]]]
     width = np.asarray(size["w"] if widths is None else widths, dtype=float)
     finger = size["w"] / size.get("ng", 1)
-    return Device(size["type"], width, Slice(by_width, size["l"], finger))
+    return Device(size["type"], width, table_slice(by_width, size["l"], finger))
 
 
 def load_tables(folder, corner, widths=None, extracted=False):
@@ -446,17 +462,89 @@ class Prediction:
         return self.switched_charge + self.bias_charge
 
 
-def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
-    """t_stage of both edges and the line's supply charge per clock period at each VCTRL."""
+def line(tables, design, vdd, vctrl, loads=None, period=1e-6, charge=True):
+    """t_stage of both edges and the line's supply charge per clock period at each VCTRL.
+
+    With charge False only the falling edge runs, to its crossings, and the rising t_stage and the
+    switched charge are NaN.
+    """
     loads = loads or Loads()
     cells = design["cell"]
     vctrl = np.asarray(vctrl, dtype=float)
     bias = control_cell(tables, cells["uwb_ctrl"], design.get("chain", {}), vdd, vctrl)
-    fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True)
+    fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True,
+                      charge=charge)
+    if not charge:
+        empty = np.full(np.shape(fall.t_stage), np.nan)
+        return Prediction(vctrl, fall.t_stage, empty, bias, empty, bias.i_supply * period)
     rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False)
     stages = 8
     switched = stages * (fall.charge + rise.charge)
     return Prediction(vctrl, fall.t_stage, rise.t_stage, bias, switched, bias.i_supply * period)
+
+
+# the transmitter
+
+# gate leakage of an NMOS capacitor at VGS = 1.2 V at tt, per um2 of gate: 89.2 nA for 100 um by 2 um in
+# a .op of the kit's model (tests/test_model.py repeats it); the PMOS and bias capacitors leak far less
+NMOS_GATE_LEAK = 4.46e-10
+
+# NMOS capacitors of the design that hold a whole supply across their gate: (cell, device)
+SUPPLY_CAPACITORS = (("uwb_tx", "MCDD"), ("uwb_decap", "MCL"))
+
+
+@dataclass
+class Transmitter:
+    """Predicted figures of the transmitter at each VCTRL, the pulse's as the benches name them."""
+    line: Prediction
+    figures: dict
+    pulses: object
+
+    def __getitem__(self, name):
+        return self.figures[name]
+
+
+def leakage_current(design, vdd, nominal=1.2):
+    """Gate leakage of the supply capacitors, scaled as the square of the supply from its value at 1.2 V."""
+    total = 0.0
+    for cell, name in SUPPLY_CAPACITORS:
+        size = design["cell"].get(cell, {}).get(name)
+        if size is not None:
+            total += size["w"] * size["l"] * NMOS_GATE_LEAK
+    return total * (vdd / nominal) ** 2
+
+
+def transmitter(tables, design, vdd, vctrl, loads=None, period=1e-6, energy=True, t_stage_ps=None):
+    """The line's t_stage, then the bridge's pulse and its spectrum figures, vpp and, with energy, the
+    supply energy of one whole clock period (both edges, the bias and the capacitors' leakage) at each VCTRL.
+
+    t_stage_ps, where given, replaces the line's own (a line predicted with other tables or wiring).
+    """
+    from . import pulse, spectrum
+
+    prediction = line(tables, design, vdd, vctrl, loads, period, charge=energy)
+    if t_stage_ps is not None:
+        prediction.t_stage_ps = np.asarray(t_stage_ps, dtype=float)
+    pulses = pulse.bridge_pulses(tables, design, vdd, prediction.t_stage_ps)
+    names = ("fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm", "sub_pulses")
+    figures = {name: [] for name in names + ("vpp_mv",)}
+    start, stop = spectrum.window_bounds(pulse.T_FALL + 0.5e-9)
+    inside = (pulses.time >= start) & (pulses.time <= stop)
+    for k in range(prediction.t_stage_ps.size):
+        port = pulses.port[:, k]
+        found = spectrum.summary(pulses.time, port, pulse.T_FALL + 0.5e-9, source="model pulse")
+        for name in names:
+            figures[name].append(float(found[name]))
+        figures["vpp_mv"].append(float(port[inside].max() - port[inside].min()) * 1e3)
+    figures = {name: np.array(values) for name, values in figures.items()}
+    figures["t_stage_ps"] = prediction.t_stage_ps
+    figures["i_bias_ua"] = prediction.bias.i_supply * 1e6
+    figures["pulse_ps"] = (8 * prediction.t_stage_ps + (pulses.drivers.t_ramp + pulses.drivers.c_ramp) / 2 * 1e12)
+    if energy:
+        vddl_charge = prediction.charge_per_period
+        vdd_charge = pulses.drivers.charge + pulses.bridge_charge + leakage_current(design, vdd) * period
+        figures["energy_pj"] = (vdd * vddl_charge + vdd * vdd_charge) * 1e12
+    return Transmitter(prediction, figures, pulses)
 
 
 # wiring from an extracted netlist

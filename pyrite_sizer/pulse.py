@@ -5,6 +5,7 @@ first-order RC, so every edge settles as 1 - exp(-t / tau). The spectrum code of
 reads fc from this waveform exactly as it does from a simulated pulse.
 """
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -83,3 +84,191 @@ def model_fc(t_stage_ps, weights, vdd, t_fall=T_FALL, **options):
     """Spectral fc in GHz of the idealised pulse, by the benches' own spectrum code."""
     time, voltage = model_pulse(t_stage_ps, weights, vdd, t_fall, **options)
     return spectrum.summary(time, voltage, t_fall, source=f"model pulse at t_stage {float(t_stage_ps):g} ps")["fc_ghz"]
+
+
+# the bridge
+
+# at 2 ps the legs' 50 ohm time constant of about 5 ps still resolves: fc, vpp and psd_gps moved by under
+# 0.2 % against 1 ps at two tt points
+BRIDGE_STEP_PS = 2.0
+BRIDGE_TAIL_PS = 200.0
+BRIDGE_LEAD_PS = 20.0
+
+# S0's falling crossing after the clock's mid-edge, about the input buffer's delay with the 1 ns clock edge
+# (180 ps at tt on the schematic transmitter); it only places the pulse inside the spectrum's window
+S0_DELAY_PS = 180.0
+
+# idle level of both legs, where the diode devices leave them with no static current
+IDLE_V = 0.2
+
+LOAD_OHM = 50.0
+LEG_CAP_F = 150e-15
+
+# inverters of a tap driver, as (output node, PMOS, NMOS, pass gate) in the order the edge passes them;
+# T comes through n1, n2, n3, a1, a2 and C through n1, n2, n3, the pass gate to b1, b2
+T_PATH = ("MP1", "MN1"), ("MP2", "MN2"), ("MP3", "MN3"), ("MPA1", "MNA1"), ("MPA2", "MNA2"), ("MPT", "MNT")
+C_PATH = ("MP1", "MN1"), ("MP2", "MN2"), ("MP3", "MN3"), ("MPG", "MNG"), ("MPB1", "MNB1"), ("MPC", "MNC")
+
+
+@dataclass
+class Drivers:
+    """Timing and charge of one tap driver at one corner, in s and C."""
+    t_delay: float
+    c_delay: float
+    t_ramp: float
+    c_ramp: float
+    charge: float
+
+
+@dataclass
+class Pulses:
+    """Port waveforms of a set of pulses on one time grid, and what the bridge drew from VDD."""
+    time: np.ndarray
+    port: np.ndarray
+    bridge_charge: np.ndarray
+    drivers: Drivers
+
+
+def _devices(tables, cell):
+    from . import model
+
+    return {name: model.device(tables, size) for name, size in cell.items()}
+
+
+def driver_timing(tables, cell, vdd, t_load, c_load, tap_ramp):
+    """Delays from the tap's falling crossing to T's falling and C's rising crossing, their ramps, and the
+    charge that one driver draws from VDD over a period (each node charged once, no crossover current).
+
+    Each inverter takes C (VDD / 2) / I plus a quarter of its input's ramp to its crossing, and C VDD / I
+    plus a quarter of its input's ramp for its own ramp, with I the pulling device's current at VGS = VDD and
+    VDS = VDD / 2. t_load and c_load are the bridge's gate capacitance on T and C in F.
+    """
+    d = _devices(tables, cell)
+    on = {name: float(dev.slice("id", vdd, vdd / 2, 0.0) * dev.width) for name, dev in d.items()}
+
+    def gates(*names):
+        return sum(float(d[name].gate(vdd)) for name in names)
+
+    def drains(*names):
+        return sum(float(d[name].drain(vdd)) for name in names)
+
+    nodes = {
+        "n1": drains("MP1", "MN1") + gates("MP2", "MN2"),
+        "n2": drains("MP2", "MN2") + gates("MP3", "MN3"),
+        "n3": drains("MP3", "MN3") + gates("MPA1", "MNA1") + drains("MPG", "MNG"),
+        "a1": drains("MPA1", "MNA1") + gates("MPA2", "MNA2"),
+        "a2": drains("MPA2", "MNA2", "MPXA", "MNXA") + gates("MPXB", "MNXB", "MPT", "MNT"),
+        "T": drains("MPT", "MNT") + t_load,
+        "b1": drains("MPG", "MNG") + gates("MPB1", "MNB1"),
+        "b2": drains("MPB1", "MNB1", "MPXB", "MNXB") + gates("MPXA", "MNXA", "MPC", "MNC"),
+        "C": drains("MPC", "MNC") + c_load,
+    }
+
+    def path(stages, names):
+        delay, ramp = 0.0, tap_ramp
+        for k, ((pmos, nmos), node) in enumerate(zip(stages, names)):
+            # a falling tap makes n1 rise; the pulling device alternates along the chain
+            rising = k % 2 == 0
+            current = on[pmos] if rising else on[nmos]
+            if pmos == "MPG":
+                current = on["MPG"] + on["MNG"]
+                rising = not rising
+            delay += nodes[node] * vdd / 2 / current + ramp / 4
+            ramp = nodes[node] * vdd / current + ramp / 4
+        return delay, ramp
+
+    t_delay, t_ramp = path(T_PATH, ("n1", "n2", "n3", "a1", "a2", "T"))
+    c_delay, c_ramp = path(C_PATH, ("n1", "n2", "n3", "b1", "b2", "C"))
+    return Drivers(t_delay, c_delay, t_ramp, c_ramp, sum(nodes.values()) * vdd)
+
+
+def stack_widths(bridge):
+    """PMOS and NMOS widths of the eight windows' stacks, in um."""
+    weights = window_weights(bridge["weights"])
+    return float(bridge["unit_wp"]) * weights, float(bridge["unit_wn"]) * weights
+
+
+def _edge(time, at, ramp, vdd, falling):
+    """A linear edge centred on at, from one rail to the other over ramp."""
+    share = np.clip((time - at) / ramp + 0.5, 0.0, 1.0)
+    return vdd * (1 - share) if falling else vdd * share
+
+
+def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
+    """Port waveforms of the transmitter for each t_stage, from the bridge's stacks into the port load.
+
+    The taps fall t_stage apart; each driver turns its tap into a falling T and a rising C. Window k
+    conducts through a PMOS stack gated by T(k-1) and C(k) and an NMOS stack gated by C(k-1) and T(k), into
+    opposite legs; each stack counts as one device of twice the length with the weaker of its two gates.
+    The legs carry 150 fF each, the diode devices and the stacks' drains, with 50 ohm between them.
+    """
+    from . import model
+
+    t_stage = np.atleast_1d(np.asarray(t_stage_ps, dtype=float)) * 1e-12
+    if not np.all(np.isfinite(t_stage) & (t_stage > 0)):
+        raise PulseError(f"t_stage {t_stage_ps!r} ps must be positive numbers")
+    bridge = design["bridge"]
+    wp, wn = stack_widths(bridge)
+    length = 2 * float(bridge["l"])
+    finger = float(bridge["finger"])
+    pmos = model.Device("pmos", wp.reshape(8, 1), model.table_slice(tables[model.kit.PMOS], length, finger))
+    nmos = model.Device("nmos", wn.reshape(8, 1), model.table_slice(tables[model.kit.NMOS], length, finger))
+    own = design["cell"]["uwb_bridge"]
+    diode = model.device(tables, own["MDP"])
+
+    # gate loads: T(k) drives PMOS A of window k+1 and NMOS B of window k, C(k) PMOS B of window k and
+    # NMOS A of window k+1; the timing takes the heaviest, the charge each driver's own
+    single = {"pmos": model.device(tables, {"type": "pmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1}),
+              "nmos": model.device(tables, {"type": "nmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1})}
+    cg_p, cg_n = float(single["pmos"].gate(vdd)), float(single["nmos"].gate(vdd))
+    next_p, this_n = np.append(wp, 0.0), np.insert(wn, 0, 0.0)
+    this_p, next_n = np.insert(wp, 0, 0.0), np.append(wn, 0.0)
+    t_loads = next_p * cg_p + this_n * cg_n
+    c_loads = this_p * cg_p + next_n * cg_n
+    drivers = driver_timing(tables, design["cell"]["uwb_tapdrv"], vdd, float(t_loads.max()), float(c_loads.max()),
+                            tap_ramp_ps * 1e-12)
+    heaviest = float(t_loads.max() + c_loads.max())
+    drivers.charge = 9 * drivers.charge + (float(t_loads.sum() + c_loads.sum()) - 9 * heaviest) * vdd
+
+    # legs: each carries the drains of four PMOS and four NMOS stacks
+    cd_p, cd_n = float(single["pmos"].drain(vdd)), float(single["nmos"].drain(vdd))
+    leg_cap = LEG_CAP_F + (wp.sum() * cd_p + wn.sum() * cd_n) / 2 + float(diode.drain(vdd) + diode.gate(vdd))
+
+    # time grid from the clock's mid-edge; nothing conducts before the first driver's edge begins
+    t0 = S0_DELAY_PS * 1e-12
+    dt = BRIDGE_STEP_PS * 1e-12
+    first = t0 + min(drivers.t_delay - drivers.t_ramp / 2, drivers.c_delay - drivers.c_ramp / 2)
+    stop = t0 + 8 * float(t_stage.max()) + max(drivers.t_delay, drivers.c_delay) + BRIDGE_TAIL_PS * 1e-12
+    time = np.arange(first - BRIDGE_LEAD_PS * 1e-12, stop, dt)
+    taps = t0 + np.arange(9).reshape(9, 1) * t_stage
+
+    up = np.array([1, 0, 1, 0, 1, 0, 1, 0], dtype=bool).reshape(8, 1)
+    vp = np.full(t_stage.shape, IDLE_V)
+    vn = np.full(t_stage.shape, IDLE_V)
+    port = np.empty((time.size,) + t_stage.shape)
+    drawn = np.zeros(t_stage.shape)
+    for n, now in enumerate(time):
+        t_gate = _edge(now, taps + drivers.t_delay, drivers.t_ramp, vdd, True)
+        c_gate = _edge(now, taps + drivers.c_delay, drivers.c_ramp, vdd, False)
+        gate_p = np.maximum(t_gate[:-1], c_gate[1:])
+        gate_n = np.minimum(c_gate[:-1], t_gate[1:])
+        high = np.where(up, vp, vn)
+        low = np.where(up, vn, vp)
+        i_up = pmos.rail_current(gate_p, high, vdd)
+        i_down = nmos.rail_current(gate_n, low, 0.0)
+        into_p = np.where(up, i_up, -i_down).sum(axis=0) - diode.rail_current(vp, vp, 0.0)
+        into_n = np.where(up, -i_down, i_up).sum(axis=0) - diode.rail_current(vn, vn, 0.0)
+        across = (vp - vn) / LOAD_OHM
+        vp = vp + (into_p - across) * dt / leg_cap
+        vn = vn + (into_n + across) * dt / leg_cap
+        drawn = drawn + i_up.sum(axis=0) * dt
+        port[n] = vp - vn
+
+    # idle before and after, on the spectrum's whole window
+    middle = T_FALL + 0.5e-9
+    start, end = spectrum.window_bounds(middle)
+    before = np.arange(start - MARGIN, middle + time[0], dt)
+    after = np.arange(middle + time[-1] + dt, end + MARGIN, dt)
+    whole = np.concatenate([before, middle + time, after])
+    idle = np.zeros((before.size,) + t_stage.shape), np.zeros((after.size,) + t_stage.shape)
+    return Pulses(time=whole, port=np.concatenate([idle[0], port, idle[1]]), bridge_charge=drawn, drivers=drivers)

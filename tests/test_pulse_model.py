@@ -1,0 +1,150 @@
+"""The bridge's pulse and the supply charge of the model, against ngspice runs of the same circuits."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pyrite_sizer import bench, model, ngspice, pulse, search, spectrum, tables
+from pyrite_sizer.kit import corner_lib
+from pyrite_sizer.netlist import load_design
+
+TT = {c.name: c for c in tables.read_corners("signoff/uwb_tx.limits.toml")}["tt_1v20_27"]
+VCTRL = 0.368
+
+
+@pytest.fixture(scope="module")
+def tt_tables():
+    return model.load_tables("build/tables", TT)
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load_design("designs/uwb_tx.toml").data
+
+
+@pytest.fixture(scope="module")
+def transmitter_run(tmp_path_factory, design):
+    """The schematic transmitter at tt at one VCTRL: its port and its taps' falling crossings."""
+    folder = tmp_path_factory.mktemp("transmitter")
+    cells = search.render_cells(design, folder)
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    taps = " ".join(f"v(xdut.s{k})" for k in range(9))
+    block = "\n".join([f"alter VCTRL dc = {VCTRL}", f"tran 1p {bench.SHORT_STOP_NS}n 0 {bench.SHORT_STEP_LIMIT_PS}p",
+                       "let port = v(OUTP) - v(OUTN)", f"wrdata run.txt port {taps}"])
+    deck = bench.tx_deck(str(header), str(cells), TT.vdd, "bridge against model", f"v(OUTP) v(OUTN) {taps}", block)
+    ngspice.run(deck, folder, "run.sp")
+    time, port = spectrum.read_waveform(folder / "run.txt", "port", t_fall=bench.EDGE_MIDDLE)
+    crossings = []
+    for k in range(9):
+        t, v = spectrum.read_waveform(folder / "run.txt", f"v(xdut.s{k})")
+        crossings.append(bench.falling_crossings(t, v, TT.vdd / 2)[0])
+    return time, port, (crossings[8] - crossings[0]) / 8 * 1e12
+
+
+def test_bridge_pulse_against_ngspice(tt_tables, design, transmitter_run):
+    # the line's own t_stage from the run, so that only the bridge is compared
+    time, port, t_stage = transmitter_run
+    simulated = spectrum.summary(time, port, bench.EDGE_MIDDLE)
+    found = model.transmitter(tt_tables, design, TT.vdd, [VCTRL], energy=False, t_stage_ps=[t_stage])
+    assert found["fc_ghz"][0] == pytest.approx(simulated["fc_ghz"], rel=0.02)
+    assert found["sub_pulses"][0] == simulated["sub_pulses"] == 8
+    # the model has no bond wire, so its swing runs high; a factor of 2 still fails
+    assert found["vpp_mv"][0] == pytest.approx(bench.vpp_mv(time, port, bench.EDGE_MIDDLE), rel=0.25)
+    assert abs(found["psd_gps_dbm"][0] - simulated["psd_gps_dbm"]) < 4
+    assert abs(found["psd_uwb_dbm"][0] - simulated["psd_uwb_dbm"]) < 2
+
+
+def driver_deck(design, load_t, load_c):
+    vdd = TT.vdd
+    return f"""* one tap driver on the bridge's gate load
+.lib {corner_lib()} mos_tt
+.temp 27
+.include {Path('cells/uwb_tx.spice').resolve()}
+VDD VDD 0 {vdd}
+VS S 0 PULSE({vdd} 0 1n 40p 40p 2n 4n)
+XD S T C VDD 0 uwb_tapdrv
+CT T 0 {load_t}
+CC C 0 {load_c}
+.control
+set num_threads=1
+tran 1p 5n 0 2p
+let supply = -i(VDD)
+meas tran charge INTEG supply FROM=0.5n TO=4.5n
+echo "RESULT charge = $&charge"
+.endc
+.end
+"""
+
+
+def test_driver_charge_against_ngspice(tt_tables, design, tmp_path):
+    # one whole cycle of the tap, both edges; the model counts each node once and no crossover current
+    load = 60e-15
+    drivers = pulse.driver_timing(tt_tables, design["cell"]["uwb_tapdrv"], TT.vdd, load, load, 40e-12)
+    output = ngspice.run(driver_deck(design, load, load), tmp_path, "driver.sp")
+    simulated = ngspice.results(output, ["charge"])["charge"]
+    assert drivers.charge == pytest.approx(simulated, rel=0.35)
+
+
+def test_energy_adds_its_parts(tt_tables, design):
+    found = model.transmitter(tt_tables, design, TT.vdd, [0.3, 0.5])
+    line = found.line
+    pulses = found.pulses
+    leak = (3800 * 2 + 400 * 2) * model.NMOS_GATE_LEAK
+    hand = TT.vdd * (line.switched_charge + line.bias_charge + pulses.drivers.charge + pulses.bridge_charge
+                     + leak * 1e-6) * 1e12
+    assert found["energy_pj"] == pytest.approx(hand, rel=1e-9)
+    assert leak == pytest.approx(model.leakage_current(design, 1.2))
+
+
+LEAK_DECK = f"""* gate leakage of an NMOS capacitor
+.lib {corner_lib()} mos_tt
+.temp 27
+VG g 0 1.2
+XM 0 g 0 0 sg13_lv_nmos w=100u l=2u ng=10 m=1
+.control
+set num_threads=1
+op
+let leak = -i(VG)
+echo "RESULT leak = $&leak"
+.endc
+.end
+"""
+
+
+def test_gate_leakage_coefficient_against_ngspice(tmp_path):
+    output = ngspice.run(LEAK_DECK, tmp_path, "leak.sp")
+    assert model.NMOS_GATE_LEAK * 200 == pytest.approx(ngspice.results(output, ["leak"])["leak"], rel=0.02)
+
+
+def test_a_bad_t_stage_fails(tt_tables, design):
+    for value in (0.0, -10.0, float("nan")):
+        with pytest.raises(pulse.PulseError):
+            pulse.bridge_pulses(tt_tables, design, TT.vdd, [value])
+
+
+def test_wider_stacks_swing_more(tt_tables, design):
+    wide = dict(design, bridge=dict(design["bridge"], unit_wp=120.0, unit_wn=60.0))
+    narrow = dict(design, bridge=dict(design["bridge"], unit_wp=40.0, unit_wn=20.0))
+    swing = [model.transmitter(tt_tables, d, TT.vdd, [0.4], energy=False)["vpp_mv"][0] for d in (narrow, wide)]
+    assert swing[1] > swing[0] * 1.3
+
+
+def test_energy_of_a_short_period_against_ngspice(tt_tables, design, tmp_path):
+    # a 100 ns period instead of 1 us keeps the run short; the bias and leakage scale with it in both
+    period = 100e-9
+    cells = search.render_cells(design, tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    block = f"alter VCTRL dc = {VCTRL}\n" + bench.energy_control("period.txt", period=period)
+    deck = bench.tx_deck(str(header), str(cells), TT.vdd, "energy of a short period", "i(VDD) i(VDDL)", block,
+                         clock=bench.clock_source(TT.vdd, period=period))
+    ngspice.run(deck, tmp_path, "period.sp")
+    time, vdd_current = spectrum.read_waveform(tmp_path / "period.txt", "vdd_current")
+    _, vddl_current = spectrum.read_waveform(tmp_path / "period.txt", "vddl_current")
+    simulated = (bench.supply_energy(time, vdd_current, TT.vdd, stop=period)
+                 + bench.supply_energy(time, vddl_current, TT.vdd, stop=period)) * 1e12
+    found = model.transmitter(tt_tables, design, TT.vdd, [VCTRL], period=period)
+    print(f"energy over {period * 1e9:g} ns: model {found['energy_pj'][0]:.3f} pJ, ngspice {simulated:.3f} pJ")
+    assert found["energy_pj"][0] == pytest.approx(simulated, rel=0.25)
