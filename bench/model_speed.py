@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Candidate evaluations per second of the stage-delay model on one core."""
+"""Candidate evaluations per second of the model on one core: the line's delay alone, and the search's
+whole evaluation (line, bridge pulse and spectrum at the scan and trims of all seven corners)."""
 
 import os
 import sys
@@ -10,10 +11,11 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
-from pyrite_sizer import model, tables
+from pyrite_sizer import model, search, tables
 from pyrite_sizer.netlist import load_design
 
 CANDIDATES = 10_000
+SEARCH_CANDIDATES = 3
 SEED = 1
 
 
@@ -39,6 +41,19 @@ def main():
         print(f"{CANDIDATES} candidates (control cell and one falling edge each, {what}, random starver widths "
               f"and VCTRL at tt_1v20_27) in {seconds:.2f} s: {CANDIDATES / seconds:.0f} evaluations per second "
               f"on one core")
+
+    # the search's evaluation, one candidate at a time as optuna asks for them
+    corners = tables.read_corners("signoff/uwb_tx.limits.toml")
+    by_corner = {c.name: model.load_tables("build/tables", c) for c in corners}
+    base = search.values_of(design.data)
+    start = time.perf_counter()
+    for k in range(SEARCH_CANDIDATES):
+        values = dict(base, unit_wp=base["unit_wp"] + 5 * k)
+        search.evaluate(search.apply(design.data, values), by_corner, corners)
+    seconds = time.perf_counter() - start
+    print(f"{SEARCH_CANDIDATES} search candidates (line, bridge pulse and spectrum at {search.SCAN_POINTS} scan points "
+          f"and {len(search.TARGETS_GHZ)} trims at {len(corners)} corners, energy at tt) in {seconds:.1f} s: "
+          f"{SEARCH_CANDIDATES / seconds:.3f} evaluations per second on one core")
     return 0
 
 

@@ -100,6 +100,25 @@ def model(args) -> None:
         raise CommandError(str(error)) from None
 
 
+def size(args) -> None:
+    from . import search
+
+    options = search.Options(design=args.design, limits=args.limits, tables=args.tables, storage=args.storage or "",
+                             study=args.study, seed=args.seed, trials=args.trials, rounds=args.rounds,
+                             confirm=args.confirm, jobs=args.jobs, out=args.out, runs=args.runs,
+                             corners=tuple(args.corner or ()))
+    words = ["pyrite size", f"--trials {args.trials}", f"--rounds {args.rounds}", f"--confirm {args.confirm}",
+             f"--seed {args.seed}", f"--study {args.study}"]
+    try:
+        best = search.size(options, " ".join(words), ngspice_only=args.ngspice_only, stream=sys.stdout)
+    except search.SearchError as error:
+        raise CommandError(str(error)) from None
+    if best is not None:
+        tt = best["confirmed"][search.ENERGY_CORNER]["pulse"]
+        print(f"chosen: trial {best['trial']}, energy {tt['energy_pj']:.2f} pJ at tt in ngspice "
+              f"({best['energy_model_pj']:.2f} pJ in the model)" + (f"; wrote {args.out}" if args.out else ""))
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(
         prog="pyrite",
@@ -142,6 +161,26 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--against", default=None,
                          help="folder of vcdl bench runs, one per corner, to compare with (prints markdown)")
     command.set_defaults(run=model)
+
+    command = commands.add_parser("size", help="search the transmitter's sizes on the model and confirm them in ngspice")
+    command.add_argument("--design", default=DEFAULT_DESIGN, help="design file the search starts from")
+    command.add_argument("--limits", default="signoff/uwb_tx.limits.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--storage", default=None,
+                         help="optuna storage URL (default sqlite:///build/search/STUDY.db); a PostgreSQL URL "
+                              "shares one study between machines")
+    command.add_argument("--study", default="uwb_tx", help="study name (default uwb_tx)")
+    command.add_argument("--seed", type=int, default=1, help="TPE sampler seed (default 1)")
+    command.add_argument("--trials", type=int, default=200, help="model trials in all (default 200)")
+    command.add_argument("--rounds", type=int, default=2, help="rounds, each closed by a confirmation (default 2)")
+    command.add_argument("--confirm", type=int, default=2, help="candidates confirmed in ngspice a round (default 2)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (default 4)")
+    command.add_argument("--corner", action="append", help="limit the study to these corners (default: all)")
+    command.add_argument("--runs", default="build/search", help="folder of the study's runs (default build/search)")
+    command.add_argument("--out", default="", help="design file to write with the chosen sizes (default: none)")
+    command.add_argument("--ngspice-only", action="store_true",
+                         help="drive the study by the pulse bench at tt alone, with no model, for comparison")
+    command.set_defaults(run=size)
     return top
 
 

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from . import kit
@@ -24,6 +25,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+# ngspice runs started by this process, for the search's account of its cost
+_started = [0]
+_lock = threading.Lock()
+
+
+def run_count():
+    return _started[0]
+
+
 def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -36,6 +46,8 @@ def run(deck, folder, name="deck.sp", runs=1):
     path = folder / name
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.NAME, OMP_NUM_THREADS="1")
+    with _lock:
+        _started[0] += 1
     try:
         done = subprocess.run(
             ["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,

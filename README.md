@@ -2,7 +2,7 @@
 
 pyrite-sizer sizes transistor-level blocks of the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos and sg13_lv_pmos). The plan is to predict a block's figures from operating-point tables of the kit's models, search the device sizes, and confirm the chosen sizes in ngspice at the corners. The first block is an impulse-radio UWB transmitter for 3.6 to 4.2 GHz. Its pulse is timed by an eight-stage current-starved delay line, and a delay-locked loop sets the line's control voltage.
 
-Built so far is the delay line uwb_vcdl, sized by hand: its netlist is rendered from `designs/uwb_tx.toml`, its layout is drawn by our own klayout.db generator, and the bench `vcdl` measures its stage delay over the control range on the extracted netlist at every corner, and the drift of the line clocked at 0.9 GHz at the transmitter's 3.6 GHz trim (`runs/vcdl.md`). The line runs from its own supply pin VDDL, its control cell is drawn from long matched devices, MOS capacitors inside its guard ring hold VBN, VBP and VDDL, and it brings out VBN and VBP for the loop's replica. The transmitter decouples VDD with a damped MOS capacitor. The transmitter's schematic (the line with a tap-driven H-bridge, `cells/uwb_tx.spice`) is held to the specification's rows by the benches `pulse`, `spectrum` and `sweep` in the layout's place (`runs/tx_schematic.md`). These benches feed VDD and VDDL through bond-wire models and report a pulse that lost a window by its figures, with the count sub_pulses. `pyrite tables` sweeps the kit's devices into operating-point tables (`runs/tables.md`), and `pyrite model` predicts the line's stage delay, bias current and supply charge from them (`runs/model.md`). Everything not built yet is listed in `signoff/pending`.
+Built so far is the delay line uwb_vcdl, sized by hand: its netlist is rendered from `designs/uwb_tx.toml`, its layout is drawn by our own klayout.db generator, and the bench `vcdl` measures its stage delay over the control range on the extracted netlist at every corner, and the drift of the line clocked at 0.9 GHz at the transmitter's 3.6 GHz trim (`runs/vcdl.md`). The line runs from its own supply pin VDDL, its control cell is drawn from long matched devices, MOS capacitors inside its guard ring hold VBN, VBP and VDDL, and it brings out VBN and VBP for the loop's replica. The transmitter decouples VDD with a damped MOS capacitor. The transmitter's schematic (the line with a tap-driven H-bridge, `cells/uwb_tx.spice`) is held to the specification's rows by the benches `pulse`, `spectrum` and `sweep` in the layout's place (`runs/tx_schematic.md`). These benches feed VDD and VDDL through bond-wire models and report a pulse that lost a window by its figures, with the count sub_pulses. `pyrite tables` sweeps the kit's devices into operating-point tables (`runs/tables.md`), and `pyrite model` predicts the line's stage delay, bias current and supply charge from them (`runs/model.md`). The model also predicts the bridge's pulse, from which the benches' own spectrum code gives fc, the PSD figures, vpp and the sub-pulse count, and the supply energy per period. `pyrite size` searches the transmitter's sizes on that model with optuna and confirms the best candidates in ngspice at the seven corners (`runs/search.md`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -14,6 +14,15 @@ make test
 ```
 
 `make` installs the package with its Python dependencies, renders the netlists in `cells/` from `designs/uwb_tx.toml`, draws the layouts into `build/gds/` and runs `signoff run signoff/uwb_tx.toml`. `make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`.
+
+## Sizing
+
+```sh
+pyrite tables --jobs 4 --pre-layout 1
+pyrite size --trials 200 --rounds 2 --confirm 2 --seed 1 --jobs 4 --out build/search/design.toml
+```
+
+The study runs its trials on the model in rounds. Each round ends by running its best candidates, a fixed count, through the pulse and sweep benches in ngspice at every corner, and the next round scales the model's fc and vpp and shifts its psd_gps by what those runs found. The study is stored through optuna's storage URL, by default SQLite in `build/search/STUDY.db`; `--storage postgresql://...` lets several machines work on one study. The search ends with an error that names the binding constraints when no candidate meets them. With `--out` it writes the chosen sizes as a design file whose first line names the command. `--ngspice-only` drives the same study by the pulse bench at tt alone, for comparison. CI does not run the search; `tests/test_search.py` runs a short study on the model.
 
 ## Sign-off
 
