@@ -163,8 +163,8 @@ supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure 
      - Bench vcdl clocks the extracted line with 12 falling edges at 0.9 GHz at the VCTRL of
        the schematic transmitter's 3.6 GHz trim, which it finds with the pulse bench's scan and
        one secant step, and prints the change of t_stage from the 1st to the 12th edge. The
-       trim is taken on the transmitter because the windows run longer than t_stage by the tap
-       drivers' own delays (see "The line's t_stage and the pulse's fc" below). The row
+       trim is taken on the transmitter because the extracted line runs faster than the
+       schematic one (see "The line's t_stage and the pulse's fc" below). The row
        t_stage_drift holds the change to 1 % at every corner (runs/vcdl.md).
    * - R11
      - One sigma of VT on the control cell's 0.15 um mirror devices moves t_stage by 6 %, and
@@ -322,17 +322,29 @@ The line's t_stage and the pulse's fc
 -------------------------------------
 
 The plan takes fc as 0.98 / (2 t_stage), the relation on which the loop's FREF of 0.9 GHz for
-3.6 GHz rests. In the transmitter each window runs from a T edge of one tap driver to the C edge
-of the next, and the two reach the stacks through different paths (three inverters for T, a pass
-gate and two inverters for C), so a window need not last t_stage. We take that difference to be
-the cause of what follows; it was not measured apart. At the schematic transmitter's 3.6 GHz trims, the extracted line's t_stage on the first clocked edge was
-110.8 ps at tt, 110.9 ps at fs_1v20_27, 101.3 ps at ff_1v30_m40 and 100.2 ps at ff_1v30_80
-(runs/vcdl.md), against the 136.1 ps of the relation. A line clocked at 0.9 GHz at the VCTRL where
-its own t_stage is 136.1 ps ran at the bottom of its range at ff_1v30_80 and passed only 1 of 12
-edges there, and ff_1v30_m40 and fs_1v20_27 could not reach 136.1 ps at all (`signoff sim
-signoff/uwb_tx.toml vcdl` before the bench took the trim from the transmitter). Bench vcdl
-therefore finds the trim on the transmitter. The loop must lock to the transmitter's fc rather than to 8 t_stage = 1 / FREF; the lock bench's check of fc
-against 0.98 x 4 FREF (pending row dll:spec:fc_prediction) will see this offset.
+3.6 GHz rests. On the schematic it holds. In one run of the schematic transmitter at tt at
+VCTRL = 0.368 V (the deck of the pulse bench with the taps and the tap drivers' outputs saved, at a
+2 ps step limit), the taps S0 to S8 fell 126.0 ps apart on average and the port's fc came out at
+3.884 GHz, where the relation gives 3.889 GHz. The schematic line alone on its tap loads (the deck of
+bench vcdl) ran at 124.2 ps there.
+
+Bench vcdl, however, runs the extracted line, and that line is faster than the schematic's at the
+same VCTRL: 155.8 against 200.6 ps at 0.2 V and 110.8 against 134.5 ps at 0.336 V at tt (one-shot
+runs of the deck of bench vcdl on each netlist, the extracted one from `signoff sim
+signoff/uwb_tx.toml vcdl --corner tt_1v20_27`). The kit's model gives a schematic device
+(pre_layout = 1) a longer gate overlap and charge length than an extracted one (pre_layout = 0),
+for the NMOS an overlap of 29.4 against 20.4 nm, to stand for the wiring that an extraction adds
+itself. The schematic line with pre_layout = 0 on every device ran at 124.3 ps at 0.2 V, 86.3 ps at
+0.336 V and 44.0 ps at 1.0 V, so on this line the extracted wiring gives back only part of what the
+smaller overlaps take away. This is why the line's t_stage at the schematic transmitter's 3.6 GHz
+trims was 100.2 to 110.9 ps on the extracted line (runs/vcdl.md) against the 136.1 ps of the
+relation; an earlier version of this section put it down to the tap drivers' two paths, which the
+run above rules out. A line clocked at 0.9 GHz at the VCTRL where its own t_stage is 136.1 ps ran at
+the bottom of its range at ff_1v30_80 and passed only 1 of 12 edges there, and ff_1v30_m40 and
+fs_1v20_27 could not reach 136.1 ps at all (`signoff sim signoff/uwb_tx.toml vcdl` before the
+bench took the trim from the transmitter). Bench vcdl therefore finds the trim on the schematic
+transmitter. Once the transmitter is extracted as a whole, its line and its replica in the loop
+both run with the same devices, and the relation can be checked there again.
 
 CI time
 -------

@@ -305,9 +305,48 @@ def sweep_lines(runs, limits=LIMITS):
     return lines
 
 
+def sweep_model_lines(runs, limits=LIMITS, points=9, limit_pct=10.0):
+    """The model's fc against the sweep bench's at each point and corner, from the bench's logs."""
+    lines = [
+        "| corner | " + " | ".join(f"p{k}" for k in range(1, points + 1)) + " |",
+        "|---|" + "---|" * points,
+    ]
+    worst, over, count = (None, 0.0), 0, 0
+    for name, _ in corners(limits):
+        log = Path(runs) / name / "command.log"
+        if not log.is_file():
+            raise ReportError(f"{log}: no sweep run at {name}")
+        figures = {}
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        errors = []
+        for k in range(1, points + 1):
+            simulated, predicted = figures.get(f"fc_{k}_ghz"), figures.get(f"fc_model_{k}_ghz")
+            if simulated is None or predicted is None:
+                raise ReportError(f"{log}: no fc_{k}_ghz or fc_model_{k}_ghz")
+            error = (predicted - simulated) / simulated * 100
+            errors.append(error)
+            count += 1
+            over += abs(error) > limit_pct
+            if abs(error) > abs(worst[1]):
+                worst = (f"{name} p{k}", error)
+        lines.append(f"| {name} | " + " | ".join(f"{e:+.1f}" for e in errors) + " |")
+    lines += ["", f"Largest error: {worst[1]:+.1f} % at {worst[0]}. {over} of {count} points lie over {limit_pct:g} %."]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pyrite_sizer.report")
-    parser.add_argument("report", choices=["vcdl", "tx"])
+    parser.add_argument("report", choices=["vcdl", "tx", "search", "sweep-model"])
+    parser.add_argument("--storage", default="sqlite:///build/search/uwb_tx.db", help="the study's storage URL")
+    parser.add_argument("--study", default="uwb_tx")
+    parser.add_argument("--baseline-storage", default="sqlite:///build/search/uwb_tx_ngspice.db")
+    parser.add_argument("--baseline", default="uwb_tx_ngspice", help="the study driven by ngspice alone")
+    parser.add_argument("--study-command", default="pyrite size", help="the command that ran the study")
+    parser.add_argument("--baseline-command", default="pyrite size --ngspice-only",
+                        help="the command that ran the study driven by ngspice alone")
     parser.add_argument("--values", default="build/signoff/uwb_tx/spec/values.csv")
     parser.add_argument("--sweep-runs", default="build/signoff/uwb_tx/spec/sweep")
     parser.add_argument("--runs", default=RUNS)
@@ -316,7 +355,19 @@ def main(argv=None):
     parser.add_argument("--command", default="signoff run signoff/uwb_tx.toml")
     args = parser.parse_args(argv)
     try:
-        if args.report == "tx":
+        if args.report == "sweep-model":
+            text = "\n".join(sweep_model_lines(args.sweep_runs, args.limits)) + "\n"
+        elif args.report == "search":
+            from . import search
+
+            words = ["python3 -m pyrite_sizer.report search", f"--storage {args.storage}", f"--study {args.study}",
+                     f"--baseline-storage {args.baseline_storage}", f"--baseline {args.baseline}"]
+            commands = {"report": " ".join(words), "study": args.study_command, "baseline": args.baseline_command}
+            try:
+                text = search.markdown(args.storage, args.study, args.baseline_storage, args.baseline, commands)
+            except search.SearchError as error:
+                raise ReportError(str(error)) from None
+        elif args.report == "tx":
             values = read_values(args.values)
             text = schematic_markdown(values, spec_rows(args.limits), args.command)
             text += "\n".join(sweep_lines(args.sweep_runs, args.limits) + change_lines(values)) + "\n"

@@ -228,3 +228,37 @@ def test_fc_sigma_missing_or_twice_fails(tmp_path, rows):
     values.write_text(VALUES_HEADER + rows)
     with pytest.raises(report.ReportError):
         report.change_lines(report.read_values(values))
+
+
+# the model's fc against the sweep bench
+
+def sweep_logs(tmp_path, per_corner):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n' for name in per_corner))
+    for name, pairs in per_corner.items():
+        folder = tmp_path / "sweep" / name
+        folder.mkdir(parents=True)
+        folder.joinpath("command.log").write_text("".join(
+            f"fc_{k}_ghz = {simulated}\nfc_model_{k}_ghz = {predicted}\n" for k, (simulated, predicted) in enumerate(pairs, 1)))
+    return tmp_path / "sweep", limits
+
+
+def test_sweep_model_error_by_hand(tmp_path):
+    runs, limits = sweep_logs(tmp_path, {"a": [(4.0, 4.36), (5.0, 4.6)]})
+    text = "\n".join(report.sweep_model_lines(runs, limits, points=2))
+    assert "| a | +9.0 | -8.0 |" in text
+    assert "0 of 2 points lie over 10 %" in text
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_sweep_model_worst_in_both_orders(tmp_path, order):
+    given = {"a": [(4.0, 4.0), (4.0, 4.404)], "b": [(4.0, 3.5), (4.0, 4.0)]}
+    runs, limits = sweep_logs(tmp_path, {name: given[name] for name in order})
+    text = "\n".join(report.sweep_model_lines(runs, limits, points=2))
+    assert "Largest error: -12.5 % at b p1. 2 of 4 points lie over 10 %." in text
+
+
+def test_sweep_model_without_a_figure_fails(tmp_path):
+    runs, limits = sweep_logs(tmp_path, {"a": [(4.0, 4.4)]})
+    with pytest.raises(report.ReportError, match="fc_2_ghz"):
+        report.sweep_model_lines(runs, limits, points=2)
