@@ -58,6 +58,9 @@ CONSTRAINTS = ("fc_low", "fc_high", "fc_step", "trims", "psd_gps", "vpp", "sub_p
 # a candidate the model cannot evaluate (its line stops, say) is this far outside every constraint
 FAILED = 1e3
 
+CONFIRMATION_FAILURES = (ngspice.SimulationError, bench.BenchError, model.ModelError, spectrum.SpectrumError,
+                         ValueError, KeyError)
+
 
 class SearchError(Exception):
     pass
@@ -317,14 +320,20 @@ def confirm_corner(data, corner, folder, tables_folder=bench.TABLES, benches=("p
 
 
 def row_misses(confirmed, corners=None):
-    """The rows a confirmed candidate misses, each with its worst figure and corner."""
+    """The rows a confirmed candidate misses, each with its worst figure and corner; a corner whose benches
+    stopped misses every row, with no figure."""
     misses = {}
+    for corner, benches in confirmed.items():
+        if "failure" in benches and (corners is None or corner in corners):
+            misses["bench_stopped"] = (corner, math.nan)
     for row, (bench_name, figure, pick, limit) in ROWS.items():
         values = {}
         for corner, benches in confirmed.items():
             if corners is not None and corner not in corners:
                 continue
             if row == "energy" and corner != ENERGY_CORNER:
+                continue
+            if "failure" in benches:
                 continue
             found = benches.get(bench_name, {})
             if figure in found:
@@ -503,10 +512,14 @@ class Search:
         return missed
 
     def ngspice_confirmation(self, data, folder):
+        """Each corner's benches; a bench that stops at a corner leaves that corner's reason, not its figures."""
         runs = Path(folder)
 
         def one(corner):
-            return corner.name, confirm_corner(data, corner, runs, self.options.tables)
+            try:
+                return corner.name, confirm_corner(data, corner, runs, self.options.tables)
+            except CONFIRMATION_FAILURES as error:
+                return corner.name, {"failure": " ".join(str(error).split())[:300]}
 
         with ThreadPoolExecutor(max_workers=max(1, self.options.jobs)) as pool:
             return dict(pool.map(one, self.corners))
@@ -528,17 +541,13 @@ class Search:
                 data = apply(self.base, trial.params)
                 self.say(f"size: confirming trial {trial.number} in ngspice at {len(self.corners)} corners")
                 before = cpu_seconds()
-                try:
-                    confirmed = self.confirmer(data, Path(self.options.runs) / self.options.study / f"trial_{trial.number}")
-                    failure = None
-                except (ngspice.SimulationError, bench.BenchError, model.ModelError, spectrum.SpectrumError,
-                        ValueError, KeyError) as error:
-                    confirmed, failure = {}, " ".join(str(error).split())[:300]
+                confirmed = self.confirmer(data, Path(self.options.runs) / self.options.study / f"trial_{trial.number}")
+                stopped = {corner: found["failure"] for corner, found in confirmed.items() if "failure" in found}
+                failure = "; ".join(f"{corner}: {reason}" for corner, reason in stopped.items()) or None
                 record = {"trial": trial.number, "round": round_number, "params": trial.params,
                           "predicted": trial.user_attrs["predicted"], "confirmed": confirmed,
-                          "misses": {row: list(v) for row, v in row_misses(confirmed).items()} if confirmed else None,
-                          "tt_misses": ({row: list(v) for row, v in row_misses(confirmed, [ENERGY_CORNER]).items()}
-                                        if confirmed else None),
+                          "misses": {row: list(v) for row, v in row_misses(confirmed).items()},
+                          "tt_misses": {row: list(v) for row, v in row_misses(confirmed, [ENERGY_CORNER]).items()},
                           "failure": failure, "cpu_s": cpu_seconds() - before,
                           "cpu_total_s": cpu_seconds() - start, "ngspice_runs_total": ngspice.run_count() - runs,
                           "trials_done": len(self.study.trials), "energy_model_pj": trial.user_attrs["energy_pj"],
@@ -735,10 +744,10 @@ def markdown(storage, study_name, baseline_storage, baseline_name, commands):
     for r in records:
         tt = (r["confirmed"] or {}).get(ENERGY_CORNER, {}).get("pulse", {})
         energy = f"{tt['energy_pj']:.2f}" if "energy_pj" in tt else "not run"
+        parts = [f"{row} ({where}, {value:.4g})" for row, (where, value) in r["misses"].items() if row != "bench_stopped"]
         if r["failure"]:
-            missed = f"bench failed: {r['failure']}"
-        else:
-            missed = ", ".join(f"{row} ({where}, {value:.4g})" for row, (where, value) in r["misses"].items()) or "none"
+            parts.append(f"benches stopped: {r['failure'].replace('|', '/')}")
+        missed = ", ".join(parts) or "none"
         lines.append(f"| {r['trial']} | {r['round']} | {r['energy_model_pj']:.2f} | {energy} | {missed} |")
     lines += [
         "",
@@ -750,6 +759,9 @@ def markdown(storage, study_name, baseline_storage, baseline_name, commands):
     ]
     for r in records:
         for corner, benches in (r["confirmed"] or {}).items():
+            if "failure" in benches:
+                lines.append(f"| {r['trial']} | {corner} | stopped | stopped | stopped |")
+                continue
             predicted = r["predicted"].get(corner, {})
             sweep, pulse_found = benches.get("sweep", {}), benches.get("pulse", {})
             model_fc = predicted.get("scan_fc_model_ghz") or [math.nan]

@@ -314,3 +314,18 @@ def test_report_of_a_missing_study_fails(tmp_path):
     found = search.Search(options(tmp_path, trials=1, rounds=1, confirm=0), evaluator=stub)
     with pytest.raises(search.SearchError, match="not in"):
         search.markdown(found.storage_url, "nosuch", found.storage_url, "test", {})
+
+
+def test_a_corner_whose_bench_stopped_is_a_miss_and_keeps_the_others(tmp_path):
+    def confirm(data, folder):
+        found = stand_in_confirmation(lambda data: 20.0)(data, folder)
+        found["ss_1v10_m40"] = {"failure": "the window would cut the pulse"}
+        return found
+
+    found = search.Search(options(tmp_path, trials=2, rounds=1, confirm=1), evaluator=stub, confirmer=confirm)
+    with pytest.raises(search.SearchError, match="bench_stopped"):
+        found.run()
+    record = found.records[0]
+    assert record["misses"]["bench_stopped"][0] == "ss_1v10_m40"
+    assert "ss_1v10_m40: the window would cut the pulse" in record["failure"]
+    assert found.correction.of("fc", "tt_1v20_27") == pytest.approx(1.1)
