@@ -1,6 +1,8 @@
 """The IHP SG13G2 process kit as the tool uses it."""
 
+import functools
 import os
+import re
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
@@ -49,6 +51,29 @@ def corner_lib() -> Path:
 
 def osdi() -> Path:
     return ngspice_folder() / "osdi" / "psp103.osdi"
+
+
+@functools.lru_cache(maxsize=None)
+def fringe(kind, path=None) -> float:
+    """Outer gate fringe capacitance of a device in F per um of finger width, from the kit's model card.
+
+    The card divides cfrw by the finger count, so a device of ng fingers carries the fringe of one
+    finger's width on each side of its gate, and a one-finger device that of its whole width.
+    """
+    path = Path(path) if path else models() / "sg13g2_moslv_parm.lib"
+    if kind not in DEVICES:
+        raise KitError(f"unknown device kind {kind!r}")
+    if not path.is_file():
+        raise KitError(f"kit file {path} not found")
+    text = path.read_text()
+    start = text.find(f".model sg13g2_lv_{kind}_psp ")
+    if start < 0:
+        raise KitError(f"{path}: no model sg13g2_lv_{kind}_psp")
+    end = text.find(".model", start + 1)
+    match = re.search(r"cfrw\s*=\s*'\s*([0-9.eE+-]+)\s*/\s*ng\s*'", text[start:end if end > 0 else None])
+    if not match:
+        raise KitError(f"{path}: sg13g2_lv_{kind}_psp has no cfrw of the form 'value / ng'")
+    return float(match.group(1))
 
 
 def check_files() -> Path:

@@ -1,10 +1,12 @@
 """Stage-delay model of the delay line, from the operating-point tables.
 
 The control cell's DC point is found by bisection on its inner nodes, one after the other. A stage's edge is
-then integrated in time as a chain of two stages driven by a ramp: at every step each node moves
-by I dt / C, with I and C from the tables, which is the charge integral of C dV / I taken along
-the waveform. t_stage is the delay of the second stage, whose input has the line's own edge rate.
-All arithmetic runs on arrays, one element for each candidate or operating point.
+then integrated in time as a chain of two stages driven by a ramp. At every step the currents and
+the capacitances come from the tables at each device's present bias, and the node moves follow
+from the charges through the chain's capacitance matrix, in which the gate-drain capacitances
+couple x to the input and to the output. t_stage is the delay of the second stage, whose input
+has the line's own edge rate. All arithmetic runs on arrays, one element for each candidate or
+operating point.
 """
 
 import re
@@ -26,6 +28,11 @@ DRIVER_RAMP_PS = 40.0
 
 class ModelError(Exception):
     pass
+
+
+# quantities of Slice.operating: the drain capacitance is without its junction
+OPERATING = ("id", "cgg", "cgd", "drain")
+STARVER = ("id", "cgd", "drain")
 
 
 # table slices
@@ -69,6 +76,46 @@ class Slice:
                                          + weight * part.values[name][..., upper])
             self.values[name] = np.asarray(blend, dtype=np.float32)
 
+        self.scale = 1.0
+        self.offset = dict.fromkeys(OPERATING, 0.0)
+        self.cells = {}
+
+    def fold(self, scale, offset):
+        """Multiply the quantities of operating() by scale and then add offset (by name), from here on."""
+        self.scale, self.offset = float(scale), dict(self.offset, **offset)
+        self.cells = {}
+
+    def coefficients(self, planar, names):
+        """Polynomial coefficients of the named quantities of operating(), cell by cell: (cell, term and quantity).
+
+        Within a cell the bilinear blend is a + b u + c v + d u v, and the trilinear one has eight
+        such terms, so one gather fetches all that a point needs.
+        """
+        key = (planar, names)
+        if key not in self.cells:
+            v = self.values
+            found = {"id": v["id"], "cgg": v["cgg"], "cgd": v["cgd"], "drain": v["cdd"] - v["cjd"]}
+            stack = np.stack([found[name].astype(float) * self.scale + self.offset[name] for name in names])
+            if planar:
+                plane = stack[..., 0]
+                a, b, c, d = plane[:, :-1, :-1], plane[:, 1:, :-1], plane[:, :-1, 1:], plane[:, 1:, 1:]
+                terms = [a, b - a, c - a, d - b - c + a]
+            else:
+                n = stack.shape
+
+                def at(di, dj, dk):
+                    return stack[:, di:n[1] - 1 + di, dj:n[2] - 1 + dj, dk:n[3] - 1 + dk]
+
+                v000, v100, v010, v001 = at(0, 0, 0), at(1, 0, 0), at(0, 1, 0), at(0, 0, 1)
+                v110, v101, v011, v111 = at(1, 1, 0), at(1, 0, 1), at(0, 1, 1), at(1, 1, 1)
+                terms = [v000, v100 - v000, v010 - v000, v001 - v000, v110 - v100 - v010 + v000,
+                         v101 - v100 - v001 + v000, v011 - v010 - v001 + v000,
+                         v111 - v110 - v101 - v011 + v100 + v010 + v001 - v000]
+            # one row of terms and quantities for each cell, so that a gather reads one piece of memory
+            self.cells[key] = np.ascontiguousarray(np.stack(terms).reshape(len(terms) * len(names), -1).T,
+                                                   dtype=np.float32)
+        return self.cells[key]
+
     def __call__(self, name, vgs, vds, vsb=None):
         if vsb is None:
             return self.plane(name, vgs, vds)
@@ -86,6 +133,28 @@ class Slice:
         return total
 
 
+    def operating(self, vgs, vds, vsb=None, names=None):
+        """The named quantities of OPERATING (all by default), stacked on the first axis."""
+        names = names or OPERATING
+        u = np.clip((vgs - self.vgs0) / self.vgs_step, 0, self.shape[0] - 1.000001)
+        v = np.clip((vds - self.vds0) / self.vds_step, 0, self.shape[1] - 1.000001)
+        i, j = u.astype(np.intp), v.astype(np.intp)
+        fu, fv = (u - i).astype(np.float32), (v - j).astype(np.float32)
+        if vsb is None:
+            c = self.gather(True, names, i * (self.shape[1] - 1) + j)
+            return c[0] + fu * c[1] + fv * (c[2] + fu * c[3])
+        w = np.clip(np.interp(vsb, self.vsb, np.arange(self.vsb.size)), 0, self.vsb.size - 1.000001)
+        k = w.astype(np.intp)
+        fw = (w - k).astype(np.float32)
+        c = self.gather(False, names, (i * (self.shape[1] - 1) + j) * (self.vsb.size - 1) + k)
+        return (c[0] + fu * (c[1] + fv * c[4]) + fv * c[2]
+                + fw * (c[3] + fu * c[5] + fv * (c[6] + fu * c[7])))
+
+    def gather(self, planar, names, cell):
+        """The coefficients of each point's cell as (term, quantity, *the points' shape)."""
+        found = np.take(self.coefficients(planar, names), cell.ravel(), axis=0).T.copy()
+        return found.reshape((-1, len(names)) + cell.shape)
+
     def plane(self, name, vgs, vds):
         """The quantity at VSB = 0, for a device whose source sits on its body's rail."""
         data = self.values[name][:, :, 0]
@@ -99,10 +168,25 @@ class Slice:
 
 @dataclass
 class Device:
-    """A transistor of the design: per-um tables at its length, times its width."""
+    """A transistor of the design: per-um tables at its length, times its width.
+
+    fringe is the outer fringe capacitance that the tables' one-finger device carries on each side of
+    its gate and a device of several fingers lacks, in F.
+    """
     kind: str
     width: np.ndarray
     slice: Slice
+    fringe: np.ndarray | float = 0.0
+
+    def __post_init__(self):
+        # one width for every element: fold it and the fringe into the slice's coefficients
+        self.folded = np.ndim(self.width) == 0 and np.ndim(self.fringe) == 0
+        if self.folded:
+            self.slice.fold(float(self.width), self.fringes(float(self.fringe)))
+
+    @staticmethod
+    def fringes(fringe):
+        return {"id": 0.0, "cgg": -2 * fringe, "cgd": -fringe, "drain": -fringe}
 
     def current(self, vg, vd, vs, vb):
         """Current into the drain terminal's side from the source side, signed by the node voltages.
@@ -120,21 +204,52 @@ class Device:
         magnitude = self.slice("id", high - vg, high - low, np.maximum(vb - high, 0.0))
         return np.where(forward, magnitude, -magnitude) * self.width
 
-    def rail_current(self, vg, vd, rail):
-        """Current of a device whose source and body sit on a supply rail and whose drain never passes it."""
+    def operating(self, vg, vd, vs, vb, names=None):
+        """The current as current() gives it, then cgg, cgd and the drain without its junction, in F,
+        or the quantities of OPERATING that names asks for, in its order.
+
+        The capacitances take the bias of the current's lookup. A reversed device conducts only a few
+        mV across it, where drain and source are alike, so they are not swapped back.
+        """
+        names = names or OPERATING
         if self.kind == "nmos":
-            return self.slice("id", vg - rail, vd - rail) * self.width
-        return self.slice("id", rail - vg, rail - vd) * self.width
+            forward = vd >= vs
+            high, low = np.where(forward, vd, vs), np.where(forward, vs, vd)
+            found = self.slice.operating(vg - low, high - low, np.maximum(low - vb, 0.0), names)
+        else:
+            forward = vs >= vd
+            high, low = np.where(forward, vs, vd), np.where(forward, vd, vs)
+            found = self.slice.operating(high - vg, high - low, np.maximum(vb - high, 0.0), names)
+        return self.scaled(found, forward, names)
 
-    def gate(self, vdd):
-        return self.slice("cgg", vdd / 2, vdd / 2, 0.0) * self.width
+    def rail_operating(self, vg, vd, rail, names=None):
+        """The quantities of operating() for a device whose source and body sit on a rail.
 
-    def overlap(self, vdd):
-        return self.slice("cgd", vdd / 2, vdd / 2, 0.0) * self.width
+        A drain pushed past its rail by coupling makes the drain the source, and the device then pulls
+        it back, so the current changes sign. The body's forward bias is not looked up.
+        """
+        names = names or OPERATING
+        high, low = np.maximum(vd, rail), np.minimum(vd, rail)
+        if self.kind == "nmos":
+            found = self.slice.operating(vg - low, high - low, None, names)
+            forward = vd >= rail
+        else:
+            found = self.slice.operating(high - vg, high - low, None, names)
+            forward = vd <= rail
+        return self.scaled(found, forward, names)
 
-    def drain(self, vdd):
-        """Drain capacitance without the junction, which comes from the drawn geometry instead."""
-        return (self.slice("cdd", vdd / 2, vdd / 2, 0.0) - self.slice("cjd", vdd / 2, vdd / 2, 0.0)) * self.width
+    def subset(self, keep):
+        """The device of the elements that keep selects, where the elements have widths of their own."""
+        if self.folded:
+            return self
+        return Device(self.kind, np.asarray(self.width)[keep], self.slice, np.asarray(self.fringe)[keep])
+
+    def scaled(self, found, forward, names):
+        if not self.folded:
+            found = found * np.asarray(self.width)
+            offset = self.fringes(np.asarray(self.fringe))
+            found = [row + offset[name] for row, name in zip(found, names)]
+        return tuple(np.where(forward, row, -row) if name == "id" else row for row, name in zip(found, names))
 
 
 # junctions
@@ -156,29 +271,13 @@ def kit_junctions(width, fingers):
     return {"drain": (finger * Z2 / 2 * fingers, (finger + Z2) * fingers), "source": source}
 
 
-def junction_coefficients(by_width, length, vdd):
-    """Junction capacitance per um2 of area and per um of perimeter at mid-supply, from two finger widths.
-
-    A table's device is one finger of width w with the kit's defaults, area w Z1 and perimeter
-    2 (w + Z1), so its junction per um of width is ca Z1 + 2 cp (1 + Z1 / w). Two widths give ca and cp.
-    """
-    narrow, wide = 1.0, 4.0
-    values = {}
-    for width in (narrow, wide):
-        if width not in by_width:
-            raise ModelError(f"junction coefficients need tables at {narrow:g} and {wide:g} um fingers")
-        values[width] = float(by_width[width].lookup(vdd / 2, vdd / 2, 0.0, length)["cjd"])
-    perimeter = (values[narrow] - values[wide]) / (2 * Z1 * (1 / narrow - 1 / wide))
-    area = (values[narrow] - 2 * perimeter * (1 + Z1 / narrow)) / Z1
-    return area, perimeter
-
-
 def device(tables, size, widths=None):
     """tables maps each kit device name to its tables by finger width: {name: {width: Table}}."""
     by_width = tables[kit.DEVICES[size["type"]]]
     width = np.asarray(size["w"] if widths is None else widths, dtype=float)
-    finger = size["w"] / size.get("ng", 1)
-    return Device(size["type"], width, Slice(by_width, size["l"], finger))
+    fingers = size.get("ng", 1)
+    fringe = kit.fringe(size["type"]) * width * (1 - 1 / fingers)
+    return Device(size["type"], width, Slice(by_width, size["l"], size["w"] / fingers), fringe)
 
 
 def load_tables(folder, corner, widths=None, extracted=False):
@@ -311,74 +410,173 @@ class Edge:
     charge: np.ndarray
 
 
-def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widths=None, charge=True):
+def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widths=None, charge=True,
+               bias_capacitance=None):
     """Delay and supply charge of one stage for one clock edge, by integration over a two-stage chain.
 
-    With charge False the integration stops once both outputs have crossed VDD/2, which gives the
-    same delay in fewer steps, and the charge is left as NaN.
+    Every capacitance is taken from the tables at the present bias of its device. The gate-drain
+    capacitances of the inverter and of the buffer, and the inverter's gate-source capacitances,
+    couple the nodes they join, so each step solves the chain's capacitance matrix for the node moves.
+    An element leaves the integration once both outputs have crossed VDD/2 and, with charge True,
+    once its nodes have settled on their rails. With charge False it gives the same delay in fewer
+    steps, and the charge is left as NaN.
+
+    bias_capacitance, the capacitance on VBP and on VBN in F (bias_capacitance()), lets the bias
+    lines move. Each starver's gate-drain capacitance pulls its bias line along with np or nn while
+    the edge runs down the line, faster than the control cell restores it. A stage of the line sees
+    on average the pull of PREDECESSORS stages before it, and the chain's first stage stands in for
+    all of them, so its pull counts that many times. Without it the bias lines hold still.
     """
-    widths = widths or {}
+    # every element of the inputs runs as one of a flat array, so finished ones can leave the batch
+    given = widths or {}
+    vbp, vbn = np.asarray(vbp, dtype=float), np.asarray(vbn, dtype=float)
+    held_bias = [np.asarray(c, dtype=float) for c in bias_capacitance] if bias_capacitance is not None else []
+    shape = np.broadcast(vbp, vbn, *held_bias, *[np.asarray(value) for value in given.values()]).shape
+    total = int(np.prod(shape))
+
+    def flat(value):
+        return np.broadcast_to(np.asarray(value, dtype=float), shape).ravel().copy()
+
+    widths = {name: flat(value) for name, value in given.items()}
     d = {name: device(tables, size, widths.get(name)) for name, size in stage.items()}
     load_p = device(tables, {"type": "pmos", "w": tap_load["wp"], "l": tap_load["l"]})
     load_n = device(tables, {"type": "nmos", "w": tap_load["wn"], "l": tap_load["l"]})
-    vbp, vbn = np.asarray(vbp, dtype=float), np.asarray(vbn, dtype=float)
-    shape = np.broadcast(vbp, vbn, *[dev.width for dev in d.values()]).shape
-
-    # node capacitances; the input's full swing couples into x through the inverter's gate-drain
-    # capacitance while x moves only half its swing, so that capacitance counts once more on x
-    miller_in = d["MP"].overlap(vdd) + d["MN"].overlap(vdd)
-    junction = node_junctions(tables, stage, vdd, loads.junctions, widths)
-    c_x = (d["MP"].drain(vdd) + d["MN"].drain(vdd) + d["MBP"].gate(vdd) + d["MBN"].gate(vdd)
-           + miller_in + loads.x + junction["x"])
-    c_np = d["MPS"].drain(vdd) + loads.np + junction["np"]
-    c_nn = d["MNS"].drain(vdd) + loads.nn + junction["nn"]
-    c_out = (d["MBP"].drain(vdd) + d["MBN"].drain(vdd) + d["MP"].gate(vdd) + d["MN"].gate(vdd)
-             + load_p.gate(vdd) + load_n.gate(vdd) + loads.tap + junction["tap"])
-    c_x, c_np, c_nn, c_out = (np.broadcast_to(c, shape) for c in (c_x, c_np, c_nn, c_out))
+    vbp, vbn = flat(vbp), flat(vbn)
+    held_bias = [flat(c) for c in held_bias]
+    pull = np.array([PREDECESSORS, 1.0])[:, None]
+    junction = NodeJunctions(tables, stage, vdd, loads.junctions, widths)
 
     # states of two stages, settled for the input level before the edge
     start_in = vdd if falling else 0.0
-    x = np.full((2,) + shape, 0.0 if falling else vdd)
-    out = np.full((2,) + shape, vdd if falling else 0.0)
-    pnode = np.full((2,) + shape, vdd)
-    nnode = np.zeros((2,) + shape)
-    crossing = np.full((2,) + shape, np.nan)
-    drawn = np.zeros(shape)
+    x = np.full((2, total), 0.0 if falling else vdd)
+    out = np.full((2, total), vdd if falling else 0.0)
+    pnode = np.full((2, total), vdd)
+    nnode = np.zeros((2, total))
+    crossing = np.full((2, total), np.nan)
+    drawn = np.zeros(total)
     dt = STEP_PS * 1e-12
     half = vdd / 2
     ramp = DRIVER_RAMP_PS * 1e-12
 
+    # the third stage and the tap drivers hold their inner nodes where the edge found them, since the
+    # second output crosses VDD/2 before they move much
+    held = 0.0 if falling else vdd
+    curves = {
+        "x": junction.curves["x"], "np": junction.curves["np"], "nn": junction.curves["nn"],
+        "tap": NodeCurve(vdd, junction.curves["tap"].values + gate_curve(load_p, vdd, held, vdd)
+                         + gate_curve(load_n, vdd, held, 0.0) + loads.tap),
+        "following": NodeCurve(vdd, gate_curve(d["MP"], vdd, held, vdd) + gate_curve(d["MN"], vdd, held, 0.0)),
+    }
+
     # every node ends on a rail: x and the output on opposite ones, np on VDD and nn on VSS
     final = {"x": vdd if falling else 0.0, "out": 0.0 if falling else vdd, "pnode": vdd, "nnode": 0.0}
 
+    # results by element, and the elements still in the batch
+    t_stage = np.full(total, np.nan)
+    charges = np.full(total, np.nan)
+    index = np.arange(total)
+    finished = np.zeros(total, dtype=bool)
+
+    def driver(t):
+        return start_in + (vdd - 2 * start_in) * np.clip((t - 10e-12) / ramp, 0.0, 1.0)
+
     for n in range(int(SETTLE_LIMIT_PS / STEP_PS)):
         t = n * dt
-        drive = np.clip((t - 10e-12) / ramp, 0.0, 1.0)
-        vin = np.stack([np.broadcast_to(start_in + (vdd - 2 * start_in) * drive, shape), out[0]])
-        i_ps = d["MPS"].rail_current(vbp, pnode, vdd)
-        i_p = d["MP"].current(vin, x, pnode, vdd)
-        i_n = d["MN"].current(vin, x, nnode, 0.0)
-        i_ns = d["MNS"].rail_current(vbn, nnode, 0.0)
-        i_bp = d["MBP"].rail_current(x, out, vdd)
-        i_bn = d["MBN"].rail_current(x, out, 0.0)
+        first = driver(t)
+        vin = np.stack([np.broadcast_to(first, index.shape), out[0]])
+        i_ps, gd_ps, c_ps = d["MPS"].rail_operating(vbp, pnode, vdd, STARVER)
+        i_p, g_p, gd_p, c_p = d["MP"].operating(vin, x, pnode, vdd)
+        i_n, g_n, gd_n, c_n = d["MN"].operating(vin, x, nnode, 0.0)
+        i_ns, gd_ns, c_ns = d["MNS"].rail_operating(vbn, nnode, 0.0, STARVER)
+        i_bp, g_bp, gd_bp, c_bp = d["MBP"].rail_operating(x, out, vdd)
+        i_bn, g_bn, gd_bn, c_bn = d["MBN"].rail_operating(x, out, 0.0)
         drawn = drawn + (i_ps[1] + i_bp[1]) * dt
-        new_out = out + (i_bp - i_bn) * dt / c_out
-        pnode = pnode + (i_ps - i_p) * dt / c_np
-        x = x + (i_p - i_n) * dt / c_x
-        nnode = nnode + (i_n - i_ns) * dt / c_nn
+
+        # couplings: input to x, to np and to nn, and x to the output. The gate-source capacitance is
+        # cgg less cgd, so it carries the gate-bulk part too, which is small once the device conducts.
+        c_in = gd_p + gd_n
+        c_src_p = g_p - gd_p
+        c_src_n = g_n - gd_n
+        c_buffer = gd_bp + gd_bn
+
+        # the rest of each node's capacitance, to the rails
+        ground_x = (c_p - gd_p + c_n - gd_n + g_bp - gd_bp + g_bn - gd_bn + curves["x"](x) + loads.x)
+        ground_p = c_ps + curves["np"](pnode) + loads.np
+        ground_n = c_ns + curves["nn"](nnode) + loads.nn
+        ground_out = c_bp - gd_bp + c_bn - gd_bn + curves["tap"](out)
+
+        # np and nn follow their input alone, so they fold into the row of that input
+        share_p = c_src_p / (ground_p + c_src_p)
+        share_n = c_src_n / (ground_n + c_src_n)
+        q_p = (i_ps - i_p) * dt
+        q_n = (i_n - i_ns) * dt
+        q_x = (i_p - i_n) * dt
+        q_out = (i_bp - i_bn) * dt
+        step_in = driver(t + dt) - first
+
+        # tridiagonal rows over x1, out1, x2, out2: below, diagonal, above, charge
+        b1, c1 = ground_x[0] + c_in[0] + c_buffer[0], -c_buffer[0]
+        r1 = q_x[0] + c_in[0] * step_in
+        a2, c2 = -c_buffer[0], -c_in[1]
+        b2 = (ground_out[0] + c_buffer[0] + c_in[1] + c_src_p[1] * (1 - share_p[1])
+              + c_src_n[1] * (1 - share_n[1]))
+        r2 = q_out[0] + share_p[1] * q_p[1] + share_n[1] * q_n[1]
+        a3, b3, c3 = -c_in[1], ground_x[1] + c_in[1] + c_buffer[1], -c_buffer[1]
+        r3 = q_x[1]
+        a4, b4 = -c_buffer[1], ground_out[1] + c_buffer[1] + curves["following"](out[1])
+        r4 = q_out[1]
+
+        # forward sweep, then back substitution
+        b2 = b2 - a2 * c1 / b1
+        r2 = r2 - a2 * r1 / b1
+        b3 = b3 - a3 * c2 / b2
+        r3 = r3 - a3 * r2 / b2
+        b4 = b4 - a4 * c3 / b3
+        r4 = r4 - a4 * r3 / b3
+        move_out2 = r4 / b4
+        move_x2 = (r3 - c3 * move_out2) / b3
+        move_out1 = (r2 - c2 * move_x2) / b2
+        move_x1 = (r1 - c1 * move_out1) / b1
+
+        move_in = np.stack([np.broadcast_to(step_in, index.shape), move_out1])
+        move_p = (q_p + c_src_p * move_in) / (ground_p + c_src_p)
+        move_n = (q_n + c_src_n * move_in) / (ground_n + c_src_n)
+        pnode = pnode + move_p
+        nnode = nnode + move_n
+        if held_bias:
+            vbp = vbp + (pull * gd_ps * move_p).sum(axis=0) / held_bias[0]
+            vbn = vbn + (pull * gd_ns * move_n).sum(axis=0) / held_bias[1]
+        x = x + np.stack([move_x1, move_x2])
+        new_out = out + np.stack([move_out1, move_out2])
         crossed = np.isnan(crossing) & ((out - half) * (new_out - half) <= 0) & (new_out != out)
         fraction = np.where(crossed, (half - out) / np.where(new_out != out, new_out - out, 1.0), 0.0)
         crossing = np.where(crossed, t + fraction * dt, crossing)
         out = new_out
 
         # the supply charge keeps flowing after the output crosses VDD/2, most of it at slow edges
-        if n % SETTLE_CHECK == 0 and not np.isnan(crossing).any():
-            if not charge:
-                drawn = np.full(shape, np.nan)
+        if n % SETTLE_CHECK == 0:
+            done = ~finished & ~np.isnan(crossing).any(axis=0)
+            if charge:
+                nodes = {"x": x, "out": out, "pnode": pnode, "nnode": nnode}
+                for name, level in final.items():
+                    done &= np.all(np.abs(nodes[name] - level) < SETTLE_V, axis=0)
+            t_stage[index[done]] = (crossing[1, done] - crossing[0, done]) * 1e12
+            if charge:
+                charges[index[done]] = drawn[done]
+            finished |= done
+            if finished.all():
                 break
-            nodes = {"x": x, "out": out, "pnode": pnode, "nnode": nnode}
-            if all(np.all(np.abs(nodes[name] - level) < SETTLE_V) for name, level in final.items()):
-                break
+
+            # drop the finished elements once they make a tenth of the batch
+            if finished.sum() * 10 >= finished.size:
+                keep = ~finished
+                index, finished = index[keep], finished[keep]
+                x, out, pnode, nnode = x[:, keep], out[:, keep], pnode[:, keep], nnode[:, keep]
+                crossing = crossing[:, keep]
+                drawn, vbp, vbn = drawn[keep], vbp[keep], vbn[keep]
+                held_bias = [c[keep] for c in held_bias]
+                d = {name: dev.subset(keep) for name, dev in d.items()}
+                curves = {name: curve.subset(keep) for name, curve in curves.items()}
         if t > LIMIT_PS * 1e-12 and np.isnan(crossing).any():
             raise ModelError(f"a stage did not switch within {LIMIT_PS:g} ps (the line stops at this bias)")
     else:
@@ -386,28 +584,35 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
             raise ModelError(f"a stage did not switch within {SETTLE_LIMIT_PS:g} ps (the line stops at this bias)")
         raise ModelError(f"a stage's nodes did not settle within {SETTLE_V * 1e3:g} mV of the rails in "
                          f"{SETTLE_LIMIT_PS:g} ps")
-    return Edge(t_stage=(crossing[1] - crossing[0]) * 1e12, charge=drawn)
+    return Edge(t_stage=t_stage.reshape(shape), charge=charges.reshape(shape))
 
 
-def node_junctions(tables, stage, vdd, drawn=None, widths=None):
-    """Junction capacitance on the stage's nodes x, np, nn and its tap, in F."""
+def junction_curves(by_width, length, vdd):
+    """Junction capacitance per um2 of area and per um of perimeter against reverse bias, as two callables.
+
+    A table's device is one finger of width w with the kit's defaults, area w Z1 and perimeter
+    2 (w + Z1), so its junction per um of width is ca Z1 + 2 cp (1 + Z1 / w). Two widths give ca and
+    cp, at each VDS step of the tables, where the drain junction sees VDS as its reverse bias.
+    """
+    narrow, wide = 1.0, 4.0
+    for width in (narrow, wide):
+        if width not in by_width:
+            raise ModelError(f"junction coefficients need tables at {narrow:g} and {wide:g} um fingers")
+    grid = by_width[narrow].grid
+    reverse = grid.vds[grid.vds <= vdd + 1e-9]
+    values = {width: np.asarray(by_width[width].lookup(vdd / 2, reverse, 0.0, length)["cjd"], dtype=float)
+              for width in (narrow, wide)}
+    perimeter = (values[narrow] - values[wide]) / (2 * Z1 * (1 / narrow - 1 / wide))
+    area = (values[narrow] - 2 * perimeter * (1 + Z1 / narrow)) / Z1
+    return (lambda v: np.interp(v, reverse, area)), (lambda v: np.interp(v, reverse, perimeter))
+
+
+def node_geometry(stage, drawn=None, widths=None):
+    """Junction area (um2) and perimeter (um) on the stage's nodes x, np, nn and its tap, by device kind."""
     widths = widths or {}
-    coefficients = {}
-    for kind in ("nmos", "pmos"):
-        # a junction does not depend on the gate length, so any length of the stage serves
-        length = min(size["l"] for size in stage.values() if size["type"] == kind)
-        coefficients[kind] = junction_coefficients(tables[kit.DEVICES[kind]], length, vdd)
-
+    nodes = ("x", "np", "nn", "tap")
     if drawn is not None:
-        found = {}
-        for node in ("x", "np", "nn", "tap"):
-            total = 0.0
-            for kind in ("nmos", "pmos"):
-                area, perimeter = drawn.get((node, kind), (0.0, 0.0))
-                ca, cp = coefficients[kind]
-                total = total + ca * area + cp * perimeter
-            found[node] = total
-        return found
+        return {node: {kind: drawn.get((node, kind), (0.0, 0.0)) for kind in ("nmos", "pmos")} for node in nodes}
 
     # terminals of each node: (device, side)
     terminals = {
@@ -418,19 +623,120 @@ def node_junctions(tables, stage, vdd, drawn=None, widths=None):
     }
     found = {}
     for node, ends in terminals.items():
-        total = 0.0
+        found[node] = {"nmos": (0.0, 0.0), "pmos": (0.0, 0.0)}
         for name, side in ends:
             size = stage[name]
-            width = np.asarray(widths.get(name, size["w"]), dtype=float)
-            scale = width / size["w"]
+            scale = np.asarray(widths.get(name, size["w"]), dtype=float) / size["w"]
             area, perimeter = kit_junctions(size["w"], size["ng"])[side]
-            ca, cp = coefficients[size["type"]]
-            total = total + (ca * area + cp * perimeter) * scale
-        found[node] = total
+            old = found[node][size["type"]]
+            found[node][size["type"]] = (old[0] + area * scale, old[1] + perimeter * scale)
     return found
 
 
+def junction_length(stage, kind):
+    # a junction does not depend on the gate length, so any length of the stage serves
+    return min(size["l"] for size in stage.values() if size["type"] == kind)
+
+
+class NodeCurve:
+    """A capacitance that depends on one node's voltage alone, tabulated on even steps from 0 to VDD.
+
+    values holds the capacitance at voltages(vdd) on its last axis, and one row for each element
+    where the sizes differ between elements.
+    """
+
+    STEP = 0.0125
+
+    @classmethod
+    def voltages(cls, vdd):
+        return np.linspace(0.0, vdd, int(np.ceil(vdd / cls.STEP)) + 1)
+
+    def __init__(self, vdd, values):
+        self.values = np.asarray(values, dtype=float)
+        self.count = self.values.shape[-1]
+        self.step = vdd / (self.count - 1)
+        self.rows = np.arange(self.values.shape[0]) * self.count if self.values.ndim == 2 else 0
+
+        # value and slope of each step, side by side, for one gather
+        flat = self.values.reshape(-1, self.count)
+        pairs = np.stack([flat[:, :-1], np.diff(flat, axis=1)], axis=-1)
+        self.pairs = np.concatenate([pairs, pairs[:, -1:]], axis=1).reshape(-1, 2)
+
+    def __call__(self, voltage):
+        u = np.clip(voltage / self.step, 0, self.count - 1.000001)
+        i = u.astype(np.intp)
+        found = np.take(self.pairs, i + self.rows, axis=0)
+        return found[..., 0] + (u - i) * found[..., 1]
+
+    def subset(self, keep):
+        """The curve of the elements that keep selects, where the elements have rows of their own."""
+        if self.values.ndim < 2:
+            return self
+        return NodeCurve(self.step * (self.count - 1), self.values[keep])
+
+
+class NodeJunctions:
+    """Junction capacitance of each node of a stage at the node's voltage, in F.
+
+    An NMOS junction sees the node voltage as its reverse bias and a PMOS junction VDD less it. The
+    sum over both kinds is tabulated on even voltage steps, one table for each node.
+    """
+
+    def __init__(self, tables, stage, vdd, drawn=None, widths=None):
+        curves = {kind: junction_curves(tables[kit.DEVICES[kind]], junction_length(stage, kind), vdd)
+                  for kind in ("nmos", "pmos")}
+        volts = NodeCurve.voltages(vdd)
+        reverse = {"nmos": volts, "pmos": vdd - volts}
+        self.curves = {}
+        for node, kinds in node_geometry(stage, drawn, widths).items():
+            total = 0.0
+            for kind, (area, perimeter) in kinds.items():
+                ca, cp = curves[kind]
+                area, perimeter = np.asarray(area, dtype=float), np.asarray(perimeter, dtype=float)
+                total = total + ca(reverse[kind]) * area[..., None] + cp(reverse[kind]) * perimeter[..., None]
+            self.curves[node] = NodeCurve(vdd, total)
+
+    def __call__(self, node, voltage):
+        return self.curves[node](voltage)
+
+
+def gate_curve(dev, vdd, drain, rail):
+    """cgg of a device whose source sits on a rail and whose drain is held, against its gate voltage,
+    with one row for each element when the device's width differs between them."""
+    volts = NodeCurve.voltages(vdd)
+    found = dev.rail_operating(volts[:, None], drain, rail, ("cgg",))[0]
+    return np.moveaxis(found, 0, -1) if found.shape[-1] > 1 else found[:, 0]
+
+
 # the line
+
+LINE_STAGES = 8
+PREDECESSORS = (LINE_STAGES - 1) / 2
+
+
+def bias_capacitance(tables, design, vdd, bias):
+    """Capacitance on VBP and on VBN at the DC point, in F: the decoupling devices, every starver's gate
+    and the gates of the control cell's mirrors.
+
+    The drains of the control cell's long devices add a few fF against some pF and are left out.
+    """
+    cells = design["cell"]
+    stage, control = cells["uwb_stage"], cells["uwb_ctrl"]
+    decap = cells.get("uwb_decap", {})
+    missing = [name for name in ("MCP", "MCN") if name not in decap]
+    if missing:
+        raise ModelError(f"the decoupling cell has no {', '.join(missing)}")
+
+    def gate(size, vg, vd, rail):
+        return device(tables, size).rail_operating(vg, vd, rail)[1]
+
+    vbp, vbn = bias.vbp, bias.vbn
+    c_vbp = (gate(decap["MCP"], vbp, vdd, vdd) + LINE_STAGES * gate(stage["MPS"], vbp, vdd, vdd)
+             + gate(control["MREFP"], vbp, vbp, vdd) + gate(control["MCPY"], vbp, vbn, vdd))
+    c_vbn = (gate(decap["MCN"], vbn, 0.0, 0.0) + LINE_STAGES * gate(stage["MNS"], vbn, 0.0, 0.0)
+             + gate(control["MREFN"], vbn, vbn, 0.0))
+    return c_vbp, c_vbn
+
 
 @dataclass
 class Prediction:
@@ -452,10 +758,12 @@ def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
     cells = design["cell"]
     vctrl = np.asarray(vctrl, dtype=float)
     bias = control_cell(tables, cells["uwb_ctrl"], design.get("chain", {}), vdd, vctrl)
-    fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True)
-    rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False)
-    stages = 8
-    switched = stages * (fall.charge + rise.charge)
+    held = bias_capacitance(tables, design, vdd, bias)
+    fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True,
+                      bias_capacitance=held)
+    rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False,
+                      bias_capacitance=held)
+    switched = LINE_STAGES * (fall.charge + rise.charge)
     return Prediction(vctrl, fall.t_stage, rise.t_stage, bias, switched, bias.i_supply * period)
 
 

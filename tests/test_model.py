@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pyrite_sizer import bench, model, ngspice, spectrum, tables
+from pyrite_sizer import bench, kit, model, ngspice, spectrum, tables
 from pyrite_sizer.kit import corner_lib
 from pyrite_sizer.netlist import load_design
 
@@ -90,23 +90,16 @@ def test_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
     assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep[f"t_stage_{bench.LINE_POINTS}_ps"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=False, reason="the model's rising edge is 7.7 % fast at VCTRL = 1.0 V on the schematic "
-                                          "of the line with the matched control cell (63.0 ps against 68.3 ps)")
 def test_rising_stage_delay_against_the_schematic(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([TT.vdd - 0.2]))
     assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep[f"t_stage_rise_{bench.LINE_POINTS}_ps"], rel=0.05)
 
 
-@pytest.mark.xfail(strict=False, reason="the model's rising edge is 21.5 % fast at VCTRL = 0.2 V on the schematic "
-                                          "of the line with the matched control cell (154.4 ps against 196.6 ps)")
 def test_rising_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([0.2]))
     assert float(found.t_stage_rise_ps[0]) == pytest.approx(tt_sweep["t_stage_rise_1_ps"], rel=0.10)
 
 
-@pytest.mark.xfail(strict=False, reason="the model is 19.4 % fast at VCTRL = 0.2 V on the schematic of the line "
-                                          "with the matched control cell and its decoupled bias (161.8 ps against "
-                                          "200.6 ps); the cause is not traced yet")
 def test_stage_delay_at_the_slow_end(tt_tables, design, tt_sweep):
     found = model.line(tt_tables, design, TT.vdd, np.array([0.2]))
     assert float(found.t_stage_ps[0]) == pytest.approx(tt_sweep["t_stage_1_ps"], rel=0.10)
@@ -121,7 +114,7 @@ def test_delay_alone_stops_early_with_the_same_delay(tt_tables, design):
 
 
 def test_unsettled_nodes_fail(tt_tables, design, monkeypatch):
-    # at 0.2 V the second output crosses VDD/2 after about 560 ps, and the nodes need far longer to settle
+    # at 0.2 V the second output crosses VDD/2 after about 450 ps, and the nodes need far longer to settle
     monkeypatch.setattr(model, "SETTLE_LIMIT_PS", 800.0)
     bias = model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], design.get("chain", {}), TT.vdd, np.array([0.2]))
     with pytest.raises(model.ModelError, match="did not settle"):
@@ -135,6 +128,92 @@ def test_starved_line_stops(tt_tables, design):
     with pytest.raises(model.ModelError, match="did not switch"):
         model.stage_edge(tt_tables, stage, design["tap_load"], TT.vdd, np.array([TT.vdd]), np.array([0.0]),
                          model.Loads(), widths={"MPS": np.array([0.15]), "MNS": np.array([0.15])})
+
+
+def test_bias_lines_speed_the_slow_edge(tt_tables, design):
+    # the starvers' pull on VBP raises their current while the edge runs; a 1 F bias line holds still
+    cells = design["cell"]
+    bias = model.control_cell(tt_tables, cells["uwb_ctrl"], design.get("chain", {}), TT.vdd, np.array([0.2]))
+    held = model.bias_capacitance(tt_tables, design, TT.vdd, bias)
+    edges = [model.stage_edge(tt_tables, cells["uwb_stage"], design["tap_load"], TT.vdd, bias.vbp, bias.vbn,
+                              model.Loads(), True, charge=False, bias_capacitance=c) for c in (None, held, (1.0, 1.0))]
+    assert float(edges[1].t_stage[0]) < 0.97 * float(edges[0].t_stage[0])
+    assert float(edges[2].t_stage[0]) == pytest.approx(float(edges[0].t_stage[0]), abs=0.01)
+
+
+def test_bias_capacitance_without_decoupling_fails(tt_tables, design):
+    cells = dict(design["cell"])
+    cells["uwb_decap"] = {name: size for name, size in cells["uwb_decap"].items() if name != "MCP"}
+    bias = model.control_cell(tt_tables, cells["uwb_ctrl"], design.get("chain", {}), TT.vdd, np.array([0.5]))
+    with pytest.raises(model.ModelError, match="no MCP"):
+        model.bias_capacitance(tt_tables, {"cell": cells}, TT.vdd, bias)
+
+
+@pytest.mark.parametrize("past, sign", [(0.01, -1), (-0.01, 1)])
+def test_buffer_pulls_back_a_drain_just_past_its_rail(tt_tables, design, past, sign):
+    # the output kicked 10 mV over VDD through the buffer's gate-drain capacitance comes back through MBP
+    buffer = model.device(tt_tables, design["cell"]["uwb_stage"]["MBP"])
+    current = buffer.rail_operating(np.array(0.3), np.array(TT.vdd + past), TT.vdd)[0]
+    assert np.sign(float(current)) == sign and abs(float(current)) > 1e-6
+
+
+@pytest.mark.parametrize("past", [-0.05, 0.05])
+def test_node_junctions_just_past_the_rails(tt_tables, design, past):
+    junctions = model.NodeJunctions(tt_tables, design["cell"]["uwb_stage"], TT.vdd)
+    rail = 0.0 if past < 0 else TT.vdd
+    assert float(junctions("x", np.array(rail + past))) == pytest.approx(float(junctions("x", np.array(rail))))
+
+
+def device_deck(kind, size, vgs, vds):
+    """One device at a fixed bias with its drain and source on the body's rail side, for its capacitances."""
+    sign = -1 if kind == "pmos" else 1
+    name = f"@n.xm0.n{kit.DEVICES[kind]}"
+    probes = ("cgg", "cgsol", "cgdol", "cgd")
+    lets = "\n".join(f'let {p} = {name}[{p}]\necho "RESULT {p} = $&{p}"' for p in probes)
+    return f"""* one device
+.lib {corner_lib()} mos_tt
+.temp 27
+VG g 0 {sign * vgs}
+VD d 0 {sign * vds}
+XM0 d g 0 0 {kit.DEVICES[kind]} w={size['w']}u l={size['l']}u ng={size['ng']} m=1
+.control
+set num_threads=1
+op
+{lets}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name", ["MN", "MBN", "MP", "MPS"])
+def test_gate_capacitances_against_the_kit(tt_tables, design, tmp_path, name):
+    # one finger (MN) and two, three and twelve fingers; the tables hold one finger, whose gate fringe
+    # the kit divides among a device's fingers
+    size = design["cell"]["uwb_stage"][name]
+    vgs, vds = 0.7, 0.6
+    found = ngspice.results(ngspice.run(device_deck(size["type"], size, vgs, vds), tmp_path, "device.sp"),
+                            ["cgg", "cgsol", "cgdol", "cgd"])
+    nmos = size["type"] == "nmos"
+    gate, drain = (vgs, vds) if nmos else (TT.vdd - vgs, TT.vdd - vds)
+    _, cgg, cgd, _ = model.device(tt_tables, size).rail_operating(np.array(gate), np.array(drain), 0.0 if nmos else TT.vdd)
+    assert float(cgg) == pytest.approx(found["cgg"] + found["cgsol"] + found["cgdol"], rel=0.02)
+    assert float(cgd) == pytest.approx(found["cgd"] + found["cgdol"], rel=0.02)
+
+
+def test_fringe_of_the_kit():
+    assert kit.fringe("nmos") > 0 and kit.fringe("pmos") > 0
+
+
+def test_garbled_fringe_fails(tmp_path):
+    card = tmp_path / "parm.lib"
+    card.write_text(".model sg13g2_lv_nmos_psp psp103va type = +1\n+ cfrw = 'two / ng'\n")
+    with pytest.raises(kit.KitError, match="cfrw"):
+        kit.fringe("nmos", card)
+
+
+def test_unknown_device_kind_fails():
+    with pytest.raises(kit.KitError, match="unknown device kind"):
+        kit.fringe("bjt")
 
 
 def test_length_outside_the_tables(tt_tables):
