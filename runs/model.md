@@ -1,10 +1,10 @@
 # Stage-delay model against ngspice
 
-`pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its inner nodes one after the other: the follower's source ls, then VBP, then VBN. A chain of series segments counts as one device of the summed length, with its current scaled as 1/L past the tables' 10 um. A stage's edge is integrated in time over a chain of two stages, with every node moved by I dt / C at a 2 ps step, so t_stage is the charge integral of C dV / I taken along the waveform. Each device takes the tables of its own finger width. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. The input's gate-drain capacitance counts twice on x, because the input swings fully while x moves half its swing.
+`pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its inner nodes one after the other: the follower's source ls, then VBP, then VBN. A chain of series segments counts as one device of the summed length, with its current scaled as 1/L past the tables' 10 um. A stage's edge is integrated in time over a chain of two stages at a 2 ps step. At every step each device's current and capacitances come from the tables at its present bias, and the node moves follow from the charges through the chain's capacitance matrix. The gate-drain capacitances of the inverter and of the buffer, and the inverter's gate-source capacitances, couple the nodes they join, so the buffer works as a Miller integrator at the slow end, as it does in ngspice. Each device takes the tables of its own finger width, less the gate fringe that the kit's model card gives a one-finger device and divides among the fingers of a wider one. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, at each node's own reverse bias, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. VBP and VBN move while the edge runs, as each starver's gate-drain capacitance pulls its bias line with np or nn against the line's decoupling and gate capacitance, and a stage sees on average the pull of 3.5 stages before it.
 
 ## Against the extracted line
 
-The table below was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, in a clean clone whose `.ci/run` (`make test`, on 2 cores) had run `signoff run signoff/uwb_tx.toml`, after `python3 -m pyrite_sizer.cli tables --pre-layout 0 --jobs 8` there. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The bench vcdl now runs the line one-shot at the two ends of the range only (doc/design_review.rst, CI time), so each corner has two points. The entries are the model's error on the falling-edge t_stage in percent.
+The table below was made with the model before it took its capacitances at each device's bias, the couplings, the finger fringe and the moving bias lines; we have not made it again since. It was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, in a clean clone whose `.ci/run` (`make test`, on 2 cores) had run `signoff run signoff/uwb_tx.toml`, after `python3 -m pyrite_sizer.cli tables --pre-layout 0 --jobs 8` there. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The bench vcdl now runs the line one-shot at the two ends of the range only (doc/design_review.rst, CI time), so each corner has two points. The entries are the model's error on the falling-edge t_stage in percent.
 
 | corner | 0.2 V | VDD - 0.2 V | bias model (uA) | bias bench (uA) |
 |---|---|---|---|---|
@@ -20,16 +20,39 @@ Largest error: -37.0 % at ff_1v30_80, VCTRL = 0.2 V. All 14 points lie over 10 %
 
 ## Against the schematic, in the tests
 
-tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` and the bench's from `signoff sim signoff/uwb_tx.toml vcdl --corner tt_1v20_27 --schematic`, both at the present sizing.
+tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27`, and the bench's from `python3 bench/model_schematic.py --runs <folder> --jobs 3`, which runs the deck of the bench vcdl, both at the present sizing.
 
 | edge | VCTRL | model (ps) | bench (ps) | error | test |
 |---|---|---|---|---|---|
-| falling | 0.2 V | 161.8 | 200.6 | -19.4 % | within 10 %, a listed miss |
-| falling | 1.0 V | 61.3 | 62.6 | -2.2 % | within 5 %, passes |
-| rising | 0.2 V | 154.4 | 196.6 | -21.5 % | within 10 %, a listed miss |
-| rising | 1.0 V | 63.0 | 68.3 | -7.7 % | within 5 %, a listed miss |
+| falling | 0.2 V | 201.6 | 200.6 | +0.5 % | within 10 %, passes |
+| falling | 1.0 V | 61.5 | 62.6 | -1.9 % | within 5 %, passes |
+| rising | 0.2 V | 193.7 | 196.7 | -1.5 % | within 10 %, passes |
+| rising | 1.0 V | 66.7 | 68.3 | -2.3 % | within 5 %, passes |
 
-With the matched control cell, the 0.3 um starvers and the decoupled bias, the model runs fast at the slow end on both edges. Its control cell gives VBP within 5 mV of DC sweeps of the cell, so the miss lies in the stage's edge; its cause is not traced yet.
+Before the model took its capacitances at each device's bias, it ran 19.4 % fast on the falling edge and 21.5 % fast on the rising edge at 0.2 V. Three things made the slow end fast. First, with a starver current of some 28 uA the buffer works as a Miller integrator. x creeps at about 0.3 mV/ps while the output falls at 6 mV/ps, so the buffer's gate-drain capacitance draws nearly all of MP's current, where the model had counted it as a capacitance to ground on x. Second, the tables hold one finger, and the kit's model card divides the gate fringe among a device's fingers, so the tables gave a 2, 3 or 12 finger device 0.2 to 3.3 fF more on each side of its gate than an ngspice .op of the device. Third, VBP sags by some 7 mV while the edge runs down the line at 0.2 V, in the waveform of VBP at tt, which speeds the later stages.
+
+## At nine points and seven corners
+
+`python3 bench/model_schematic.py --runs <folder> --jobs 3` runs the bench vcdl's deck on the schematic of the line at nine VCTRL points from 0.2 V to VDD - 0.2 V at every corner of signoff/uwb_tx.limits.toml, and prints the model's error on both edges. The entries are in percent, from p1 at 0.2 V to p9 at VDD - 0.2 V.
+
+| corner | edge | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27 | falling | +0.5 | -1.5 | -1.4 | -1.4 | -1.2 | -1.4 | -1.5 | -1.6 | -1.9 |
+| tt_1v20_27 | rising | -1.5 | -2.6 | -2.1 | -1.2 | -1.6 | -1.9 | -2.1 | -2.2 | -2.3 |
+| ss_1v10_m40 | falling | -0.3 | +0.6 | +0.4 | -0.1 | -0.2 | -0.5 | -0.7 | -0.9 | -1.1 |
+| ss_1v10_m40 | rising | -3.7 | -1.2 | -0.6 | -0.7 | -0.7 | -1.1 | -1.2 | -1.2 | -1.3 |
+| ss_1v10_80 | falling | +0.1 | -0.9 | -1.3 | -1.3 | -1.3 | -1.0 | -0.9 | -0.9 | -1.0 |
+| ss_1v10_80 | rising | -3.3 | -3.2 | -2.6 | -1.8 | -1.4 | -1.3 | -1.3 | -1.4 | -1.4 |
+| ff_1v30_m40 | falling | +1.3 | -1.6 | -2.0 | -1.8 | -1.4 | -1.7 | -2.2 | -2.7 | -2.9 |
+| ff_1v30_m40 | rising | -0.7 | -2.2 | -1.2 | -1.6 | -2.5 | -2.9 | -3.2 | -3.3 | -3.4 |
+| ff_1v30_80 | falling | +0.9 | -3.4 | -2.9 | -2.8 | -2.6 | -2.4 | -2.3 | -2.3 | -2.6 |
+| ff_1v30_80 | rising | +0.4 | -3.7 | -2.5 | -1.9 | -2.2 | -2.4 | -2.6 | -2.7 | -2.8 |
+| sf_1v20_27 | falling | -5.5 | -3.2 | -3.3 | -2.2 | -1.9 | -1.5 | -1.4 | -1.5 | -1.7 |
+| sf_1v20_27 | rising | -2.8 | -2.8 | -3.0 | -2.0 | -1.8 | -2.0 | -2.2 | -2.4 | -2.5 |
+| fs_1v20_27 | falling | +1.4 | +0.2 | -1.0 | -0.9 | -1.3 | -1.4 | -1.7 | -1.9 | -2.1 |
+| fs_1v20_27 | rising | -1.8 | -1.9 | -1.1 | -1.1 | -1.5 | -1.8 | -1.9 | -2.0 | -2.0 |
+
+The largest error is -5.5 % on the falling edge, at sf_1v20_27 and 0.2 V, and -3.7 % on the rising edge. Before the change the falling edge missed by up to -40.1 % (ff_1v30_80, 0.2 V) and 12 of the 63 points lay over 10 %. The model stays a little fast at most points, by 1 to 3 %. A stage of the line sees on average the pull of 3.5 stages before it on VBP, and the model takes the pull of the chain's first stage for all of them. The earlier stages' np recover meanwhile, most slowly at the slow end, so this overstates their pull. We have not measured by how much.
 
 The bench's own figures are held against a second simulation in tests/test_bench.py, which measures the fourth stage alone from S3 to S4 on both edges at 0.2 V and 1.0 V, within 3 %.
 
@@ -41,11 +64,18 @@ The switched charge is eight times what the second stage of the model's chain dr
 
 | VCTRL | model (pC) | ngspice (pC) | error | test |
 |---|---|---|---|---|
-| 0.2 V | 0.356 | 0.386 | -7.6 % | passes |
-| 1.0 V | 0.339 | 0.373 | -9.2 % | passes |
+| 0.2 V | 0.362 | 0.387 | -6.5 % | passes |
+| 1.0 V | 0.339 | 0.375 | -9.6 % | passes |
 
 The model's figures are from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` (the line "switched"), and ngspice's from the test's deck, both on the present sizing. Before the integration ran on to the settled nodes, it stopped when the output crossed VDD / 2, and the model gave 0.157 pC at 0.2 V on an earlier sizing. On the sizing before the matched control cell the model missed by 12.0 % at 1.0 V (0.288 against 0.327 pC); with the 6 um MP and the 0.3 um starvers it now lies within 10 % at both points.
 
 ## Evaluation speed
 
-`taskset -c 7 python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. With the 0.3 um starvers the widths are drawn from 24 to 48 um (PMOS) and 20 to 40 um (NMOS) around the design's 36 and 30 um, since at 12 um a candidate at VCTRL = 0.2 V did not switch within the model's 1.5 ns and the bench stopped. Run in a clean clone after its `make test`, the delay alone measured 1,459 and 1,227 evaluations per second in two runs, and with the supply charge, where the integration runs on until the nodes settle, 371 and 363. The target is 10,000, so both are misses. The time loop runs until the slowest candidate has switched (or settled), and each step interpolates six devices, so a batch near VCTRL = 0.2 V costs most.
+`python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. The widths are drawn from 24 to 48 um (PMOS) and 20 to 40 um (NMOS) around the design's 36 and 30 um, since at 12 um a candidate at VCTRL = 0.2 V did not switch within the model's 1.5 ns and the bench stopped. We ran it on a machine that other jobs shared, with the package of the commit before this model and with this one, one after the other.
+
+| model | delay alone (per s) | with the supply charge (per s) |
+|---|---|---|
+| capacitances at VDD / 2 | 1,653 | 451 |
+| capacitances at the bias, bias lines moving | 1,962 | 872 |
+
+The target is 10,000, so both are misses. Each step now looks up six devices with three or four quantities each, where it looked up six currents, and solves the chain's capacitance matrix. A device's coefficients for a table cell sit side by side, so one gather fetches a point's cell, and a candidate leaves the batch once it has switched (or settled). Before, the time loop ran every candidate until the slowest one had switched or settled.
