@@ -135,6 +135,35 @@ def _devices(tables, cell):
     return {name: model.device(tables, size) for name, size in cell.items()}
 
 
+def _rail(dev, vdd):
+    return 0.0 if dev.kind == "nmos" else vdd
+
+
+def _mid(dev, vdd, name):
+    """A capacitance of the device at VGS = VDS = VDD / 2, in F."""
+    return float(np.sum(dev.rail_operating(vdd / 2, vdd / 2, _rail(dev, vdd), (name,))[0]))
+
+
+def gate_cap(dev, vdd):
+    return _mid(dev, vdd, "cgg")
+
+
+def drain_cap(dev, vdd):
+    """Drain capacitance without the junction."""
+    return _mid(dev, vdd, "drain")
+
+
+def on_current(dev, vdd):
+    """Current at VGS = VDD and VDS = VDD / 2."""
+    gate = vdd if dev.kind == "nmos" else 0.0
+    return float(np.sum(dev.rail_operating(gate, vdd / 2, _rail(dev, vdd), ("id",))[0]))
+
+
+def rail_current(dev, vg, vd, rail):
+    """Current of a device whose source and body sit on a rail, positive when it pulls the drain to the rail."""
+    return dev.rail_operating(vg, vd, rail, ("id",))[0]
+
+
 def driver_timing(tables, cell, vdd, t_load, c_load, tap_ramp):
     """Delays from the tap's falling crossing to T's falling and C's rising crossing, their ramps, and the
     charge that one driver draws from VDD over a period (each node charged once, no crossover current).
@@ -144,13 +173,13 @@ def driver_timing(tables, cell, vdd, t_load, c_load, tap_ramp):
     VDS = VDD / 2. t_load and c_load are the bridge's gate capacitance on T and C in F.
     """
     d = _devices(tables, cell)
-    on = {name: float(dev.slice("id", vdd, vdd / 2, 0.0) * dev.width) for name, dev in d.items()}
+    on = {name: on_current(dev, vdd) for name, dev in d.items()}
 
     def gates(*names):
-        return sum(float(d[name].gate(vdd)) for name in names)
+        return sum(gate_cap(d[name], vdd) for name in names)
 
     def drains(*names):
-        return sum(float(d[name].drain(vdd)) for name in names)
+        return sum(drain_cap(d[name], vdd) for name in names)
 
     nodes = {
         "n1": drains("MP1", "MN1") + gates("MP2", "MN2"),
@@ -220,7 +249,7 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     # NMOS A of window k+1; the timing takes the heaviest, the charge each driver's own
     single = {"pmos": model.device(tables, {"type": "pmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1}),
               "nmos": model.device(tables, {"type": "nmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1})}
-    cg_p, cg_n = float(single["pmos"].gate(vdd)), float(single["nmos"].gate(vdd))
+    cg_p, cg_n = gate_cap(single["pmos"], vdd), gate_cap(single["nmos"], vdd)
     next_p, this_n = np.append(wp, 0.0), np.insert(wn, 0, 0.0)
     this_p, next_n = np.insert(wp, 0, 0.0), np.append(wn, 0.0)
     t_loads = next_p * cg_p + this_n * cg_n
@@ -231,8 +260,8 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     drivers.charge = 9 * drivers.charge + (float(t_loads.sum() + c_loads.sum()) - 9 * heaviest) * vdd
 
     # legs: each carries the drains of four PMOS and four NMOS stacks
-    cd_p, cd_n = float(single["pmos"].drain(vdd)), float(single["nmos"].drain(vdd))
-    leg_cap = LEG_CAP_F + (wp.sum() * cd_p + wn.sum() * cd_n) / 2 + float(diode.drain(vdd) + diode.gate(vdd))
+    cd_p, cd_n = drain_cap(single["pmos"], vdd), drain_cap(single["nmos"], vdd)
+    leg_cap = LEG_CAP_F + (wp.sum() * cd_p + wn.sum() * cd_n) / 2 + drain_cap(diode, vdd) + gate_cap(diode, vdd)
 
     # time grid from the clock's mid-edge; nothing conducts before the first driver's edge begins
     t0 = S0_DELAY_PS * 1e-12
@@ -254,10 +283,10 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
         gate_n = np.minimum(c_gate[:-1], t_gate[1:])
         high = np.where(up, vp, vn)
         low = np.where(up, vn, vp)
-        i_up = pmos.rail_current(gate_p, high, vdd)
-        i_down = nmos.rail_current(gate_n, low, 0.0)
-        into_p = np.where(up, i_up, -i_down).sum(axis=0) - diode.rail_current(vp, vp, 0.0)
-        into_n = np.where(up, -i_down, i_up).sum(axis=0) - diode.rail_current(vn, vn, 0.0)
+        i_up = rail_current(pmos, gate_p, high, vdd)
+        i_down = rail_current(nmos, gate_n, low, 0.0)
+        into_p = np.where(up, i_up, -i_down).sum(axis=0) - rail_current(diode, vp, vp, 0.0)
+        into_n = np.where(up, -i_down, i_up).sum(axis=0) - rail_current(diode, vn, vn, 0.0)
         across = (vp - vn) / LOAD_OHM
         vp = vp + (into_p - across) * dt / leg_cap
         vn = vn + (into_n + across) * dt / leg_cap
