@@ -211,6 +211,47 @@ def driver_timing(tables, cell, vdd, t_load, c_load, tap_ramp):
     return Drivers(t_delay, c_delay, t_ramp, c_ramp, sum(nodes.values()) * vdd)
 
 
+@dataclass
+class Supply:
+    """VDD's network in the benches: a bond wire in VDD and one in VSS, and the on-chip capacitor
+    (capacitance in F) with the on-resistance of its damping device (ohm) in series."""
+    wire_henry: float
+    wire_ohm: float
+    capacitance: float
+    damping: float
+
+
+# the benches' bond wire, in each of VDD and VSS
+BOND_HENRY = 1e-9
+BOND_OHM = 0.1
+
+
+def supply_network(tables, design, vdd):
+    """The supply of the bridge and its drivers: MCDD's gate capacitance in inversion and MRDD's
+    resistance near VDS = 0, both from the tables at their bias."""
+    from . import model
+
+    top = design["cell"]["uwb_tx"]
+    capacitor = model.device(tables, top["MCDD"])
+    damping = model.device(tables, top["MRDD"])
+    capacitance = float(np.sum(capacitor.rail_operating(vdd, 0.0, 0.0, ("cgg",))[0]))
+    small = 0.02
+    current = float(np.sum(damping.rail_operating(vdd, small, 0.0, ("id",))[0]))
+    return Supply(BOND_HENRY, BOND_OHM, capacitance, small / current)
+
+
+def driver_speed(tables, cell, vdd, points=13):
+    """A driver's speed against its supply, as (supply, rate): the rate is 1 at VDD and scales as
+    I(V) / V of the final NMOS, since each inverter's delay goes as C V / I."""
+    from . import model
+
+    final = model.device(tables, cell["MNT"])
+    supplies = np.linspace(0.5 * vdd, 1.1 * vdd, points)
+    currents = np.array([float(np.sum(final.rail_operating(v, v / 2, 0.0, ("id",))[0])) for v in supplies])
+    nominal = float(np.sum(final.rail_operating(vdd, vdd / 2, 0.0, ("id",))[0]))
+    return supplies, currents / supplies / (nominal / vdd)
+
+
 def stack_widths(bridge):
     """PMOS and NMOS widths of the eight windows' stacks, in um."""
     weights = window_weights(bridge["weights"])
@@ -230,6 +271,9 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     conducts through a PMOS stack gated by T(k-1) and C(k) and an NMOS stack gated by C(k-1) and T(k), into
     opposite legs; each stack counts as one device of twice the length with the weaker of its two gates.
     The legs carry 150 fF each, the diode devices and the stacks' drains, with 50 ohm between them.
+    VDD reaches the bridge and its drivers through the benches' bond wires and the on-chip capacitor, so
+    the supply sags with the pulse's current, the stacks pull up to the sagging supply, and each driver's
+    delay stretches as its supply falls.
     """
     from . import model
 
@@ -263,6 +307,15 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     cd_p, cd_n = drain_cap(single["pmos"], vdd), drain_cap(single["nmos"], vdd)
     leg_cap = LEG_CAP_F + (wp.sum() * cd_p + wn.sum() * cd_n) / 2 + drain_cap(diode, vdd) + gate_cap(diode, vdd)
 
+    # the supply as the benches feed it: VDD and VSS each through a bond wire, MCDD in series with MRDD on chip
+    supply = supply_network(tables, design, vdd)
+    speed = driver_speed(tables, design["cell"]["uwb_tapdrv"], vdd)
+    edge_charge = drivers.charge / 9 / 2
+
+    # about half the drivers' nodes and gate loads sit at VDD through a conducting PMOS at any time, and
+    # they hold the supply node over the few picoseconds before the capacitor's branch takes over
+    node_cap = drivers.charge / vdd / 2
+
     # time grid from the clock's mid-edge; nothing conducts before the first driver's edge begins
     t0 = S0_DELAY_PS * 1e-12
     dt = BRIDGE_STEP_PS * 1e-12
@@ -276,20 +329,44 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     vn = np.full(t_stage.shape, IDLE_V)
     port = np.empty((time.size,) + t_stage.shape)
     drawn = np.zeros(t_stage.shape)
+
+    # each driver's progress along its delay, 1 at its output's crossing; it runs slower on a sagging supply
+    # the grid starts after the first taps have fallen, so their drivers start partway on
+    elapsed = np.maximum(time[0] - taps, 0.0)
+    progress_t = elapsed / drivers.t_delay
+    progress_c = elapsed / drivers.c_delay
+    wire = np.zeros(t_stage.shape)
+    held = np.full(t_stage.shape, vdd)
+    chip = np.full(t_stage.shape, vdd)
     for n, now in enumerate(time):
-        t_gate = _edge(now, taps + drivers.t_delay, drivers.t_ramp, vdd, True)
-        c_gate = _edge(now, taps + drivers.c_delay, drivers.c_ramp, vdd, False)
+        started = now >= taps
+        rate = np.interp(chip, speed[0], speed[1])
+        progress_t = progress_t + np.where(started, rate * dt / drivers.t_delay, 0.0)
+        progress_c = progress_c + np.where(started, rate * dt / drivers.c_delay, 0.0)
+        share_t = np.clip((progress_t - 1) * drivers.t_delay / drivers.t_ramp + 0.5, 0.0, 1.0)
+        share_c = np.clip((progress_c - 1) * drivers.c_delay / drivers.c_ramp + 0.5, 0.0, 1.0)
+        t_gate = chip * (1 - share_t)
+        c_gate = chip * share_c
         gate_p = np.maximum(t_gate[:-1], c_gate[1:])
         gate_n = np.minimum(c_gate[:-1], t_gate[1:])
         high = np.where(up, vp, vn)
         low = np.where(up, vn, vp)
-        i_up = rail_current(pmos, gate_p, high, vdd)
+        i_up = rail_current(pmos, gate_p, high, chip)
         i_down = rail_current(nmos, gate_n, low, 0.0)
         into_p = np.where(up, i_up, -i_down).sum(axis=0) - rail_current(diode, vp, vp, 0.0)
         into_n = np.where(up, -i_down, i_up).sum(axis=0) - rail_current(diode, vn, vn, 0.0)
         across = (vp - vn) / LOAD_OHM
         vp = vp + (into_p - across) * dt / leg_cap
         vn = vn + (into_n + across) * dt / leg_cap
+
+        # the supply: the bond wires and the capacitor's branch feed the load and the nodes held at VDD
+        switching = ((progress_t > 0) & (progress_t < 1)).sum(axis=0) * edge_charge / drivers.t_delay
+        load = i_up.sum(axis=0) + switching
+        branch = (held - chip) / supply.damping
+        chip = chip + (wire + branch - load) * dt / node_cap
+        wire = wire + (vdd - 2 * supply.wire_ohm * wire - chip) * dt / (2 * supply.wire_henry)
+        held = held - branch * dt / supply.capacitance
+
         drawn = drawn + i_up.sum(axis=0) * dt
         port[n] = vp - vn
 

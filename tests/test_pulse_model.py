@@ -48,10 +48,15 @@ def test_bridge_pulse_against_ngspice(tt_tables, design, transmitter_run):
     time, port, t_stage = transmitter_run
     simulated = spectrum.summary(time, port, bench.EDGE_MIDDLE)
     found = model.transmitter(tt_tables, design, TT.vdd, [VCTRL], energy=False, t_stage_ps=[t_stage])
+    vpp = bench.vpp_mv(time, port, bench.EDGE_MIDDLE)
+    print(f"bridge at t_stage {t_stage:.1f} ps: fc {found['fc_ghz'][0]:.3f} against {simulated['fc_ghz']:.3f} GHz, "
+          f"vpp {found['vpp_mv'][0]:.0f} against {vpp:.0f} mV, psd_gps {found['psd_gps_dbm'][0]:.1f} against "
+          f"{simulated['psd_gps_dbm']:.1f} dBm/MHz, psd_uwb {found['psd_uwb_dbm'][0]:.1f} against "
+          f"{simulated['psd_uwb_dbm']:.1f} dBm/MHz, bw3 {found['bw3_mhz'][0]:.0f} against {simulated['bw3_mhz']:.0f} MHz")
     assert found["fc_ghz"][0] == pytest.approx(simulated["fc_ghz"], rel=0.02)
     assert found["sub_pulses"][0] == simulated["sub_pulses"] == 8
     # the model has no bond wire, so its swing runs high; a factor of 2 still fails
-    assert found["vpp_mv"][0] == pytest.approx(bench.vpp_mv(time, port, bench.EDGE_MIDDLE), rel=0.25)
+    assert found["vpp_mv"][0] == pytest.approx(vpp, rel=0.25)
     assert abs(found["psd_gps_dbm"][0] - simulated["psd_gps_dbm"]) < 4
     assert abs(found["psd_uwb_dbm"][0] - simulated["psd_uwb_dbm"]) < 2
 
@@ -84,6 +89,7 @@ def test_driver_charge_against_ngspice(tt_tables, design, tmp_path):
     drivers = pulse.driver_timing(tt_tables, design["cell"]["uwb_tapdrv"], TT.vdd, load, load, 40e-12)
     output = ngspice.run(driver_deck(design, load, load), tmp_path, "driver.sp")
     simulated = ngspice.results(output, ["charge"])["charge"]
+    print(f"tap driver charge over a cycle: model {drivers.charge * 1e12:.3f} pC, ngspice {simulated * 1e12:.3f} pC")
     assert drivers.charge == pytest.approx(simulated, rel=0.35)
 
 
