@@ -8,7 +8,7 @@ the sweep's own control lines. Each variant runs in its own folder under build/s
 ngspice run at a time per worker, and prints fc, the pulse energy in the port and the sub-pulse count
 at each point.
 
-    python3 bench/supply_study.py base,ideal,c48r5 [--jobs 4]
+    python3 bench/supply_study.py base,ideal,c96r5 [--jobs 4]
 """
 
 import argparse
@@ -42,8 +42,8 @@ VARIANTS = {
     "c10r25": (capacitor(400, 40, 25, 5), ()),
     "c10r5": (capacitor(400, 40, 125, 25), ()),
     "c40r6": (capacitor(1600, 160, 100, 20), ()),
-    "c48r5": (capacitor(3800, 380, 125, 25), ()),
-    "c96r3": (capacitor(7600, 760, 200, 40), ()),
+    "c96r5": (capacitor(3800, 380, 125, 25), ()),
+    "c192r3": (capacitor(7600, 760, 200, 40), ()),
 }
 
 

@@ -181,7 +181,7 @@ supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure 
        which the replica cannot see.
      - uses 40 % of the band's margin
      - The line, its input buffer and the control cell run from their own pin VDDL, decoupled
-       by MCL. uwb_tx decouples VDD to VSS with MCDD (3800 um by 2 um, about 48 pF) in series
+       by MCL. uwb_tx decouples VDD to VSS with MCDD (3800 um by 2 um, about 96 pF) in series
        with MRDD, an NMOS of 125 um held on by VDD, about 5 ohm, which damps the ring of the
        capacitor with the bond wires (see "The supply capacitor" below). The transmitter benches
        feed VDD and VDDL each through 1 nH and 0.1 ohm and return VSS the same way.
@@ -276,7 +276,7 @@ edge lay at 3.72 GHz with the bond wires and at 5.32 GHz with ideal supplies, so
 of the two edges, fell. The bridge's current through the 50 ohm port, about 10 mA for some
 0.6 ns, needs a capacitor that holds the supply at gigahertz, so the capacitor must be large and
 its damping close to the square root of L / C of the two bond wires and the capacitor
-(6.5 ohm for 2 nH and 48 pF). `python3 bench/supply_study.py base,ideal,nocap,c10r25,c40r6,c96r3
+(4.6 ohm for 2 nH and 96 pF). `python3 bench/supply_study.py base,ideal,nocap,c10r25,c40r6,c192r3
 --jobs 6` reruns the top sweep points of a finished schematic sweep (`signoff sim
 signoff/uwb_tx.toml sweep --schematic`) with other capacitors in place of MCDD and MRDD. It gave fc
 in GHz at the sweep points named:
@@ -288,7 +288,7 @@ in GHz at the sweep points named:
      - tt, points 5, 6, 7
      - ss_1v10_m40, points 7, 8, 9
      - rises at each step
-   * - 48 pF with 5 ohm (MCDD and MRDD as drawn)
+   * - 96 pF with 5 ohm (MCDD and MRDD as drawn)
      - 5.854, 6.438, 6.818
      - 4.750, 4.921, 5.028
      - yes
@@ -308,15 +308,18 @@ in GHz at the sweep points named:
      - 5.865, 6.401, 6.344
      - 4.762, 4.566, 4.684
      - no
-   * - 96 pF with 3 ohm
+   * - 192 pF with 3 ohm
      - 5.879, 6.501, 6.926
      - 4.762, 4.950, 5.074
      - yes
 
-A 48 pF capacitor with 5 ohm is the smallest of these that rose at each of these steps, and the
-whole sweep then rose at every corner. It costs 3800 um2 of gate, and its gate leakage of
+A 96 pF capacitor with 5 ohm is the smallest of these that rose at each of these steps, and the
+whole sweep then rose at every corner. It costs 7600 um2 of gate, and its gate leakage of
 3.4 uA at tt adds about 4 pJ to the energy per period (R16). A MIM capacitor would have no such
-leakage and is left to the search.
+leakage and is left to the search. An earlier version of this section gave the drawn capacitor as
+48 pF, and the 7600 um by 2 um variant as 96 pF, from a gate area taken without its 2 um length; an
+AC run of MCDD alone at VGS = 1.2 V at tt gives 95.7 pF, so the capacitances above are twice those
+first stated, and the variants' labels in bench/supply_study.py follow them.
 
 The line's t_stage and the pulse's fc
 -------------------------------------
