@@ -502,7 +502,8 @@ def model_fc_sweep(env, design, vdd, points, tables_folder=TABLES, limits=LIMITS
     extracted = is_extracted(netlist)
     loads = model.Loads()
     if extracted:
-        loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist))
+        loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist),
+                                  couplings=model.net_couplings(netlist))
     line_tables = model.load_tables(tables_folder, corner, extracted=extracted)
     prediction = model.line(line_tables, design, vdd, points, loads)
     return [pulse.model_fc(t_stage, weights, vdd) for t_stage in prediction.t_stage_ps]

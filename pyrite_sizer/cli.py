@@ -71,7 +71,7 @@ def model(args) -> None:
 
     from . import tables as sweep
     from .model import (ModelError, compare_with_bench, comparison_markdown, line, load_tables, net_capacitance,
-                        net_junctions, stage_loads)
+                        net_couplings, net_junctions, stage_loads)
     from .netlist import DesignError, load_design
 
     try:
@@ -87,8 +87,8 @@ def model(args) -> None:
             return
         for corner in chosen:
             vctrl = np.linspace(0.2, corner.vdd - 0.2, 9)
-            loads = (stage_loads(net_capacitance(args.wiring), junctions=net_junctions(args.wiring))
-                     if args.wiring else None)
+            loads = (stage_loads(net_capacitance(args.wiring), junctions=net_junctions(args.wiring),
+                                 couplings=net_couplings(args.wiring)) if args.wiring else None)
             found = line(loaded[corner.name], design, corner.vdd, vctrl, loads)
             print(f"{corner.name}: VCTRL " + " ".join(f"{v:.3f}" for v in vctrl))
             print("  t_stage falling (ps) " + " ".join(f"{t:.1f}" for t in found.t_stage_ps))

@@ -271,12 +271,15 @@ def kit_junctions(width, fingers):
     return {"drain": (finger * Z2 / 2 * fingers, (finger + Z2) * fingers), "source": source}
 
 
-def device(tables, size, widths=None):
-    """tables maps each kit device name to its tables by finger width: {name: {width: Table}}."""
+def device(tables, size, widths=None, fingers_apart=False):
+    """tables maps each kit device name to its tables by finger width: {name: {width: Table}}.
+
+    fingers_apart takes the device as ng devices of one finger each, as an extracted netlist has it.
+    """
     by_width = tables[kit.DEVICES[size["type"]]]
     width = np.asarray(size["w"] if widths is None else widths, dtype=float)
     fingers = size.get("ng", 1)
-    fringe = kit.fringe(size["type"]) * width * (1 - 1 / fingers)
+    fringe = 0.0 if fingers_apart else kit.fringe(size["type"]) * width * (1 - 1 / fingers)
     return Device(size["type"], width, Slice(by_width, size["l"], size["w"] / fingers), fringe)
 
 
@@ -396,12 +399,21 @@ class Loads:
 
     junctions maps (net, kind) to the summed junction area (um2) and perimeter (um) of that kind's
     drains and sources on the net; without it each device takes the kit's schematic defaults.
+    fingers_apart says that the netlist has each finger as a device of its own, as an extracted
+    netlist has, so that each finger keeps its whole gate fringe. x_in and x_out are the wiring from
+    x to the stage's input and output, and np_in and nn_in from np and nn to its input, which the
+    chain couples; x, np, nn and tap hold the rest.
     """
     x: float = 0.0
     np: float = 0.0
     nn: float = 0.0
     tap: float = 0.0
     junctions: dict | None = None
+    fingers_apart: bool = False
+    x_in: float = 0.0
+    x_out: float = 0.0
+    np_in: float = 0.0
+    nn_in: float = 0.0
 
 
 @dataclass
@@ -438,7 +450,7 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
         return np.broadcast_to(np.asarray(value, dtype=float), shape).ravel().copy()
 
     widths = {name: flat(value) for name, value in given.items()}
-    d = {name: device(tables, size, widths.get(name)) for name, size in stage.items()}
+    d = {name: device(tables, size, widths.get(name), loads.fingers_apart) for name, size in stage.items()}
     load_p = device(tables, {"type": "pmos", "w": tap_load["wp"], "l": tap_load["l"]})
     load_n = device(tables, {"type": "nmos", "w": tap_load["wn"], "l": tap_load["l"]})
     vbp, vbn = flat(vbp), flat(vbn)
@@ -465,7 +477,8 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
         "x": junction.curves["x"], "np": junction.curves["np"], "nn": junction.curves["nn"],
         "tap": NodeCurve(vdd, junction.curves["tap"].values + gate_curve(load_p, vdd, held, vdd)
                          + gate_curve(load_n, vdd, held, 0.0) + loads.tap),
-        "following": NodeCurve(vdd, gate_curve(d["MP"], vdd, held, vdd) + gate_curve(d["MN"], vdd, held, 0.0)),
+        "following": NodeCurve(vdd, gate_curve(d["MP"], vdd, held, vdd) + gate_curve(d["MN"], vdd, held, 0.0)
+                               + loads.x_in + loads.np_in + loads.nn_in),
     }
 
     # every node ends on a rail: x and the output on opposite ones, np on VDD and nn on VSS
@@ -494,10 +507,10 @@ def stage_edge(tables, stage, tap_load, vdd, vbp, vbn, loads, falling=True, widt
 
         # couplings: input to x, to np and to nn, and x to the output. The gate-source capacitance is
         # cgg less cgd, so it carries the gate-bulk part too, which is small once the device conducts.
-        c_in = gd_p + gd_n
-        c_src_p = g_p - gd_p
-        c_src_n = g_n - gd_n
-        c_buffer = gd_bp + gd_bn
+        c_in = gd_p + gd_n + loads.x_in
+        c_src_p = g_p - gd_p + loads.np_in
+        c_src_n = g_n - gd_n + loads.nn_in
+        c_buffer = gd_bp + gd_bn + loads.x_out
 
         # the rest of each node's capacitance, to the rails
         ground_x = (c_p - gd_p + c_n - gd_n + g_bp - gd_bp + g_bn - gd_bn + curves["x"](x) + loads.x)
@@ -714,7 +727,7 @@ LINE_STAGES = 8
 PREDECESSORS = (LINE_STAGES - 1) / 2
 
 
-def bias_capacitance(tables, design, vdd, bias):
+def bias_capacitance(tables, design, vdd, bias, fingers_apart=False):
     """Capacitance on VBP and on VBN at the DC point, in F: the decoupling devices, every starver's gate
     and the gates of the control cell's mirrors.
 
@@ -728,7 +741,7 @@ def bias_capacitance(tables, design, vdd, bias):
         raise ModelError(f"the decoupling cell has no {', '.join(missing)}")
 
     def gate(size, vg, vd, rail):
-        return device(tables, size).rail_operating(vg, vd, rail)[1]
+        return device(tables, size, None, fingers_apart).rail_operating(vg, vd, rail)[1]
 
     vbp, vbn = bias.vbp, bias.vbn
     c_vbp = (gate(decap["MCP"], vbp, vdd, vdd) + LINE_STAGES * gate(stage["MPS"], vbp, vdd, vdd)
@@ -758,7 +771,7 @@ def line(tables, design, vdd, vctrl, loads=None, period=1e-6):
     cells = design["cell"]
     vctrl = np.asarray(vctrl, dtype=float)
     bias = control_cell(tables, cells["uwb_ctrl"], design.get("chain", {}), vdd, vctrl)
-    held = bias_capacitance(tables, design, vdd, bias)
+    held = bias_capacitance(tables, design, vdd, bias, loads.fingers_apart)
     fall = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, True,
                       bias_capacitance=held)
     rise = stage_edge(tables, cells["uwb_stage"], design["tap_load"], vdd, bias.vbp, bias.vbn, loads, False,
@@ -773,9 +786,9 @@ CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
-def net_capacitance(path):
-    """Wiring capacitance of each net of an extracted netlist, coupling counted on both sides, in F."""
-    totals = {}
+def capacitors(path):
+    """The capacitors of an extracted netlist as (net, net, F)."""
+    found = []
     lines = Path(path).read_text().splitlines()
     for number, line in enumerate(lines, 1):
         if not line[:1] in "Cc":
@@ -784,12 +797,29 @@ def net_capacitance(path):
         if not match or match.group(4).lower() not in SCALE:
             raise ModelError(f"{path}:{number}: unparsed capacitor line: {line.strip()}")
         value = float(match.group(3)) * SCALE[match.group(4).lower()]
-        for node in match.group(1, 2):
-            net = node.split("__")[0]
-            totals[net] = totals.get(net, 0.0) + value
-    if not totals:
+        found.append((match.group(1).split("__")[0], match.group(2).split("__")[0], value))
+    if not found:
         raise ModelError(f"{path}: no capacitors, so not an extracted netlist")
+    return found
+
+
+def net_capacitance(path):
+    """Wiring capacitance of each net of an extracted netlist, coupling counted on both sides, in F."""
+    totals = {}
+    for first, second, value in capacitors(path):
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + value
     return totals
+
+
+def net_couplings(path):
+    """Coupling capacitance between each pair of nets of an extracted netlist, by the pair in sorted order, in F."""
+    pairs = {}
+    for first, second, value in capacitors(path):
+        if first != second:
+            key = tuple(sorted((first, second)))
+            pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
 
 
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$")
@@ -823,10 +853,12 @@ def net_junctions(path):
     return totals
 
 
-def stage_loads(totals, stages=range(2, 8), junctions=None):
-    """Mean wiring, and drawn junctions where given, of the inner stages' nets.
+def stage_loads(totals, stages=range(2, 8), junctions=None, couplings=None):
+    """Mean wiring, and drawn junctions and couplings where given, of the inner stages' nets.
 
-    The first stage sees the input buffer and the last an open S8, so they are left out.
+    The first stage sees the input buffer and the last an open S8, so they are left out. couplings
+    (net_couplings()) takes the wiring from x to the stage's input and output, and from np and nn to
+    its input, out of the totals, so that the model couples those nets through it.
     """
     names = {"x": "xs{}_x", "np": "xs{}_np", "nn": "xs{}_nn", "tap": "S{}"}
 
@@ -846,7 +878,15 @@ def stage_loads(totals, stages=range(2, 8), junctions=None):
                 drawn[(node, kind)] = (float(np.mean([p[0] for p in parts])), float(np.mean([p[1] for p in parts])))
         if not any(area for area, _ in drawn.values()):
             raise ModelError("extracted netlist has no junctions on the stages' nets")
-    return Loads(x=mean("x"), np=mean("np"), nn=mean("nn"), tap=mean("tap"), junctions=drawn)
+    coupled = dict.fromkeys(("x_in", "x_out", "np_in", "nn_in"), 0.0)
+    if couplings is not None:
+        ends = {"x_in": ("xs{}_x", -1), "x_out": ("xs{}_x", 0), "np_in": ("xs{}_np", -1), "nn_in": ("xs{}_nn", -1)}
+        for name, (pattern, shift) in ends.items():
+            coupled[name] = float(np.mean([couplings.get(tuple(sorted((pattern.format(k), f"S{k + shift}"))), 0.0)
+                                           for k in stages]))
+    return Loads(x=mean("x") - coupled["x_in"] - coupled["x_out"], np=mean("np") - coupled["np_in"],
+                 nn=mean("nn") - coupled["nn_in"], tap=mean("tap") - sum(coupled.values()), junctions=drawn,
+                 fingers_apart=True, **coupled)
 
 
 # against the bench
@@ -899,7 +939,8 @@ def compare_with_bench(tables_by_corner, design, corners, runs, points=2):
         except KeyError as missing:
             raise ModelError(f"{log}: no figure {missing}") from None
         vctrl = np.linspace(0.2, corner.vdd - 0.2, points)
-        loads = stage_loads(net_capacitance(netlist), junctions=net_junctions(netlist))
+        loads = stage_loads(net_capacitance(netlist), junctions=net_junctions(netlist),
+                            couplings=net_couplings(netlist))
         prediction = line(tables_by_corner[corner.name], design, corner.vdd, vctrl, loads)
         results.append(Comparison(corner.name, vctrl, prediction.t_stage_ps, measured,
                                   float(prediction.bias.i_supply[-1] * 1e6), measured_bias))

@@ -245,6 +245,29 @@ def test_netlist_without_capacitors_fails(tmp_path):
         model.net_capacitance(netlist)
 
 
+def test_net_couplings(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("* x\nCw0 a__1 b 1e-15\nCw1 a__2 0 2f\nCw2 b a 1f\nCw3 a__1 a__2 5f\n")
+    pairs = model.net_couplings(netlist)
+    assert pairs == {("a", "b"): pytest.approx(2e-15), ("0", "a"): pytest.approx(2e-15)}
+
+
+def test_stage_loads_take_the_couplings_out_of_the_totals():
+    totals = {"xs2_x": 3e-15, "xs2_np": 2e-15, "xs2_nn": 1e-15, "S2": 4e-15}
+    couplings = {("S1", "xs2_x"): 0.5e-15, ("S2", "xs2_x"): 0.25e-15, ("S1", "xs2_np"): 0.1e-15,
+                 ("S1", "xs2_nn"): 0.2e-15}
+    loads = model.stage_loads(totals, stages=[2], couplings=couplings)
+    assert (loads.x_in, loads.x_out, loads.np_in, loads.nn_in) == pytest.approx((0.5e-15, 0.25e-15, 0.1e-15, 0.2e-15))
+    assert (loads.x, loads.np, loads.nn, loads.tap) == pytest.approx((2.25e-15, 1.9e-15, 0.8e-15, 2.95e-15))
+    assert loads.fingers_apart
+
+
+def test_extracted_fingers_keep_their_fringe(tt_tables, design):
+    size = design["cell"]["uwb_stage"]["MPS"]
+    assert float(model.device(tt_tables, size).fringe) > 0
+    assert float(model.device(tt_tables, size, fingers_apart=True).fringe) == 0
+
+
 def test_missing_stage_net_fails():
     with pytest.raises(model.ModelError, match="xs2_x"):
         model.stage_loads({"xs3_x": 1e-15})

@@ -2,7 +2,7 @@
 
 `pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its inner nodes one after the other: the follower's source ls, then VBP, then VBN. A chain of series segments counts as one device of the summed length, with its current scaled as 1/L past the tables' 10 um. A stage's edge is integrated in time over a chain of two stages at a 2 ps step. At every step each device's current and capacitances come from the tables at its present bias, and the node moves follow from the charges through the chain's capacitance matrix. The gate-drain capacitances of the inverter and of the buffer, and the inverter's gate-source capacitances, couple the nodes they join, so the buffer works as a Miller integrator at the slow end, as it does in ngspice. Each device takes the tables of its own finger width, less the gate fringe that the kit's model card gives a one-finger device and divides among the fingers of a wider one. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, at each node's own reverse bias, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. VBP and VBN move while the edge runs, as each starver's gate-drain capacitance pulls its bias line with np or nn against the line's decoupling and gate capacitance, and a stage sees on average the pull of 3.5 stages before it.
 
-## Against the extracted line
+## Against the extracted line, in the bench's two-point runs
 
 The table below was made with the model before it took its capacitances at each device's bias, the couplings, the finger fringe and the moving bias lines; we have not made it again since. It was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, in a clean clone whose `.ci/run` (`make test`, on 2 cores) had run `signoff run signoff/uwb_tx.toml`, after `python3 -m pyrite_sizer.cli tables --pre-layout 0 --jobs 8` there. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The bench vcdl now runs the line one-shot at the two ends of the range only (doc/design_review.rst, CI time), so each corner has two points. The entries are the model's error on the falling-edge t_stage in percent.
 
@@ -18,9 +18,32 @@ The table below was made with the model before it took its capacitances at each 
 
 Largest error: -37.0 % at ff_1v30_80, VCTRL = 0.2 V. All 14 points lie over 10 %, and the model is fast at every one. On the line before the matched control cell it was within 10 % at 35 of 63 points and missed by 16.5 % at most. The fast slow end matches the schematic comparison below; its cause is not traced yet. The bias current at VDD - 0.2 V now misses by up to 15 % at ff_1v30_80, where the bench's supply current also carries the leakage of the line and its MOS capacitors at 80 C, which the model's control cell leaves out.
 
+## Against the extracted line, at nine points
+
+We extracted the line with `make layout` and `signoff run signoff/uwb_tx.toml --only pex -j 3 --out <folder>`, and ran `python3 bench/model_line.py --runs <folder> --jobs 3 --netlist <folder>/netlists/uwb_vcdl.spice` on that netlist. The model then takes the extracted tables (pre_layout = 0), the mean wiring and drawn junctions of stages 2 to 7, and the wiring that couples x to the stage's input and output and np and nn to its input, as couplings in its chain. The extracted netlist has each finger as a device of its own, which keeps its whole gate fringe, so the model takes no fringe off there. The entries are the model's error in percent.
+
+| corner | edge | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27 | falling | +1.5 | -1.4 | -1.9 | -2.4 | -2.8 | -3.5 | -4.1 | -4.7 | -5.1 |
+| tt_1v20_27 | rising | -1.6 | -3.7 | -3.9 | -4.4 | -5.9 | -6.6 | -7.0 | -7.2 | -7.3 |
+| ss_1v10_m40 | falling | +0.4 | +0.9 | +0.5 | -0.4 | -1.0 | -2.1 | -2.9 | -3.4 | -3.8 |
+| ss_1v10_m40 | rising | -3.1 | -1.5 | -1.2 | -2.3 | -3.8 | -4.9 | -5.4 | -5.6 | -5.7 |
+| ss_1v10_80 | falling | +0.7 | -0.9 | -1.6 | -1.8 | -2.1 | -2.2 | -2.7 | -3.0 | -3.3 |
+| ss_1v10_80 | rising | -2.9 | -3.7 | -3.6 | -3.5 | -4.2 | -4.6 | -4.9 | -5.1 | -5.2 |
+| ff_1v30_m40 | falling | +3.6 | -1.3 | -2.8 | -3.4 | -4.2 | -5.6 | -6.6 | -7.3 | -7.6 |
+| ff_1v30_m40 | rising | -0.8 | -3.8 | -4.3 | -6.6 | -8.5 | -9.3 | -9.6 | -9.8 | -9.9 |
+| ff_1v30_80 | falling | +4.0 | -2.7 | -3.6 | -4.4 | -4.7 | -5.4 | -6.0 | -6.4 | -6.8 |
+| ff_1v30_80 | rising | -0.5 | -5.4 | -5.7 | -6.5 | -7.5 | -8.0 | -8.4 | -8.6 | -8.7 |
+| sf_1v20_27 | falling | -1.9 | -1.9 | -2.9 | -2.5 | -2.7 | -2.9 | -3.6 | -4.1 | -4.7 |
+| sf_1v20_27 | rising | -1.6 | -3.5 | -4.5 | -4.5 | -5.7 | -6.6 | -7.0 | -7.3 | -7.4 |
+| fs_1v20_27 | falling | +0.7 | -0.8 | -2.2 | -2.5 | -3.4 | -4.1 | -4.8 | -5.3 | -5.6 |
+| fs_1v20_27 | rising | -2.4 | -3.2 | -3.4 | -4.7 | -6.0 | -6.6 | -6.9 | -7.1 | -7.2 |
+
+The largest error is -7.6 % on the falling edge (ff_1v30_m40 at VDD - 0.2 V) and -9.9 % on the rising edge (ff_1v30_m40, VDD - 0.2 V). Without the couplings the falling edge missed by up to -9.5 %. The model runs fast towards the top of the range on the extracted line, where it lies within 3 % on the schematic. One stage of the model, driven by ngspice's own S3, VBP and VBN and loaded by ngspice's own stage 5, gave 54 ps against ngspice's 57 ps at tt and VCTRL = 1.0 V, so the stage itself misses there. We have not traced the cause.
+
 ## Against the schematic, in the tests
 
-tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27`, and the bench's from `python3 bench/model_schematic.py --runs <folder> --jobs 3`, which runs the deck of the bench vcdl, both at the present sizing.
+tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27`, and the bench's from `python3 bench/model_line.py --runs <folder> --jobs 3`, which runs the deck of the bench vcdl, both at the present sizing.
 
 | edge | VCTRL | model (ps) | bench (ps) | error | test |
 |---|---|---|---|---|---|
@@ -31,9 +54,9 @@ tests/test_model.py runs the bench vcdl on the schematic at tt and holds the mod
 
 Before the model took its capacitances at each device's bias, it ran 19.4 % fast on the falling edge and 21.5 % fast on the rising edge at 0.2 V. Three things made the slow end fast. First, with a starver current of some 28 uA the buffer works as a Miller integrator. x creeps at about 0.3 mV/ps while the output falls at 6 mV/ps, so the buffer's gate-drain capacitance draws nearly all of MP's current, where the model had counted it as a capacitance to ground on x. Second, the tables hold one finger, and the kit's model card divides the gate fringe among a device's fingers, so the tables gave a 2, 3 or 12 finger device 0.2 to 3.3 fF more on each side of its gate than an ngspice .op of the device. Third, VBP sags by some 7 mV while the edge runs down the line at 0.2 V, in the waveform of VBP at tt, which speeds the later stages.
 
-## At nine points and seven corners
+## Against the schematic at nine points
 
-`python3 bench/model_schematic.py --runs <folder> --jobs 3` runs the bench vcdl's deck on the schematic of the line at nine VCTRL points from 0.2 V to VDD - 0.2 V at every corner of signoff/uwb_tx.limits.toml, and prints the model's error on both edges. The entries are in percent, from p1 at 0.2 V to p9 at VDD - 0.2 V.
+`python3 bench/model_line.py --runs <folder> --jobs 3` runs the bench vcdl's deck on the schematic of the line at nine VCTRL points from 0.2 V to VDD - 0.2 V at every corner of signoff/uwb_tx.limits.toml, and prints the model's error on both edges. The entries are in percent, from p1 at 0.2 V to p9 at VDD - 0.2 V.
 
 | corner | edge | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
 |---|---|---|---|---|---|---|---|---|---|---|
