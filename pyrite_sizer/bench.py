@@ -503,7 +503,8 @@ def model_fc_sweep(env, design, vdd, points, tables_folder=TABLES, limits=LIMITS
     extracted = is_extracted(netlist)
     loads = model.Loads()
     if extracted:
-        loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist))
+        loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist),
+                                  couplings=model.net_couplings(netlist))
     line_tables = model.load_tables(tables_folder, corner, extracted=extracted)
     # the bridge always takes the schematic tables, since only the line is extracted
     bridge_tables = model.load_tables(tables_folder, corner) if extracted else line_tables
