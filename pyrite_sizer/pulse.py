@@ -127,6 +127,7 @@ class Pulses:
     port: np.ndarray
     bridge_charge: np.ndarray
     drivers: Drivers
+    supply: np.ndarray = None
 
 
 def _devices(tables, cell):
@@ -178,8 +179,9 @@ def driver_timing(tables, cell, vdd, t_load, c_load, tap_ramp):
     def gates(*names):
         return sum(gate_cap(d[name], vdd) for name in names)
 
+    # a drain's gate-drain capacitance counts twice, as its gate swings the other way (the Miller effect)
     def drains(*names):
-        return sum(drain_cap(d[name], vdd) for name in names)
+        return sum(drain_cap(d[name], vdd) + _mid(d[name], vdd, "cgd") for name in names)
 
     nodes = {
         "n1": drains("MP1", "MN1") + gates("MP2", "MN2"),
@@ -328,10 +330,11 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     vp = np.full(t_stage.shape, IDLE_V)
     vn = np.full(t_stage.shape, IDLE_V)
     port = np.empty((time.size,) + t_stage.shape)
+    sagging = np.empty((time.size,) + t_stage.shape)
     drawn = np.zeros(t_stage.shape)
 
-    # each driver's progress along its delay, 1 at its output's crossing; it runs slower on a sagging supply
-    # the grid starts after the first taps have fallen, so their drivers start partway on
+    # each driver's progress along its delay, 1 at its output's crossing; it runs slower on a sagging supply.
+    # The grid starts after the first taps have fallen, so their drivers start partway on.
     elapsed = np.maximum(time[0] - taps, 0.0)
     progress_t = elapsed / drivers.t_delay
     progress_c = elapsed / drivers.c_delay
@@ -369,6 +372,7 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
 
         drawn = drawn + i_up.sum(axis=0) * dt
         port[n] = vp - vn
+        sagging[n] = chip
 
     # idle before and after, on the spectrum's whole window
     middle = T_FALL + 0.5e-9
@@ -377,4 +381,6 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     after = np.arange(middle + time[-1] + dt, end + MARGIN, dt)
     whole = np.concatenate([before, middle + time, after])
     idle = np.zeros((before.size,) + t_stage.shape), np.zeros((after.size,) + t_stage.shape)
-    return Pulses(time=whole, port=np.concatenate([idle[0], port, idle[1]]), bridge_charge=drawn, drivers=drivers)
+    steady = np.full((before.size,) + t_stage.shape, vdd), np.full((after.size,) + t_stage.shape, np.nan)
+    return Pulses(time=whole, port=np.concatenate([idle[0], port, idle[1]]), bridge_charge=drawn, drivers=drivers,
+                  supply=np.concatenate([steady[0], sagging, steady[1]]))
