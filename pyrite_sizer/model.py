@@ -811,6 +811,9 @@ def line(tables, design, vdd, vctrl, loads=None, period=1e-6, charge=True):
 # a .op of the kit's model (tests/test_model.py repeats it); the PMOS and bias capacitors leak far less
 NMOS_GATE_LEAK = 4.46e-10
 
+# supply step in V over which the line's t_stage is differenced
+SUPPLY_STEP = 0.05
+
 # NMOS capacitors of the design that hold a whole supply across their gate: (cell, device)
 SUPPLY_CAPACITORS = (("uwb_tx", "MCDD"), ("uwb_decap", "MCL"))
 
@@ -845,9 +848,14 @@ def transmitter(tables, design, vdd, vctrl, loads=None, period=1e-6, energy=True
     from . import pulse, spectrum
 
     prediction = line(tables, design, vdd, vctrl, loads, period, charge=energy)
+    own = prediction.t_stage_ps
     if t_stage_ps is not None:
         prediction.t_stage_ps = np.asarray(t_stage_ps, dtype=float)
-    pulses = pulse.bridge_pulses(tables, design, vdd, prediction.t_stage_ps)
+
+    # the line's t_stage against its supply, for the bounce of the shared VSS during the pulse
+    lower = line(tables, design, vdd - SUPPLY_STEP, vctrl, loads, period, charge=False)
+    slope = (lower.t_stage_ps / own - 1) / SUPPLY_STEP
+    pulses = pulse.bridge_pulses(tables, design, vdd, prediction.t_stage_ps, supply_slope=slope)
     names = ("fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm", "sub_pulses")
     figures = {name: [] for name in names + ("vpp_mv",)}
     start, stop = spectrum.window_bounds(pulse.T_FALL + 0.5e-9)

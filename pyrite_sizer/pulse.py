@@ -266,7 +266,7 @@ def _edge(time, at, ramp, vdd, falling):
     return vdd * (1 - share) if falling else vdd * share
 
 
-def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
+def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0, supply_slope=0.0):
     """Port waveforms of the transmitter for each t_stage, from the bridge's stacks into the port load.
 
     The taps fall t_stage apart; each driver turns its tap into a falling T and a rising C. Window k
@@ -275,7 +275,9 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     The legs carry 150 fF each, the diode devices and the stacks' drains, with 50 ohm between them.
     VDD reaches the bridge and its drivers through the benches' bond wires and the on-chip capacitor, so
     the supply sags with the pulse's current, the stacks pull up to the sagging supply, and each driver's
-    delay stretches as its supply falls.
+    delay stretches as its supply falls. The line shares the on-chip VSS, whose bond wire lifts it with
+    the pulse's current; supply_slope is the line's relative change of t_stage per volt that its supply
+    loses (one value or one for each t_stage), so the later taps slow down with the bounce.
     """
     from . import model
 
@@ -336,13 +338,15 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
     # each driver's progress along its delay, 1 at its output's crossing; it runs slower on a sagging supply.
     # The grid starts after the first taps have fallen, so their drivers start partway on.
     elapsed = np.maximum(time[0] - taps, 0.0)
+    position = np.full(t_stage.shape, time[0] - t0)
+    slope = np.broadcast_to(np.asarray(supply_slope, dtype=float), t_stage.shape)
     progress_t = elapsed / drivers.t_delay
     progress_c = elapsed / drivers.c_delay
     wire = np.zeros(t_stage.shape)
     held = np.full(t_stage.shape, vdd)
     chip = np.full(t_stage.shape, vdd)
     for n, now in enumerate(time):
-        started = now >= taps
+        started = position >= taps - t0
         rate = np.interp(chip, speed[0], speed[1])
         progress_t = progress_t + np.where(started, rate * dt / drivers.t_delay, 0.0)
         progress_c = progress_c + np.where(started, rate * dt / drivers.c_delay, 0.0)
@@ -367,7 +371,10 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0):
         load = i_up.sum(axis=0) + switching
         branch = (held - chip) / supply.damping
         chip = chip + (wire + branch - load) * dt / node_cap
-        wire = wire + (vdd - 2 * supply.wire_ohm * wire - chip) * dt / (2 * supply.wire_henry)
+        change = (vdd - 2 * supply.wire_ohm * wire - chip) / (2 * supply.wire_henry)
+        bounce = supply.wire_ohm * wire + supply.wire_henry * change
+        position = position + dt / (1 + slope * bounce)
+        wire = wire + change * dt
         held = held - branch * dt / supply.capacitance
 
         drawn = drawn + i_up.sum(axis=0) * dt
