@@ -349,6 +349,36 @@ bench took the trim from the transmitter). Bench vcdl therefore finds the trim o
 transmitter. Once the transmitter is extracted as a whole, its line and its replica in the loop
 both run with the same devices, and the relation can be checked there again.
 
+The pulse in the model
+----------------------
+
+The sizing model takes fc, the PSD figures, vpp and the sub-pulse count from a pulse of its own,
+through the benches' spectrum code, so that the search and the sweep bench's row fc_prediction
+judge the same figure as the benches. The line model gives t_stage. Each tap driver turns its tap
+into a falling T and a rising C, with a delay and a ramp from a chain of inverters whose node
+capacitances and currents come from the tables (a drain's gate-drain capacitance counts twice).
+Window k conducts through a PMOS stack gated by T(k-1) and C(k) and an NMOS stack gated by C(k-1)
+and T(k), each taken as one device of twice the length with the weaker gate, into the port load
+of the benches (50 ohm, 150 fF a leg, the diode devices and the stacks' drains).
+
+Two effects of the supply mattered at the top of the control range, where the windows are short.
+The benches feed VDD and VSS through 1 nH and 0.1 ohm each, and in a run of the schematic
+transmitter at ff_1v30_m40 at VCTRL = 1.1 V the on-chip supply sagged from 1.3 V to 1.219 V while
+the bridge switched (the deck of the pulse bench with v(VDD) and v(VSS) saved). The tap drivers
+slow down as the supply sags, so the early windows stretch (the port's peaks came 48 ps apart at
+first and 40 ps at the end, on taps 42.3 ps apart) and the later ones shrink, and fc came out at
+10.35 GHz where 0.98 / (2 t_stage) gives 11.6 GHz. The model therefore feeds the bridge and its
+drivers through the same bond wires, MCDD's capacitance in inversion and MRDD's resistance, and
+lets each driver's delay stretch as I(V) / V of its final NMOS falls. The line has its own VDDL
+but shares the on-chip VSS, which the VSS bond wire lifts by some 40 mV during the pulse, so the
+later taps of the transmitter ran 3.5 % further apart than those of the line alone (126.0 against
+124.2 ps at tt at VCTRL = 0.368 V). The model slows its taps by the line's own sensitivity to its
+supply, which it takes from a second line prediction 50 mV lower.
+
+With both, the model's fc lies within 8.8 % of the sweep bench's at all 63 points of the
+schematic sweep (runs/model.md). Without them it missed by up to 16.4 % at the top of the range
+at ff_1v30_m40, although its t_stage there lay within 3 % of the line's.
+
 CI time
 -------
 

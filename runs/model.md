@@ -92,6 +92,51 @@ The switched charge is eight times what the second stage of the model's chain dr
 
 The model's figures are from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27` (the line "switched"), and ngspice's from the test's deck, both on the present sizing. Before the integration ran on to the settled nodes, it stopped when the output crossed VDD / 2, and the model gave 0.157 pC at 0.2 V on an earlier sizing. On the sizing before the matched control cell the model missed by 12.0 % at 1.0 V (0.288 against 0.327 pC); with the 6 um MP and the 0.3 um starvers it now lies within 10 % at both points.
 
+## The bridge's pulse against ngspice
+
+The model's pulse (doc/design_review.rst, "The pulse in the model") gives fc, bw3, the PSD figures, vpp and the sub-pulse count through the benches' spectrum code. tests/test_pulse_model.py runs the schematic transmitter at tt at VCTRL = 0.368 V in the deck of the pulse bench, reads the line's own t_stage from the taps of that run, and holds the model's pulse at that t_stage against the run's port voltage. `python3 -m pytest -q -s tests/test_pulse_model.py` printed:
+
+| figure | model | ngspice | test's limit |
+|---|---|---|---|
+| fc | 3.855 GHz | 3.881 GHz | 2 % |
+| vpp | 615 mV | 571 mV | 25 % |
+| psd_gps | -84.9 dBm/MHz | -83.1 dBm/MHz | 4 dB |
+| psd_uwb | -62.5 dBm/MHz | -62.5 dBm/MHz | 2 dB |
+| bw3 | 1018 MHz | 1008 MHz | not held |
+| sub-pulses | 8 | 8 | equal |
+
+The model's swing runs 8 % high and its GPS-band PSD 1.8 dB low, so the search's margins on vpp (300 mV) and psd_gps (-80 dBm/MHz) carry that error too, and the confirmation corrects them (runs/search.md).
+
+## Energy per period against ngspice
+
+The model's energy per period is VDD times the charge that the line (its switched charge and the control cell's current over the period), the tap drivers (each node charged once a cycle, with no crossover current), the bridge's stacks and the gate leakage of MCDD and MCL draw. The same test file holds it against ngspice three ways, each printed by the command above:
+
+| part | model | ngspice | test's limit |
+|---|---|---|---|
+| one tap driver on a 60 fF load, one whole cycle | 0.883 pC | 1.073 pC | 35 % |
+| the transmitter over a 100 ns period at VCTRL = 0.368 V, tt | 16.04 pJ | 18.27 pJ | 25 % |
+| gate leakage of a 100 um by 2 um NMOS at 1.2 V (.op) | 89.2 nA | 89.2 nA | 2 % |
+
+The driver's charge runs 18 % short, most likely the crossover current and the fight of its cross-coupled pair, which the model leaves out; the 100 ns period then falls 12 % short. At the whole 1 us period at the tt trims, the model's energy and the pulse bench's stand side by side in runs/search.md for each confirmed candidate.
+
+## fc against the sweep bench
+
+The sweep bench prints, at every point, ngspice's fc and the model's fc (its line, then its pulse). The table gives the model's error in percent at the nine points from VCTRL = 0.2 V (p1) to VDD - 0.2 V (p9), made by `python3 -m pyrite_sizer.report sweep-model --sweep-runs build/signoff/uwb_tx.sim.sweep/spec/sweep` after `signoff sim signoff/uwb_tx.toml sweep --schematic -j 4` at commit 4a8aec5.
+
+| corner | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27 | -1.7 | +1.6 | +2.7 | +2.9 | +3.2 | +4.0 | +5.2 | +5.8 | +7.1 |
+| ss_1v10_m40 | -0.5 | -1.1 | -0.0 | +1.2 | +1.9 | +2.8 | +3.9 | +4.7 | +5.4 |
+| ss_1v10_80 | -1.0 | +0.2 | +1.3 | +2.1 | +2.4 | +3.0 | +3.3 | +3.9 | +4.3 |
+| ff_1v30_m40 | -2.1 | +2.3 | +3.0 | +3.9 | +5.0 | +6.2 | +7.4 | +7.7 | +8.8 |
+| ff_1v30_80 | -3.8 | +3.3 | +4.1 | +4.5 | +5.4 | +6.4 | +6.9 | +8.0 | +8.5 |
+| sf_1v20_27 | +2.4 | +2.1 | +3.8 | +3.7 | +4.2 | +4.4 | +4.9 | +5.8 | +6.8 |
+| fs_1v20_27 | -1.3 | +0.6 | +1.8 | +2.1 | +2.7 | +3.2 | +4.2 | +4.7 | +4.6 |
+
+Largest error: +8.8 % at ff_1v30_m40 p9. 0 of 63 points lie over 10 %.
+
+The row fc_prediction reads the largest of these at each corner and holds it to 10 %. Before the pulse model fed the bridge through the bond wires and slowed the taps with VSS, the same sweep gave up to +16.4 % (ff_1v30_m40, p9) and 13 points over 10 %; with the idealised pulse and the earlier stage model it gave up to 59 %.
+
 ## Evaluation speed
 
 `python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. The widths are drawn from 24 to 48 um (PMOS) and 20 to 40 um (NMOS) around the design's 36 and 30 um, since at 12 um a candidate at VCTRL = 0.2 V did not switch within the model's 1.5 ns and the bench stopped. We ran it on a machine that other jobs shared, with the package of the commit before this model and with this one, one after the other.
