@@ -1,22 +1,22 @@
-# Stage-delay model against ngspice
+# The model against ngspice
 
 `pyrite model` predicts the delay line's stage delay for both clock edges, the control cell's bias current and the line's supply charge per clock period (the stages' switched charge and the bias current over the period), from the operating-point tables of `pyrite tables` (runs/tables.md). The control cell's DC point is found by bisection on its inner nodes one after the other: the follower's source ls, then VBP, then VBN. A chain of series segments counts as one device of the summed length, with its current scaled as 1/L past the tables' 10 um. A stage's edge is integrated in time over a chain of two stages at a 2 ps step. At every step each device's current and capacitances come from the tables at its present bias, and the node moves follow from the charges through the chain's capacitance matrix. The gate-drain capacitances of the inverter and of the buffer, and the inverter's gate-source capacitances, couple the nodes they join, so the buffer works as a Miller integrator at the slow end, as it does in ngspice. Each device takes the tables of its own finger width, less the gate fringe that the kit's model card gives a one-finger device and divides among the fingers of a wider one. The drain and source junctions come from an area and perimeter fit of the tables' junction capacitance at the 1 um and 4 um widths, at each node's own reverse bias, applied to the kit's schematic geometry or to the drawn geometry of an extracted netlist. VBP and VBN move while the edge runs, as each starver's gate-drain capacitance pulls its bias line with np or nn against the line's decoupling and gate capacitance, and a stage sees on average the pull of 3.5 stages before it.
 
 ## Against the extracted line, in the bench's two-point runs
 
-The table below was made with the model before it took its capacitances at each device's bias, the couplings, the finger fringe and the moving bias lines; we have not made it again since. It was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, in a clean clone whose `.ci/run` (`make test`, on 2 cores) had run `signoff run signoff/uwb_tx.toml`, after `python3 -m pyrite_sizer.cli tables --pre-layout 0 --jobs 8` there. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The bench vcdl now runs the line one-shot at the two ends of the range only (doc/design_review.rst, CI time), so each corner has two points. The entries are the model's error on the falling-edge t_stage in percent.
+The table below was made by `python3 -m pyrite_sizer.cli model --against build/signoff/uwb_tx/spec/vcdl`, in a clean clone of commit 4a8aec5 whose `.ci/run` (on 8 cores) had run `signoff run signoff/uwb_tx.toml`, after `python3 -m pyrite_sizer.cli tables --pre-layout 0 --jobs 4` there. For this comparison the model uses the tables swept with the kit's pre_layout = 0, as the extracted devices are, and takes from that run's own extracted netlist the wiring capacitance and the drawn junction area and perimeter of the stages' nets (the mean of stages 2 to 7). The bench vcdl runs the line one-shot at the two ends of the range only (doc/design_review.rst, CI time), so each corner has two points. The entries are the model's error on the falling-edge t_stage in percent.
 
 | corner | 0.2 V | VDD - 0.2 V | bias model (uA) | bias bench (uA) |
 |---|---|---|---|---|
-| tt_1v20_27 | -22.3 | -13.2 | 15.38 | 15.50 |
-| ss_1v10_m40 | -14.0 | -16.3 | 14.04 | 13.84 |
-| ss_1v10_80 | -21.0 | -12.8 | 8.73 | 8.59 |
-| ff_1v30_m40 | -23.1 | -15.0 | 28.24 | 29.43 |
-| ff_1v30_80 | -37.0 | -12.8 | 16.92 | 19.83 |
-| sf_1v20_27 | -28.0 | -12.9 | 15.04 | 14.98 |
-| fs_1v20_27 | -18.9 | -13.6 | 15.62 | 16.08 |
+| tt_1v20_27 | +1.5 | -5.1 | 15.38 | 15.50 |
+| ss_1v10_m40 | +0.4 | -3.8 | 14.04 | 13.84 |
+| ss_1v10_80 | +0.7 | -3.3 | 8.73 | 8.59 |
+| ff_1v30_m40 | +3.6 | -7.6 | 28.24 | 29.43 |
+| ff_1v30_80 | +4.0 | -6.8 | 16.92 | 19.83 |
+| sf_1v20_27 | -1.9 | -4.7 | 15.04 | 14.98 |
+| fs_1v20_27 | +0.7 | -5.6 | 15.62 | 16.08 |
 
-Largest error: -37.0 % at ff_1v30_80, VCTRL = 0.2 V. All 14 points lie over 10 %, and the model is fast at every one. On the line before the matched control cell it was within 10 % at 35 of 63 points and missed by 16.5 % at most. The fast slow end matches the schematic comparison below; its cause is not traced yet. The bias current at VDD - 0.2 V now misses by up to 15 % at ff_1v30_80, where the bench's supply current also carries the leakage of the line and its MOS capacitors at 80 C, which the model's control cell leaves out.
+Largest error: -7.6 % at ff_1v30_m40, VCTRL = 1.1 V. All 14 points lie within 10 %, 8 of them within 5 %. Before the model took its capacitances at each device's bias, the same comparison missed by 12.8 to 37.0 % at every point. The bias current at VDD - 0.2 V misses by up to 15 % at ff_1v30_80, where the bench's supply current also carries the leakage of the line and its MOS capacitors at 80 C, which the model's control cell leaves out.
 
 ## Against the extracted line, at nine points
 
@@ -147,3 +147,6 @@ The row fc_prediction reads the largest of these at each corner and holds it to 
 | capacitances at the bias, bias lines moving | 1,962 | 872 |
 
 The target is 10,000, so both are misses. Each step now looks up six devices with three or four quantities each, where it looked up six currents, and solves the chain's capacitance matrix. A device's coefficients for a table cell sit side by side, so one gather fetches a point's cell, and a candidate leaves the batch once it has switched (or settled). Before, the time loop ran every candidate until the slowest one had switched or settled.
+
+With the pulse model, `python3 bench/model_speed.py` also times the search's whole evaluation of a candidate: the line, the bridge's pulse and its spectrum at the five scan points and the three trims of each of the seven corners, the line again 50 mV lower for the supply's bounce, and the energy at tt. At commit 4a8aec5, on a machine where other ngspice runs took about two cores, it gave 1,581 delay evaluations per second (722 with the supply charge) and 0.040 search evaluations per second, about 25 s a candidate. The bridge's time loop runs one step for all points of a corner at once, so a corner's scan and trims cost about as much as one pulse, but the corners and the trials run one after the other.
+

@@ -8,7 +8,7 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 | fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 3.2986 | ff_1v30_m40 | met | yes |
 | fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.82996 | ss_1v10_80 | met | yes |
 | tuning_monotonic | sweep.monotonic | at least 1 | 1 | tt_1v20_27 | met | yes |
-| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 59.3242 | ff_1v30_80 | missed | yes |
+| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 8.75247 | ff_1v30_m40 | met | yes |
 | psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | -57.3358 | ff_1v30_m40 | met | yes |
 | psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | -76.8759 | ff_1v30_m40 | met | yes |
 | bw3 | pulse.bw3_mhz | at least 450 MHz | 926.504 | ss_1v10_m40 | met | yes |
@@ -24,13 +24,13 @@ The sweep bench at each corner, from its own logs (a corner where the bench stop
 
 | corner | fc_low_ghz | fc_high_ghz | monotonic | sub_pulses | fc_model_error_pct |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 2.47843 | 7.1615 | 1 | 8 | 22.189 |
-| ss_1v10_m40 | 1.8275 | 5.01577 | 1 | 8 | 13.4241 |
-| ss_1v10_80 | 1.67951 | 4.82996 | 1 | 8 | 18.0507 |
-| ff_1v30_m40 | 3.2986 | 10.2181 | 1 | 8 | 27.6048 |
-| ff_1v30_80 | 2.46507 | 9.38656 | 1 | 8 | 59.3242 |
-| sf_1v20_27 | 1.84691 | 6.97562 | 1 | 8 | 32.8455 |
-| fs_1v20_27 | 3.05968 | 7.44414 | 1 | 8 | 16.6622 |
+| tt_1v20_27 | 2.47843 | 7.1615 | 1 | 8 | 7.11153 |
+| ss_1v10_m40 | 1.8275 | 5.01577 | 1 | 8 | 5.38403 |
+| ss_1v10_80 | 1.67951 | 4.82996 | 1 | 8 | 4.34195 |
+| ff_1v30_m40 | 3.2986 | 10.2181 | 1 | 8 | 8.75247 |
+| ff_1v30_80 | 2.46507 | 9.38656 | 1 | 8 | 8.50914 |
+| sf_1v20_27 | 1.84691 | 6.97562 | 1 | 8 | 6.80608 |
+| fs_1v20_27 | 3.05968 | 7.44414 | 1 | 8 | 4.67284 |
 
 The matched control cell against the one before it. The figures before come from the signoff run of commit 017fd4a (fc sigma) and from a direct .op of that cell (current); the fc sigma after is this run's, and the current after comes from the .op deck of tests/test_bias.py.
 
