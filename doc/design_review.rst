@@ -379,6 +379,39 @@ With both, the model's fc lies within 8.8 % of the sweep bench's at all 63 point
 schematic sweep (runs/model.md). Without them it missed by up to 16.4 % at the top of the range
 at ff_1v30_m40, although its t_stage there lay within 3 % of the line's.
 
+The sizing search
+-----------------
+
+`pyrite size` runs an optuna study (TPE, fixed seed, SQLite under build/search by default) over
+sixteen parameters: the starvers' finger counts, the reference's fingers (the mirror ratio), the
+segment counts of MNT (the gain), MNB and MPI, the decoupling above the sizes that the drift and
+supply studies found, two scales of the tap drivers, the bridge's unit widths and its four
+weights. The model judges each trial at the seven corners against our margins (fc at 0.2 V at
+most 3.5 GHz, at VDD - 0.2 V at least 4.3 GHz, a rise of 50 MHz at every step of its five-point
+scan, the three trims within reach, psd_gps at most -80 dBm/MHz, vpp at least 300 mV at
+ss_1v10_80, eight sub-pulses, and the control cell at most 6 uA at the tt 4.2 GHz trim), and the
+objective is the energy at tt and then the device area. Each round ends by running its best two
+candidates, or its least violating where none is feasible, through the pulse and sweep benches at
+the seven corners, and the next round scales the model's fc and vpp and shifts its psd_gps by what
+those runs found (runs/search.md).
+
+The study of record (100 trials in two rounds at commit 4a8aec5, runs/search.md) found no
+candidate that met every margin in the model. It ended with an error that named fc at 0.2 V,
+the trims' reach and vpp as binding, and 17 trials that the model could not evaluate, because the
+line stopped or the pulse ran past the spectrum's window. Its four confirmed candidates missed
+rows in ngspice as well: vpp at the ss corners (89 to 184 mV against 250), the rise of fc at
+every step at tt, and at some corners a trim out of reach. At those candidates the model's vpp ran up to
+3.6 times too high at ss_1v10_m40 and its fc at VDD - 0.2 V up to 25 % too high, far more than
+on the committed design (runs/model.md). The committed design itself meets every margin in the
+model but neither the vpp nor the psd_gps margin in ngspice (254 mV and -76.9 dBm/MHz). So the
+model is not yet good enough to size the bridge and its drivers, designs/uwb_tx.toml stays the
+hand-sized design, and the search wrote no design file (pending row pyrite:core:search).
+
+The same study driven by the pulse bench at tt alone (40 trials by four workers) found a
+candidate that met every row judged at tt after 10 ngspice decks and 17 minutes of CPU, and its
+best reached 19.2 pJ at tt against 26.3 pJ of the committed design, with half-size final drivers
+and a 45 um bridge unit. It was judged at tt only.
+
 CI time
 -------
 

@@ -11,6 +11,7 @@ the model error that is reported stays the uncorrected one.
 import copy
 import json
 import math
+import re
 import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -721,6 +722,11 @@ def _first_meeting(entries):
     return None
 
 
+def pulse_misses(misses):
+    """The misses among the rows that the pulse bench judges, a stopped bench included."""
+    return {row: value for row, value in misses.items() if row in TT_ROWS or row == "bench_stopped"}
+
+
 def markdown(storage, study_name, baseline_storage, baseline_name, commands):
     study = load_study(storage, study_name)
     records = _records(study)
@@ -746,7 +752,9 @@ def markdown(storage, study_name, baseline_storage, baseline_name, commands):
         energy = f"{tt['energy_pj']:.2f}" if "energy_pj" in tt else "not run"
         parts = [f"{row} ({where}, {value:.4g})" for row, (where, value) in r["misses"].items() if row != "bench_stopped"]
         if r["failure"]:
-            parts.append(f"benches stopped: {r['failure'].replace('|', '/')}")
+            # the run folders' absolute paths say nothing to a reader of the report
+            reason = re.sub(r"(?:/[^/\s]+)+?/(build/)", r"\1", r["failure"])
+            parts.append(f"benches stopped: {reason.replace('|', '/')}")
         missed = ", ".join(parts) or "none"
         lines.append(f"| {r['trial']} | {r['round']} | {r['energy_model_pj']:.2f} | {energy} | {missed} |")
     lines += [
@@ -787,7 +795,7 @@ def markdown(storage, study_name, baseline_storage, baseline_name, commands):
                          f"{psd.get(corner, 0.0):+.1f} |")
 
     # against ngspice alone
-    model_entries = [{"meets": bool(r["confirmed"]) and not r["tt_misses"], "runs": r["ngspice_runs_total"],
+    model_entries = [{"meets": bool(r["confirmed"]) and not pulse_misses(r["tt_misses"]), "runs": r["ngspice_runs_total"],
                       "cpu": r["cpu_total_s"], "trial": r["trial"],
                       "energy": (r["confirmed"] or {}).get(ENERGY_CORNER, {}).get("pulse", {}).get("energy_pj")}
                      for r in records]
@@ -818,15 +826,16 @@ def markdown(storage, study_name, baseline_storage, baseline_name, commands):
         "",
         "## Against a study driven by ngspice alone",
         "",
-        f"The same parameters, sampler and seed, with the pulse bench at tt on the schematic as each trial's "
-        f"evaluation ({len(done)} trials). A candidate counts when it meets every row that the pulse bench "
-        "judges at tt (psd_uwb, psd_gps, bw3, vpp, energy, sub-pulses). The model study's count includes the "
-        "whole confirmation at all seven corners of each candidate up to that one, and its model trials.",
+        f"The same parameters and sampler, seeded as its command says, with the pulse bench at tt on the schematic "
+        f"as each trial's evaluation ({len(done)} trials). A candidate counts when it meets every row that the pulse bench "
+        "judges at tt (psd_uwb, psd_gps, bw3, vpp, energy, sub-pulses), in both studies. The model study's count "
+        "includes its model trials and the whole confirmation at all seven corners of each candidate up to that "
+        "one, and an ngspice run is one deck, which holds several transient runs.",
         "",
         "| | model, confirmed in ngspice | ngspice alone |",
         "|---|---|---|",
         f"| trials | {len(trials)} on the model, {len(records)} confirmed | {len(done)} |",
-        f"| ngspice runs to the first candidate meeting every row at tt | {model_runs} | {base_runs} |",
+        f"| ngspice runs (decks) to the first candidate meeting every row at tt | {model_runs} | {base_runs} |",
         f"| CPU time to it (min) | {model_cpu} | {base_cpu} |",
         f"| least energy at tt of a candidate meeting every row at tt, ngspice (pJ) | {best_energy(model_entries)} | "
         f"{best_energy(base_entries)} |",

@@ -137,6 +137,7 @@ def test_wider_stacks_swing_more(tt_tables, design):
     assert swing[1] > swing[0] * 1.3
 
 
+@pytest.mark.slow
 def test_energy_of_a_short_period_against_ngspice(tt_tables, design, tmp_path):
     # a 100 ns period instead of 1 us keeps the run short; the bias and leakage scale with it in both
     period = 100e-9

@@ -304,7 +304,7 @@ def test_report_of_a_study_and_its_ngspice_twin(tmp_path):
         twin.tell(trial, energy)
     commands = {"report": "report", "study": "study", "baseline": "baseline"}
     text = search.markdown(found.storage_url, "test", f"sqlite:///{tmp_path}/twin.db", "twin", commands)
-    assert "| ngspice runs to the first candidate meeting every row at tt | " in text
+    assert "| ngspice runs (decks) to the first candidate meeting every row at tt | " in text
     assert "| 10 (trial 1) |" in text
     assert "| CPU time to it (min) |" in text and "| 2.0 |" in text
     assert "| 22.00 |" in text
@@ -329,3 +329,24 @@ def test_a_corner_whose_bench_stopped_is_a_miss_and_keeps_the_others(tmp_path):
     assert record["misses"]["bench_stopped"][0] == "ss_1v10_m40"
     assert "ss_1v10_m40: the window would cut the pulse" in record["failure"]
     assert found.correction.of("fc", "tt_1v20_27") == pytest.approx(1.1)
+
+
+def test_the_comparison_counts_the_pulse_benchs_rows_only():
+    misses = {"tuning_monotonic": ["tt_1v20_27", 0.0], "vpp": ["tt_1v20_27", 240.0], "bench_stopped": ["tt_1v20_27", 0.0]}
+    assert set(search.pulse_misses(misses)) == {"vpp", "bench_stopped"}
+    assert search.pulse_misses({"fc_low": ["tt_1v20_27", 3.7]}) == {}
+
+
+def test_report_shortens_run_paths_in_a_stopped_bench(tmp_path):
+    def confirm(data, folder):
+        found = stand_in_confirmation(lambda data: 20.0)(data, folder)
+        found["ss_1v10_80"] = {"failure": "/somewhere/deep/build/search/trial_0/scan_1.txt: the window would cut the pulse"}
+        return found
+
+    found = search.Search(options(tmp_path, trials=2, rounds=1, confirm=1), evaluator=stub, confirmer=confirm)
+    with pytest.raises(search.SearchError):
+        found.run()
+    commands = {"report": "report", "study": "study", "baseline": "baseline"}
+    text = search.markdown(found.storage_url, "test", found.storage_url, "test", commands)
+    assert "ss_1v10_80: build/search/trial_0/scan_1.txt: the window would cut the pulse" in text
+    assert "/somewhere" not in text

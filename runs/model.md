@@ -109,7 +109,7 @@ The model's swing runs 8 % high and its GPS-band PSD 1.8 dB low, so the search's
 
 ## Energy per period against ngspice
 
-The model's energy per period is VDD times the charge that the line (its switched charge and the control cell's current over the period), the tap drivers (each node charged once a cycle, with no crossover current), the bridge's stacks and the gate leakage of MCDD and MCL draw. The same test file holds it against ngspice three ways, each printed by the command above:
+The model's energy per period is VDD times the charge that the line (its switched charge and the control cell's current over the period), the tap drivers (each node charged once a cycle, with no crossover current), the bridge's stacks and the gate leakage of MCDD and MCL draw. The same test file holds it against ngspice three ways, each printed by `python3 -m pytest -q -s -m "slow or not slow" tests/test_pulse_model.py` (the 100 ns period takes two minutes of a core, so it runs with the slow tests, `make test-slow`, and not in CI):
 
 | part | model | ngspice | test's limit |
 |---|---|---|---|
@@ -136,6 +136,22 @@ The sweep bench prints, at every point, ngspice's fc and the model's fc (its lin
 Largest error: +8.8 % at ff_1v30_m40 p9. 0 of 63 points lie over 10 %.
 
 The row fc_prediction reads the largest of these at each corner and holds it to 10 %. Before the pulse model fed the bridge through the bond wires and slowed the taps with VSS, the same sweep gave up to +16.4 % (ff_1v30_m40, p9) and 13 points over 10 %; with the idealised pulse and the earlier stage model it gave up to 59 %.
+
+## The committed design, model against the signoff run
+
+`python3 bench/model_design.py` prints the model's figures for designs/uwb_tx.toml at every corner, as the search judges a candidate: fc at the ends of VCTRL, and psd_gps (worst), vpp (worst) and, at tt, the energy at the three trims that it interpolates from its own five-point scan. Against them stand the values of the CI run of commit 4a8aec5 (`signoff run signoff/uwb_tx.toml`, build/signoff/uwb_tx/spec/values.csv), which the pulse and sweep benches measured on the schematic. Each entry is model / ngspice.
+
+| corner | fc at 0.2 V (GHz) | fc at VDD - 0.2 V (GHz) | psd_gps (dBm/MHz) | vpp (mV) | energy (pJ) |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 2.435 / 2.478 | 7.671 / 7.162 | -85.8 / -82.0 | 596 / 549 | 24.07 / 26.32 |
+| ss_1v10_m40 | 1.818 / 1.827 | 5.286 / 5.016 | -88.5 / -88.0 | 411 / 273 | |
+| ss_1v10_80 | 1.663 / 1.680 | 5.040 / 4.830 | -89.6 / -88.4 | 325 / 254 | |
+| ff_1v30_m40 | 3.230 / 3.299 | 11.110 / 10.218 | -80.6 / -76.9 | 920 / 865 | |
+| ff_1v30_80 | 2.371 / 2.465 | 10.190 / 9.387 | -82.4 / -78.0 | 762 / 778 | |
+| sf_1v20_27 | 1.891 / 1.847 | 7.450 / 6.976 | -84.0 / -80.8 | 618 / 599 | |
+| fs_1v20_27 | 3.019 / 3.060 | 7.786 / 7.444 | -84.9 / -84.3 | 576 / 501 | |
+
+fc lies within 5.1 % at 0.2 V and within 8.7 % at VDD - 0.2 V. The model's vpp runs high by 9 % at tt and by 28 % and 50 % at ss_1v10_80 and ss_1v10_m40, and its psd_gps low by 3.7 to 4.4 dB at tt and the ff corners, so the search's margins of 300 mV and -80 dBm/MHz are weaker than they look: the committed design meets both in the model and neither in ngspice (254 mV and -76.9 dBm/MHz). The model takes the stacks as single devices of twice the length with the weaker gate and has no body effect in the stacks; these are the first places to look. The energy at tt falls 9 % short.
 
 ## Evaluation speed
 
