@@ -410,9 +410,9 @@ hand-sized design, and the search wrote no design file (pending row pyrite:core:
 The same study driven by the pulse bench at tt alone (40 trials by four workers) found a
 candidate that met every row judged at tt after 10 ngspice decks and 17 minutes of CPU, and its
 best reached 19.2 pJ at tt against 26.3 pJ of the committed design, with half-size final drivers
-and a 45 um bridge unit. It was judged at tt only, and run at the seven corners afterwards
+and a 45 um bridge unit. It was judged at tt only. Run at the seven corners afterwards
 (`python3 bench/confirm_trial.py --storage sqlite:///build/search/uwb_tx_ngspice.db --study
-uwb_tx_ngspice --trial 31 --jobs 6`) that best candidate missed vpp at ss_1v10_80 (185 mV against
+uwb_tx_ngspice --trial 31 --jobs 6`), that best candidate missed vpp at ss_1v10_80 (185 mV against
 250 mV), psd_gps came to -75.5 dBm/MHz at ff_1v30_m40, and at ss_1v10_m40 the pulse at VCTRL =
 0.2 V ran past the spectrum's window, so the benches stopped there. A study on the pulse bench at
 tt alone is cheap to start, but it leaves the corners that bind this design unseen.
