@@ -506,10 +506,14 @@ def model_fc_sweep(env, design, vdd, points, tables_folder=TABLES, limits=LIMITS
         loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist),
                                   couplings=model.net_couplings(netlist))
     line_tables = model.load_tables(tables_folder, corner, extracted=extracted)
-    # the bridge always takes the schematic tables, since only the line is extracted
-    bridge_tables = model.load_tables(tables_folder, corner) if extracted else line_tables
+    if not extracted:
+        found = model.transmitter(line_tables, design, vdd, points, loads, energy=False)
+        return [float(fc) for fc in found["fc_ghz"]]
+
+    # the bridge takes the schematic tables, since only the line is extracted
     prediction = model.line(line_tables, design, vdd, points, loads, charge=False)
-    found = model.transmitter(bridge_tables, design, vdd, points, energy=False, t_stage_ps=prediction.t_stage_ps)
+    found = model.transmitter(model.load_tables(tables_folder, corner), design, vdd, points, energy=False,
+                              t_stage_ps=prediction.t_stage_ps)
     return [float(fc) for fc in found["fc_ghz"]]
 
 
