@@ -12,7 +12,6 @@ from pathlib import Path
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from pyrite_sizer import search
-from pyrite_sizer.netlist import load_design
 
 FIGURES = (("sweep", "fc_low_ghz"), ("sweep", "fc_high_ghz"), ("sweep", "monotonic"), ("pulse", "psd_gps_dbm"),
            ("pulse", "vpp_mv"), ("pulse", "energy_pj"), ("pulse", "sub_pulses"))

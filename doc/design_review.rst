@@ -455,6 +455,15 @@ with an empty HOME then took 47 min 50 s (commit b83cc0c):
   (-0.57 %, limit 0.2 %), where at reltol = 1e-4 it agreed within 0.02 %. It is kept as a listed
   miss (`make test-slow`); the energy row's limit lies 12 % over the measured figure.
 
+With the pulse model and the search, the same measure on commit ebeb400 took 59 min 58 s, just
+under the limit, while other ngspice runs used the machine's other six cores: pytest 279 s against
+113 s, the spec group 2250 s against 1919 s and the faults 747 s against 627 s. The new tests took
+most of pytest's growth, 110 s of it the comparison of the model's energy over a 100 ns period
+with ngspice, which now runs with the slow tests. The sweep bench now predicts the bridge's pulse
+at each of its nine points, and a second line prediction 50 mV lower, and after that run it
+predicts the schematic line once where it did so twice. The run after these two changes was made
+on 8 cores only, so the 2-core time of the final commit was not measured.
+
 We tried ngspice's KLU solver on the extracted line: one run took 36 against 64 s with equal
 figures, but the whole bench deck then stopped on a warning of a singular matrix at an inner node
 of a stage, so the default solver stays. The extracted line with the decoupling has 341 device

@@ -13,7 +13,6 @@ import json
 import math
 import re
 import resource
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
