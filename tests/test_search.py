@@ -316,12 +316,17 @@ def test_report_of_a_missing_study_fails(tmp_path):
         search.markdown(found.storage_url, "nosuch", found.storage_url, "test", {})
 
 
-def test_a_corner_whose_bench_stopped_is_a_miss_and_keeps_the_others(tmp_path):
+def stopped_at(corner, reason):
+    """A stand-in confirmation whose benches stop at one corner."""
     def confirm(data, folder):
         found = stand_in_confirmation(lambda data: 20.0)(data, folder)
-        found["ss_1v10_m40"] = {"failure": "the window would cut the pulse"}
+        found[corner] = {"failure": reason}
         return found
+    return confirm
 
+
+def test_a_corner_whose_bench_stopped_is_a_miss_and_keeps_the_others(tmp_path):
+    confirm = stopped_at("ss_1v10_m40", "the window would cut the pulse")
     found = search.Search(options(tmp_path, trials=2, rounds=1, confirm=1), evaluator=stub, confirmer=confirm)
     with pytest.raises(search.SearchError, match="bench_stopped"):
         found.run()
@@ -338,11 +343,7 @@ def test_the_comparison_counts_the_pulse_benchs_rows_only():
 
 
 def test_report_shortens_run_paths_in_a_stopped_bench(tmp_path):
-    def confirm(data, folder):
-        found = stand_in_confirmation(lambda data: 20.0)(data, folder)
-        found["ss_1v10_80"] = {"failure": "/somewhere/deep/build/search/trial_0/scan_1.txt: the window would cut the pulse"}
-        return found
-
+    confirm = stopped_at("ss_1v10_80", "/somewhere/deep/build/search/trial_0/scan_1.txt: the window would cut the pulse")
     found = search.Search(options(tmp_path, trials=2, rounds=1, confirm=1), evaluator=stub, confirmer=confirm)
     with pytest.raises(search.SearchError):
         found.run()
