@@ -35,6 +35,22 @@ def layout(args) -> None:
     generator.build(design, out_dir)
 
 
+def views(args) -> None:
+    try:
+        from .views import PORTS, ViewError, write_lef
+    except ImportError as error:
+        raise CommandError(f"the view writer cannot be loaded ({error})") from None
+
+    if args.cell not in PORTS:
+        raise CommandError(f"{args.cell}: no port table (cells: {' '.join(sorted(PORTS))})")
+    gds = args.gds or f"build/gds/{args.cell}.gds"
+    try:
+        path = write_lef(gds, args.cell, PORTS[args.cell], args.out)
+    except ViewError as error:
+        raise CommandError(str(error)) from None
+    print(f"wrote {path}")
+
+
 LAYOUTS = {"1": (1,), "0": (0,), "both": (1, 0)}
 
 
@@ -137,6 +153,12 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--design", default=DEFAULT_DESIGN, help=f"design file (default {DEFAULT_DESIGN})")
     command.add_argument("--out", default="build/gds", help="output folder (default build/gds)")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("views", help="write the LEF abstract of a drawn cell into build/views/")
+    command.add_argument("--cell", default="uwb_tx", help="top cell, uwb_tx or uwb_vcdl (default uwb_tx)")
+    command.add_argument("--gds", default=None, help="layout (default build/gds/CELL.gds)")
+    command.add_argument("--out", default="build/views", help="output folder (default build/views)")
+    command.set_defaults(run=views)
 
     command = commands.add_parser("tables", help="sweep the devices at every corner into operating-point tables")
     command.add_argument("--limits", default="signoff/uwb_tx.limits.toml",

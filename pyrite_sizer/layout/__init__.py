@@ -2,10 +2,11 @@
 
 from pathlib import Path
 
-from .vcdl import write
+from . import tx, vcdl
 
 
 def build(design="designs/uwb_tx.toml", out_dir="build/gds"):
-    """Write out_dir/uwb_vcdl.gds from the sizes in design and return its path."""
-    path, _ = write(Path(design), Path(out_dir))
+    """Write out_dir/uwb_vcdl.gds and out_dir/uwb_tx.gds from the sizes in design; return the line's path."""
+    path, _ = vcdl.write(Path(design), Path(out_dir))
+    tx.write(Path(design), Path(out_dir))
     return path

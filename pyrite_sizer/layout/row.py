@@ -335,7 +335,8 @@ class Row:
             tie(cell, "ptap", 0, width, 0)
         if "ntap" in ties:
             tie(cell, "ntap", 0, width, frame.vdd)
-        box(cell, PSD, 0, frame.p_bottom - PSD_PGATE, width, frame.p_bottom + frame.psd_top)
+        if self.rows["p"]:
+            box(cell, PSD, 0, frame.p_bottom - PSD_PGATE, width, frame.p_bottom + frame.psd_top)
         box(cell, NWELL, 0, frame.p_bottom - NW_PACTIV, width, frame.nwell_top)
 
         # columns

@@ -35,6 +35,9 @@ SIGNAL = 0
 WELL_END = mos.NW_NTAP
 RING_SIDE = WELL_END + mos.NW_PTAP + mos.TIE_ACTIV // 2
 
+# tap stubs end this far below the line's VSS rail, out of the ring
+TAP_BOTTOM = -1000
+
 VDDL_PLATE = 2000  # least width of the VDDL plate beside the control cell
 VSS_STRAP = 2000
 VSS_PITCH = 10000
@@ -247,6 +250,23 @@ def strap_places(metals: dict, reach: int, y0: int, y1: int) -> list:
     return places
 
 
+def tap_stubs(cell: db.Cell, taps: list, signal_y: int, bottom: int = None) -> None:
+    """Metal4 stubs from the signal track at each tap down past the ring's bottom strip.
+
+    Args:
+        taps: x of each tap on the signal track, nm.
+        signal_y: height of the signal track, nm.
+        bottom: lowest point of the stubs, nm; by default TAP_BOTTOM, below the ring.
+
+    The tap drivers below the ring take the taps from here, so every tap leaves the line by the same path.
+    """
+    bottom = TAP_BOTTOM if bottom is None else bottom
+    for x in taps:
+        mos.via3(cell, x, signal_y)
+        reach = mos.V3 // 2 + mos.V3_M4_ENDCAP
+        mos.box(cell, mos.METAL4, x - mos.M4_WIDTH // 2, bottom, x + mos.M4_WIDTH // 2, signal_y + reach)
+
+
 def insert_flat(top, cell, trans):
     """Place cell in top and flatten it there, so that its islands count as devices of top."""
     instance = top.insert(db.CellInstArray(cell.cell_index(), trans))
@@ -263,8 +283,11 @@ def free_x(preferred, low, high, taken):
     raise ValueError(f"no room for a Metal4 wire between {low} and {high} nm")
 
 
-def build_layout(design):
-    """The layout of uwb_vcdl and a summary {name: value} of its placement."""
+def build_layout(design, layout=None):
+    """The layout of uwb_vcdl and a summary {name: value} of its placement.
+
+    layout: a layout to draw into, as the transmitter's top does; a new one by default.
+    """
     sizes, chains = load_sizes(design)
     inbuf, stage, load = inbuf_row(sizes["uwb_inbuf"]), stage_row(sizes["uwb_stage"]), load_row(sizes["uwb_stage"])
     frame = frame_for([inbuf, stage, load])
@@ -280,8 +303,9 @@ def build_layout(design):
     decap_vdd = mirror + upper.frame.vdd
     decap_top = decap_vdd + decap.frame.vdd
 
-    layout = db.Layout()
-    layout.dbu = 0.001
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
     top = layout.create_cell("uwb_vcdl")
     cells = {row.name: row.draw(layout) for row in (inbuf, stage)}
 
@@ -299,6 +323,8 @@ def build_layout(design):
         mos.text(top, mos.METAL3_TEXT, f"S{k}", x, signal_y)
     stages = (inbuf.width, x)
     insert_flat(top, load.draw(layout), db.Trans(x, 0))
+    taps = [inbuf.width + k * stage.width for k in range(STAGES + 1)]
+    tap_stubs(top, taps, signal_y)
     line = (inbuf.width, x + load.width)
     ctrl_end = max(ctrl.width, upper.width)
 
@@ -308,7 +334,7 @@ def build_layout(design):
     low, high = stages[0] + 2 * mos.VIA_REACH, min(stages[1], ctrl.width, upper.width, decap.width) - EDGE
     for net in ("VBN", "VBP"):
         preferred = snap(min(ctrl.spans[net][0], upper.spans[net][0]) + 2 * mos.VIA_REACH)
-        x = free_x(max(preferred, low), low, high, drops)
+        x = free_x(max(preferred, low), low, high, drops + taps)
         for row in (ctrl, upper, decap):
             row.extend(net, x)
         drops.append(x)
@@ -319,7 +345,7 @@ def build_layout(design):
     for net in (net for net in upper.track_of if net in ctrl.track_of and net not in ("VBN", "VBP")):
         (a0, a1), (b0, b1) = ctrl.spans[net], upper.spans[net]
         x = free_x(snap((max(a0, b0) + min(a1, b1)) / 2), EDGE, min(ctrl.width, upper.width) - EDGE,
-                   drops + list(joins.values()))
+                   drops + taps + list(joins.values()))
         ctrl.extend(net, x)
         upper.extend(net, x)
         joins[net] = x
@@ -379,7 +405,8 @@ def build_layout(design):
     bbox = top.dbbox()
     summary = {"width_um": bbox.width(), "height_um": bbox.height(), "inbuf_um": inbuf.width / 1000,
                "stage_um": stage.width / 1000, "load_um": load.width / 1000, "ctrl_um": ctrl.width / 1000,
-               "ctrl_upper_um": upper.width / 1000, "decap_um": decap.width / 1000, "tracks": frame.tracks}
+               "ctrl_upper_um": upper.width / 1000, "decap_um": decap.width / 1000, "tracks": frame.tracks,
+               "taps_nm": taps, "tap_bottom_nm": TAP_BOTTOM, "ring_right_nm": length + RING_SIDE}
     return layout, summary
 
 
