@@ -2,24 +2,29 @@ PYTHON ?= python3
 PYRITE = $(PYTHON) -m pyrite_sizer.cli
 DESIGN ?= designs/uwb_tx.toml
 GDS = build/gds/uwb_vcdl.gds
+TX_GDS = build/gds/uwb_tx.gds
+RING_GDS ?= build/gds/uwb_tx.gds
 
 NETLIST = $(PYRITE) netlist --design $(DESIGN) --out cells
 JOBS ?= $(shell nproc)
 # the sweep bench's model reads the schematic tables; `make all` sweeps the extracted ones too
 TABLES = $(PYRITE) tables --jobs $(JOBS)
-LAYOUT = rm -f $(GDS) && $(PYRITE) layout --design $(DESIGN) --out build/gds \
-	&& { test -s $(GDS) || { echo "layout: $(GDS) was not written" >&2; false; }; }
+LAYOUT = rm -f $(GDS) $(TX_GDS) && $(PYRITE) layout --design $(DESIGN) --out build/gds \
+	&& { test -s $(GDS) && test -s $(TX_GDS) || { echo "layout: $(GDS) or $(TX_GDS) was not written" >&2; false; }; }
+# the LEF abstract of the transmitter, which [[rebuilt]] holds equal to views/uwb_tx.lef
+VIEWS = rm -f build/views/uwb_tx.lef && $(PYRITE) views --gds $(TX_GDS) --cell uwb_tx --out build/views
 
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install netlist layout test test-slow report
+.PHONY: all install netlist layout views test test-slow report check-ring
 
 all: install
 	$(NETLIST)
 	$(LAYOUT)
+	$(VIEWS)
 	$(TABLES)
 	signoff run signoff/uwb_tx.toml < /dev/null
 
@@ -33,11 +38,17 @@ netlist: install
 layout: install
 	$(LAYOUT)
 
+# rewrites the committed LEF from the layout as built
+views: install
+	$(VIEWS)
+	cp build/views/uwb_tx.lef views/uwb_tx.lef
+
 # Every step runs even after a failure, so that one run shows every fault and the open items.
 test: install
 	@status=0; \
 	$(NETLIST) || status=1; \
 	( $(LAYOUT) ) || status=1; \
+	( $(VIEWS) ) || status=1; \
 	$(TABLES) --pre-layout 1 > build/tables.txt || { cat build/tables.txt; status=1; }; \
 	$(PYTHON) -m pytest -q -m "not slow" tests || status=1; \
 	mkdir -p build/make-test; \
@@ -62,6 +73,11 @@ test: install
 	echo "== open items (signoff/pending)"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
+
+# the delay line's guard ring in the layout as built; it builds nothing
+check-ring:
+	@test -s $(RING_GDS) || { echo "check-ring: $(RING_GDS) not found (build the layout first)" >&2; exit 1; }
+	klayout -b -r rules/guard_ring.drc -rd gds=$(RING_GDS) -rd cell=uwb_vcdl
 
 # runs/vcdl.md from the logs of the last signoff run
 report:
