@@ -7,7 +7,7 @@ RING_GDS ?= build/gds/uwb_tx.gds
 
 NETLIST = $(PYRITE) netlist --design $(DESIGN) --out cells
 JOBS ?= $(shell nproc)
-# the sweep bench's model reads the schematic tables; `make all` sweeps the extracted ones too
+# the benches' model reads the extracted tables for the extracted line and the schematic ones for the bridge
 TABLES = $(PYRITE) tables --jobs $(JOBS)
 LAYOUT = rm -f $(GDS) $(TX_GDS) && $(PYRITE) layout --design $(DESIGN) --out build/gds \
 	&& { test -s $(GDS) && test -s $(TX_GDS) || { echo "layout: $(GDS) or $(TX_GDS) was not written" >&2; false; }; }
@@ -49,7 +49,7 @@ test: install
 	$(NETLIST) || status=1; \
 	( $(LAYOUT) ) || status=1; \
 	( $(VIEWS) ) || status=1; \
-	$(TABLES) --pre-layout 1 > build/tables.txt || { cat build/tables.txt; status=1; }; \
+	$(TABLES) --pre-layout both > build/tables.txt || { cat build/tables.txt; status=1; }; \
 	$(PYTHON) -m pytest -q -m "not slow" tests || status=1; \
 	mkdir -p build/make-test; \
 	configs="$(CONFIGS)"; \

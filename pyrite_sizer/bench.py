@@ -274,6 +274,10 @@ FC_TOLERANCE_GHZ = 0.02
 TIME_TOLERANCE = 1e-15
 
 EXTRACTED = re.compile(r"^(Rw|Cw)\S*\s", re.M)
+# The extracted transmitter runs about ten times as long as its schematic with the default solver's
+# factoring; KLU, with a shunt that ties floating inner nodes, takes it back to under half of that
+# (doc/design_review.rst, "The extracted transmitter").
+EXTRACTED_OPTIONS = ".option klu rshunt=1e12"
 PULSE_FIGURES = ("sub_pulses", "fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
 WORST = {
     "sub_pulses": min, "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,
@@ -306,9 +310,11 @@ def tx_deck(header, netlist, vdd, title, saves, blocks, clock=None):
     supply currents are those of the sources outside it.
     """
     clock = clock or clock_source(vdd)
+    solver = EXTRACTED_OPTIONS if is_extracted(netlist) else ""
     return f"""* transmitter: {title}
 .include {header}
 .include {netlist}
+{solver}
 
 VDD vdd_source 0 {vdd}
 LVDD vdd_source vdd_wire {BOND_NH}n

@@ -950,6 +950,19 @@ def net_junctions(path):
     return totals
 
 
+LINE_INSTANCE = "xl_"
+
+
+def line_net(net):
+    """A net's name as the line's own extraction gives it, from the line's or the transmitter's.
+
+    Names are compared in lower case, since the transmitter's flat extraction writes the taps in lower
+    case, and the line's instance XL is taken off the front of its inner nets.
+    """
+    net = net.lower()
+    return net[len(LINE_INSTANCE):] if net.startswith(LINE_INSTANCE) else net
+
+
 def stage_loads(totals, stages=range(2, 8), junctions=None, couplings=None):
     """Mean wiring, and drawn junctions and couplings where given, of the inner stages' nets.
 
@@ -957,7 +970,12 @@ def stage_loads(totals, stages=range(2, 8), junctions=None, couplings=None):
     (net_couplings()) takes the wiring from x to the stage's input and output, and from np and nn to
     its input, out of the totals, so that the model couples those nets through it.
     """
-    names = {"x": "xs{}_x", "np": "xs{}_np", "nn": "xs{}_nn", "tap": "S{}"}
+    names = {"x": "xs{}_x", "np": "xs{}_np", "nn": "xs{}_nn", "tap": "s{}"}
+    totals = {line_net(net): value for net, value in totals.items()}
+    if junctions is not None:
+        junctions = {(line_net(net), kind): value for (net, kind), value in junctions.items()}
+    if couplings is not None:
+        couplings = {tuple(sorted(line_net(net) for net in pair)): value for pair, value in couplings.items()}
 
     def mean(node):
         found = [names[node].format(k) for k in stages]
@@ -979,7 +997,7 @@ def stage_loads(totals, stages=range(2, 8), junctions=None, couplings=None):
     if couplings is not None:
         ends = {"x_in": ("xs{}_x", -1), "x_out": ("xs{}_x", 0), "np_in": ("xs{}_np", -1), "nn_in": ("xs{}_nn", -1)}
         for name, (pattern, shift) in ends.items():
-            coupled[name] = float(np.mean([couplings.get(tuple(sorted((pattern.format(k), f"S{k + shift}"))), 0.0)
+            coupled[name] = float(np.mean([couplings.get(tuple(sorted((pattern.format(k), f"s{k + shift}"))), 0.0)
                                            for k in stages]))
     return Loads(x=mean("x") - coupled["x_in"] - coupled["x_out"], np=mean("np") - coupled["np_in"],
                  nn=mean("nn") - coupled["nn_in"], tap=mean("tap") - sum(coupled.values()), junctions=drawn,
