@@ -640,39 +640,41 @@ def worst_of(trims, names=tuple(WORST)):
     return worst
 
 
-def pulse_bench(env):
+def pulse_bench(env, design_path=DESIGN):
     vdd = supply_voltage(env)
     folder = Path(env["SIGNOFF_DIR"])
     low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
 
-    # scan over the whole control range
-    points = np.linspace(low, high, SCAN_POINTS)
-    scan = simulate_pulses(env, vdd, points, folder / "scan", "scan", SCAN_STEP_LIMIT_PS)
-    scan_fc = [figures["fc_ghz"] for figures in scan]
-
-    # interpolation; the rows are judged at the named fc, so a target out of reach fails the bench
-    trims = []
-    for target in TARGETS_GHZ:
-        vctrl, reached = interpolate_vctrl(points, scan_fc, target)
-        if not reached:
-            raise BenchError(f"fc = {target:g} GHz is out of reach: the scan from VCTRL = {points[0]:.4g} to "
-                             f"{points[-1]:.4g} V spans {min(scan_fc):.4g} to {max(scan_fc):.4g} GHz")
-        trims.append({"target": target, "vctrl": vctrl, "figures": None})
+    # first VCTRL of each trim from the sizing model's fc over the control range
+    points = sweep_points(vdd)
+    predicted = model_fc_sweep(env, read_design(design_path), vdd, points)
+    trims = [{"target": target, "vctrl": interpolate_vctrl(points, predicted, target)[0], "figures": None}
+             for target in TARGETS_GHZ]
 
     # confirming runs
     confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in trims], folder / "confirm", "confirm")
     for trim, figures in zip(trims, confirmed):
         trim["figures"] = figures
+    counts = [figures["sub_pulses"] for figures in confirmed]
 
-    # one secant correction, keeping whichever run lies nearer its target
-    known = list(zip(points, scan_fc)) + [(trim["vctrl"], trim["figures"]["fc_ghz"]) for trim in trims]
+    # one secant step through the confirmed runs, keeping whichever run lies nearer its target
+    known = [(trim["vctrl"], trim["figures"]["fc_ghz"]) for trim in trims]
     off = [trim for trim in trims if abs(trim["figures"]["fc_ghz"] - trim["target"]) > FC_TOLERANCE_GHZ]
     if off:
         steps = [secant_vctrl(known, trim["target"], low, high) for trim in off]
         rerun = simulate_pulses(env, vdd, steps, folder / "secant", "secant")
+        counts += [figures["sub_pulses"] for figures in rerun]
         for trim, vctrl, figures in zip(off, steps, rerun):
             if abs(figures["fc_ghz"] - trim["target"]) < abs(trim["figures"]["fc_ghz"] - trim["target"]):
                 trim["vctrl"], trim["figures"] = vctrl, figures
+
+    # the rows are judged at the named fc, so a target that an end of the range cannot reach fails the bench
+    for trim in trims:
+        fc, target = trim["figures"]["fc_ghz"], trim["target"]
+        beyond = (trim["vctrl"] >= high and fc < target) or (trim["vctrl"] <= low and fc > target)
+        if abs(fc - target) > FC_TOLERANCE_GHZ and beyond:
+            raise BenchError(f"fc = {target:g} GHz is out of reach: the run at VCTRL = {trim['vctrl']:.4g} V, an end "
+                             f"of the range, gives {fc:.4g} GHz")
 
     # supply energy over one whole period, at the corners where the specification judges it
     names = tuple(WORST)
@@ -683,7 +685,10 @@ def pulse_bench(env):
     else:
         names = tuple(name for name in WORST if name != "energy_pj")
 
-    return trim_figures(trims, [figures["sub_pulses"] for figures in scan], names)
+    figures = trim_figures(trims, counts, names)
+    for k, vctrl in enumerate(interpolate_vctrl(points, predicted, target)[0] for target in TARGETS_GHZ):
+        figures[f"trim{k + 1}_model_vctrl_v"] = vctrl
+    return figures
 
 
 def energy_corners(corner, limits=LIMITS, figure="pulse.energy_pj"):
@@ -710,10 +715,10 @@ def energy_corners(corner, limits=LIMITS, figure="pulse.energy_pj"):
     return corners
 
 
-def trim_figures(trims, scan_counts=(), names=tuple(WORST)):
-    """The worst figures of the trims; sub_pulses is the least of every trim and scan point."""
+def trim_figures(trims, counts=(), names=tuple(WORST)):
+    """The worst figures of the trims; sub_pulses is the least of the trims and of every other run's counts."""
     figures = worst_of([trim["figures"] for trim in trims], names)
-    figures["sub_pulses"] = min([figures["sub_pulses"], *scan_counts])
+    figures["sub_pulses"] = min([figures["sub_pulses"], *counts])
     for k, trim in enumerate(trims, 1):
         figures[f"trim{k}_vctrl_v"] = trim["vctrl"]
         figures[f"trim{k}_fc_ghz"] = trim["figures"]["fc_ghz"]

@@ -135,9 +135,11 @@ def test_secant_step_without_two_fc_values_fails():
 
 # trim flow on a synthetic line
 
-def synthetic(monkeypatch, fc_of, secant_error=0.0, counts_of=lambda v: 8):
-    """Stand the simulations in with fc_of(VCTRL) and record each run's label and points."""
+def synthetic(monkeypatch, fc_of, secant_error=0.0, counts_of=lambda v: 8, model_of=None):
+    """Stand the simulations in with fc_of(VCTRL), and the sizing model with model_of (fc_of by default),
+    and record each run's label and points."""
     calls = []
+    model_of = model_of or fc_of
 
     def pulses(env, vdd, points, folder, label, step_limit_ps=bench.SHORT_STEP_LIMIT_PS):
         calls.append((label, [float(v) for v in points]))
@@ -150,8 +152,12 @@ def synthetic(monkeypatch, fc_of, secant_error=0.0, counts_of=lambda v: 8):
         calls.append((label, [float(v) for v in points]))
         return [20 + 5 * v for v in points]
 
+    def model(env, design, vdd, points, tables_folder=bench.TABLES, limits=bench.LIMITS):
+        return [model_of(v) for v in points]
+
     monkeypatch.setattr(bench, "simulate_pulses", pulses)
     monkeypatch.setattr(bench, "simulate_energies", energies)
+    monkeypatch.setattr(bench, "model_fc_sweep", model)
     return calls
 
 
@@ -159,16 +165,22 @@ def synthetic_env(tmp_path, corner="tt_1v20_27"):
     return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner}
 
 
-def test_scan_spans_the_control_range(monkeypatch, tmp_path):
-    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
-    bench.pulse_bench({"SIGNOFF_VDD": "1.1", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "ss_1v10_80"})
-    assert calls[0][1] == pytest.approx([0.2, 0.375, 0.55, 0.725, 0.9])
+def test_the_model_gives_the_first_runs(monkeypatch, tmp_path):
+    # the model runs 0.1 GHz fast, so its trims lie 0.04 V low and each first run misses by 0.1 GHz
+    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v, model_of=lambda v: 2.6 + 2.5 * v)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert calls[0] == ("confirm", pytest.approx([0.40, 0.52, 0.64]))
+    assert [figures[f"trim{k}_model_vctrl_v"] for k in (1, 2, 3)] == pytest.approx([0.40, 0.52, 0.64])
+    assert calls[1] == ("secant", pytest.approx([0.44, 0.56, 0.68]))
+    for k, target in enumerate(bench.TARGETS_GHZ, 1):
+        assert figures[f"trim{k}_fc_ghz"] == pytest.approx(target)
 
 
-@pytest.mark.parametrize("broken", [0.2, 0.56])
-def test_sub_pulses_is_the_least_of_scan_and_trims(monkeypatch, tmp_path, broken):
-    # a scan point at the end of the range and a trim in the middle, each with seven sub-pulses
-    synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v, counts_of=lambda v: 7 if abs(v - broken) < 0.01 else 8)
+@pytest.mark.parametrize("broken", [0.40, 0.68])
+def test_sub_pulses_is_the_least_of_every_run(monkeypatch, tmp_path, broken):
+    # a first run that the secant step replaces, or a kept trim, with seven sub-pulses
+    synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v, counts_of=lambda v: 7 if abs(v - broken) < 0.01 else 8,
+              model_of=lambda v: 2.6 + 2.5 * v)
     assert bench.pulse_bench(synthetic_env(tmp_path))["sub_pulses"] == 7
 
 
@@ -177,12 +189,11 @@ def test_a_whole_pulse_bench_counts_eight(monkeypatch, tmp_path):
     assert bench.pulse_bench(synthetic_env(tmp_path))["sub_pulses"] == 8
 
 
-def test_a_straight_line_needs_no_secant(monkeypatch, tmp_path):
+def test_an_exact_model_needs_no_secant(monkeypatch, tmp_path):
     calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
     figures = bench.pulse_bench(synthetic_env(tmp_path))
-    assert [label for label, _ in calls] == ["scan", "confirm", "period"]
-    assert calls[0][1] == pytest.approx([0.2, 0.4, 0.6, 0.8, 1.0])
-    assert calls[1][1] == pytest.approx([0.44, 0.56, 0.68])
+    assert [label for label, _ in calls] == ["confirm", "period"]
+    assert calls[0][1] == pytest.approx([0.44, 0.56, 0.68])
     for k, target in enumerate(bench.TARGETS_GHZ, 1):
         assert figures[f"trim{k}_fc_ghz"] == pytest.approx(target)
 
@@ -197,7 +208,7 @@ def test_energy_runs_only_where_a_row_reads_it(monkeypatch, tmp_path):
     # the specification reads the energy at tt alone, so ss_1v10_80 runs no whole period
     calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
     figures = bench.pulse_bench(synthetic_env(tmp_path, "ss_1v10_80"))
-    assert [label for label, _ in calls] == ["scan", "confirm"]
+    assert [label for label, _ in calls] == ["confirm"]
     assert "energy_pj" not in figures and "trim1_energy_pj" not in figures
     assert figures["vpp_mv"] == pytest.approx(500 - 68)
 
@@ -226,43 +237,76 @@ def test_energy_corners_of_a_missing_or_garbled_file_fail(tmp_path, text):
 
 
 def test_a_curved_line_takes_one_secant_step_at_most(monkeypatch, tmp_path):
-    # the interpolation misses 3.6 and 4.2 GHz by 28 and 23 MHz and 3.9 GHz by 3 MHz
-    calls = synthetic(monkeypatch, steep)
+    # a model 3 % fast on the curve; the secant through the neighbouring runs lands within the tolerance
+    model = lambda v: 1.03 * steep(v)  # noqa: E731
+    calls = synthetic(monkeypatch, steep, model_of=model)
     figures = bench.pulse_bench(synthetic_env(tmp_path))
     labels = [label for label, _ in calls]
-    assert labels == ["scan", "confirm", "secant", "period"]
-    assert len(calls[2][1]) == 2
+    assert labels == ["confirm", "secant", "period"]
+    assert len(calls[1][1]) == 3
     for k, target in enumerate(bench.TARGETS_GHZ, 1):
         assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
-    assert calls[3][1] == [figures[f"trim{k}_vctrl_v"] for k in (1, 2, 3)]
+    assert calls[2][1] == [figures[f"trim{k}_vctrl_v"] for k in (1, 2, 3)]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with a straight model through the ends of the curve (fc "
+                   "off by up to 0.14 GHz), one secant step leaves the 4.2 GHz trim 45 MHz off, past the 20 MHz "
+                   "tolerance; the bench keeps that trim and reports its fc")
+def test_a_straight_model_of_a_curved_line_trims_within_the_tolerance(monkeypatch, tmp_path):
+    model = lambda v: steep(0.2) + (steep(1.0) - steep(0.2)) * (v - 0.2) / 0.8  # noqa: E731
+    calls = synthetic(monkeypatch, steep, model_of=model)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    labels = [label for label, _ in calls]
+    assert labels == ["confirm", "secant", "period"]
+    assert len(calls[1][1]) == 3
+    for k, target in enumerate(bench.TARGETS_GHZ, 1):
+        assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
+    assert calls[2][1] == [figures[f"trim{k}_vctrl_v"] for k in (1, 2, 3)]
 
 
 def test_a_secant_run_that_lands_further_off_is_not_kept(monkeypatch, tmp_path):
-    calls = synthetic(monkeypatch, steep, secant_error=0.5)
+    model = lambda v: steep(0.2) + (steep(1.0) - steep(0.2)) * (v - 0.2) / 0.8  # noqa: E731
+    calls = synthetic(monkeypatch, steep, secant_error=0.5, model_of=model)
     figures = bench.pulse_bench(synthetic_env(tmp_path))
     confirm = dict(calls)["confirm"]
-    assert len(dict(calls)["secant"]) == 2
+    assert len(dict(calls)["secant"]) == 3
     for k in (1, 2, 3):
         assert figures[f"trim{k}_vctrl_v"] == confirm[k - 1]
         assert figures[f"trim{k}_fc_ghz"] == steep(confirm[k - 1])
 
 
 @pytest.mark.parametrize("fc_of, target", [
-    (lambda v: 3.0 + 1.19 * (v - 0.2) / 0.8, "4.2 GHz"),
-    (lambda v: 3.61 + 1.0 * (v - 0.2), "3.6 GHz"),
+    (lambda v: 3.0 + 1.179 * (v - 0.2) / 0.8, "4.2 GHz"),
+    (lambda v: 3.621 + 1.0 * (v - 0.2), "3.6 GHz"),
 ])
 def test_a_target_just_out_of_reach_fails_the_bench(monkeypatch, tmp_path, fc_of, target):
-    # 4.19 GHz at the top of the scan and 3.61 GHz at its bottom; the other two targets lie inside
+    # 4.179 GHz at the top of the range and 3.621 GHz at its bottom, 21 MHz short of the target; the other
+    # two targets lie inside
     calls = synthetic(monkeypatch, fc_of)
     with pytest.raises(bench.BenchError, match=f"fc = {target} is out of reach"):
         bench.pulse_bench(synthetic_env(tmp_path))
-    assert [label for label, _ in calls] == ["scan"]
+    assert [label for label, _ in calls] == ["confirm", "secant"]
+
+
+def test_a_target_that_the_model_misses_but_the_range_reaches_passes(monkeypatch, tmp_path):
+    # the model puts 4.2 GHz past the top, where the transmitter reaches 4.2 GHz just inside the range
+    calls = synthetic(monkeypatch, lambda v: 3.0 + 1.25 * (v - 0.2) / 0.8, model_of=lambda v: 2.9 + 1.2 * (v - 0.2) / 0.8)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert calls[0][1][2] == pytest.approx(1.0)
+    assert abs(figures["trim3_fc_ghz"] - 4.2) <= bench.FC_TOLERANCE_GHZ
+
+
+@pytest.mark.parametrize("top", [4.181, 4.219])
+def test_a_target_within_the_tolerance_of_an_end_is_reached(monkeypatch, tmp_path, top):
+    synthetic(monkeypatch, lambda v: 3.0 + (top - 3.0) * (v - 0.2) / 0.8)
+    figures = bench.pulse_bench(synthetic_env(tmp_path))
+    assert abs(figures["trim3_fc_ghz"] - 4.2) <= bench.FC_TOLERANCE_GHZ
 
 
 def test_an_unreached_target_exits_non_zero(monkeypatch, tmp_path, capsys):
-    synthetic(monkeypatch, lambda v: 3.0 + 1.19 * (v - 0.2) / 0.8)
+    synthetic(monkeypatch, lambda v: 3.0 + 1.179 * (v - 0.2) / 0.8)
     for key, value in {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h",
-                       "SIGNOFF_NETLIST": "n"}.items():
+                       "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt_1v20_27"}.items():
         monkeypatch.setenv(key, value)
     assert bench.main(["pulse"]) == 1
     output = capsys.readouterr()
@@ -270,7 +314,7 @@ def test_an_unreached_target_exits_non_zero(monkeypatch, tmp_path, capsys):
     assert "vpp_mv" not in output.out
 
 
-def test_a_target_on_the_end_of_the_scan_is_reached(monkeypatch, tmp_path):
+def test_a_target_on_the_end_of_the_range_is_reached(monkeypatch, tmp_path):
     synthetic(monkeypatch, lambda v: 3.0 + 1.2 * (v - 0.2) / 0.8)
     figures = bench.pulse_bench(synthetic_env(tmp_path))
     assert figures["trim3_vctrl_v"] == pytest.approx(1.0)
@@ -609,8 +653,10 @@ def test_extracted_netlist_is_told_by_its_wiring(tmp_path, text, extracted):
 
 # decks and the command line
 
-def test_deck_has_the_port_load_the_bond_wires_and_a_falling_clock():
-    deck = bench.tx_deck("h.spice", "n.spice", 1.2, "test", "v(OUTP)", "* blocks")
+def test_deck_has_the_port_load_the_bond_wires_and_a_falling_clock(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt uwb_tx a b\n.ends\n")
+    deck = bench.tx_deck("h.spice", netlist, 1.2, "test", "v(OUTP)", "* blocks")
     assert "XDUT CLK VCTRL OUTP OUTN VBN VBP VDDL VDD VSS uwb_tx" in deck
     assert "RLOAD OUTP OUTN 50" in deck
     assert "CLOADP OUTP VSS 150f" in deck and "CLOADN OUTN VSS 150f" in deck
@@ -620,6 +666,19 @@ def test_deck_has_the_port_load_the_bond_wires_and_a_falling_clock():
         assert all(line in deck.splitlines() for line in lines)
     assert "VCLK CLK 0 PULSE(1.2 0 1n 1n 1n 499n 1000n)" in deck
     assert "set num_threads=1" in deck
+    assert "klu" not in deck
+
+
+def test_an_extracted_deck_runs_on_klu(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt uwb_tx a b\nRw0 a b 2.5\nCw0 a b 1f\n.ends\n")
+    deck = bench.tx_deck("h.spice", netlist, 1.2, "test", "v(OUTP)", "* blocks")
+    assert bench.EXTRACTED_OPTIONS in deck.splitlines()
+
+
+def test_a_deck_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench.tx_deck("h.spice", tmp_path / "none.spice", 1.2, "test", "v(OUTP)", "* blocks")
 
 
 def test_energy_runs_write_both_supplies():

@@ -94,6 +94,55 @@ def stack_device(kind: str, name: str, width: float, length: float, finger: floa
     return mos.device(kind, name, width, length, fingers, drain, gate, source, "VDD" if kind == "p" else "VSS")
 
 
+LINK_SLOT = 1  # the stacks' inner nodes lie one slot deeper than the outputs, which leave for the channel
+LINK_VIA_PITCH = 800  # Via2 along the Metal3 that doubles a link bar
+
+
+class Bridge(Row):
+    """The bridge row, whose stacks join their inner nodes pa and na on bars over their own islands.
+
+    links: (side, upper island, lower island, net) for each stack; the net's bar runs in the link slot
+    over both islands, doubled in Metal3, so the inner node takes no channel track.
+    """
+
+    def __init__(self, name, groups, tracks, links):
+        self.links = links
+        super().__init__(name, groups, tracks)
+
+    def draw(self, layout, ties=("ptap", "ntap")):
+        cell = super().draw(layout, ties)
+        half = mos.M2_WIDTH // 2
+        for side, first, second, net in self.links:
+            xs = []
+            for island in (first, second):
+                offset = self.offsets[side][self.rows[side].index(island)]
+                xs += [offset + x for x, region in zip(island.centres, island.regions) if region == net]
+            depth = first.height - first.slot_y[LINK_SLOT]
+            y = self.frame.n_top - depth if side == "n" else self.frame.p_bottom + depth
+            x0, x1 = min(xs) - mos.VIA_REACH, max(xs) + mos.VIA_REACH
+            mos.box(cell, mos.METAL2, x0, y - half, x1, y + half)
+            mos.box(cell, mos.METAL3, x0, y - half, x1, y + half)
+            for x in range(snap(x0 + mos.VIA_REACH), x1 - mos.VIA_REACH + 1, LINK_VIA_PITCH):
+                mos.via2(cell, x, y)
+
+        # the outputs' bars doubled in Metal3 as well, where the top cell's Metal5 strips take them
+        self.out_bars = []
+        for side, islands in self.rows.items():
+            for island, offset in zip(islands, self.offsets[side]):
+                for net in ("OUTP", "OUTN"):
+                    xs = [offset + x for x, region in zip(island.centres, island.regions) if region == net]
+                    if len(xs) < 2 or island.slot_of.get(net) != 0:
+                        continue
+                    depth = island.height - island.slot_y[0]
+                    y = self.frame.n_top - depth if side == "n" else self.frame.p_bottom + depth
+                    x0, x1 = min(xs) - mos.VIA_REACH, max(xs) + mos.VIA_REACH
+                    mos.box(cell, mos.METAL3, x0, y - half, x1, y + half)
+                    for x in range(snap(x0 + mos.VIA_REACH), x1 - mos.VIA_REACH + 1, LINK_VIA_PITCH):
+                        mos.via2(cell, x, y)
+                    self.out_bars.append((net, x0, x1, y))
+        return cell
+
+
 def bridge_row(data: dict) -> Row:
     """The bridge: window k's PMOS pair over its NMOS pair, windows 1 to 8 from left to right.
 
@@ -104,22 +153,27 @@ def bridge_row(data: dict) -> Row:
     weights = list(bridge["weights"]) + list(bridge["weights"])[::-1]
     if len(weights) != WINDOWS:
         raise ValueError(f"the bridge needs {WINDOWS // 2} weights, not {len(bridge['weights'])}")
-    groups = []
+    groups, links = [], []
     for k in range(1, WINDOWS + 1):
         high, low = ("OUTP", "OUTN") if k % 2 else ("OUTN", "OUTP")
         wp = round(bridge["unit_wp"] * weights[k - 1], 2)
         wn = round(bridge["unit_wn"] * weights[k - 1], 2)
-        p = [stack_device("p", f"MPA{k}", wp, bridge["l"], bridge["finger"], f"pa{k}", f"T{k - 1}", "VDD"),
-             stack_device("p", f"MPB{k}", wp, bridge["l"], bridge["finger"], high, f"C{k}", f"pa{k}")]
-        n = [stack_device("n", f"MNA{k}", wn, bridge["l"], bridge["finger"], low, f"C{k - 1}", f"na{k}"),
-             stack_device("n", f"MNB{k}", wn, bridge["l"], bridge["finger"], f"na{k}", f"T{k}", "VSS")]
+        pa, na = f"pa{k}", f"na{k}"
+        p = [stack_device("p", f"MPA{k}", wp, bridge["l"], bridge["finger"], pa, f"T{k - 1}", "VDD"),
+             stack_device("p", f"MPB{k}", wp, bridge["l"], bridge["finger"], high, f"C{k}", pa)]
+        n = [stack_device("n", f"MNA{k}", wn, bridge["l"], bridge["finger"], low, f"C{k - 1}", na),
+             stack_device("n", f"MNB{k}", wn, bridge["l"], bridge["finger"], na, f"T{k}", "VSS")]
+        p[0].plan({pa: LINK_SLOT}, local={pa})
+        p[1].plan({pa: LINK_SLOT, high: 0}, local={pa})
+        n[0].plan({na: LINK_SLOT, low: 0}, local={na})
+        n[1].plan({na: LINK_SLOT}, local={na})
+        links += [("p", p[0], p[1], pa), ("n", n[0], n[1], na)]
         groups.append((p, n))
     sizes = data["cell"]["uwb_bridge"]
     groups[0][1].insert(0, vcdl.transistor(sizes, "MDP", "OUTP", "OUTP", "VSS"))
     groups[-1][1].append(vcdl.transistor(sizes, "MDN", "OUTN", "OUTN", "VSS"))
-    tracks = (["OUTP", tuple(f"pa{k}" for k in range(1, WINDOWS + 1)), tuple(f"na{k}" for k in range(1, WINDOWS + 1))]
-              + [f"T{k}" for k in range(TAPS)] + [f"C{k}" for k in range(TAPS)] + ["OUTN"])
-    return Row("uwb_bridge", groups, tracks)
+    tracks = ["OUTP"] + [f"T{k}" for k in range(TAPS)] + [f"C{k}" for k in range(TAPS)] + ["OUTN"]
+    return Bridge("uwb_bridge", groups, tracks, links)
 
 
 def cap_rows(sizes: dict) -> list:
@@ -322,14 +376,24 @@ def build_layout(design):
         if not places:
             raise ValueError(f"no room for a {net} strap between any two taps")
 
+    # Metal5 buses over the bridge's rails, with Via4 down to every strap of their net; the ports lie on them
+    buses = {}
+    for net, y in (("VDD", bridge_vdd), ("VSS", bridge_vss)):
+        x0, x1 = bridge_x, bridge_x + bridge.width
+        mos.box(top, METAL[5], x0, y - BUS // 2, x1, y + BUS // 2)
+        for strap in straps[net]:
+            via_row(top, strap, strap + STRAP, y, 4, 5, pads=False)
+        buses[net] = ((x0 + x1) // 2, y)
+
     # OUTP and OUTN on wide Metal5 over the bridge, fed from their tracks through Via3 and Via4
     outputs = {}
     for net, sign in (("OUTP", -1), ("OUTN", 1)):
         y = bridge_y + bridge.track_height(net)
         far = y + sign * (OUT_STRIP - PAD // 2)
         x0, x1 = bridge_x + bridge.spans[net][0], bridge_x + bridge.spans[net][1]
-        mos.box(top, METAL[5], x0, min(y - sign * PAD // 2, far), x1, max(y - sign * PAD // 2, far))
-        outputs[net] = (x0, x1, y)
+        strip = db.Box(x0, min(y - sign * PAD // 2, far), x1, max(y - sign * PAD // 2, far))
+        mos.box(top, METAL[5], strip.left, strip.bottom, strip.right, strip.top)
+        outputs[net] = (x0, x1, y, strip)
         fed = None
         half = (VIA_SIZE // 2 + VIA_ENDCAP, snap(mos.M3_AREA / (VIA_SIZE + 2 * VIA_ENDCAP) / 2))
         for x in range(x0 + half[0], x1 - half[0], OUT_PITCH // 8):
@@ -344,12 +408,31 @@ def build_layout(design):
         if fed is None:
             raise ValueError(f"no room for a via from {net}'s track to its Metal5 strip")
 
+    # and straight down to the output bars that lie under their own net's strip
+    strips = {net: db.Region(strip) for net, (_, _, _, strip) in outputs.items()}
+    regions = metal_regions(top)
+    pad = (snap(mos.M3_AREA / mos.M4_WIDTH / 2), mos.M4_WIDTH // 2)
+    for net, x0, x1, y in bridge.out_bars:
+        x0, x1, y = x0 + bridge_x, x1 + bridge_x, y + bridge_y
+        x = x0 + pad[0]
+        while x + pad[0] <= x1:
+            box = db.Box(x - pad[0], y - pad[1], x + pad[0], y + pad[1])
+            inside = not (strips[net] & db.Region(box.enlarged(VIA_ENDCAP, VIA_ENDCAP))).is_empty()
+            inside = inside and (db.Region(box.enlarged(VIA_ENDCAP, VIA_ENDCAP)) - strips[net]).is_empty()
+            if inside and clear(regions, {4: [box]}):
+                mos.box(top, METAL[4], box.left, box.bottom, box.right, box.top)
+                mos.via3(top, x, y)
+                mos.box(top, VIA[4], x - VIA_SIZE // 2, y - VIA_SIZE // 2, x + VIA_SIZE // 2, y + VIA_SIZE // 2)
+                regions[4] += db.Region(box)
+                x += 2 * pad[0] + mos.MN_WIDE_SPACE + OUT_PITCH // 4
+            else:
+                x += 100
+
     # port labels in the top cell
     mos.text(top, LABEL[5], "OUTP", (outputs["OUTP"][0] + outputs["OUTP"][1]) // 2, outputs["OUTP"][2])
     mos.text(top, LABEL[5], "OUTN", (outputs["OUTN"][0] + outputs["OUTN"][1]) // 2, outputs["OUTN"][2])
-    mos.text(top, LABEL[5], "VSS", (bus_x[0] + bus_x[1]) // 2, (bus[0] + bus[1]) // 2)
-    middle = straps["VDD"][len(straps["VDD"]) // 2]
-    mos.text(top, LABEL[4], "VDD", middle + STRAP // 2, bridge_vdd)
+    for net, (x, y) in buses.items():
+        mos.text(top, LABEL[5], net, x, y)
     for label in line_labels(line):
         if label[0] in PORTS and label[0] != "VSS":
             mos.text(top, label[1], label[0], *label[2])
