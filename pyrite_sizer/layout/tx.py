@@ -37,7 +37,9 @@ TAP_VIA = 300  # via from a stub or a drop onto a driver's track, from the drive
 STRAP = 2000
 BUS = 1800  # the Metal5 VSS bus over the drivers' near ends
 BUS_VIA = 600  # driver VSS rail's via stack, from the driver's end
-OUT_STRIP = 3000
+RAIL_VIA = 1000  # via stacks along a driver's VSS rail: length and pitch
+RAIL_VIA_PITCH = 3000
+OUT_STRIP = 4500
 OUT_PITCH = 4000
 
 METAL = {1: mos.METAL1, 2: mos.METAL2, 3: mos.METAL3, 4: mos.METAL4, 5: (67, 0)}
@@ -219,6 +221,31 @@ def via_row(cell: db.Cell, x0: int, x1: int, y: int, low: int, high: int, pads: 
             mos.box(cell, VIA[level], x - half, y - half, x + half, y + half)
 
 
+def via_column(cell: db.Cell, x: int, y0: int, y1: int, low: int, high: int) -> None:
+    """Vias from metal low up to metal high in one column across [y0, y1] centred at x (nm), with pads
+    PAD wide on the metals between."""
+    pitch = VIA_SIZE + VIA_SPACE
+    count = max(1, (y1 - y0 - 2 * VIA_ENDCAP - VIA_SIZE) // pitch + 1)
+    start = snap(y0 + (y1 - y0 - (count - 1) * pitch) / 2, up=False)
+    half = VIA_SIZE // 2
+    for level in range(low + 1, high):
+        mos.box(cell, METAL[level], x - PAD // 2, y0, x + PAD // 2, y1)
+    for level in range(low, high):
+        for k in range(count):
+            y = start + k * pitch
+            mos.box(cell, VIA[level], x - half, y - half, x + half, y + half)
+
+
+def supply_strap(cell: db.Cell, x0: int, bottom: int, top: int, rails: list) -> None:
+    """A Metal4 strap STRAP wide from x0 (nm), from the rail at bottom up to top, with a via row down to
+    each rail of rails and Metal2 and Metal3 pads there."""
+    mos.box(cell, METAL[4], x0, bottom - PAD // 2, x0 + STRAP, top)
+    for y in rails:
+        via_row(cell, x0, x0 + STRAP, y, 1, 4, pads=False)
+        mos.box(cell, METAL[2], x0, y - PAD // 2, x0 + STRAP, y + PAD // 2)
+        mos.box(cell, METAL[3], x0, y - PAD // 2, x0 + STRAP, y + PAD // 2)
+
+
 def metal_regions(cell: db.Cell) -> dict:
     layout = cell.layout()
     return {level: db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged() for level, layer in METAL.items()}
@@ -283,7 +310,7 @@ def build_layout(design):
     bridge_vdd = snap(driver_bottom - DRIVER_GAP)
     bridge_y = bridge_vdd - bridge.frame.vdd
     span = (origins[0] - mos.TIE_PSD // 2, origins[-1] + driver.frame.nwell_top)
-    bridge_x = snap((span[0] + span[1] - bridge.width) / 2)
+    bridge_x = min(snap((span[0] + span[1] - bridge.width) / 2), origins[0] - STRAP // 2)
     drops = {}
     for k, x in enumerate(taps):
         drops[f"T{k}"] = x + t_track - s_track
@@ -339,7 +366,7 @@ def build_layout(design):
 
     # VSS bus over the drivers' near ends, with a via stack from each driver's VSS rail
     bus = (DRIVER_TOP - BUS_VIA - BUS // 2, DRIVER_TOP - BUS_VIA + BUS // 2)
-    bus_x = (origins[0] - mos.TIE_PSD // 2, origins[-1] + driver.frame.nwell_top)
+    bus_x = (min(origins[0] - mos.TIE_PSD // 2, origins[0] - STRAP // 2), origins[-1] + driver.frame.nwell_top)
     mos.box(top, METAL[5], bus_x[0], bus[0], bus_x[1], bus[1])
     for x in origins:
         via_row(top, x - PAD // 2, x + PAD // 2, DRIVER_TOP - BUS_VIA, 1, 5, pads=False)
@@ -349,32 +376,34 @@ def build_layout(design):
     via_row(top, corner - PAD // 2, corner + PAD // 2, 0, 1, 5, pads=False)
     mos.box(top, METAL[5], corner - PAD, bus[0], corner + PAD, PAD // 2)
 
-    # Metal4 supply straps between the drivers' drop pairs, VSS from the bus and VDD from the bridge's
-    # rail, both nets in each gap where they fit, the first net taking turns
-    regions = metal_regions(top)
+    # Metal4 supply straps. VSS runs from the bus down over each driver's VSS rail, with vias along the
+    # rail, so that the final stages at the drivers' far ends return their current there; VDD runs from
+    # the bridge's rail down in the gaps between the drivers' drop pairs.
     bottom = min(vss_rails + vdd_rails)
     straps = {"VSS": [], "VDD": []}
+    regions = metal_regions(top)
+    for x in origins:
+        x0 = x - STRAP // 2
+        supply_strap(top, x0, bottom, bus[1], vss_rails)
+        straps["VSS"].append(x0)
+        via_row(top, x0, x0 + STRAP, DRIVER_TOP - BUS_VIA, 4, 5, pads=False)
+        y = DRIVER_TOP - BUS_VIA - BUS // 2 - RAIL_VIA_PITCH
+        while y > driver_bottom + RAIL_VIA_PITCH // 2:
+            pad = db.Box(x - PAD // 2, y - RAIL_VIA // 2, x + PAD // 2, y + RAIL_VIA // 2)
+            if clear(regions, {2: [pad], 3: [pad]}):
+                via_column(top, x, y - RAIL_VIA // 2, y + RAIL_VIA // 2, 1, 4)
+            y -= RAIL_VIA_PITCH
+    regions = metal_regions(top)
     for k in range(len(taps) - 1):
         low, high = drops[f"C{k}"] + 2 * mos.M4_SPACE, drops[f"T{k + 1}"] - 2 * mos.M4_SPACE
-        for net in (("VSS", "VDD") if k % 2 == 0 else ("VDD", "VSS")):
-            y0 = bus[1] if net == "VSS" else bridge_vdd + PAD // 2
-            rails = vss_rails if net == "VSS" else vdd_rails
-            x0 = strap_place(regions, low, high, bottom, y0, rails)
-            if x0 is None:
-                continue
-            straps[net].append(x0)
-            mos.box(top, METAL[4], x0, bottom - PAD // 2, x0 + STRAP, y0)
-            for y in rails:
-                via_row(top, x0, x0 + STRAP, y, 1, 4, pads=False)
-                mos.box(top, METAL[2], x0, y - PAD // 2, x0 + STRAP, y + PAD // 2)
-                mos.box(top, METAL[3], x0, y - PAD // 2, x0 + STRAP, y + PAD // 2)
-            if net == "VSS":
-                via_row(top, x0, x0 + STRAP, DRIVER_TOP - BUS_VIA, 4, 5, pads=False)
-            regions = metal_regions(top)
-            low = x0 + STRAP + 2 * mos.MN_WIDE_SPACE
-    for net, places in straps.items():
-        if not places:
-            raise ValueError(f"no room for a {net} strap between any two taps")
+        x0 = strap_place(regions, low, high, bottom, bridge_vdd + PAD // 2, vdd_rails)
+        if x0 is None:
+            continue
+        supply_strap(top, x0, bottom, bridge_vdd + PAD // 2, vdd_rails)
+        straps["VDD"].append(x0)
+        regions = metal_regions(top)
+    if not straps["VDD"]:
+        raise ValueError("no room for a VDD strap between any two taps")
 
     # Metal5 buses over the bridge's rails, with Via4 down to every strap of their net; the ports lie on them
     buses = {}
