@@ -19,7 +19,7 @@ SHELL := bash
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install netlist layout views test test-slow report check-ring
+.PHONY: all install netlist layout views test test-slow report check-ring skew
 
 all: install
 	$(NETLIST)
@@ -78,6 +78,11 @@ test: install
 check-ring:
 	@test -s $(RING_GDS) || { echo "check-ring: $(RING_GDS) not found (build the layout first)" >&2; exit 1; }
 	klayout -b -r rules/guard_ring.drc -rd gds=$(RING_GDS) -rd cell=uwb_vcdl
+
+# the tap-to-tap skew of the wiring from the line's taps to the drivers' inputs, on the extracted transmitter
+skew: install
+	signoff extract signoff/uwb_tx.toml uwb_tx < /dev/null
+	$(PYTHON) -m pyrite_sizer.skew build/extracted/uwb_tx.spice
 
 # runs/vcdl.md from the logs of the last signoff run
 report:

@@ -111,19 +111,28 @@ def test_worst_in_both_orders(order):
     assert report.worst(ROWS["psd_gps"], high) == ("b", -76.0)
 
 
+@pytest.mark.parametrize("netlist", ["layout", "schematic"])
 @pytest.mark.parametrize("value, word", [(250.0, "met"), (249.9, "missed")])
-def test_vpp_just_past_the_limit(tmp_path, value, word):
+def test_vpp_just_past_the_limit(tmp_path, value, word, netlist):
     values = tmp_path / "values.csv"
-    values.write_text(VALUES_HEADER + f"vpp,tt_1v20_27,{value},mV,schematic\n")
-    text = report.schematic_markdown(report.read_values(values), ROWS, "cmd")
+    values.write_text(VALUES_HEADER + f"vpp,tt_1v20_27,{value},mV,{netlist}\n")
+    text = report.rows_markdown(report.read_values(values), ROWS, "cmd", netlist)
     assert f"| {value:g} | tt_1v20_27 | {word} |" in text
 
 
-def test_layout_values_are_not_schematic_ones(tmp_path):
+@pytest.mark.parametrize("measured, reported", [("layout", "schematic"), ("schematic", "layout")])
+def test_values_of_one_netlist_are_not_the_others(tmp_path, measured, reported):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES_HEADER + f"vpp,tt_1v20_27,100,mV,{measured}\n")
+    text = report.rows_markdown(report.read_values(values), ROWS, "cmd", reported)
+    assert "not measured" in text
+
+
+def test_a_report_of_an_unknown_netlist_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(VALUES_HEADER + "vpp,tt_1v20_27,100,mV,layout\n")
-    text = report.schematic_markdown(report.read_values(values), ROWS, "cmd")
-    assert "not measured" in text
+    with pytest.raises(report.ReportError, match="unknown"):
+        report.rows_markdown(report.read_values(values), ROWS, "cmd", "unknown")
 
 
 def test_garbled_values_fail(tmp_path):
@@ -212,22 +221,6 @@ def test_a_whole_clocked_run_without_its_drift_fails(tmp_path):
     runs, limits = write_runs(tmp_path, {"slow": values, "fast": figures(150, 60)})
     with pytest.raises(report.ReportError, match="t_stage_drift_pct"):
         report.vcdl_rows(runs, limits)
-
-
-def test_fc_sigma_after_the_change_in_mhz(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text(VALUES_HEADER + "fc_sigma,tt_1v20_27,0.051,GHz,schematic\n")
-    lines = report.change_lines(report.read_values(values))
-    assert f"| fc sigma, 30 mismatch samples at tt | {report.BEFORE_FC_SIGMA_MHZ:.0f} MHz | 51 MHz |" in lines
-
-
-@pytest.mark.parametrize("rows", ["", "fc_sigma,tt_1v20_27,0.051,GHz,schematic\nfc_sigma,tt_1v20_27,0.06,GHz,schematic\n",
-                                  "fc_sigma,tt_1v20_27,0.051,GHz,layout\n"])
-def test_fc_sigma_missing_or_twice_fails(tmp_path, rows):
-    values = tmp_path / "values.csv"
-    values.write_text(VALUES_HEADER + rows)
-    with pytest.raises(report.ReportError):
-        report.change_lines(report.read_values(values))
 
 
 # the model's fc against the sweep bench
