@@ -278,7 +278,7 @@ class Row:
 
     def extend(self, net, x):
         """Run the track of net on to x as well."""
-        self.reach[net] = x
+        self.reach.setdefault(net, []).append(x)
         self._plan_tracks()
 
     def _plan_tracks(self):
@@ -288,8 +288,7 @@ class Row:
         self.spans = {}
         for net, index in self.track_of.items():
             xs = [column.x for column in nets.get(net, [])]
-            if net in self.reach:
-                xs.append(min(max(self.reach[net], EDGE), self.width - EDGE))
+            xs += [min(max(x, EDGE), self.width - EDGE) for x in self.reach.get(net, ())]
             if not xs and not (net in self.left or net in self.right):
                 continue
             x0 = 0 if net in self.left else min(xs) - VIA_REACH

@@ -25,22 +25,25 @@ WINDOWS = 8
 DRIVER_TRACKS = [("S", "n2", "b1", "T"), ("n1", "n3", "a2", "C"), ("a1", "b2")]
 
 # capacitor islands and rows
-CAP_ISLAND_FINGERS = 12
+CAP_ISLAND_FINGERS = 11
 CAP_ROW_ISLANDS = 4
 
 # heights below the line, nm
 DRIVER_TOP = -1500  # the drivers' near end; the tap stubs end 500 nm above it
 DRIVER_GAP = 1500  # drivers' far end to the bridge's VDD rail
 TAP_VIA = 300  # via from a stub or a drop onto a driver's track, from the driver's end
+VIA_PAIR = 410  # the second via at each end of a drop, a via pitch from the first
 
 # supply wiring, nm
 STRAP = 2000
 BUS = 1800  # the Metal5 VSS bus over the drivers' near ends
 BUS_VIA = 600  # driver VSS rail's via stack, from the driver's end
+RAIL_STACK = 1000  # via stacks from the Metal5 buses to the bridge's rails: length and gap
+RAIL_STACK_GAP = 1500
 RAIL_VIA = 1000  # via stacks along a driver's VSS rail: length and pitch
 RAIL_VIA_PITCH = 3000
 OUT_STRIP = 4500
-OUT_PITCH = 4000
+OUT_PITCH = 1500
 
 METAL = {1: mos.METAL1, 2: mos.METAL2, 3: mos.METAL3, 4: mos.METAL4, 5: (67, 0)}
 VIA = {1: mos.VIA1, 2: mos.VIA2, 3: mos.VIA3, 4: (66, 0)}
@@ -236,11 +239,14 @@ def via_column(cell: db.Cell, x: int, y0: int, y1: int, low: int, high: int) -> 
             mos.box(cell, VIA[level], x - half, y - half, x + half, y + half)
 
 
-def supply_strap(cell: db.Cell, x0: int, bottom: int, top: int, rails: list) -> None:
+def supply_strap(cell: db.Cell, x0: int, bottom: int, top: int, rails: list, ends: dict = None) -> None:
     """A Metal4 strap STRAP wide from x0 (nm), from the rail at bottom up to top, with a via row down to
-    each rail of rails and Metal2 and Metal3 pads there."""
+    each rail of rails and Metal2 and Metal3 pads there. ends: the x extent of each rail, where a rail
+    is shorter than the others; the strap takes no vias to a rail that it passes beyond."""
     mos.box(cell, METAL[4], x0, bottom - PAD // 2, x0 + STRAP, top)
     for y in rails:
+        if ends and y in ends and not ends[y][0] <= x0 < x0 + STRAP <= ends[y][1]:
+            continue
         via_row(cell, x0, x0 + STRAP, y, 1, 4, pads=False)
         mos.box(cell, METAL[2], x0, y - PAD // 2, x0 + STRAP, y + PAD // 2)
         mos.box(cell, METAL[3], x0, y - PAD // 2, x0 + STRAP, y + PAD // 2)
@@ -315,15 +321,22 @@ def build_layout(design):
     for k, x in enumerate(taps):
         drops[f"T{k}"] = x + t_track - s_track
         drops[f"C{k}"] = x + c_track - s_track
+    # each drop meets the bridge's track through two vias, the second one outward from the T and C pair
+    sides = {net: -1 if net.startswith("T") else 1 for net in drops}
     for net, x in drops.items():
         bridge.extend(net, x - bridge_x)
+        bridge.extend(net, x + sides[net] * VIA_PAIR - bridge_x)
     bridge_cell = bridge.draw(layout)
     well_ends(bridge_cell, bridge)
     top.insert(db.CellInstArray(bridge_cell.cell_index(), db.Trans(bridge_x, bridge_y)))
     for net, x in drops.items():
         y = bridge_y + bridge.track_height(net)
         mos.via3(top, x, driver_bottom + TAP_VIA)
-        mos.drop(top, x, driver_bottom + TAP_VIA, y)
+        mos.drop(top, x, driver_bottom + TAP_VIA + VIA_PAIR, y)
+        far = x + sides[net] * VIA_PAIR
+        mos.via3(top, far, y)
+        reach = VIA_SIZE // 2 + VIA_ENDCAP
+        mos.box(top, mos.METAL4, min(x, far) - reach, y - mos.M4_WIDTH // 2, max(x, far) + reach, y + mos.M4_WIDTH // 2)
 
     # drivers' VDD rails down to the bridge's, which runs on under the outer ones
     rails = [x + driver.frame.vdd for x in origins]
@@ -341,7 +354,12 @@ def build_layout(design):
     nd_tracks = []
     for k, row in enumerate(rows):
         row.route(frame)
+    # nd's Metal4 drop clear of the VSS straps that will run over the drivers' rails, and of the drops
+    taken = [(x - STRAP // 2, x + STRAP // 2) for x in origins] + [(x, x) for x in drops.values()]
+    reach = mos.MN_WIDE_SPACE + mos.M4_WIDTH // 2
     nd_x = snap(bridge_x + min(row.width for row in rows) - 3 * STRAP)
+    while any(a - reach < nd_x < b + reach for a, b in taken):
+        nd_x -= mos.GRID * 20
     for k, row in enumerate(rows):
         row.extend("nd", nd_x - bridge_x)
         cell = row.draw(layout)
@@ -360,6 +378,11 @@ def build_layout(design):
             nd_tracks.append(y + row.track_height("nd"))
         vcdl.insert_flat(top, cell, trans)
     vss_rails, vdd_rails = sorted(set(vss_rails), reverse=True), sorted(set(vdd_rails), reverse=True)
+    ends = {}
+    for k, row in enumerate(rows):
+        for y in ((bridge_vss - k * height, bridge_vss - (k + 1) * height) if k % 2 == 0 else
+                  (bridge_vss - (k + 1) * height, bridge_vss - k * height)):
+            ends[y] = (bridge_x, max(ends.get(y, (0, bridge_x))[1], bridge_x + row.width))
     mos.drop(top, nd_x, max(nd_tracks), min(nd_tracks))
     for y in nd_tracks[1:-1]:
         mos.via3(top, nd_x, y)
@@ -384,7 +407,7 @@ def build_layout(design):
     regions = metal_regions(top)
     for x in origins:
         x0 = x - STRAP // 2
-        supply_strap(top, x0, bottom, bus[1], vss_rails)
+        supply_strap(top, x0, bottom, bus[1], vss_rails, ends)
         straps["VSS"].append(x0)
         via_row(top, x0, x0 + STRAP, DRIVER_TOP - BUS_VIA, 4, 5, pads=False)
         y = DRIVER_TOP - BUS_VIA - BUS // 2 - RAIL_VIA_PITCH
@@ -399,7 +422,7 @@ def build_layout(design):
         x0 = strap_place(regions, low, high, bottom, bridge_vdd + PAD // 2, vdd_rails)
         if x0 is None:
             continue
-        supply_strap(top, x0, bottom, bridge_vdd + PAD // 2, vdd_rails)
+        supply_strap(top, x0, bottom, bridge_vdd + PAD // 2, vdd_rails, ends)
         straps["VDD"].append(x0)
         regions = metal_regions(top)
     if not straps["VDD"]:
@@ -414,6 +437,18 @@ def build_layout(design):
             via_row(top, strap, strap + STRAP, y, 4, 5, pads=False)
         buses[net] = ((x0 + x1) // 2, y)
 
+        # and straight down to the rail wherever Metal2 to Metal4 leave room, so that the rail carries
+        # its current no further than to the next stack
+        regions = metal_regions(top)
+        x = x0 + RAIL_STACK // 2
+        while x + RAIL_STACK // 2 <= x1:
+            pad = db.Box(x - RAIL_STACK // 2, y - PAD // 2, x + RAIL_STACK // 2, y + PAD // 2)
+            if clear(regions, {2: [pad], 3: [pad], 4: [pad]}):
+                via_row(top, pad.left, pad.right, y, 1, 5, pads=False)
+                x += RAIL_STACK + RAIL_STACK_GAP
+            else:
+                x += 100
+
     # OUTP and OUTN on wide Metal5 over the bridge, fed from their tracks through Via3 and Via4
     outputs = {}
     for net, sign in (("OUTP", -1), ("OUTN", 1)):
@@ -425,7 +460,7 @@ def build_layout(design):
         outputs[net] = (x0, x1, y, strip)
         fed = None
         half = (VIA_SIZE // 2 + VIA_ENDCAP, snap(mos.M3_AREA / (VIA_SIZE + 2 * VIA_ENDCAP) / 2))
-        for x in range(x0 + half[0], x1 - half[0], OUT_PITCH // 8):
+        for x in range(x0 + half[0], x1 - half[0], 10 * mos.GRID * 4):
             if fed is not None and x < fed + OUT_PITCH:
                 continue
             pad = db.Box(x - half[0], y - half[1], x + half[0], y + half[1])
