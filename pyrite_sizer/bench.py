@@ -274,10 +274,9 @@ FC_TOLERANCE_GHZ = 0.02
 TIME_TOLERANCE = 1e-15
 
 EXTRACTED = re.compile(r"^(Rw|Cw)\S*\s", re.M)
-# The extracted transmitter runs about ten times as long as its schematic with the default solver's
-# factoring; KLU, with a shunt that ties floating inner nodes, takes it back to under half of that
-# (doc/design_review.rst, "The extracted transmitter").
-EXTRACTED_OPTIONS = ".option klu rshunt=1e12"
+# One short run of the extracted transmitter took 2326 s with ngspice's default solver and 173 s with
+# KLU, with the same figures to four digits (doc/design_review.rst, "The extracted transmitter").
+EXTRACTED_OPTIONS = ".option klu"
 PULSE_FIGURES = ("sub_pulses", "fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
 WORST = {
     "sub_pulses": min, "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,

@@ -153,3 +153,39 @@ def test_the_tap_stubs_keep_clear_of_the_line_straps():
         touching = metal4.interacting(stub)
         assert touching.count() == 1
         assert touching.bbox().width() == mos.M4_WIDTH
+
+
+def test_the_stacks_join_their_inner_nodes_over_their_own_islands():
+    data = tomllib.loads(DESIGN.read_text())
+    bridge = tx.bridge_row(data)
+    assert not any(net.startswith(("pa", "na")) for net in bridge.track_of)
+    assert sorted(net for *_, net in bridge.links) == sorted([f"pa{k}" for k in range(1, 9)] +
+                                                             [f"na{k}" for k in range(1, 9)])
+    for side, first, second, net in bridge.links:
+        assert first.slot_of[net] == second.slot_of[net] == tx.LINK_SLOT
+        assert first.height == second.height
+        assert not any(terminal.net == net for island in (first, second) for terminal in island.terminals)
+
+    # the bars are drawn in Metal2 and Metal3 over both islands of each stack
+    layout = db.Layout()
+    layout.dbu = 0.001
+    bridge.route(frame_for([bridge]))
+    cell = bridge.draw(layout)
+    metal3 = db.Region(cell.begin_shapes_rec(layout.layer(*mos.METAL3))).merged()
+    for side, first, second, net in bridge.links:
+        xs = [bridge.offsets[side][bridge.rows[side].index(island)] + x
+              for island in (first, second) for x, region in zip(island.centres, island.regions) if region == net]
+        assert not metal3.interacting(db.Region(db.Box(min(xs), -10**7, max(xs), 10**7))).is_empty()
+
+
+def test_every_driver_has_a_vss_strap_over_its_rail(built):
+    _, summary, layout = built
+    metal4 = flat(layout, mos.METAL4)
+    driver = layout.cell("uwb_tapdrv").cell_index()
+    origins = [instance.trans.disp.x for instance in layout.cell("uwb_tx").each_inst()
+               if instance.cell_index == driver]
+    for x in origins:
+        probe = db.Region(db.Box(x - 1, tx.DRIVER_TOP - 20_000, x + 1, tx.DRIVER_TOP - 19_000))
+        strap = metal4.interacting(probe)
+        assert strap.count() == 1
+        assert strap.bbox().width() >= tx.STRAP
