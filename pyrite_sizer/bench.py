@@ -384,13 +384,18 @@ def fresh_names(folder, label, count):
     return names
 
 
+def klu_warnings(deck):
+    """The warnings that a run may pass: KLU's singular-matrix lines where the deck runs on KLU, else none."""
+    return ngspice.KLU_SINGULAR if EXTRACTED_OPTIONS in deck.splitlines() else None
+
+
 def simulate_pulses(env, vdd, points, folder, label, step_limit_ps=SHORT_STEP_LIMIT_PS):
     """Figures of one short pulse run at each VCTRL, all in one ngspice run."""
     folder = Path(folder)
     names = fresh_names(folder, label, len(points))
     blocks = "\n".join(pulse_block(vctrl, name, step_limit_ps) for vctrl, name in zip(points, names))
     deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} pulses", "v(OUTP) v(OUTN)", blocks)
-    ngspice.run(deck, folder, f"{label}.sp")
+    ngspice.run(deck, folder, f"{label}.sp", tolerate=klu_warnings(deck))
     return [pulse_figures(folder / name) for name in names]
 
 
@@ -401,7 +406,7 @@ def simulate_energies(env, vdd, points, folder, label="period"):
     blocks = "\n".join(f"alter VCTRL dc = {vctrl:.6f}\n{energy_control(name)}" for vctrl, name in zip(points, names))
     saves = " ".join(f"i({supply})" for supply in SUPPLIES)
     deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} energy", saves, blocks)
-    ngspice.run(deck, folder, f"{label}.sp")
+    ngspice.run(deck, folder, f"{label}.sp", tolerate=klu_warnings(deck))
     return [period_energy(folder / name, {supply: vdd for supply in SUPPLIES}) for name in names]
 
 

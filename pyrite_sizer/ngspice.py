@@ -19,6 +19,11 @@ ERROR_PATTERNS = re.compile(
     re.I,
 )
 RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+# KLU warns of a singular matrix at a node whose pivot falls under its tolerance while ngspice searches
+# the operating point of an extracted transmitter (an inner node of a stack between two devices that are
+# off, a model's noise node, a supply piece), and ngspice goes on to converge. Runs on KLU may pass
+# these lines, which are counted and kept beside the run; a run that aborts or fails still fails.
+KLU_SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check node \S+\s*$", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -41,7 +46,19 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="deck.sp", runs=1):
+def problem(output, tolerate=None):
+    """The first line of output that makes a run fail, and the lines that tolerate let pass."""
+    passed = []
+    for line in output.splitlines():
+        if tolerate is not None and tolerate.match(line):
+            passed.append(line.strip())
+            continue
+        if ERROR_PATTERNS.search(line):
+            return line.strip(), passed
+    return None, passed
+
+
+def run(deck, folder, name="deck.sp", runs=1, tolerate=None):
     folder = prepare(folder)
     path = folder / name
     path.write_text(deck)
@@ -59,9 +76,11 @@ def run(deck, folder, name="deck.sp", runs=1):
     (folder / (path.stem + ".out")).write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {path}: {last_lines(output)}")
-    for line in output.splitlines():
-        if ERROR_PATTERNS.search(line):
-            raise SimulationError(f"ngspice reported an error in {path}: {line.strip()}")
+    line, passed = problem(output, tolerate)
+    if line is not None:
+        raise SimulationError(f"ngspice reported an error in {path}: {line}")
+    if passed:
+        (folder / (path.stem + ".warnings")).write_text("\n".join(passed) + "\n")
     return output
 
 

@@ -16,7 +16,7 @@ import klayout.db as db
 
 from . import mos, vcdl
 from .mos import snap
-from .row import Row, frame_for
+from .row import Column, Row, frame_for
 
 TAPS = 9
 WINDOWS = 8
@@ -145,7 +145,51 @@ class Bridge(Row):
                     for x in range(snap(x0 + mos.VIA_REACH), x1 - mos.VIA_REACH + 1, LINK_VIA_PITCH):
                         mos.via2(cell, x, y)
                     self.out_bars.append((net, x0, x1, y))
+
+        self._second_gate_vias(cell)
         return cell
+
+    def _second_gate_vias(self, cell):
+        """A second Via1 and Via2 for each gate, on a column a wire pitch beside the router's, where it fits.
+
+        In the kit's extraction a via counts 9 to 20 ohm, and a bridge gate's single column put two of them
+        between the tap driver and the gate.
+        """
+        bars = {(side, index): (x0, x1) for side, index, x0, x1 in self._gate_bars()}
+        for column in list(self.columns):
+            gates = [(side, index, terminal) for side, index, terminal in column.terminals if terminal.kind == "gate"]
+            if not gates or column.net not in self.track_of:
+                continue
+            track = self.track_of[column.net]
+            track_y = self.frame.track_y(track)
+            for side, index, terminal in gates:
+                via_y = self.via_y(side, terminal)
+                bar_y = via_y - mos.GATE_M1 // 2
+                for x in (column.x + mos.WIRE_PITCH, column.x - mos.WIRE_PITCH):
+                    low, high = min(via_y, track_y) - mos.VIA_REACH, max(via_y, track_y) + mos.VIA_REACH
+                    if x - mos.VIA_REACH < 0 or x + mos.VIA_REACH > self.width or high - low < mos.M2_AREA // mos.M2_WIDTH:
+                        continue
+                    if any(self._clash(x, low, high, other) for other in self.columns if other is not column):
+                        continue
+                    x0, x1 = bars[(side, index)]
+                    x0, x1 = min(x0, x - mos.VIA_REACH), max(x1, x + mos.VIA_REACH)
+                    if any(x0 < b1 + mos.M1_SPACE and b0 < x1 + mos.M1_SPACE
+                           for (s, i), (b0, b1) in bars.items() if s == side and i != index):
+                        continue
+                    t0, t1 = self.spans[column.net]
+                    t0, t1 = min(t0, x - mos.VIA_REACH), max(t1, x + mos.VIA_REACH)
+                    if any(self.track_of[other] == track and t0 < b + mos.M3_SPACE and a < t1 + mos.M3_SPACE
+                           for other, (a, b) in self.spans.items() if other != column.net):
+                        continue
+                    mos.box(cell, mos.METAL1, x0, bar_y, x1, bar_y + mos.GATE_M1)
+                    mos.box(cell, mos.METAL2, x - mos.M2_WIDTH // 2, low, x + mos.M2_WIDTH // 2, high)
+                    mos.box(cell, mos.METAL3, t0, track_y - mos.M3_WIDTH // 2, t1, track_y + mos.M3_WIDTH // 2)
+                    mos.via1(cell, x, via_y, m1=False, m2=False)
+                    mos.via2(cell, x, track_y)
+                    bars[(side, index)] = (x0, x1)
+                    self.spans[column.net] = (t0, t1)
+                    self.columns.append(Column(x, column.net, [], low, high))
+                    break
 
 
 def bridge_row(data: dict) -> Row:
