@@ -417,6 +417,99 @@ uwb_tx_ngspice --trial 31 --jobs 6`), that best candidate missed vpp at ss_1v10_
 0.2 V ran past the spectrum's window, so the benches stopped there. A study on the pulse bench at
 tt alone is cheap to start, but it leaves the corners that bind this design unseen.
 
+The transmitter's layout
+------------------------
+
+The transmitter is drawn by pyrite_sizer/layout/tx.py from the sizes in designs/uwb_tx.toml. The
+line sits on top in its guard ring, as uwb_vcdl draws it. Under it the nine tap drivers stand
+upright, each a row cell turned by 90 degrees and placed under its own tap, so that every tap
+leaves the line on the same Metal4 stub and meets its driver's input at the same offset. Under the
+drivers lies the bridge as one row cell: window k's two PMOS devices over its two NMOS devices,
+windows 1 to 8 from left to right, so that the two legs take turns along the row and see the same
+gradients, with MDP at the left end and MDN at the right. The rows of MCDD (islands of 11 fingers
+of 10 um) and MRDD lie under the bridge, mirrored in turn so that neighbouring rows share a rail.
+The tap drivers' T and C outputs reach the bridge's channel on Metal4 drops. VDDL stays on the
+line's own rails, apart from VDD.
+
+The first drawing passed DRC and LVS, but on its extracted netlist the pulse came out at half the
+schematic's swing. The spectrum bench's deck at tt at VCTRL = 0.368 V (from `signoff sim
+signoff/uwb_tx.toml spectrum --corner tt_1v20_27`, rerun by hand with the extracted netlist of each
+drawing and KLU) gave vpp = 273 mV at an fc of 4.38 GHz, against 526 mV with every resistor of the
+same extraction shorted, and 571 mV at 3.88 GHz on the schematic. We shorted the resistors of one
+group of nets at a time in scratch copies of that netlist to see where the swing went: the stacks'
+inner nodes pa and na gave back 89 mV, the supplies 53 mV, T and C 29 mV and the outputs 11 mV. In
+the kit's extraction rules a contact or a via counts 9 to 20 ohm, so every single via on a path
+that carries the bridge's current costs as much as 20 ohm of our 50 ohm load. These changes
+followed, each measured on that deck:
+
+- The stacks' inner nodes run on bars over their own two islands, in the slot under the output's,
+  doubled in Metal3, instead of through the channel. From the PMOS pair's first device to its
+  second at window 4, 35 ohm became 4.0 ohm, and 27 ohm became 5.8 ohm for the NMOS pair
+  (resistance between the two devices' terminals, all fingers shorted, from the extracted network).
+  vpp rose to 357 mV.
+- VDD and VSS have Metal5 buses over the bridge's rails, with via stacks down to the rails every
+  2.5 um and to every Metal4 strap, and the ports sit on them. A VSS strap runs over each tap
+  driver's VSS rail, with vias along it, so that the final stages at the drivers' far ends return
+  their current there and not along 36 um of Metal1. The output strips are 4.5 um wide and take
+  their bars from below wherever a bar lies under its own net's strip. vpp rose to 396 and then
+  401 mV, and fc to 4.55 GHz, since the line shares VSS.
+- Each T and C drop meets the driver's track and the bridge's track through two vias. vpp rose
+  to 407 mV.
+- From driver 4's output fingers to the gates of NB4 and PA5 the extracted network then still had
+  41 ohm, 64 and 77 ohm of it in the last step through the gate column's single Via2 and Via1 and
+  the poly. The bridge now draws a second Via1 and Via2 on a column a wire pitch beside the
+  router's, where one fits (27 of the bridge's gates), and vpp rose to 412 mV at 4.54 GHz.
+
+The tap-to-tap skew from the line's taps to the drivers' inputs, as the Elmore delay of the
+extracted wiring (`make skew`, pyrite_sizer/skew.py, which leaves the gates' capacitance out), is
+0.018 ps: every tap sees 70 to 73 ohm to its driver's gates, and the taps' wiring holds 2.8 to
+4.4 fF. The extraction splits each capacitor over a net's nodes evenly, so we also took all of a
+tap's capacitance at its far end (a scratch script): 0.21 to 0.32 ps, a spread of 0.11 ps, still
+under the 1 ps that we asked for.
+
+Of the stretch rows on the area, the layout is 112.0 by 211.0 um against 120
+by 80 um, so the width is met and the height is not. MCDD alone is 7600 um2 of gate, and its rows are 140 um of the height.
+
+The guard ring is checked by our own rule rules/guard_ring.drc (`make check-ring`). It takes the
+ring from the layers, tie diffusion under pSD, covered by Metal1 and contacted, and fails when any
+gate of uwb_vcdl lies outside a hole of it, naming the layer where the ring breaks.
+tests/test_ring.py holds it to the clean layout, to copies with the ring removed, with a cut
+through Activ and Metal1, a cut through Metal1 alone and pSD removed, to a device moved outside,
+and to missing or garbled input. These weaknesses of the rule are known and not closed: it reads
+only uwb_vcdl's own cell, so shapes that the transmitter's top draws over the ring are not seen;
+a sliver of a layer closes the ring, since no width is checked; it does not check that the ring
+is on VSS, which LVS does; and it counts only MOS gates as devices.
+
+The extracted transmitter
+-------------------------
+
+The extraction of the whole transmitter holds 1791 devices, one for each finger, against 318 in
+the schematic, and ngspice solves 8622 equations for it. One short run of the spectrum bench's deck
+at tt (5.2 ns) took:
+
++---------------------------------------------+-------------+
+| netlist and solver                          | one run (s) |
++=============================================+=============+
+| schematic, default solver                   | 16          |
++---------------------------------------------+-------------+
+| first drawing extracted, default solver     | 2326        |
++---------------------------------------------+-------------+
+| first drawing extracted, KLU                | 173         |
++---------------------------------------------+-------------+
+| first drawing extracted, KLU, rshunt = 1e12 | 160         |
++---------------------------------------------+-------------+
+| final drawing extracted, KLU                | 150 to 180  |
++---------------------------------------------+-------------+
+
+The default solver and KLU gave the same fc, bw3, PSD figures and vpp to four digits, and KLU
+printed no warning, so the transmitter's decks use `.option klu` whenever the netlist is extracted
+(bench.EXTRACTED_OPTIONS); a shunt moved fc by 0.2 MHz for 8 % less time and is not used. The
+operating point takes 47 s of such a run, with dynamic gmin stepping; a longer first Newton
+(itl1 = 400) made the run slower (194 s). MCDD drawn as 38 fingers of 100 um instead of 380 of
+10 um would take 12 % off a run (141 s, from a netlist edited to that effect), and the search may
+size it so. One whole 1 us period for the energy took 259 s. The figures of the last row were taken
+while other runs shared the machine. These runs are scratch decks, kept out of the repository.
+
 CI time
 -------
 

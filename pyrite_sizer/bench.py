@@ -274,9 +274,11 @@ FC_TOLERANCE_GHZ = 0.02
 TIME_TOLERANCE = 1e-15
 
 EXTRACTED = re.compile(r"^(Rw|Cw)\S*\s", re.M)
-# One short run of the extracted transmitter took 2326 s with ngspice's default solver and 173 s with
-# KLU, with the same figures to four digits (doc/design_review.rst, "The extracted transmitter").
-EXTRACTED_OPTIONS = ".option klu"
+# One short run of the extracted transmitter took 2326 s with ngspice's default solver and 160 s with
+# KLU, with the same figures to four digits (doc/design_review.rst, "The extracted transmitter"). The
+# shunt gives the inner nodes of stacks that are off at the operating point a path to ground; without
+# it the operating point failed at some sweep points of tt, fs_1v20_27 and ss_1v10_m40.
+EXTRACTED_OPTIONS = ".option klu rshunt=1e12"
 PULSE_FIGURES = ("sub_pulses", "fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
 WORST = {
     "sub_pulses": min, "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,
