@@ -236,9 +236,8 @@ def test_energy_corners_of_a_missing_or_garbled_file_fail(tmp_path, text):
         bench.energy_corners("tt_1v20_27", limits)
 
 
-def test_a_curved_line_takes_one_secant_step_at_most(monkeypatch, tmp_path):
-    # a model 3 % fast on the curve; the secant through the neighbouring runs lands within the tolerance
-    model = lambda v: 1.03 * steep(v)  # noqa: E731
+def trims_on_the_curve(monkeypatch, tmp_path, model):
+    """The pulse bench on the steep curve with the given model: one secant step, every trim within the tolerance."""
     calls = synthetic(monkeypatch, steep, model_of=model)
     figures = bench.pulse_bench(synthetic_env(tmp_path))
     labels = [label for label, _ in calls]
@@ -247,21 +246,18 @@ def test_a_curved_line_takes_one_secant_step_at_most(monkeypatch, tmp_path):
     for k, target in enumerate(bench.TARGETS_GHZ, 1):
         assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
     assert calls[2][1] == [figures[f"trim{k}_vctrl_v"] for k in (1, 2, 3)]
+
+
+def test_a_curved_line_takes_one_secant_step_at_most(monkeypatch, tmp_path):
+    # a model 3 % fast on the curve; the secant through the neighbouring runs lands within the tolerance
+    trims_on_the_curve(monkeypatch, tmp_path, lambda v: 1.03 * steep(v))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with a straight model through the ends of the curve (fc "
                    "off by up to 0.14 GHz), one secant step leaves the 4.2 GHz trim 45 MHz off, past the 20 MHz "
                    "tolerance; the bench keeps that trim and reports its fc")
 def test_a_straight_model_of_a_curved_line_trims_within_the_tolerance(monkeypatch, tmp_path):
-    model = lambda v: steep(0.2) + (steep(1.0) - steep(0.2)) * (v - 0.2) / 0.8  # noqa: E731
-    calls = synthetic(monkeypatch, steep, model_of=model)
-    figures = bench.pulse_bench(synthetic_env(tmp_path))
-    labels = [label for label, _ in calls]
-    assert labels == ["confirm", "secant", "period"]
-    assert len(calls[1][1]) == 3
-    for k, target in enumerate(bench.TARGETS_GHZ, 1):
-        assert abs(figures[f"trim{k}_fc_ghz"] - target) <= bench.FC_TOLERANCE_GHZ
-    assert calls[2][1] == [figures[f"trim{k}_vctrl_v"] for k in (1, 2, 3)]
+    trims_on_the_curve(monkeypatch, tmp_path, lambda v: steep(0.2) + (steep(1.0) - steep(0.2)) * (v - 0.2) / 0.8)
 
 
 def test_a_secant_run_that_lands_further_off_is_not_kept(monkeypatch, tmp_path):
