@@ -4,8 +4,8 @@ The line sits on top in its guard ring. Below it the nine tap drivers stand upri
 tap, so that every tap reaches its driver by the same path. Under the drivers lies the bridge, one
 row whose windows run left to right and so alternate between the legs, and under that the rows of
 the supply capacitor MCDD with its damping device MRDD. Metal4 straps carry VDD and VSS down
-through the bridge and the capacitor rows, a Metal5 bus joins the drivers' VSS rails, and two wide
-Metal5 strips carry OUTP and OUTN over the bridge.
+through the bridge and the capacitor rows, Metal5 buses over the drivers' near ends and over the
+bridge's rails join them, and two wide Metal5 strips carry OUTP and OUTN over the bridge.
 """
 
 import math
@@ -43,7 +43,8 @@ RAIL_STACK_GAP = 1500
 RAIL_VIA = 1000  # via stacks along a driver's VSS rail: length and pitch
 RAIL_VIA_PITCH = 3000
 OUT_STRIP = 4500
-OUT_PITCH = 1500
+OUT_PITCH = 1500  # least distance between two stacks from an output track to its strip
+TRACK_STACK_STEP = 200  # the search's step along the track
 
 METAL = {1: mos.METAL1, 2: mos.METAL2, 3: mos.METAL3, 4: mos.METAL4, 5: (67, 0)}
 VIA = {1: mos.VIA1, 2: mos.VIA2, 3: mos.VIA3, 4: (66, 0)}
@@ -504,7 +505,7 @@ def build_layout(design):
         outputs[net] = (x0, x1, y, strip)
         fed = None
         half = (VIA_SIZE // 2 + VIA_ENDCAP, snap(mos.M3_AREA / (VIA_SIZE + 2 * VIA_ENDCAP) / 2))
-        for x in range(x0 + half[0], x1 - half[0], 10 * mos.GRID * 4):
+        for x in range(x0 + half[0], x1 - half[0], TRACK_STACK_STEP):
             if fed is not None and x < fed + OUT_PITCH:
                 continue
             pad = db.Box(x - half[0], y - half[1], x + half[0], y + half[1])
