@@ -31,9 +31,10 @@ Findings of the design review
        (see case 3 below).
      - uwb_inbuf makes S0 in uwb_vcdl, so the line has nine edges, and bench vcdl measures it
        from S0 to S8. The spectrum code fails a pulse with fewer than eight sub-pulses
-       (tests/test_spectrum.py), and the pulse bench holds psd_gps at every corner on the
-       transmitter's schematic (runs/tx_schematic.md). The row on the extracted netlist waits for
-       the transmitter layout (uwb_tx:spec:psd_gps in signoff/pending).
+       (tests/test_spectrum.py), and the pulse bench held psd_gps at every corner on the
+       transmitter's schematic (runs/tx_schematic.md). On the extracted transmitter the bench
+       stops at the corners where the line is too fast to trim to 3.6 GHz (runs/tx.md,
+       uwb_tx:spec:psd_gps in signoff/pending).
    * - R2
      - At tt or ff_1v30_m40 with FREF = 0.9 GHz and a line delay of 480 to 600 ps at reset,
        the detector pairs each replica edge with the FREF edge that launched it for about half
@@ -68,9 +69,10 @@ Findings of the design review
      - blocks vpp
      - The swing target is 280 mV at ss_1v10_80 at the 4.2 GHz trim on the extracted netlist,
        which is about 510 mV at tt.
-     - The pulse bench holds vpp at every corner on the transmitter's schematic, and the least
-       swing lies at ss_1v10_80 as found (runs/tx_schematic.md). The row on the extracted netlist
-       waits for the transmitter layout (uwb_tx:spec:vpp in signoff/pending).
+     - The pulse bench held vpp at every corner on the transmitter's schematic, and the least
+       swing lay at ss_1v10_80 as found (runs/tx_schematic.md). On the extracted transmitter the
+       swing misses at the ss corners (runs/tx.md, uwb_tx:spec:vpp in signoff/pending); "The
+       transmitter's layout" below says where the wiring takes it.
    * - R5
      - Reaching 116 ps at ss_1v10_m40 takes about 310 uA of stage current at the tt 4.2 GHz
        trim. A mirror ratio of 10 then puts 31 uA (37 pJ per period) in the reference branch,
