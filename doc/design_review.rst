@@ -515,6 +515,51 @@ while other runs shared the machine. These runs are scratch decks, kept out of t
 CI time
 -------
 
+With the transmitter's layout every row runs on its extraction, and one short run there costs ten
+times the schematic's on KLU (see "The extracted transmitter"). Two of the levers that the plan
+names are taken. The pulse bench takes each trim's first VCTRL from the sizing model's fc over the
+control range (the sweep bench's model on the same extraction), confirms it with one run and takes
+one secant step through the confirmed runs at most, so the five-point scan is gone: three to six
+short runs a corner where it had eight to eleven. A target that an end of the range cannot reach
+within 20 MHz still fails the bench. tests/test_tx_bench.py holds the flow on synthetic lines, and a
+straight model of a curved line, which leaves the 4.2 GHz trim 45 MHz off after the one step, is a
+listed miss. The decks of the extracted transmitter run on KLU.
+
+A clean clone's `.ci/run` of commit 99fb34a on 8 cores (`HOME=/tmp/homef taskset -c 0-7 bash
+.ci/run`) took 48 min 33 s and ended SIGNOFF OPEN with exit 0: pytest 264 s, tables 182 s, the spec
+group 2348 s and the faults 50 s (halved_final_pmos is not simulated, since its row vpp already
+misses). The spec group's benches used, from their run folders' file times:
+
++------------------------------+---------------+---------------------+
+| bench                        | core-minutes  | longest run (min)   |
++==============================+===============+=====================+
+| sweep, 7 corners             | 100.5         | 15.8                |
++------------------------------+---------------+---------------------+
+| pulse, 7 corners (energy tt) | 100.6         | 19.4                |
++------------------------------+---------------+---------------------+
+| spectrum, 30 samples         | 76.0          | 3.0                 |
++------------------------------+---------------+---------------------+
+| vcdl, 7 corners              | 22.3          | 3.5                 |
++------------------------------+---------------+---------------------+
+| total                        | 299.5         |                     |
++------------------------------+---------------+---------------------+
+
+With pytest, the tables (8 jobs for 182 s) and the layout checks that is some 335 core-minutes, so
+CI on 2 cores would take near 170 minutes, about three times the limit of 60. That run was not
+made: it would not have ended in the time we had. The plan's table priced the extracted benches at
+three times the schematic's cost of a run, and measured they cost ten. Once a fault row is met,
+halved_final_pmos adds the pulse bench at seven corners again, some 100 core-minutes more. The
+levers that are left are the energy's short form and fewer devices in the extraction (MCDD's
+fingers are a fifth of them).
+
+The same run's sweep at ss_1v10_m40 gave 5.119 GHz at its eighth point, where a run of the same
+layout at commit 8c01fb2 (`signoff run signoff/uwb_tx.toml --only spec` on a clean clone) gave
+4.750 GHz and so read tuning_monotonic 0 there; the other points of both runs agree within 1 MHz.
+Why that one point differs between the runs is not traced.
+
+
+The earlier runs below were all on the schematic transmitter.
+
 The time of a CI run on 2 cores grew with the matched cell, the decoupling and the clocked run,
 to over 60 minutes. These changes shortened it; a clean clone's `.ci/run` under `taskset -c 0,1`
 with an empty HOME then took 47 min 50 s (commit b83cc0c):

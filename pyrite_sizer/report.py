@@ -257,34 +257,42 @@ def rows_markdown(values, rows, command, netlist="layout"):
 SWEEP_FIGURES = ("fc_low_ghz", "fc_high_ghz", "monotonic", "sub_pulses", "fc_model_error_pct")
 
 
+PULSE_FIGURES = ("vpp_mv", "psd_uwb_dbm", "psd_gps_dbm", "bw3_mhz", "sub_pulses", "trim1_fc_ghz", "trim3_fc_ghz")
+
+
 def sweep_lines(runs, limits=LIMITS):
     """The sweep bench's figures at each corner from its logs; a corner whose bench stopped shows why."""
+    return bench_lines(runs, "sweep", SWEEP_FIGURES, limits)
+
+
+def bench_lines(runs, bench, names, limits=LIMITS):
+    """A bench's figures at each corner from its logs; a corner whose bench stopped shows why."""
     lines = [
         "",
-        "The sweep bench at each corner, from its own logs (a corner where the bench stopped gives no values "
+        f"The {bench} bench at each corner, from its own logs (a corner where the bench stopped gives no values "
         "to signoff, so the rows above show none):",
         "",
-        "| corner | " + " | ".join(SWEEP_FIGURES) + " |",
-        "|---|" + "---|" * len(SWEEP_FIGURES),
+        "| corner | " + " | ".join(names) + " |",
+        "|---|" + "---|" * len(names),
     ]
     for name, _ in corners(limits):
         log = Path(runs) / name / "command.log"
         if not log.is_file():
-            raise ReportError(f"{log}: no sweep run at {name}")
+            raise ReportError(f"{log}: no {bench} run at {name}")
         text = log.read_text()
         figures = {}
         for line in text.splitlines():
             match = FIGURE.match(line.strip())
-            if match and match.group(1) in SWEEP_FIGURES:
+            if match and match.group(1) in names:
                 figures[match.group(1)] = float(match.group(2))
-        if all(key in figures for key in SWEEP_FIGURES):
-            lines.append(f"| {name} | " + " | ".join(f"{figures[key]:g}" for key in SWEEP_FIGURES) + " |")
+        if all(key in figures for key in names):
+            lines.append(f"| {name} | " + " | ".join(f"{figures[key]:g}" for key in names) + " |")
             continue
-        stop = [line for line in text.splitlines() if line.startswith("bench sweep:")]
+        stop = [line for line in text.splitlines() if line.startswith(f"bench {bench}:")]
         if not stop:
-            raise ReportError(f"{log}: neither the sweep's figures nor the reason it stopped")
+            raise ReportError(f"{log}: neither the {bench} bench's figures nor the reason it stopped")
         reason = stop[-1].split(": ")[-1].replace("|", "/")
-        lines.append(f"| {name} | stopped: {reason} |" + " |" * (len(SWEEP_FIGURES) - 1))
+        lines.append(f"| {name} | stopped: {reason} |" + " |" * (len(names) - 1))
     return lines
 
 
@@ -332,6 +340,7 @@ def main(argv=None):
                         help="the command that ran the study driven by ngspice alone")
     parser.add_argument("--values", default="build/signoff/uwb_tx/spec/values.csv")
     parser.add_argument("--sweep-runs", default="build/signoff/uwb_tx/spec/sweep")
+    parser.add_argument("--pulse-runs", default="build/signoff/uwb_tx/spec/pulse")
     parser.add_argument("--runs", default=RUNS)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--config", default=CONFIG)
@@ -353,7 +362,8 @@ def main(argv=None):
         elif args.report == "tx":
             values = read_values(args.values)
             text = rows_markdown(values, spec_rows(args.limits), args.command)
-            text += "\n".join(sweep_lines(args.sweep_runs, args.limits)) + "\n"
+            text += "\n".join(sweep_lines(args.sweep_runs, args.limits)
+                               + bench_lines(args.pulse_runs, "pulse", PULSE_FIGURES, args.limits)) + "\n"
         else:
             text = vcdl_markdown(vcdl_rows(args.runs, args.limits), args.command, stage_targets(args.config))
     except ReportError as error:

@@ -187,6 +187,22 @@ def test_sweep_lines_show_a_stopped_corner(tmp_path):
     assert any(line.startswith("| fast | stopped: data end at 2 ns") for line in lines)
 
 
+def test_pulse_lines_show_each_corner_and_a_stopped_one(tmp_path):
+    names = ("vpp_mv", "psd_gps_dbm")
+    runs, limits = write_sweep(tmp_path, {"slow": "vpp_mv = 203\npsd_gps_dbm = -88.9\n",
+                                          "fast": "bench pulse: fc = 3.6 GHz is out of reach: gives 4.3 GHz\n"})
+    lines = report.bench_lines(runs, "pulse", names, limits)
+    assert "| slow | 203 | -88.9 |" in lines
+    assert any(line.startswith("| fast | stopped: gives 4.3 GHz") for line in lines)
+
+    # a sweep bench's stop line is not the pulse bench's reason
+    (tmp_path / "other").mkdir()
+    runs, limits = write_sweep(tmp_path / "other", {"slow": "vpp_mv = 203\npsd_gps_dbm = -88.9\n",
+                                                    "fast": "bench sweep: x.txt: data end at 2 ns\n"})
+    with pytest.raises(report.ReportError, match="neither"):
+        report.bench_lines(runs, "pulse", names, limits)
+
+
 def test_sweep_log_without_figures_or_reason_fails(tmp_path):
     runs, limits = write_sweep(tmp_path, {"slow": FULL_SWEEP, "fast": "something else\n"})
     with pytest.raises(report.ReportError, match="neither"):

@@ -5,13 +5,13 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 
 | corner | p1 | p2 | falls at every step |
 |---|---|---|---|
-| tt_1v20_27 | 155.8 | 57.8 | yes |
-| ss_1v10_m40 | 229.3 | 86.1 | yes |
-| ss_1v10_80 | 242.5 | 90.2 | yes |
-| ff_1v30_m40 | 109.3 | 39.2 | yes |
-| ff_1v30_80 | 137.5 | 42.7 | yes |
-| sf_1v20_27 | 203.1 | 58.9 | yes |
-| fs_1v20_27 | 128.5 | 57.2 | yes |
+| tt_1v20_27 | 158.2 | 58.7 | yes |
+| ss_1v10_m40 | 232.3 | 87.4 | yes |
+| ss_1v10_80 | 246.3 | 91.6 | yes |
+| ff_1v30_m40 | 111.0 | 39.8 | yes |
+| ff_1v30_80 | 139.8 | 43.3 | yes |
+| sf_1v20_27 | 206.2 | 59.9 | yes |
+| fs_1v20_27 | 130.5 | 58.0 | yes |
 
 VCTRL at each point, in V:
 
@@ -29,24 +29,24 @@ The rising edge, which the pulse does not use, and the static bias current at VC
 
 | corner | rising t_stage at 0.2 V (ps) | rising t_stage at VDD - 0.2 V (ps) | i_bias (uA) |
 |---|---|---|---|
-| tt_1v20_27 | 151.8 | 64.4 | 15.50 |
-| ss_1v10_m40 | 290.1 | 95.6 | 13.84 |
-| ss_1v10_80 | 263.1 | 97.6 | 8.59 |
-| ff_1v30_m40 | 95.1 | 44.6 | 29.43 |
-| ff_1v30_80 | 101.9 | 47.9 | 19.83 |
-| sf_1v20_27 | 173.9 | 64.3 | 14.98 |
-| fs_1v20_27 | 135.0 | 64.7 | 16.08 |
+| tt_1v20_27 | 154.0 | 65.3 | 15.50 |
+| ss_1v10_m40 | 293.7 | 96.8 | 13.84 |
+| ss_1v10_80 | 266.8 | 98.9 | 8.59 |
+| ff_1v30_m40 | 96.4 | 45.1 | 29.43 |
+| ff_1v30_80 | 103.4 | 48.5 | 19.83 |
+| sf_1v20_27 | 176.4 | 65.1 | 14.98 |
+| fs_1v20_27 | 136.9 | 65.6 | 16.08 |
 
 The line clocked at 0.9 GHz, as the loop's replica is, at the VCTRL of the schematic transmitter's 3.6 GHz trim, which the bench finds with the pulse bench's scan and one secant step. The change is that of the falling-edge t_stage from the 1st to the 12th edge:
 
 | corner | VCTRL (V) | 1st edge (ps) | 12th edge (ps) | change (%) |
 |---|---|---|---|---|
-| tt_1v20_27 | 0.3362 | 110.8 | 110.8 | 0.01 |
-| ss_1v10_m40 | 0.4737 | 119.6 | 119.6 | 0.07 |
-| ss_1v10_80 | 0.5224 | 119.5 | 119.6 | 0.03 |
-| ff_1v30_m40 | 0.2264 | 101.3 | 101.5 | 0.26 |
-| ff_1v30_80 | 0.2856 | 100.2 | 100.3 | 0.09 |
-| sf_1v20_27 | 0.4033 | 110.7 | 110.8 | 0.06 |
-| fs_1v20_27 | 0.2685 | 110.9 | 111.0 | 0.01 |
+| tt_1v20_27 | 0.3362 | 112.5 | 112.5 | 0.02 |
+| ss_1v10_m40 | 0.4737 | 121.2 | 121.2 | 0.03 |
+| ss_1v10_80 | 0.5224 | 121.3 | 121.3 | 0.00 |
+| ff_1v30_m40 | 0.2264 | 102.9 | 103.1 | 0.14 |
+| ff_1v30_80 | 0.2856 | 101.8 | 101.9 | 0.07 |
+| sf_1v20_27 | 0.4033 | 112.5 | 112.4 | 0.00 |
+| fs_1v20_27 | 0.2685 | 112.6 | 112.7 | 0.06 |
 
-Least t_stage at 0.2 V: 109.3 ps at ff_1v30_m40 (target at least 139 ps, missed). Greatest t_stage at VDD - 0.2 V: 90.2 ps at ss_1v10_80 (target at most 116.5 ps, met). t_stage falls at every step at every corner. The clocked line changes most at ff_1v30_m40, by 0.26 %.
+Least t_stage at 0.2 V: 111.0 ps at ff_1v30_m40 (target at least 139 ps, missed). Greatest t_stage at VDD - 0.2 V: 91.6 ps at ss_1v10_80 (target at most 116.5 ps, met). t_stage falls at every step at every corner. The clocked line changes most at ff_1v30_m40, by 0.14 %.
