@@ -469,8 +469,9 @@ extracted wiring (`make skew`, pyrite_sizer/skew.py, which leaves the gates' cap
 tap's capacitance at its far end (a scratch script): 0.21 to 0.32 ps, a spread of 0.11 ps, still
 under the 1 ps that we asked for.
 
-Of the stretch rows on the area, the layout is 112.0 by 211.0 um against 120
-by 80 um, so the width is met and the height is not. MCDD alone is 7600 um2 of gate, and its rows are 140 um of the height.
+Of the stretch rows on the area, the layout is 112.0 by 211.0 um against 120 by 80 um, so the
+width is met and the height is not. MCDD alone is 7600 um2 of gate, and its nine rows take 105 um
+of the height.
 
 The guard ring is checked by our own rule rules/guard_ring.drc (`make check-ring`). It takes the
 ring from the layers, tie diffusion under pSD, covered by Metal1 and contacted, and fails when any
