@@ -505,9 +505,10 @@ at tt (5.2 ns) took:
 +---------------------------------------------+-------------+
 
 The default solver and KLU gave the same fc, bw3, PSD figures and vpp to four digits, and KLU
-printed no warning, so the transmitter's decks use `.option klu` whenever the netlist is extracted
-(bench.EXTRACTED_OPTIONS); a shunt moved fc by 0.2 MHz for 8 % less time and is not used. The
-operating point takes 47 s of such a run, with dynamic gmin stepping; a longer first Newton
+printed no warning at that point. A shunt of 1e12 ohm at every node moved fc by 0.2 MHz and took 8 %
+less time. Without it the operating point failed at some sweep points of tt, fs_1v20_27 and
+ss_1v10_m40 (a signoff run at commit 47d5efd), so the transmitter's decks use `.option klu
+rshunt=1e12` whenever the netlist is extracted (bench.EXTRACTED_OPTIONS). The operating point takes 47 s of such a run, with dynamic gmin stepping; a longer first Newton
 (itl1 = 400) made the run slower (194 s). MCDD drawn as 38 fingers of 100 um instead of 380 of
 10 um would take 12 % off a run (141 s, from a netlist edited to that effect), and the search may
 size it so. One whole 1 us period for the energy took 259 s. The figures of the last row were taken

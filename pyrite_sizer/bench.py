@@ -196,13 +196,13 @@ def transmitter_trim(env, vdd, target, folder, netlist=TX_CELLS):
     low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
     tx = dict(env, SIGNOFF_NETLIST=str(Path(netlist).resolve()))
     points = list(np.linspace(low, high, SCAN_POINTS))
-    scan = simulate_pulses(tx, vdd, points, folder, "scan", SCAN_STEP_LIMIT_PS)
+    scan = simulate_pulses(tx, vdd, points, folder, "scan")
     fc = [figures["fc_ghz"] for figures in scan]
     guess, reached = interpolate_vctrl(points, fc, target)
     if not reached:
         raise BenchError(f"the schematic transmitter's fc spans {min(fc):.4g} to {max(fc):.4g} GHz over VCTRL = "
                          f"{low:.4g} to {high:.4g} V, so {target:g} GHz is out of reach")
-    check = simulate_pulses(tx, vdd, [guess], folder, "check", SCAN_STEP_LIMIT_PS)[0]["fc_ghz"]
+    check = simulate_pulses(tx, vdd, [guess], folder, "check")[0]["fc_ghz"]
     return secant_vctrl(list(zip(points, fc)) + [(guess, check)], target, low, high)
 
 
@@ -247,13 +247,14 @@ EDGE = 1e-9
 # the falling clock edge, at its 50 % point, which the spectrum window is placed from
 EDGE_MIDDLE = T_FALL + EDGE / 2
 SHORT_STOP_NS = 5.2
-# the confirming runs and the spectrum bench: at the three tt trims a 5 ps limit gave fc within 3 MHz, the PSD
-# figures within 0.02 dB and vpp within 0.25 % of a 2 ps one, in 40 % of its time (doc/design_review.rst, CI time)
-SHORT_STEP_LIMIT_PS = 5
-# the scans and the sweep look for fc. At tt on the schematic a 10 ps limit gave the nine sweep points' fc
-# from 1 MHz (0.2 V) to 34 MHz (1.0 V) under a 5 ps one, and the steps between points within 11 MHz of
-# theirs, in 68 % of the time (doc/design_review.rst, CI time)
-SCAN_STEP_LIMIT_PS = 10
+# The short runs of the pulse, sweep and spectrum benches: ngspice's truncation-error control, tightened to
+# trtol = 0.3 from its default of 7, sets the step through the pulse, under a 50 ps limit for the quiet
+# stretches. On the extracted transmitter, against a 2 ps limit at tt (VCTRL = 0.368 V), ff_1v30_m40 (0.2 V)
+# and ss_1v10_80 (0.9 V), fc came out 5.6, 4.0 and 9.3 MHz low and vpp 0.3, 0.5 and 0.2 % low, with 433, 498
+# and 391 time points; a fixed 5 ps limit gave 1056 time points and fc 2 MHz low at tt, and a fixed 10 ps limit
+# 537 points and fc 10, 12 and 17.5 MHz low (doc/design_review.rst, "CI time on the extracted transmitter").
+SHORT_TRTOL = 0.3
+SHORT_STEP_LIMIT_PS = 50
 PERIOD = 1e-6
 PERIOD_STEP_LIMIT_NS = 1
 # ngspice's own reltol; at the tt 3.6 GHz trim a 1e-4 run gave 26.305 pJ and this one 26.319 pJ (+0.05 %)
@@ -276,9 +277,12 @@ TIME_TOLERANCE = 1e-15
 EXTRACTED = re.compile(r"^(Rw|Cw)\S*\s", re.M)
 # One short run of the extracted transmitter took 2326 s with ngspice's default solver and 160 s with
 # KLU, with the same figures to four digits (doc/design_review.rst, "The extracted transmitter"). The
-# shunt gives the inner nodes of stacks that are off at the operating point a path to ground; without
-# it the operating point failed at some sweep points of tt, fs_1v20_27 and ss_1v10_m40.
-EXTRACTED_OPTIONS = ".option klu rshunt=1e12"
+# shunt of 1e11 ohm (10 pS) at every node gives the inner nodes of stacks and chains that are off at the
+# operating point a path to ground. With 1e12 ohm the operating point failed at some sweep points (the 8th
+# at ss_1v10_m40 in a CI run, the 9th at fs_1v20_27 in a scratch study of the 63 sweep points); with 1e11
+# ohm all 63 converged on the same extraction (doc/design_review.rst, "CI time on the extracted
+# transmitter").
+EXTRACTED_OPTIONS = ".option klu rshunt=1e11"
 PULSE_FIGURES = ("sub_pulses", "fc_ghz", "bw3_mhz", "psd_peak_dbm", "psd_uwb_dbm", "psd_gps_dbm")
 WORST = {
     "sub_pulses": min, "vpp_mv": min, "bw3_mhz": min, "psd_peak_dbm": min,
@@ -344,9 +348,10 @@ save {saves}
 """
 
 
-def pulse_block(vctrl, name, step_limit_ps=SHORT_STEP_LIMIT_PS):
+def pulse_block(vctrl, name, step_limit_ps=SHORT_STEP_LIMIT_PS, trtol=SHORT_TRTOL):
     return "\n".join([
         f"alter VCTRL dc = {vctrl:.6f}",
+        f"option trtol={trtol:g}",
         f"tran 1p {SHORT_STOP_NS}n 0 {step_limit_ps}p",
         "let port = v(OUTP) - v(OUTN)",
         f"wrdata {name} port",
@@ -571,7 +576,7 @@ def run_sweep(env, design, tables_folder=TABLES):
     # the model first, so that missing tables fail before any simulation
     predicted = model_fc_sweep(env, design, vdd, points, tables_folder)
 
-    found = simulate_pulses(env, vdd, points, Path(env["SIGNOFF_DIR"]) / "sweep", "sweep", SCAN_STEP_LIMIT_PS)
+    found = simulate_pulses(env, vdd, points, Path(env["SIGNOFF_DIR"]) / "sweep", "sweep")
     return sweep_figures([figures["fc_ghz"] for figures in found], predicted,
                          [figures["sub_pulses"] for figures in found])
 
