@@ -560,6 +560,89 @@ layout at commit 8c01fb2 (`signoff run signoff/uwb_tx.toml --only spec` on a cle
 Why that one point differs between the runs is not traced.
 
 
+CI time on the extracted transmitter
+------------------------------------
+
+These changes came after the run above. The figures in this section are from scratch decks of the
+benches' short run on the extracted transmitter, run by hand under `ngspice -b` on one core each and
+kept out of the repository, unless a CI run is named.
+
+**The step of the short runs.** The pulse bench's confirming runs and the spectrum bench ran at a
+fixed 5 ps step limit and the sweep at 10 ps. On the extraction ngspice's truncation-error control,
+at its default trtol of 7, let the step grow to any limit given, so the limit set every step. With
+trtol = 0.3 the truncation error sets the step through the pulse, and a 50 ps limit only bounds the
+quiet stretches. Against a 2 ps run of the same deck:
+
++---------------------------+-------------+--------------+----------------+------------------+
+| short run                 | time points | fc off (MHz) | vpp off (%)    | psd_gps off (dB) |
+|                           | (tt)        | tt, ff, ss   | tt, ff, ss     | tt, ff, ss       |
++===========================+=============+==============+================+==================+
+| 5 ps limit (pulse before) | 1056        | -2, -, -     | -0.2, -, -     | -0.01, -, -      |
++---------------------------+-------------+--------------+----------------+------------------+
+| 10 ps limit (sweep        | 537         | -10, -12,    | -1.2, -1.0,    | -0.06, -0.02,    |
+| before)                   |             | -17.5        | -1.0           | -0.01            |
++---------------------------+-------------+--------------+----------------+------------------+
+| trtol 1, 50 ps limit      | 280         | -8.5, -9.2,  | -1.0, -1.5,    | -0.38, -0.13,    |
+|                           |             | -44          | +0.2           | +0.16            |
++---------------------------+-------------+--------------+----------------+------------------+
+| trtol 0.5, 50 ps limit    | 360         | -8.2, -6.3,  | -0.4, -0.7,    | -0.18, -0.01,    |
+|                           |             | -19.5        | -0.2           | +0.14            |
++---------------------------+-------------+--------------+----------------+------------------+
+| trtol 0.3, 50 ps limit    | 433         | -5.6, -4.0,  | -0.3, -0.5,    | -0.20, +0.01,    |
+| (now)                     |             | -9.3         | -0.2           | +0.09            |
++---------------------------+-------------+--------------+----------------+------------------+
+| trtol 0.2, 50 ps limit    | 502         | -4.7, -, -8.0| -0.3, -, -0.4  | -0.12, -, +0.04  |
++---------------------------+-------------+--------------+----------------+------------------+
+
+The points are tt_1v20_27 at VCTRL = 0.368 V, ff_1v30_m40 at 0.2 V and ss_1v10_80 at 0.9 V (a dash
+is a run that was not made). Resampling the coarse runs by cubic splines instead of straight lines
+moved fc by 1 MHz or less, so the error lies in the integration and not in the spectrum's resampling.
+All short runs (pulse, sweep, spectrum and the vcdl bench's trim scan on the schematic) now run at
+trtol = 0.3 under a 50 ps limit (bench.SHORT_TRTOL, bench.SHORT_STEP_LIMIT_PS): the sweep is more
+accurate than it was, in fewer time points, and the pulse bench's runs take 40 % of their time
+points. One run at tt took 83 s against 139 s at 5 ps.
+
+**The operating point.** A CI run of commit 8a0777d (a clean clone on 6 cores) failed: at
+ss_1v10_m40 the sweep's eighth point (VCTRL = 0.8125 V) ended with "Transient op failed, timestep too
+small" after gmin and source stepping had failed, so that corner gave no sweep figures and fc_high,
+a met row, had no value. Magic's extraction names and orders the nodes differently from run to run, so a marginal operating
+point fails in one run and not in another (a diff of two extractions of the same layout runs to
+15,520 lines). The singular-matrix warnings point at nodes that have no DC path when the devices
+around them are off: MCDD's inner node nd and the inner nodes of the bridge's stacks. An operating point at each of the 63 sweep points (seven corners) on that extraction, by
+itself: with rshunt = 1e12 ohm one failed (fs_1v20_27 at 1.0 V) and the rest took 31 s on average
+while six shared the machine; with 1e11 ohm (10 pS at every node) all 63 converged in 26 s on
+average, and the node voltages of both agreed within 3.2 mV where both converged, except at the
+inner nodes of the control cell's MPI chain at the top two points of a corner (up to 1.14 V), where
+MPI is off, and at the inner nodes of the bridge's PMOS stacks at ss_1v10_m40 (0.14 V). The shunt draws its current from the supplies: one whole period at the tt
+3.6 GHz trim gave 24.772 against 24.745 pJ (+0.11 %). The decks of the extracted transmitter now use
+`.option klu rshunt=1e11`. Source stepping alone (gminsteps = 0) took 207 Newton iterations where
+gmin stepping took 526, but it failed at 5 of the first 19 points tried, so it is not used. The
+eighth point at ss_1v10_m40 is also the one whose fc differed between two earlier runs of the same
+layout (5.119 against 4.750 GHz, above), which fits an operating point that lands in different
+states from run to run; that was not checked further.
+
+**The fall at the top of ss_1v10_80.** The sweep's seventh and eighth points there (VCTRL = 0.725
+and 0.8125 V), run by themselves on the same extraction at trtol = 0.3, gave fc 4.638 and 4.574 GHz
+and vpp 160 and 149 mV with the 1e11 ohm shunt, and 4.637 and 4.572 GHz with 1e12 ohm. The fall is
+therefore the circuit's and not its operating point's; its cause is not traced.
+
+**Nodesets.** From its default start every operating point of the extracted transmitter used gmin
+stepping, 630 Newton iterations and 26 s on average, a third of a short run. Started from the node
+voltages of the operating point at another VCTRL of the same corner (.nodeset on each of the 3292
+nodes), it took 5 iterations from a neighbouring point at tt, and 10, 13 and 8 from 0.2 V to the top
+of the range at tt, ss_1v10_m40 and ff_1v30_m40, and the node voltages agreed with the operating
+point from the default start within 0.5 mV. The sweep and the pulse bench therefore first find one
+operating point (at the sweep's middle point, or at the middle trim) and start every later one from
+it (bench.seed_nodesets); the confirming, secant and energy decks of the pulse bench share it. The
+spectrum bench runs one point a sample and is not seeded. tests/test_tx_bench.py holds, on the
+stand-in, the seeded operating point at 0.7 V to the unseeded one within 1 mV where the seed at
+0.3 V lies more than 10 mV off in VBN.
+
+**Fewer fingers.** MCDD drawn as 190 fingers of 20 um instead of 380 of 10 um (a scratch copy of
+designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um taller.
+Its transient took 43 s of load and factor time against 46 s (7 % less, two runs side by side), so the
+capacitor stays as sized.
+
 The earlier runs below were all on the schematic transmitter.
 
 The time of a CI run on 2 cores grew with the matched cell, the decoupling and the clocked run,

@@ -308,11 +308,12 @@ def clock_source(vdd, falling=True, period=PERIOD):
     return f"PULSE({high} {low} {T_FALL * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n {width * 1e9:g}n {period * 1e9:g}n)"
 
 
-def tx_deck(header, netlist, vdd, title, saves, blocks, clock=None):
+def tx_deck(header, netlist, vdd, title, saves, blocks, clock=None, nodesets=""):
     """A deck of the transmitter on its port load, with control blocks that alter VCTRL and run.
 
     VDD, VDDL and the VSS return each pass a bond-wire model, which belongs to the bench, and the
-    supply currents are those of the sources outside it.
+    supply currents are those of the sources outside it. nodesets are .nodeset lines that start each
+    operating point's Newton iteration.
     """
     clock = clock or clock_source(vdd)
     solver = EXTRACTED_OPTIONS if is_extracted(netlist) else ""
@@ -320,6 +321,7 @@ def tx_deck(header, netlist, vdd, title, saves, blocks, clock=None):
 .include {header}
 .include {netlist}
 {solver}
+{nodesets}
 
 VDD vdd_source 0 {vdd}
 LVDD vdd_source vdd_wire {BOND_NH}n
@@ -396,25 +398,84 @@ def klu_warnings(deck):
     return ngspice.KLU_SINGULAR if EXTRACTED_OPTIONS in deck.splitlines() else None
 
 
-def simulate_pulses(env, vdd, points, folder, label, step_limit_ps=SHORT_STEP_LIMIT_PS):
+def simulate_pulses(env, vdd, points, folder, label, step_limit_ps=SHORT_STEP_LIMIT_PS, nodesets=""):
     """Figures of one short pulse run at each VCTRL, all in one ngspice run."""
     folder = Path(folder)
     names = fresh_names(folder, label, len(points))
     blocks = "\n".join(pulse_block(vctrl, name, step_limit_ps) for vctrl, name in zip(points, names))
-    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} pulses", "v(OUTP) v(OUTN)", blocks)
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} pulses", "v(OUTP) v(OUTN)", blocks,
+                   nodesets=nodesets)
     ngspice.run(deck, folder, f"{label}.sp", tolerate=klu_warnings(deck))
     return [pulse_figures(folder / name) for name in names]
 
 
-def simulate_energies(env, vdd, points, folder, label="period"):
+def simulate_energies(env, vdd, points, folder, label="period", nodesets=""):
     """Supply energy in pJ over one whole clock period at each VCTRL, all in one ngspice run."""
     folder = Path(folder)
     names = fresh_names(folder, label, len(points))
     blocks = "\n".join(f"alter VCTRL dc = {vctrl:.6f}\n{energy_control(name)}" for vctrl, name in zip(points, names))
     saves = " ".join(f"i({supply})" for supply in SUPPLIES)
-    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} energy", saves, blocks)
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} energy", saves, blocks,
+                   nodesets=nodesets)
     ngspice.run(deck, folder, f"{label}.sp", tolerate=klu_warnings(deck))
     return [period_energy(folder / name, {supply: vdd for supply in SUPPLIES}) for name in names]
+
+
+# Nodes that the bench's own sources set, which take no nodeset.
+DRIVEN_NODES = ("vdd_source", "vddl_source", "vctrl", "clk")
+OPERATING_POINT = re.compile(r"^(\S+) = (\S+)$")
+
+
+def read_operating_point(path):
+    """Node voltages from ngspice's `print all` of an operating point; branch currents and the models'
+    inner nodes (names with #) are left out. A missing or empty file or an unparsed line fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"operating point {path}: {error.strerror}") from None
+    voltages = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        match = OPERATING_POINT.match(line.strip())
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"operating point {path} line {number}: {line.strip()!r} is not `name = value`")
+        if "#" not in match.group(1):
+            voltages[match.group(1)] = value
+    if not voltages:
+        raise BenchError(f"operating point {path} holds no node voltage")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines for every node but those that the bench's sources set."""
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in voltages.items()
+                     if name.lower() not in DRIVEN_NODES)
+
+
+def seed_nodesets(env, vdd, vctrl, folder, label="seed"):
+    """Nodesets from the extracted transmitter's operating point at one VCTRL, for the decks of one bench.
+
+    From its own default start every operating point of the extracted transmitter needs gmin stepping,
+    some 630 Newton iterations and 26 s of one core; from the operating point of another VCTRL at the same
+    corner it took 5 to 13 iterations and the same node voltages within 0.5 mV (doc/design_review.rst, "CI
+    time on the extracted transmitter"). A schematic deck takes none, since its operating point is cheap.
+    """
+    if not is_extracted(env["SIGNOFF_NETLIST"]):
+        return ""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"{label}_op.txt"
+    (folder / name).unlink(missing_ok=True)
+    block = f"alter VCTRL dc = {vctrl:.6f}\nop\nprint all > {name}"
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} operating point", "all", block)
+    ngspice.run(deck, folder, f"{label}.sp", tolerate=klu_warnings(deck))
+    return nodeset_lines(read_operating_point(folder / name))
 
 
 # figures of one run
@@ -576,7 +637,9 @@ def run_sweep(env, design, tables_folder=TABLES):
     # the model first, so that missing tables fail before any simulation
     predicted = model_fc_sweep(env, design, vdd, points, tables_folder)
 
-    found = simulate_pulses(env, vdd, points, Path(env["SIGNOFF_DIR"]) / "sweep", "sweep")
+    folder = Path(env["SIGNOFF_DIR"]) / "sweep"
+    nodesets = seed_nodesets(env, vdd, points[len(points) // 2], folder)
+    found = simulate_pulses(env, vdd, points, folder, "sweep", nodesets=nodesets)
     return sweep_figures([figures["fc_ghz"] for figures in found], predicted,
                          [figures["sub_pulses"] for figures in found])
 
@@ -662,8 +725,10 @@ def pulse_bench(env, design_path=DESIGN):
     trims = [{"target": target, "vctrl": interpolate_vctrl(points, predicted, target)[0], "figures": None}
              for target in TARGETS_GHZ]
 
-    # confirming runs
-    confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in trims], folder / "confirm", "confirm")
+    # confirming runs, each operating point started from the one at the middle trim
+    nodesets = seed_nodesets(env, vdd, trims[len(trims) // 2]["vctrl"], folder / "seed")
+    confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in trims], folder / "confirm", "confirm",
+                                nodesets=nodesets)
     for trim, figures in zip(trims, confirmed):
         trim["figures"] = figures
     counts = [figures["sub_pulses"] for figures in confirmed]
@@ -673,7 +738,7 @@ def pulse_bench(env, design_path=DESIGN):
     off = [trim for trim in trims if abs(trim["figures"]["fc_ghz"] - trim["target"]) > FC_TOLERANCE_GHZ]
     if off:
         steps = [secant_vctrl(known, trim["target"], low, high) for trim in off]
-        rerun = simulate_pulses(env, vdd, steps, folder / "secant", "secant")
+        rerun = simulate_pulses(env, vdd, steps, folder / "secant", "secant", nodesets=nodesets)
         counts += [figures["sub_pulses"] for figures in rerun]
         for trim, vctrl, figures in zip(off, steps, rerun):
             if abs(figures["fc_ghz"] - trim["target"]) < abs(trim["figures"]["fc_ghz"] - trim["target"]):
@@ -690,7 +755,8 @@ def pulse_bench(env, design_path=DESIGN):
     # supply energy over one whole period, at the corners where the specification judges it
     names = tuple(WORST)
     if env["SIGNOFF_CORNER"] in energy_corners(env["SIGNOFF_CORNER"]):
-        energies = simulate_energies(env, vdd, [trim["vctrl"] for trim in trims], folder / "period")
+        energies = simulate_energies(env, vdd, [trim["vctrl"] for trim in trims], folder / "period",
+                                     nodesets=nodesets)
         for trim, energy in zip(trims, energies):
             trim["figures"] = dict(trim["figures"], energy_pj=energy)
     else:

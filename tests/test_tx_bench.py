@@ -135,29 +135,43 @@ def test_secant_step_without_two_fc_values_fails():
 
 # trim flow on a synthetic line
 
+class Calls(list):
+    """Each run's label and points, and in seeds the VCTRL of each operating point that seeds nodesets."""
+    seeds = None
+
+
 def synthetic(monkeypatch, fc_of, secant_error=0.0, counts_of=lambda v: 8, model_of=None):
     """Stand the simulations in with fc_of(VCTRL), and the sizing model with model_of (fc_of by default),
-    and record each run's label and points."""
-    calls = []
+    and record each run's label and points; every run must get the nodesets of the last seed."""
+    calls = Calls()
     model_of = model_of or fc_of
+    seeds = []
 
-    def pulses(env, vdd, points, folder, label, step_limit_ps=bench.SHORT_STEP_LIMIT_PS):
+    def seed(env, vdd, vctrl, folder, label="seed"):
+        seeds.append(float(vctrl))
+        return f"* nodesets from VCTRL = {vctrl:.4f} V"
+
+    def pulses(env, vdd, points, folder, label, step_limit_ps=bench.SHORT_STEP_LIMIT_PS, nodesets=""):
+        assert nodesets == f"* nodesets from VCTRL = {seeds[-1]:.4f} V"
         calls.append((label, [float(v) for v in points]))
         error = secant_error if label == "secant" else 0.0
         return [{"fc_ghz": fc_of(v) + error, "bw3_mhz": 800 + 100 * v, "psd_peak_dbm": -50 - v,
                  "psd_uwb_dbm": -50 - v, "psd_gps_dbm": -90 + v, "vpp_mv": 500 - 100 * v,
                  "sub_pulses": float(counts_of(v))} for v in points]
 
-    def energies(env, vdd, points, folder, label="period"):
+    def energies(env, vdd, points, folder, label="period", nodesets=""):
+        assert nodesets == f"* nodesets from VCTRL = {seeds[-1]:.4f} V"
         calls.append((label, [float(v) for v in points]))
         return [20 + 5 * v for v in points]
 
     def model(env, design, vdd, points, tables_folder=bench.TABLES, limits=bench.LIMITS):
         return [model_of(v) for v in points]
 
+    monkeypatch.setattr(bench, "seed_nodesets", seed)
     monkeypatch.setattr(bench, "simulate_pulses", pulses)
     monkeypatch.setattr(bench, "simulate_energies", energies)
     monkeypatch.setattr(bench, "model_fc_sweep", model)
+    calls.seeds = seeds
     return calls
 
 
@@ -194,6 +208,8 @@ def test_an_exact_model_needs_no_secant(monkeypatch, tmp_path):
     figures = bench.pulse_bench(synthetic_env(tmp_path))
     assert [label for label, _ in calls] == ["confirm", "period"]
     assert calls[0][1] == pytest.approx([0.44, 0.56, 0.68])
+    # one operating point, at the middle trim, seeds both decks
+    assert calls.seeds == pytest.approx([0.56])
     for k, target in enumerate(bench.TARGETS_GHZ, 1):
         assert figures[f"trim{k}_fc_ghz"] == pytest.approx(target)
 
@@ -834,3 +850,90 @@ def test_coarse_period_energy_against_a_fine_one(standin):
     coarse = standin["coarse"].result()
     fine = standin["fine"].result()
     assert coarse == pytest.approx(fine, rel=0.002)
+
+
+# nodesets from an operating point
+
+def test_operating_point_gives_the_node_voltages():
+    voltages = bench.read_operating_point(CASES / "tx_operating_point.txt")
+    # branch currents and the models' inner nodes are left out
+    assert voltages == {"clk": 1.2, "outn": 0.2034475, "outp": 0.2034475, "vctrl": 0.368, "vdd": 1.199997,
+                        "vdd_source": 1.2, "xdut.nd__a_n476_n32938t71": 0.061, "xdut.xl_xctl_pi4": -0.00125}
+
+
+@pytest.mark.parametrize("text, match", [
+    ("clk = 1.2\nxdut.a 0.5\n", "line 2"),
+    ("clk = 1.2\nxdut.a = volts\n", "line 2"),
+    ("clk = 1.2\nxdut.a = nan\n", "line 2"),
+    ("clk = 1.2 = 1.3\n", "line 1"),
+    ("lvdd#branch = 1e-6\n", "no node voltage"),
+    ("", "no node voltage"),
+])
+def test_a_garbled_or_empty_operating_point_fails(tmp_path, text, match):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=match):
+        bench.read_operating_point(path)
+
+
+def test_a_missing_operating_point_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="op.txt"):
+        bench.read_operating_point(tmp_path / "op.txt")
+
+
+def test_nodesets_leave_out_the_nodes_that_the_sources_set():
+    lines = bench.nodeset_lines({"clk": 1.2, "VCTRL": 0.4, "vdd_source": 1.2, "vddl_source": 1.2, "vdd": 1.19,
+                                 "xdut.s4": 0.000123456789})
+    assert lines.splitlines() == [".nodeset v(vdd)=1.19", ".nodeset v(xdut.s4)=0.000123456789"]
+
+
+def test_the_deck_carries_its_nodesets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {VCDL}\n.include {STANDIN}\n")
+    deck = bench.tx_deck("header.spice", str(netlist), 1.2, "t", "v(OUTP)", "op", nodesets=".nodeset v(xdut.s4)=0.6")
+    assert ".nodeset v(xdut.s4)=0.6" in deck.split(".control")[0]
+
+
+def test_a_schematic_deck_is_seeded_with_nothing(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {VCDL}\n.include {STANDIN}\n")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist)}
+    assert bench.seed_nodesets(env, 1.2, 0.5, tmp_path / "seed") == ""
+    assert not (tmp_path / "seed").exists()
+
+
+def test_the_sweep_is_seeded_at_its_middle_point(monkeypatch, tmp_path):
+    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    bench.run_sweep(synthetic_env(tmp_path), {})
+    assert calls.seeds == pytest.approx([0.6])
+    assert [label for label, _ in calls] == ["sweep"]
+
+
+def standin_op(env, vctrl, folder, nodesets=""):
+    """Node voltages of the stand-in's operating point at one VCTRL, from the given nodesets."""
+    folder.mkdir(parents=True)
+    block = f"alter VCTRL dc = {vctrl}\nop\nprint all > op.txt"
+    deck = bench.tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 1.2, "op", "all", block, nodesets=nodesets)
+    ngspice.run(deck, folder, "op.sp", tolerate=bench.klu_warnings(deck))
+    return bench.read_operating_point(folder / "op.txt"), (folder / "op.out").read_text()
+
+
+def test_nodesets_from_another_vctrl_give_the_same_operating_point(monkeypatch, tmp_path):
+    # the stand-in counted as extracted, so that its decks take KLU and the seed runs
+    monkeypatch.setattr(bench, "is_extracted", lambda netlist: True)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {VCDL}\n.include {STANDIN}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    nodesets = bench.seed_nodesets(env, 1.2, 0.3, tmp_path / "seed")
+    assert ".nodeset v(xdut.s4)=" in nodesets and "v(vctrl)" not in nodesets.lower()
+
+    seeded, _ = standin_op(env, 0.7, tmp_path / "seeded", nodesets)
+    plain, _ = standin_op(env, 0.7, tmp_path / "plain")
+    assert seeded.keys() == plain.keys()
+    # within Newton's tolerance (reltol 1e-3): 0.23 mV apart at most
+    assert max(abs(seeded[name] - plain[name]) for name in plain) < 1e-3
+    # the seed at 0.3 V is not the answer at 0.7 V: the control cell's bias moved
+    seed = bench.read_operating_point(tmp_path / "seed" / "seed_op.txt")
+    assert abs(seed["vbn"] - plain["vbn"]) > 0.01
