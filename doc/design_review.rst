@@ -638,6 +638,34 @@ spectrum bench runs one point a sample and is not seeded. tests/test_tx_bench.py
 stand-in, the seeded operating point at 0.7 V to the unseeded one within 1 mV where the seed at
 0.3 V lies more than 10 mV off in VBN.
 
+**The CI run.** A clean clone of commit ca1ebd8, which has the step and the shunt but not the
+nodesets (`HOME=/tmp/homeci2 CI=true taskset -c 2-7 bash .ci/run`, 6 cores, while scratch runs used the
+other two), took 48 min 12 s and ended SIGNOFF OPEN with exit 0: pytest 249 s, the spec group 2354 s.
+runs/tx.md is made from that run. Against the run of 99fb34a, vpp at ss_1v10_m40 fell from 203.8 to
+192.7 mV, where the shunt moved the inner nodes of the bridge's PMOS stacks by 0.14 V at the operating
+point, and fc at the top of the range rose by up to 1.3 % (9.991 against 9.863 GHz at ff_1v30_m40),
+where the 10 ps limit had read low. Its benches used, from their run folders' file times:
+
++------------------------------+---------------------------+---------------------------+
+| bench                        | core-minutes, ca1ebd8     | core-minutes, 99fb34a     |
++==============================+===========================+===========================+
+| sweep, 7 corners             | 74.5                      | 100.5                     |
++------------------------------+---------------------------+---------------------------+
+| pulse, 7 corners (energy tt) | 67.4                      | 100.6                     |
++------------------------------+---------------------------+---------------------------+
+| spectrum, 30 samples         | 44.9                      | 76.0                      |
++------------------------------+---------------------------+---------------------------+
+| vcdl, 7 corners              | 28.0                      | 22.3                      |
++------------------------------+---------------------------+---------------------------+
+| total                        | 214.8                     | 299.5                     |
++------------------------------+---------------------------+---------------------------+
+
+The vcdl bench's extracted decks did not change; why it took longer is not traced (other runs shared
+the machine). The nodesets came after this run; from the operating-point times above they should
+take some 20 core-minutes off the sweep, which no CI run measured before this was written. On 2 cores
+the benches alone then need about 95 minutes, so CI stays over its 60-minute limit (listed as
+pyrite:ci:two_core_time in signoff/pending).
+
 **Fewer fingers.** MCDD drawn as 190 fingers of 20 um instead of 380 of 10 um (a scratch copy of
 designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um taller.
 Its transient took 43 s of load and factor time against 46 s (7 % less, two runs side by side), so the

@@ -5,17 +5,17 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 
 | row | figure | limit | worst | where | status | binding |
 |---|---|---|---|---|---|---|
-| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 4.32641 | ff_1v30_m40 | missed | yes |
-| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.66375 | ss_1v10_80 | met | yes |
+| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 4.33669 | ff_1v30_m40 | missed | yes |
+| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.67334 | ss_1v10_80 | met | yes |
 | tuning_monotonic | sweep.monotonic | at least 1 | 0 | ss_1v10_80 | missed | yes |
-| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 21.8073 | ff_1v30_m40 | missed | yes |
+| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 19.767 | ff_1v30_m40 | missed | yes |
 | psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | | | not measured | yes |
 | psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | | | not measured | yes |
 | bw3 | pulse.bw3_mhz | at least 450 MHz | | | not measured | yes |
 | vpp | pulse.vpp_mv | at least 250 mV | | | not measured | yes |
-| energy | pulse.energy_pj | at most 30 pJ | 24.7441 | tt_1v20_27 | met | yes |
-| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -81.997 | tt_1v20_27 sample 22 | met | yes |
-| fc_sigma | spectrum.fc_ghz | none GHz | 0.0592168 to 0.0592168 | 1 values | measured | stretch |
+| energy | pulse.energy_pj | at most 30 pJ | 24.7587 | tt_1v20_27 | met | yes |
+| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -82.0849 | tt_1v20_27 sample 22 | met | yes |
+| fc_sigma | spectrum.fc_ghz | none GHz | 0.0597368 to 0.0597368 | 1 values | measured | stretch |
 | psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | | | not measured | stretch |
 | width | uwb_tx.width_um | at most 120 um | 111.97 | the bounding box of uwb_tx | met | stretch |
 | height | uwb_tx.height_um | at most 80 um | 210.99 | the bounding box of uwb_tx | missed | stretch |
@@ -24,22 +24,22 @@ The sweep bench at each corner, from its own logs (a corner where the bench stop
 
 | corner | fc_low_ghz | fc_high_ghz | monotonic | sub_pulses | fc_model_error_pct |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 3.07697 | 6.89292 | 1 | 8 | 18.45 |
-| ss_1v10_m40 | 2.10101 | 5.21515 | 1 | 8 | 6.33798 |
-| ss_1v10_80 | 1.97224 | 4.66375 | 0 | 8 | 13.7853 |
-| ff_1v30_m40 | 4.32641 | 9.86313 | 1 | 7 | 21.8073 |
-| ff_1v30_80 | 3.54576 | 9.17265 | 1 | 8 | 20.403 |
-| sf_1v20_27 | 2.39197 | 6.71099 | 1 | 8 | 18.3829 |
-| fs_1v20_27 | 3.69961 | 7.51366 | 1 | 8 | 10.7652 |
+| tt_1v20_27 | 3.07957 | 6.94467 | 1 | 8 | 17.5674 |
+| ss_1v10_m40 | 2.10299 | 5.26063 | 1 | 8 | 5.41862 |
+| ss_1v10_80 | 1.97346 | 4.67334 | 0 | 8 | 13.5519 |
+| ff_1v30_m40 | 4.33669 | 9.99102 | 1 | 7 | 19.767 |
+| ff_1v30_80 | 3.55182 | 9.25697 | 1 | 8 | 19.3063 |
+| sf_1v20_27 | 2.39451 | 6.74427 | 1 | 8 | 17.7987 |
+| fs_1v20_27 | 3.70253 | 7.54421 | 1 | 8 | 10.3167 |
 
 The pulse bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
 
 | corner | vpp_mv | psd_uwb_dbm | psd_gps_dbm | bw3_mhz | sub_pulses | trim1_fc_ghz | trim3_fc_ghz |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27 | 447.725 | -63.0674 | -83.5489 | 931.945 | 8 | 3.60033 | 4.1831 |
-| ss_1v10_m40 | 203.764 | -68.5781 | -91.0453 | 920.738 | 8 | 3.59641 | 4.20306 |
-| ss_1v10_80 | 203.018 | -68.8363 | -88.9394 | 916.815 | 8 | 3.60141 | 4.18859 |
-| ff_1v30_m40 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 4.336 GHz | | | | | | |
-| ff_1v30_80 | 624.93 | -60.2229 | -79.6512 | 927.85 | 8 | 3.59772 | 4.20025 |
-| sf_1v20_27 | 485.85 | -62.2009 | -82.0496 | 922.681 | 8 | 3.58185 | 4.19944 |
-| fs_1v20_27 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 3.704 GHz | | | | | | |
+| tt_1v20_27 | 446.437 | -63.1018 | -83.4916 | 931.229 | 8 | 3.59877 | 4.18025 |
+| ss_1v10_m40 | 192.668 | -68.9329 | -91.8063 | 917.189 | 8 | 3.59624 | 4.20319 |
+| ss_1v10_80 | 202.549 | -68.895 | -89.0793 | 916.621 | 8 | 3.60107 | 4.18856 |
+| ff_1v30_m40 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 4.337 GHz | | | | | | |
+| ff_1v30_80 | 622.843 | -60.2435 | -79.6681 | 927.749 | 8 | 3.59938 | 4.2011 |
+| sf_1v20_27 | 484.543 | -62.24 | -81.9807 | 922.35 | 8 | 3.58161 | 4.20207 |
+| fs_1v20_27 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 3.703 GHz | | | | | | |
