@@ -626,6 +626,28 @@ and 0.8125 V), run by themselves on the same extraction at trtol = 0.3, gave fc 
 and vpp 160 and 149 mV with the 1e11 ohm shunt, and 4.637 and 4.572 GHz with 1e12 ohm. The fall is
 therefore the circuit's and not its operating point's; its cause is not traced.
 
+**Nodesets.** From its default start every operating point of the extracted transmitter, run by
+itself, used gmin stepping, 630 Newton iterations and 26 s on average. Started from the node voltages
+of the operating point at another VCTRL of the same corner (.nodeset on each of the 3292 nodes), it
+took 5 iterations from a neighbouring point at tt, and 10, 13 and 8 from 0.2 V to the top of the range
+at tt, ss_1v10_m40 and ff_1v30_m40, and the node voltages agreed with those from the default start
+within 0.5 mV. The sweep and the pulse bench therefore first find one operating point (at the
+sweep's middle point, or at the middle trim) and start every later one from it (bench.seed_nodesets);
+the confirming, secant and energy decks of the pulse bench share it. The spectrum bench runs one point
+a sample and is not seeded. tests/test_tx_bench.py holds, on the stand-in, the seeded operating point
+at 0.7 V to the unseeded one within 1 mV where the seed at 0.3 V lies more than 10 mV off in VBN.
+The gain is smaller than the single operating points suggest: inside one deck the later points
+already cost less than the first (in the CI run of ca1ebd8 below, 78 to 94 s for a sweep's first
+point and 58 to 80 s for its second), and the seed costs 38 to 40 s. In a 2-core CI run of commit
+f29394e (a clean clone under `taskset -c 0,1` while another run used the other six cores) the seed
+and the nine points took 597 s at tt and 600 s at ss_1v10_m40, against 656 and 646 s for the nine
+points in the run of ca1ebd8, about 5 % less, with every fc within 0.5 MHz.
+
+**The fall at the top of ss_1v10_80.** The sweep's seventh and eighth points there (VCTRL = 0.725
+and 0.8125 V), run by themselves on the same extraction at trtol = 0.3, gave fc 4.638 and 4.574 GHz
+and vpp 160 and 149 mV with the 1e11 ohm shunt, and 4.637 and 4.572 GHz with 1e12 ohm. The fall is
+therefore the circuit's and not its operating point's; its cause is not traced.
+
 **Nodesets.** From its default start every operating point of the extracted transmitter used gmin
 stepping, 630 Newton iterations and 26 s on average, a third of a short run. Started from the node
 voltages of the operating point at another VCTRL of the same corner (.nodeset on each of the 3292
@@ -661,10 +683,9 @@ where the 10 ps limit had read low. Its benches used, from their run folders' fi
 +------------------------------+---------------------------+---------------------------+
 
 The vcdl bench's extracted decks did not change; why it took longer is not traced (other runs shared
-the machine). The nodesets came after this run; from the operating-point times above they should
-take some 20 core-minutes off the sweep, which no CI run measured before this was written. On 2 cores
-the benches alone then need about 95 minutes, so CI stays over its 60-minute limit (listed as
-pyrite:ci:two_core_time in signoff/pending).
+the machine). With the nodesets taking some 5 % off the sweep, the benches alone need about 100
+minutes on 2 cores, so CI stays over its 60-minute limit (listed as pyrite:ci:two_core_time in
+signoff/pending).
 
 **Fewer fingers.** MCDD drawn as 190 fingers of 20 um instead of 380 of 10 um (a scratch copy of
 designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um taller.

@@ -461,10 +461,12 @@ def nodeset_lines(voltages):
 def seed_nodesets(env, vdd, vctrl, folder, label="seed"):
     """Nodesets from the extracted transmitter's operating point at one VCTRL, for the decks of one bench.
 
-    From its own default start every operating point of the extracted transmitter needs gmin stepping,
-    some 630 Newton iterations and 26 s of one core; from the operating point of another VCTRL at the same
-    corner it took 5 to 13 iterations and the same node voltages within 0.5 mV (doc/design_review.rst, "CI
-    time on the extracted transmitter"). A schematic deck takes none, since its operating point is cheap.
+    Run by itself from its default start, an operating point of the extracted transmitter needs gmin
+    stepping, some 630 Newton iterations and 26 s of one core; from the operating point of another VCTRL
+    at the same corner it took 5 to 13 iterations and the same node voltages within 0.5 mV. Inside one
+    deck the later points already cost less, so a seeded sweep took about 5 % less time
+    (doc/design_review.rst, "CI time on the extracted transmitter"). A schematic deck takes none, since
+    its operating point is cheap.
     """
     if not is_extracted(env["SIGNOFF_NETLIST"]):
         return ""
