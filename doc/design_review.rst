@@ -507,12 +507,14 @@ at tt (5.2 ns) took:
 The default solver and KLU gave the same fc, bw3, PSD figures and vpp to four digits, and KLU
 printed no warning at that point. A shunt of 1e12 ohm at every node moved fc by 0.2 MHz and took 8 %
 less time. Without it the operating point failed at some sweep points of tt, fs_1v20_27 and
-ss_1v10_m40 (a signoff run at commit 47d5efd), so the transmitter's decks use `.option klu
-rshunt=1e12` whenever the netlist is extracted (bench.EXTRACTED_OPTIONS). The operating point takes 47 s of such a run, with dynamic gmin stepping; a longer first Newton
-(itl1 = 400) made the run slower (194 s). MCDD drawn as 38 fingers of 100 um instead of 380 of
-10 um would take 12 % off a run (141 s, from a netlist edited to that effect), and the search may
-size it so. One whole 1 us period for the energy took 259 s. The figures of the last row were taken
-while other runs shared the machine. These runs are scratch decks, kept out of the repository.
+ss_1v10_m40 (a signoff run at commit 47d5efd), so the transmitter's decks used `.option klu
+rshunt=1e12` whenever the netlist was extracted (bench.EXTRACTED_OPTIONS), and now use 1e11 ohm (see
+"CI time on the extracted transmitter"). The operating point takes 47 s of such a run, with dynamic
+gmin stepping; a longer first Newton (itl1 = 400) made the run slower (194 s). MCDD drawn as 38
+fingers of 100 um instead of 380 of 10 um would take 12 % off a run (141 s, from a netlist edited to
+that effect), and the search may size it so. One whole 1 us period for the energy took 259 s. The
+figures of the last row were taken while other runs shared the machine. These runs are scratch
+decks, kept out of the repository.
 
 CI time
 -------
@@ -596,30 +598,32 @@ quiet stretches. Against a 2 ps run of the same deck:
 
 The points are tt_1v20_27 at VCTRL = 0.368 V, ff_1v30_m40 at 0.2 V and ss_1v10_80 at 0.9 V (a dash
 is a run that was not made). Resampling the coarse runs by cubic splines instead of straight lines
-moved fc by 1 MHz or less, so the error lies in the integration and not in the spectrum's resampling.
-All short runs (pulse, sweep, spectrum and the vcdl bench's trim scan on the schematic) now run at
-trtol = 0.3 under a 50 ps limit (bench.SHORT_TRTOL, bench.SHORT_STEP_LIMIT_PS): the sweep is more
-accurate than it was, in fewer time points, and the pulse bench's runs take 40 % of their time
-points. One run at tt took 83 s against 139 s at 5 ps.
+moved fc by 1 MHz or less, so the error lies in the integration and not in the spectrum's
+resampling. All short runs (pulse, sweep, spectrum and the vcdl bench's trim scan on the schematic)
+now run at trtol = 0.3 under a 50 ps limit (bench.SHORT_TRTOL, bench.SHORT_STEP_LIMIT_PS): the sweep
+is more accurate than it was, in fewer time points, and the pulse bench's runs take 40 % of their
+time points. One run at tt took 83 s against 139 s at 5 ps.
 
 **The operating point.** A CI run of commit 8a0777d (a clean clone on 6 cores) failed: at
-ss_1v10_m40 the sweep's eighth point (VCTRL = 0.8125 V) ended with "Transient op failed, timestep too
-small" after gmin and source stepping had failed, so that corner gave no sweep figures and fc_high,
-a met row, had no value. Magic's extraction names and orders the nodes differently from run to run, so a marginal operating
-point fails in one run and not in another (a diff of two extractions of the same layout runs to
-15,520 lines). The singular-matrix warnings point at nodes that have no DC path when the devices
-around them are off: MCDD's inner node nd and the inner nodes of the bridge's stacks. An operating point at each of the 63 sweep points (seven corners) on that extraction, by
-itself: with rshunt = 1e12 ohm one failed (fs_1v20_27 at 1.0 V) and the rest took 31 s on average
-while six shared the machine; with 1e11 ohm (10 pS at every node) all 63 converged in 26 s on
-average, and the node voltages of both agreed within 3.2 mV where both converged, except at the
-inner nodes of the control cell's MPI chain at the top two points of a corner (up to 1.14 V), where
-MPI is off, and at the inner nodes of the bridge's PMOS stacks at ss_1v10_m40 (0.14 V). The shunt draws its current from the supplies: one whole period at the tt
-3.6 GHz trim gave 24.772 against 24.745 pJ (+0.11 %). The decks of the extracted transmitter now use
-`.option klu rshunt=1e11`. Source stepping alone (gminsteps = 0) took 207 Newton iterations where
-gmin stepping took 526, but it failed at 5 of the first 19 points tried, so it is not used. The
-eighth point at ss_1v10_m40 is also the one whose fc differed between two earlier runs of the same
-layout (5.119 against 4.750 GHz, above), which fits an operating point that lands in different
-states from run to run; that was not checked further.
+ss_1v10_m40 the sweep's eighth point (VCTRL = 0.8125 V) ended with "Transient op failed, timestep
+too small" after gmin and source stepping had failed, so that corner gave no sweep figures and
+fc_high, a met row, had no value. Magic's extraction names and orders the nodes differently from run
+to run, so a marginal operating point fails in one run and not in another (a diff of two extractions
+of the same layout runs to 15,520 lines). The singular-matrix warnings point at nodes that have no
+DC path when the devices around them are off: MCDD's inner node nd and the inner nodes of the
+bridge's stacks. An operating point at each of the 63 sweep points (seven corners) on that
+extraction, by itself: with rshunt = 1e12 ohm one failed (fs_1v20_27 at 1.0 V) and the rest took 31
+s on average while six shared the machine; with 1e11 ohm (10 pS at every node) all 63 converged in
+26 s on average, and the node voltages of both agreed within 3.2 mV where both converged, except at
+the inner nodes of the control cell's MPI chain at the top two points of a corner (up to 1.14 V),
+where MPI is off, and at the inner nodes of the bridge's PMOS stacks at ss_1v10_m40 (0.14 V). The
+shunt draws its current from the supplies: one whole period at the tt 3.6 GHz trim gave 24.772
+against 24.745 pJ (+0.11 %). The decks of the extracted transmitter now use `.option klu
+rshunt=1e11`. Source stepping alone (gminsteps = 0) took 207 Newton iterations where gmin stepping
+took 526, but it failed at 5 of the first 19 points tried, so it is not used. The eighth point at
+ss_1v10_m40 is also the one whose fc differed between two earlier runs of the same layout (5.119
+against 4.750 GHz, above), which fits an operating point that lands in different states from run to
+run; that was not checked further.
 
 **The fall at the top of ss_1v10_80.** The sweep's seventh and eighth points there (VCTRL = 0.725
 and 0.8125 V), run by themselves on the same extraction at trtol = 0.3, gave fc 4.638 and 4.574 GHz
@@ -627,46 +631,31 @@ and vpp 160 and 149 mV with the 1e11 ohm shunt, and 4.637 and 4.572 GHz with 1e1
 therefore the circuit's and not its operating point's; its cause is not traced.
 
 **Nodesets.** From its default start every operating point of the extracted transmitter, run by
-itself, used gmin stepping, 630 Newton iterations and 26 s on average. Started from the node voltages
-of the operating point at another VCTRL of the same corner (.nodeset on each of the 3292 nodes), it
-took 5 iterations from a neighbouring point at tt, and 10, 13 and 8 from 0.2 V to the top of the range
-at tt, ss_1v10_m40 and ff_1v30_m40, and the node voltages agreed with those from the default start
-within 0.5 mV. The sweep and the pulse bench therefore first find one operating point (at the
-sweep's middle point, or at the middle trim) and start every later one from it (bench.seed_nodesets);
-the confirming, secant and energy decks of the pulse bench share it. The spectrum bench runs one point
-a sample and is not seeded. tests/test_tx_bench.py holds, on the stand-in, the seeded operating point
-at 0.7 V to the unseeded one within 1 mV where the seed at 0.3 V lies more than 10 mV off in VBN.
-The gain is smaller than the single operating points suggest: inside one deck the later points
-already cost less than the first (in the CI run of ca1ebd8 below, 78 to 94 s for a sweep's first
-point and 58 to 80 s for its second), and the seed costs 38 to 40 s. In a 2-core CI run of commit
-f29394e (a clean clone under `taskset -c 0,1` while another run used the other six cores) the seed
-and the nine points took 597 s at tt and 600 s at ss_1v10_m40, against 656 and 646 s for the nine
-points in the run of ca1ebd8, about 5 % less, with every fc within 0.5 MHz.
-
-**The fall at the top of ss_1v10_80.** The sweep's seventh and eighth points there (VCTRL = 0.725
-and 0.8125 V), run by themselves on the same extraction at trtol = 0.3, gave fc 4.638 and 4.574 GHz
-and vpp 160 and 149 mV with the 1e11 ohm shunt, and 4.637 and 4.572 GHz with 1e12 ohm. The fall is
-therefore the circuit's and not its operating point's; its cause is not traced.
-
-**Nodesets.** From its default start every operating point of the extracted transmitter used gmin
-stepping, 630 Newton iterations and 26 s on average, a third of a short run. Started from the node
+itself, used gmin stepping, 630 Newton iterations and 26 s on average. Started from the node
 voltages of the operating point at another VCTRL of the same corner (.nodeset on each of the 3292
 nodes), it took 5 iterations from a neighbouring point at tt, and 10, 13 and 8 from 0.2 V to the top
-of the range at tt, ss_1v10_m40 and ff_1v30_m40, and the node voltages agreed with the operating
-point from the default start within 0.5 mV. The sweep and the pulse bench therefore first find one
-operating point (at the sweep's middle point, or at the middle trim) and start every later one from
-it (bench.seed_nodesets); the confirming, secant and energy decks of the pulse bench share it. The
+of the range at tt, ss_1v10_m40 and ff_1v30_m40, and the node voltages agreed with those from the
+default start within 0.5 mV. The sweep and the pulse bench therefore first find one operating point
+(at the sweep's middle point, or at the middle trim) and start every later one from it
+(bench.seed_nodesets); the confirming, secant and energy decks of the pulse bench share it. The
 spectrum bench runs one point a sample and is not seeded. tests/test_tx_bench.py holds, on the
-stand-in, the seeded operating point at 0.7 V to the unseeded one within 1 mV where the seed at
-0.3 V lies more than 10 mV off in VBN.
+stand-in, the seeded operating point at 0.7 V to the unseeded one within 1 mV where the seed at 0.3
+V lies more than 10 mV off in VBN. The gain is smaller than the single operating points suggest:
+inside one deck the later points already cost less than the first (in the CI run of ca1ebd8 below,
+78 to 94 s for a sweep's first point and 58 to 80 s for its second), and the seed costs 38 to 40 s.
+In a 2-core CI run of commit f29394e (a clean clone under `taskset -c 0,1` while another run used
+the other six cores) the seed and the nine points took 597 s at tt and 600 s at ss_1v10_m40, against
+656 and 646 s for the nine points in the run of ca1ebd8, about 5 % less, with every fc within 0.5
+MHz.
 
 **The CI run.** A clean clone of commit ca1ebd8, which has the step and the shunt but not the
-nodesets (`HOME=/tmp/homeci2 CI=true taskset -c 2-7 bash .ci/run`, 6 cores, while scratch runs used the
-other two), took 48 min 12 s and ended SIGNOFF OPEN with exit 0: pytest 249 s, the spec group 2354 s.
-runs/tx.md is made from that run. Against the run of 99fb34a, vpp at ss_1v10_m40 fell from 203.8 to
-192.7 mV, where the shunt moved the inner nodes of the bridge's PMOS stacks by 0.14 V at the operating
-point, and fc at the top of the range rose by up to 1.3 % (9.991 against 9.863 GHz at ff_1v30_m40),
-where the 10 ps limit had read low. Its benches used, from their run folders' file times:
+nodesets (`HOME=/tmp/homeci2 CI=true taskset -c 2-7 bash .ci/run`, 6 cores, while scratch runs used
+the other two), took 48 min 12 s and ended SIGNOFF OPEN with exit 0: pytest 249 s, the spec group
+2354 s. runs/tx.md is made from that run. Against the run of 99fb34a, vpp at ss_1v10_m40 fell from
+203.8 to 192.7 mV, where the shunt moved the inner nodes of the bridge's PMOS stacks by 0.14 V at
+the operating point, and fc at the top of the range rose by up to 1.3 % (9.991 against 9.863 GHz at
+ff_1v30_m40), where the 10 ps limit had read low. Its benches used, from their run folders' file
+times:
 
 +------------------------------+---------------------------+---------------------------+
 | bench                        | core-minutes, ca1ebd8     | core-minutes, 99fb34a     |
@@ -688,9 +677,9 @@ minutes on 2 cores, so CI stays over its 60-minute limit (listed as pyrite:ci:tw
 signoff/pending).
 
 **Fewer fingers.** MCDD drawn as 190 fingers of 20 um instead of 380 of 10 um (a scratch copy of
-designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um taller.
-Its transient took 43 s of load and factor time against 46 s (7 % less, two runs side by side), so the
-capacitor stays as sized.
+designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um
+taller. Its transient took 43 s of load and factor time against 46 s (7 % less, two runs side by
+side), so the capacitor stays as sized.
 
 The earlier runs below were all on the schematic transmitter.
 
