@@ -350,11 +350,15 @@ save {saves}
 """
 
 
-def pulse_block(vctrl, name, step_limit_ps=SHORT_STEP_LIMIT_PS, trtol=SHORT_TRTOL):
+def short_tran(step_limit_ps=SHORT_STEP_LIMIT_PS):
+    """The control lines of one short run: the truncation-error control and the transient."""
+    return f"option trtol={SHORT_TRTOL:g}\ntran 1p {SHORT_STOP_NS}n 0 {step_limit_ps}p"
+
+
+def pulse_block(vctrl, name, step_limit_ps=SHORT_STEP_LIMIT_PS):
     return "\n".join([
         f"alter VCTRL dc = {vctrl:.6f}",
-        f"option trtol={trtol:g}",
-        f"tran 1p {SHORT_STOP_NS}n 0 {step_limit_ps}p",
+        short_tran(step_limit_ps),
         "let port = v(OUTP) - v(OUTN)",
         f"wrdata {name} port",
         "destroy all",
@@ -470,14 +474,20 @@ def seed_nodesets(env, vdd, vctrl, folder, label="seed"):
     """
     if not is_extracted(env["SIGNOFF_NETLIST"]):
         return ""
+    return nodeset_lines(operating_point(env, vdd, vctrl, folder, label))
+
+
+def operating_point(env, vdd, vctrl, folder, label, nodesets=""):
+    """Node voltages of the transmitter's operating point at one VCTRL, started from the given nodesets."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = f"{label}_op.txt"
     (folder / name).unlink(missing_ok=True)
     block = f"alter VCTRL dc = {vctrl:.6f}\nop\nprint all > {name}"
-    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} operating point", "all", block)
+    deck = tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, f"{label} operating point", "all", block,
+                   nodesets=nodesets)
     ngspice.run(deck, folder, f"{label}.sp", tolerate=klu_warnings(deck))
-    return nodeset_lines(read_operating_point(folder / name))
+    return read_operating_point(folder / name)
 
 
 # figures of one run

@@ -31,8 +31,7 @@ def transmitter_run(tmp_path_factory, design):
     header = folder / "header.spice"
     header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
     taps = " ".join(f"v(xdut.s{k})" for k in range(9))
-    block = "\n".join([f"alter VCTRL dc = {VCTRL}", f"option trtol={bench.SHORT_TRTOL:g}",
-                       f"tran 1p {bench.SHORT_STOP_NS}n 0 {bench.SHORT_STEP_LIMIT_PS}p",
+    block = "\n".join([f"alter VCTRL dc = {VCTRL}", bench.short_tran(),
                        "let port = v(OUTP) - v(OUTN)", f"wrdata run.txt port {taps}"])
     deck = bench.tx_deck(str(header), str(cells), TT.vdd, "bridge against model", f"v(OUTP) v(OUTN) {taps}", block)
     ngspice.run(deck, folder, "run.sp")

@@ -909,15 +909,6 @@ def test_the_sweep_is_seeded_at_its_middle_point(monkeypatch, tmp_path):
     assert [label for label, _ in calls] == ["sweep"]
 
 
-def standin_op(env, vctrl, folder, nodesets=""):
-    """Node voltages of the stand-in's operating point at one VCTRL, from the given nodesets."""
-    folder.mkdir(parents=True)
-    block = f"alter VCTRL dc = {vctrl}\nop\nprint all > op.txt"
-    deck = bench.tx_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 1.2, "op", "all", block, nodesets=nodesets)
-    ngspice.run(deck, folder, "op.sp", tolerate=bench.klu_warnings(deck))
-    return bench.read_operating_point(folder / "op.txt"), (folder / "op.out").read_text()
-
-
 def test_nodesets_from_another_vctrl_give_the_same_operating_point(monkeypatch, tmp_path):
     # the stand-in counted as extracted, so that its decks take KLU and the seed runs
     monkeypatch.setattr(bench, "is_extracted", lambda netlist: True)
@@ -929,8 +920,8 @@ def test_nodesets_from_another_vctrl_give_the_same_operating_point(monkeypatch, 
     nodesets = bench.seed_nodesets(env, 1.2, 0.3, tmp_path / "seed")
     assert ".nodeset v(xdut.s4)=" in nodesets and "v(vctrl)" not in nodesets.lower()
 
-    seeded, _ = standin_op(env, 0.7, tmp_path / "seeded", nodesets)
-    plain, _ = standin_op(env, 0.7, tmp_path / "plain")
+    seeded = bench.operating_point(env, 1.2, 0.7, tmp_path / "seeded", "op", nodesets)
+    plain = bench.operating_point(env, 1.2, 0.7, tmp_path / "plain", "op")
     assert seeded.keys() == plain.keys()
     # within Newton's tolerance (reltol 1e-3): 0.23 mV apart at most
     assert max(abs(seeded[name] - plain[name]) for name in plain) < 1e-3
