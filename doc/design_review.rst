@@ -673,8 +673,9 @@ times:
 
 The vcdl bench's extracted decks did not change; why it took longer is not traced (other runs shared
 the machine). With the nodesets taking some 5 % off the sweep, the benches alone need about 100
-minutes on 2 cores, so CI stays over its 60-minute limit (listed as pyrite:ci:two_core_time in
-signoff/pending).
+minutes on 2 cores, so CI stays over its 60-minute limit. That limit is not a row of the
+specification, and signoff/pending may hold only the locked rows and rows whose reason starts with
+'tool:', so it is stated here and not listed there.
 
 **Fewer fingers.** MCDD drawn as 190 fingers of 20 um instead of 380 of 10 um (a scratch copy of
 designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um
