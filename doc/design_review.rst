@@ -648,6 +648,28 @@ the other six cores) the seed and the nine points took 597 s at tt and 600 s at 
 656 and 646 s for the nine points in the run of ca1ebd8, about 5 % less, with every fc within 0.5
 MHz.
 
+**Nodesets from the schematic.** That seed cost as much as an unseeded operating point, and the
+spectrum bench's 30 samples had none. The schematic's operating point costs about 4 s, and Magic names
+each piece of an extracted net after the net (x1/n as x1_n and x1_n__SUFFIX, a port's pieces as
+PORT__SUFFIX), so every extracted node can start at its schematic net's voltage
+(bench.extracted_nodes and bench.extracted_voltages). On the extraction of the CI run of 462ac17 at
+tt and VCTRL = 0.6 V, run alone on one core, the operating point took 813 Newton iterations with gmin
+stepping and 30.8 s from the default start, and 7 iterations and 4.2 s from the schematic's voltages;
+each of the 1437 extracted nodes that are not pieces of a port found its schematic net, and the two operating
+points agreed within 0.05 mV at every node. The sweep, the pulse bench and each spectrum sample now
+take their nodesets from the schematic's operating point (bench.seed_nodesets).
+tests/test_tx_bench.py holds it on a small schematic and its copy flattened in Magic's form
+(tests/cases/seed_schematic.spice and seed_extracted.spice): the seeded operating point at 0.7 V
+equals the unseeded one within 1 mV, where the seed at 0.3 V lies more than 10 mV off in VBN.
+
+**The line's decks on KLU.** The vcdl bench's decks of the extracted line still ran on ngspice's
+default solver, which spent half of each run in the matrix factor. With `.option klu rshunt=1e11`,
+as on the transmitter, the one-shot deck at tt (the vcdl bench's deck of the CI run of 462ac17) took
+29.4 s against 65.9 s and the clocked deck 37.7 s against 68.7 s, each pair run side by side on two
+cores. t_stage moved by 0.13 ps at most (158.117 against 158.244 ps falling at 0.2 V), the bias
+current by +0.005 uA (the shunt's) and the clocked drift from 0.027 to 0.025 %. Both decks of the
+extracted line now run so (bench.line_deck); the schematic line keeps the default solver.
+
 **The CI run.** A clean clone of commit ca1ebd8, which has the step and the shunt but not the
 nodesets (`HOME=/tmp/homeci2 CI=true taskset -c 2-7 bash .ci/run`, 6 cores, while scratch runs used
 the other two), took 48 min 12 s and ended SIGNOFF OPEN with exit 0: pytest 249 s, the spec group

@@ -52,11 +52,18 @@ def tap_loads(load, supply="vtap"):
 
 
 def line_deck(header, netlist, vdd, design, title, clock, control):
-    """The line on its own supply VDDL, every tap loaded by a tap driver's input on a supply apart."""
+    """The line on its own supply VDDL, every tap loaded by a tap driver's input on a supply apart.
+
+    The extracted line runs on KLU with the transmitter's node shunt: at tt its one-shot and clocked
+    decks took 29 and 38 s against 66 and 69 s on the default solver, with t_stage within 0.13 ps
+    (doc/design_review.rst, "CI time on the extracted transmitter").
+    """
     taps = " ".join(f"S{k}" for k in range(9))
+    solver = EXTRACTED_OPTIONS if is_extracted(netlist) else ""
     return f"""* delay line: {title}
 .include {header}
 .include {netlist}
+{solver}
 
 VDDL VDDL 0 {vdd}
 VTAP vtap 0 {vdd}
@@ -163,7 +170,7 @@ def line_sweep(env, design_path="designs/uwb_tx.toml"):
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"])
     deck = vcdl_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, load_design(design_path))
-    output = ngspice.run(deck, folder, "vcdl.sp")
+    output = ngspice.run(deck, folder, "vcdl.sp", tolerate=klu_warnings(deck))
     names = ["i_bias_ua"] + [f"t_stage_{e}_{k}" for e in ("fall", "rise") for k in range(1, LINE_POINTS + 1)]
     return vcdl_figures(ngspice.results(output, names))
 
@@ -178,7 +185,7 @@ def vcdl(env, design_path="designs/uwb_tx.toml"):
     vctrl = transmitter_trim(env, vdd, CLOCKED_TRIM_GHZ, folder / "trim")
     (folder / "clocked.txt").unlink(missing_ok=True)
     deck = clocked_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, design, vctrl)
-    ngspice.run(deck, folder, "clocked.sp")
+    ngspice.run(deck, folder, "clocked.sp", tolerate=klu_warnings(deck))
     figures.update(clocked_figures(clocked_edges(folder / "clocked.txt", vdd), vctrl))
     return figures
 
@@ -462,19 +469,84 @@ def nodeset_lines(voltages):
                      if name.lower() not in DRIVEN_NODES)
 
 
-def seed_nodesets(env, vdd, vctrl, folder, label="seed"):
-    """Nodesets from the extracted transmitter's operating point at one VCTRL, for the decks of one bench.
+def seed_nodesets(env, vdd, vctrl, folder, label="seed", schematic=TX_CELLS):
+    """Nodesets for an extracted transmitter from the schematic's operating point at one VCTRL.
 
-    Run by itself from its default start, an operating point of the extracted transmitter needs gmin
-    stepping, some 630 Newton iterations and 26 s of one core; from the operating point of another VCTRL
-    at the same corner it took 5 to 13 iterations and the same node voltages within 0.5 mV. Inside one
-    deck the later points already cost less, so a seeded sweep took about 5 % less time
-    (doc/design_review.rst, "CI time on the extracted transmitter"). A schematic deck takes none, since
-    its operating point is cheap.
+    Run from its default start, an operating point of the extracted transmitter needs gmin stepping,
+    over 800 Newton iterations and some 30 s of one core. With each piece of an extracted net started
+    at its schematic net's voltage it took 7 iterations and 4 s, and the schematic's own operating point
+    about 4 s more (doc/design_review.rst, "CI time on the extracted transmitter").
+    A schematic deck takes none, since its operating point is cheap.
     """
     if not is_extracted(env["SIGNOFF_NETLIST"]):
         return ""
-    return nodeset_lines(operating_point(env, vdd, vctrl, folder, label))
+    voltages = operating_point(dict(env, SIGNOFF_NETLIST=str(Path(schematic).resolve())), vdd, vctrl, folder, label)
+    ports, nodes = extracted_nodes(env["SIGNOFF_NETLIST"])
+    return nodeset_lines(extracted_voltages(voltages, ports, nodes))
+
+
+def extracted_nodes(path, cell="uwb_tx"):
+    """The ports and the inner nodes of a cell's subcircuit in a flat netlist, in lower case.
+
+    Only resistors, capacitors and subcircuit instances are read, which is all that Magic writes;
+    another element, a missing cell or an instance without a subcircuit name fails. Dot lines other
+    than .subckt and .ends carry no nodes and are passed over.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"netlist {path}: {error.strerror}") from None
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and statements:
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:])
+        else:
+            statements.append((number, line))
+    ports, nodes, inside = None, set(), False
+    for number, line in statements:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif words[0].startswith("."):
+            continue
+        elif inside and words[0][0] in "rc" and len(words) >= 4:
+            nodes.update(words[1:3])
+        elif inside and words[0][0] == "x":
+            named = [word for word in words[1:] if "=" not in word]
+            if len(named) < 2:
+                raise BenchError(f"netlist {path} line {number}: an instance without nodes and subcircuit")
+            nodes.update(named[:-1])
+        elif inside:
+            raise BenchError(f"netlist {path} line {number}: {line.strip()[:60]!r} is no resistor, capacitor "
+                             "or instance")
+    if ports is None:
+        raise BenchError(f"netlist {path}: no subcircuit {cell}")
+    return ports, sorted(nodes - set(ports))
+
+
+def extracted_voltages(voltages, ports, nodes, instance="xdut"):
+    """Each extracted node's voltage from the schematic's operating point, by its net's name.
+
+    Magic names a piece of net x1/n as x1_n__SUFFIX, and a port's pieces as PORT__SUFFIX; the schematic
+    prints that net as INSTANCE.x1.n. A node whose net the schematic lacks takes no voltage. The top
+    nodes (the bench's own and the ports) keep their schematic voltages.
+    """
+    nets = {name[len(instance) + 1:].replace(".", "_"): value for name, value in voltages.items()
+            if name.startswith(instance + ".")}
+    top = {name: value for name, value in voltages.items() if not name.startswith(instance + ".")}
+    found = {}
+    for node in nodes:
+        net = node.split("__")[0]
+        value = top.get(net) if net in ports else nets.get(net)
+        if value is not None:
+            found[f"{instance}.{node}"] = value
+    if nodes and not found:
+        raise BenchError(f"none of the {len(nodes)} extracted nodes has a net in the schematic's operating point")
+    return {**top, **found}
 
 
 def operating_point(env, vdd, vctrl, folder, label, nodesets=""):
@@ -665,7 +737,9 @@ def spectrum_bench(env, design_path=DESIGN):
 
 def run_spectrum(env, vctrl):
     vdd = supply_voltage(env)
-    found = simulate_pulses(env, vdd, [vctrl], Path(env["SIGNOFF_DIR"]) / "spectrum", "spectrum")[0]
+    folder = Path(env["SIGNOFF_DIR"])
+    nodesets = seed_nodesets(env, vdd, vctrl, folder / "seed")
+    found = simulate_pulses(env, vdd, [vctrl], folder / "spectrum", "spectrum", nodesets=nodesets)[0]
     figures = {name: found[name] for name in ("sub_pulses", "fc_ghz", "psd_gps_dbm", "psd_uwb_dbm", "bw3_mhz")}
     figures["vctrl_v"] = vctrl
     return figures
@@ -737,7 +811,7 @@ def pulse_bench(env, design_path=DESIGN):
     trims = [{"target": target, "vctrl": interpolate_vctrl(points, predicted, target)[0], "figures": None}
              for target in TARGETS_GHZ]
 
-    # confirming runs, each operating point started from the one at the middle trim
+    # confirming runs, each operating point started from the schematic's at the middle trim
     nodesets = seed_nodesets(env, vdd, trims[len(trims) // 2]["vctrl"], folder / "seed")
     confirmed = simulate_pulses(env, vdd, [trim["vctrl"] for trim in trims], folder / "confirm", "confirm",
                                 nodesets=nodesets)

@@ -164,10 +164,25 @@ def test_clocked_source_has_twelve_falling_edges_and_stays_low():
 
 
 def test_clocked_deck_runs_at_0_9_ghz_and_writes_both_ends():
-    deck = bench.clocked_deck("h.spice", "n.spice", 1.2, load_design("designs/uwb_tx.toml"), 0.45)
+    deck = bench.clocked_deck("h.spice", str(CELLS), 1.2, load_design("designs/uwb_tx.toml"), 0.45)
     assert "VCLK CLK 0 PWL(0.000p 1.2 500.000p 1.2 550.000p 0 1055.556p 0 1105.556p 1.2 1611.111p 1.2" in deck
     assert "wrdata clocked.txt v(S0) v(S8)" in deck
     assert "alter VCTRL dc = 0.450000" in deck
+
+
+def test_only_an_extracted_line_runs_on_klu(tmp_path):
+    design = load_design("designs/uwb_tx.toml")
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(".subckt uwb_vcdl CLK VSS\nRw0 CLK CLK__a_1 2.5\n.ends\n")
+    for make in (lambda netlist: bench.clocked_deck("h.spice", netlist, 1.2, design, 0.45),
+                 lambda netlist: bench.vcdl_deck("h.spice", netlist, 1.2, design)):
+        assert bench.EXTRACTED_OPTIONS in make(str(extracted)).splitlines()
+        assert "klu" not in make(str(CELLS)).lower()
+
+
+def test_a_missing_line_netlist_fails():
+    with pytest.raises(OSError):
+        bench.vcdl_deck("h.spice", "missing/cells.spice", 1.2, load_design("designs/uwb_tx.toml"))
 
 
 # result lines

@@ -16,6 +16,8 @@ from pyrite_sizer.spectrum import SpectrumError
 CASES = Path(__file__).parent / "cases"
 VCDL = Path("cells/uwb_vcdl.spice").resolve()
 STANDIN = (CASES / "tx_standin.spice").resolve()
+SEED_SCHEMATIC = (CASES / "seed_schematic.spice").resolve()
+SEED_EXTRACTED = (CASES / "seed_extracted.spice").resolve()
 STANDIN_WEIGHTS = [0.5, 0.75, 0.9, 1.0]
 FIGURES = {"sub_pulses": 8.0, "vpp_mv": 300.0, "bw3_mhz": 900.0, "psd_peak_dbm": -50.0,
            "psd_uwb_dbm": -45.0, "psd_gps_dbm": -80.0, "energy_pj": 20.0}
@@ -786,8 +788,7 @@ def standin(tmp_path_factory):
     design_path = folder / "design.toml"
     design_path.write_text("[bench]\nvctrl_fixed = 0.5\n")
     design = tomllib.loads(Path(bench.DESIGN).read_text())
-    design["bridge"] = {"weights": STANDIN_WEIGHTS}
-    design["cell"].pop("uwb_bridge", None)
+    design["bridge"] = dict(design["bridge"], weights=STANDIN_WEIGHTS)
 
     def env(name):
         return {"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder / name), "SIGNOFF_HEADER": str(header),
@@ -909,22 +910,67 @@ def test_the_sweep_is_seeded_at_its_middle_point(monkeypatch, tmp_path):
     assert [label for label, _ in calls] == ["sweep"]
 
 
-def test_nodesets_from_another_vctrl_give_the_same_operating_point(monkeypatch, tmp_path):
-    # the stand-in counted as extracted, so that its decks take KLU and the seed runs
-    monkeypatch.setattr(bench, "is_extracted", lambda netlist: True)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".include {VCDL}\n.include {STANDIN}\n")
+def test_schematic_nodesets_give_the_extracted_operating_point(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
-    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
-    nodesets = bench.seed_nodesets(env, 1.2, 0.3, tmp_path / "seed")
-    assert ".nodeset v(xdut.s4)=" in nodesets and "v(vctrl)" not in nodesets.lower()
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(SEED_EXTRACTED)}
+    nodesets = bench.seed_nodesets(env, 1.2, 0.3, tmp_path / "seed", schematic=SEED_SCHEMATIC)
+    assert ".nodeset v(xdut.xb1_m__a_1)=" in nodesets and "v(vctrl)" not in nodesets.lower()
 
     seeded = bench.operating_point(env, 1.2, 0.7, tmp_path / "seeded", "op", nodesets)
     plain = bench.operating_point(env, 1.2, 0.7, tmp_path / "plain", "op")
     assert seeded.keys() == plain.keys()
-    # within Newton's tolerance (reltol 1e-3): 0.23 mV apart at most
     assert max(abs(seeded[name] - plain[name]) for name in plain) < 1e-3
-    # the seed at 0.3 V is not the answer at 0.7 V: the control cell's bias moved
+    # the seed at 0.3 V is not the answer at 0.7 V: the bias moved
     seed = bench.read_operating_point(tmp_path / "seed" / "seed_op.txt")
     assert abs(seed["vbn"] - plain["vbn"]) > 0.01
+    # the schematic's own inner nets are named in its hierarchy, which the extracted deck lacks
+    assert "xdut.xb1.m" in seed and "v(xdut.xb1.m)" not in nodesets
+
+
+def test_extracted_nodes_gives_the_ports_and_every_piece():
+    ports, nodes = bench.extracted_nodes(SEED_EXTRACTED)
+    assert ports == ["clk", "vctrl", "outp", "outn", "vbn", "vbp", "vddl", "vdd", "vss"]
+    assert nodes == sorted(["xb1_m__a_1", "xb1_m", "vdd__a_2", "vss__a_3", "outp__a_4", "xb2_m", "a_5_6"])
+
+
+@pytest.mark.parametrize("text, match", [
+    (".subckt other A B\nRw0 A B 1\n.ends\n", "no subcircuit uwb_tx"),
+    (".subckt uwb_tx A B\nL1 A B 1n\n.ends\n", "line 2: 'L1 A B 1n' is no resistor"),
+    (".subckt uwb_tx A B\nRw0 A B 1\nRw1 A\n.ends\n", "line 3"),
+    (".subckt uwb_tx A B\nX1 w=1u\n.ends\n", "line 2: an instance without nodes"),
+    ("", "no subcircuit uwb_tx"),
+])
+def test_a_garbled_extracted_netlist_fails(tmp_path, text, match):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=match):
+        bench.extracted_nodes(path)
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cells.spice"):
+        bench.extracted_nodes(tmp_path / "cells.spice")
+
+
+def test_each_piece_takes_its_own_nets_voltage():
+    ports, nodes = bench.extracted_nodes(SEED_EXTRACTED)
+    voltages = {"clk": 1.2, "outp": 1.1, "vdd": 1.19, "vss": 0.01, "xdut.xb1.m": 0.05, "xdut.xb2.m": 1.15,
+                "xdut.nd": 0.3}
+    found = bench.extracted_voltages(voltages, ports, nodes)
+    assert found == {"clk": 1.2, "outp": 1.1, "vdd": 1.19, "vss": 0.01,
+                     "xdut.xb1_m": 0.05, "xdut.xb1_m__a_1": 0.05, "xdut.xb2_m": 1.15,
+                     "xdut.outp__a_4": 1.1, "xdut.vdd__a_2": 1.19, "xdut.vss__a_3": 0.01}
+
+
+def test_no_extracted_node_in_the_schematic_fails():
+    with pytest.raises(bench.BenchError, match="none of the 2 extracted nodes"):
+        bench.extracted_voltages({"vdd": 1.2, "xdut.other": 0.3}, ["vdd"], ["xb1_m", "a_5_6"])
+
+
+def test_the_spectrum_is_seeded_at_its_own_vctrl(monkeypatch, tmp_path):
+    calls = synthetic(monkeypatch, lambda v: 2.5 + 2.5 * v)
+    figures = bench.run_spectrum(synthetic_env(tmp_path), 0.45)
+    assert calls.seeds == pytest.approx([0.45])
+    assert calls == [("spectrum", pytest.approx([0.45]))]
+    assert figures["fc_ghz"] == pytest.approx(3.625)
