@@ -702,7 +702,20 @@ specification, and signoff/pending may hold only the locked rows and rows whose 
 **Fewer fingers.** MCDD drawn as 190 fingers of 20 um instead of 380 of 10 um (a scratch copy of
 designs/uwb_tx.toml) left 1601 devices in the extraction against 1791 and made the layout 3 um
 taller. Its transient took 43 s of load and factor time against 46 s (7 % less, two runs side by
-side), so the capacitor stays as sized.
+side), so the capacitor stayed as sized at first.
+
+**MCDD at 4 um.** With the operating points seeded, the transient is nearly all of a run, and its
+load and factor time go with the devices. MCDD as 95 fingers of 20 um at l = 4 um (1900 um, the same
+gate area as 3800 um at 2 um) left 1506 devices in the extraction against 1791 and 7587 circuit
+equations against 8672. The capacitor's rows hold as many fingers as fit in 22 um of gate length
+(layout.tx.CAP_ISLAND_GATE), five rows in place of nine, and the layout grew from 210.99 to 214.11 um
+in height; DRC, LVS and pex pass. One short run at tt and VCTRL = 0.6 V (unseeded, each paired with
+the old extraction on the other core of two) took 0.66 to 0.95 of the old run's transient time in
+four pairs, 0.85 at the median, and gave fc 6.1765 against 6.1844 GHz and vpp 235.6 against 236.3
+mV. The series resistance of the channel grows with l over w, from about 0.1 to 0.5 ohm by a
+square-law estimate, beside MRDD's 5 ohm. designs/uwb_tx.toml now holds MCDD so, and the search's
+supply_decap_width runs from 1900 to 3000 um at 4 um, the gate areas of its earlier 3800 to 6000 um
+at 2 um.
 
 The earlier runs below were all on the schematic transmitter.
 

@@ -92,7 +92,7 @@ PARAMETERS = (
     Parameter("follower_segments", 3, 6, 1, "MNB segments of 9 um"),
     Parameter("return_segments", 8, 16, 1, "MPI segments of 10 um, the low-end return"),
     Parameter("bias_decap_scale", 1.0, 2.0, 0.25, "MCN and MCP against their studied widths"),
-    Parameter("supply_decap_width", 3800, 6000, 200, "MCDD width in um at 2 um"),
+    Parameter("supply_decap_width", 1900, 3000, 100, "MCDD width in um at 4 um"),
     Parameter("driver_final_scale", 0.5, 1.5, 0.125, "MPT, MNT, MPC and MNC against 64/32 um"),
     Parameter("driver_inner_scale", 0.5, 1.5, 0.125, "MP3, MN3, MPA2, MNA2, MPB1 and MNB1 against 16/8 um"),
     Parameter("unit_wp", 40.0, 120.0, 5.0, "PMOS stack width of the widest window, um"),

@@ -24,8 +24,8 @@ WINDOWS = 8
 # tap driver channel tracks; T and C leave at the far end, S enters at the near one
 DRIVER_TRACKS = [("S", "n2", "b1", "T"), ("n1", "n3", "a2", "C"), ("a1", "b2")]
 
-# capacitor islands and rows
-CAP_ISLAND_FINGERS = 11
+# capacitor islands and rows: an island holds as many fingers as fit in CAP_ISLAND_GATE um of gate length
+CAP_ISLAND_GATE = 22.0
 CAP_ROW_ISLANDS = 4
 
 # heights below the line, nm
@@ -227,7 +227,8 @@ def bridge_row(data: dict) -> Row:
 
 
 def cap_rows(sizes: dict) -> list:
-    """MCDD in islands of CAP_ISLAND_FINGERS, CAP_ROW_ISLANDS to a row, and MRDD at the end of the last row.
+    """MCDD in islands of CAP_ISLAND_GATE um of gate length, CAP_ROW_ISLANDS to a row, and MRDD at the end of
+    the last row.
 
     Both devices have their gate on VDD, so each island's gate column crosses the row's empty PMOS side
     to the VDD rail. The node nd between them runs on the rows' one track.
@@ -235,9 +236,10 @@ def cap_rows(sizes: dict) -> list:
     cap, damp = sizes["MCDD"], sizes["MRDD"]
     fingers = int(cap["ng"])
     finger = cap["w"] / fingers
-    counts = [CAP_ISLAND_FINGERS] * (fingers // CAP_ISLAND_FINGERS)
-    if fingers % CAP_ISLAND_FINGERS:
-        counts.append(fingers % CAP_ISLAND_FINGERS)
+    per_island = max(1, int(CAP_ISLAND_GATE / cap["l"] + 1e-9))
+    counts = [per_island] * (fingers // per_island)
+    if fingers % per_island:
+        counts.append(fingers % per_island)
     islands = [mos.device("n", "MCDD", finger * count, cap["l"], count, "nd", "VDD", "nd", "VSS") for count in counts]
     rows = [islands[k:k + CAP_ROW_ISLANDS] for k in range(0, len(islands), CAP_ROW_ISLANDS)]
     rows[-1].append(vcdl.transistor(sizes, "MRDD", "nd", "VDD", "VSS"))
