@@ -75,7 +75,8 @@ def test_switched_charge_against_ngspice(tt_tables, design, tmp_path, vctrl):
     simulated_pc = bench.supply_energy(time, current, 1.0) * 1e12
     found = model.line(tt_tables, design, TT.vdd, np.array([vctrl]))
     assert float(found.switched_charge[0]) * 1e12 == pytest.approx(simulated_pc, rel=0.10)
-    assert float(found.charge_per_period[0]) == pytest.approx(float(found.switched_charge[0] + found.bias_charge[0]))
+    assert float(found.charge_per_period[0]) == pytest.approx(float(found.switched_charge[0] + found.bias_charge[0]),
+                                                             rel=1e-9, abs=0)
 
 
 def test_bias_rises_with_vctrl(tt_tables, design):
@@ -161,7 +162,8 @@ def test_buffer_pulls_back_a_drain_just_past_its_rail(tt_tables, design, past, s
 def test_node_junctions_just_past_the_rails(tt_tables, design, past):
     junctions = model.NodeJunctions(tt_tables, design["cell"]["uwb_stage"], TT.vdd)
     rail = 0.0 if past < 0 else TT.vdd
-    assert float(junctions("x", np.array(rail + past))) == pytest.approx(float(junctions("x", np.array(rail))))
+    assert float(junctions("x", np.array(rail + past))) == pytest.approx(float(junctions("x", np.array(rail))),
+                                                                  rel=1e-9, abs=0)
 
 
 def device_deck(kind, size, vgs, vds):
@@ -196,8 +198,8 @@ def test_gate_capacitances_against_the_kit(tt_tables, design, tmp_path, name):
     nmos = size["type"] == "nmos"
     gate, drain = (vgs, vds) if nmos else (TT.vdd - vgs, TT.vdd - vds)
     _, cgg, cgd, _ = model.device(tt_tables, size).rail_operating(np.array(gate), np.array(drain), 0.0 if nmos else TT.vdd)
-    assert float(cgg) == pytest.approx(found["cgg"] + found["cgsol"] + found["cgdol"], rel=0.02)
-    assert float(cgd) == pytest.approx(found["cgd"] + found["cgdol"], rel=0.02)
+    assert float(cgg) == pytest.approx(found["cgg"] + found["cgsol"] + found["cgdol"], rel=0.02, abs=0)
+    assert float(cgd) == pytest.approx(found["cgd"] + found["cgdol"], rel=0.02, abs=0)
 
 
 def test_fringe_of_the_kit():
@@ -227,8 +229,8 @@ def test_net_capacitance(tmp_path):
     netlist = tmp_path / "x.spice"
     netlist.write_text("* x\nCw0 a__1 b 1e-15\nCw1 a__2 0 2f\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     totals = model.net_capacitance(netlist)
-    assert totals["a"] == pytest.approx(3e-15)
-    assert totals["b"] == pytest.approx(1e-15)
+    assert totals["a"] == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert totals["b"] == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 def test_garbled_capacitor_fails(tmp_path):
@@ -249,7 +251,7 @@ def test_net_couplings(tmp_path):
     netlist = tmp_path / "x.spice"
     netlist.write_text("* x\nCw0 a__1 b 1e-15\nCw1 a__2 0 2f\nCw2 b a 1f\nCw3 a__1 a__2 5f\n")
     pairs = model.net_couplings(netlist)
-    assert pairs == {("a", "b"): pytest.approx(2e-15), ("0", "a"): pytest.approx(2e-15)}
+    assert pairs == {("a", "b"): pytest.approx(2e-15, rel=1e-9, abs=0), ("0", "a"): pytest.approx(2e-15, rel=1e-9, abs=0)}
 
 
 def test_stage_loads_take_the_couplings_out_of_the_totals():
@@ -257,8 +259,10 @@ def test_stage_loads_take_the_couplings_out_of_the_totals():
     couplings = {("S1", "xs2_x"): 0.5e-15, ("S2", "xs2_x"): 0.25e-15, ("S1", "xs2_np"): 0.1e-15,
                  ("S1", "xs2_nn"): 0.2e-15}
     loads = model.stage_loads(totals, stages=[2], couplings=couplings)
-    assert (loads.x_in, loads.x_out, loads.np_in, loads.nn_in) == pytest.approx((0.5e-15, 0.25e-15, 0.1e-15, 0.2e-15))
-    assert (loads.x, loads.np, loads.nn, loads.tap) == pytest.approx((2.25e-15, 1.9e-15, 0.8e-15, 2.95e-15))
+    assert (loads.x_in, loads.x_out, loads.np_in, loads.nn_in) == pytest.approx((0.5e-15, 0.25e-15, 0.1e-15, 0.2e-15),
+                                                                                     rel=1e-9, abs=0)
+    assert (loads.x, loads.np, loads.nn, loads.tap) == pytest.approx((2.25e-15, 1.9e-15, 0.8e-15, 2.95e-15),
+                                                                              rel=1e-9, abs=0)
     assert loads.fingers_apart
 
 
@@ -356,7 +360,7 @@ def test_chain_just_past_the_longest_table(tt_tables):
     past, width = model.chained({"type": "nmos", "w": 1.0, "l": 5.005, "ng": 1}, 2)
     at = model.device(tt_tables, base, 1.0).current(0.8, 0.6, 0.0, 0.0)
     beyond = model.device(tt_tables, past, width).current(0.8, 0.6, 0.0, 0.0)
-    assert float(beyond) == pytest.approx(float(at) * 10.0 / 10.01, rel=1e-6)
+    assert float(beyond) == pytest.approx(float(at) * 10.0 / 10.01, rel=1e-6, abs=0)
 
 
 def test_control_cell_without_a_device_fails(tt_tables, design):

@@ -90,18 +90,18 @@ def test_driver_charge_against_ngspice(tt_tables, design, tmp_path):
     output = ngspice.run(driver_deck(design, load, load), tmp_path, "driver.sp")
     simulated = ngspice.results(output, ["charge"])["charge"]
     print(f"tap driver charge over a cycle: model {drivers.charge * 1e12:.3f} pC, ngspice {simulated * 1e12:.3f} pC")
-    assert drivers.charge == pytest.approx(simulated, rel=0.35)
+    assert drivers.charge == pytest.approx(simulated, rel=0.35, abs=0)
 
 
 def test_energy_adds_its_parts(tt_tables, design):
     found = model.transmitter(tt_tables, design, TT.vdd, [0.3, 0.5])
     line = found.line
     pulses = found.pulses
-    leak = (3800 * 2 + 400 * 2) * model.NMOS_GATE_LEAK
+    leak = (1900 * 4 + 400 * 2) * model.NMOS_GATE_LEAK
     hand = TT.vdd * (line.switched_charge + line.bias_charge + pulses.drivers.charge + pulses.bridge_charge
                      + leak * 1e-6) * 1e12
     assert found["energy_pj"] == pytest.approx(hand, rel=1e-9)
-    assert leak == pytest.approx(model.leakage_current(design, 1.2))
+    assert leak == pytest.approx(model.leakage_current(design, 1.2), rel=1e-9, abs=0)
 
 
 LEAK_DECK = f"""* gate leakage of an NMOS capacitor
@@ -121,7 +121,7 @@ echo "RESULT leak = $&leak"
 
 def test_gate_leakage_coefficient_against_ngspice(tmp_path):
     output = ngspice.run(LEAK_DECK, tmp_path, "leak.sp")
-    assert model.NMOS_GATE_LEAK * 200 == pytest.approx(ngspice.results(output, ["leak"])["leak"], rel=0.02)
+    assert model.NMOS_GATE_LEAK * 200 == pytest.approx(ngspice.results(output, ["leak"])["leak"], rel=0.02, abs=0)
 
 
 def test_a_bad_t_stage_fails(tt_tables, design):

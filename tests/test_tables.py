@@ -38,14 +38,14 @@ def test_lookup_on_grid_points_returns_the_stored_values():
     table = synthetic()
     found = table.lookup(0.6, 0.4, 0.3, 1.0)
     stored = table.values["id"][1, 0, 1, 1]
-    assert found["id"] == pytest.approx(stored, rel=1e-12)
+    assert found["id"] == pytest.approx(stored, rel=1e-12, abs=0)
 
 
 def test_lookup_follows_an_exponential_and_a_power_law_between_points():
     table = synthetic()
     vgs, l = 0.55, 0.4
     found = table("id", vgs, 0.5, 0.1, l)
-    assert found == pytest.approx(1e-6 * np.exp(10 * vgs + 2 * 0.5 - 0.1) / l, rel=1e-9)
+    assert found == pytest.approx(1e-6 * np.exp(10 * vgs + 2 * 0.5 - 0.1) / l, rel=1e-9, abs=0)
 
 
 def test_lookup_is_vectorised():
@@ -177,7 +177,7 @@ def case_names():
 def test_sweep_output_parses():
     data = tables.parse_data((CASES / "tables_sweep.txt").read_text(), case_names(), 4)
     assert data.shape == (4, 26)
-    assert data[1, 0] == pytest.approx(2.355717135638e-05)
+    assert data[1, 0] == pytest.approx(2.355717135638e-05, rel=1e-12, abs=0)
 
 
 def test_garbled_output_fails_naming_the_line():
@@ -242,7 +242,7 @@ def stored(tmp_path):
 def test_stored_table_loads_back(stored):
     table = tables.load_table(stored, NMOS, TT, SMALL)
     assert table.corner == TT
-    assert table("id", 0.6, 0.4, 0.3, 1.0) == pytest.approx(synthetic()("id", 0.6, 0.4, 0.3, 1.0), rel=1e-6)
+    assert table("id", 0.6, 0.4, 0.3, 1.0) == pytest.approx(synthetic()("id", 0.6, 0.4, 0.3, 1.0), rel=1e-6, abs=0)
 
 
 def test_missing_table_fails(tmp_path):
@@ -500,7 +500,7 @@ echo "RESULT cgd_ac = $&cgd_ac"
 def test_capacitances_agree_with_an_ac_run(tmp_path):
     output = ngspice.run(capacitance_deck(), tmp_path, "capacitance.sp")
     found = ngspice.results(output, ["cgg", "cgd", "cdd", "cgg_ac", "cgd_ac", "cdd_ac"])
-    assert found["cgg"] == pytest.approx(found["cgg_ac"], rel=0.01)
-    assert found["cgd"] == pytest.approx(found["cgd_ac"], rel=0.01)
+    assert found["cgg"] == pytest.approx(found["cgg_ac"], rel=0.01, abs=0)
+    assert found["cgd"] == pytest.approx(found["cgd_ac"], rel=0.01, abs=0)
     # the AC drain current also carries gm Rg Cgd through the gate resistance
-    assert found["cdd"] == pytest.approx(found["cdd_ac"], rel=0.05)
+    assert found["cdd"] == pytest.approx(found["cdd_ac"], rel=0.05, abs=0)

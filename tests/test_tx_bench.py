@@ -546,13 +546,13 @@ def test_vpp_of_too_few_samples_fails():
 
 def test_energy_of_a_constant_current_by_hand():
     time = np.array([0.0, 0.3e-6, 1e-6])
-    assert bench.supply_energy(time, np.full(3, 2e-3), 1.2) == pytest.approx(1.2 * 2e-3 * 1e-6, rel=1e-12)
+    assert bench.supply_energy(time, np.full(3, 2e-3), 1.2) == pytest.approx(1.2 * 2e-3 * 1e-6, rel=1e-12, abs=0)
 
 
 def test_energy_of_a_current_ramp_by_hand():
     # a ramp from 0 to 1 mA over the period carries half of 1 mA x 1 us
     time = np.linspace(0, 1e-6, 11)
-    assert bench.supply_energy(time, time * 1e3, 1.2) == pytest.approx(1.2 * 0.5e-3 * 1e-6, rel=1e-12)
+    assert bench.supply_energy(time, time * 1e3, 1.2) == pytest.approx(1.2 * 0.5e-3 * 1e-6, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("start, stop, fails", [
@@ -564,7 +564,7 @@ def test_energy_needs_the_whole_period(start, stop, fails):
         with pytest.raises(bench.BenchError):
             bench.supply_energy(time, np.ones(5), 1.2)
     else:
-        assert bench.supply_energy(time, np.ones(5), 1.2) == pytest.approx(1.2e-6, rel=1e-8)
+        assert bench.supply_energy(time, np.ones(5), 1.2) == pytest.approx(1.2e-6, rel=1e-8, abs=0)
 
 
 def hand_deck(circuit, name):
