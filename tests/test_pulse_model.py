@@ -23,29 +23,48 @@ def design():
     return load_design("designs/uwb_tx.toml").data
 
 
+def metered_stacks(cells):
+    """The rendered cells with a 0 V source between VDD and each of the bridge's eight PMOS stacks."""
+    text = Path(cells).read_text()
+    for k in range(1, 9):
+        line = f"XMPA{k} pa{k} T{k - 1} VDD VDD "
+        if text.count(line) != 1:
+            raise AssertionError(f"no single line {line!r} in {cells}")
+        text = text.replace(line, f"VSA{k} VDD sa{k} 0\nXMPA{k} pa{k} T{k - 1} sa{k} VDD ")
+    Path(cells).write_text(text)
+
+
 @pytest.fixture(scope="module")
 def transmitter_run(tmp_path_factory, design):
-    """The schematic transmitter at tt at one VCTRL: its port and its taps' falling crossings."""
+    """The schematic transmitter at tt at one VCTRL: its port, its taps' falling crossings and the charge
+    that the bridge's PMOS stacks drew from VDD over the run."""
     folder = tmp_path_factory.mktemp("transmitter")
     cells = search.render_cells(design, folder)
+    metered_stacks(cells)
     header = folder / "header.spice"
     header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
     taps = " ".join(f"v(xdut.s{k})" for k in range(9))
+    meters = " ".join(f"i(v.xdut.xb.vsa{k})" for k in range(1, 9))
     block = "\n".join([f"alter VCTRL dc = {VCTRL}", bench.short_tran(),
-                       "let port = v(OUTP) - v(OUTN)", f"wrdata run.txt port {taps}"])
-    deck = bench.tx_deck(str(header), str(cells), TT.vdd, "bridge against model", f"v(OUTP) v(OUTN) {taps}", block)
-    ngspice.run(deck, folder, "run.sp")
+                       "let port = v(OUTP) - v(OUTN)", f"wrdata run.txt port {taps}",
+                       "let stacks = " + " + ".join(f"i(v.xdut.xb.vsa{k})" for k in range(1, 9)),
+                       f"meas tran stack_charge INTEG stacks FROM=0 TO={bench.SHORT_STOP_NS}n",
+                       'echo "RESULT stack_charge = $&stack_charge"'])
+    deck = bench.tx_deck(str(header), str(cells), TT.vdd, "bridge against model",
+                         f"v(OUTP) v(OUTN) {taps} {meters}", block)
+    output = ngspice.run(deck, folder, "run.sp")
     time, port = spectrum.read_waveform(folder / "run.txt", "port", t_fall=bench.EDGE_MIDDLE)
     crossings = []
     for k in range(9):
         t, v = spectrum.read_waveform(folder / "run.txt", f"v(xdut.s{k})")
         crossings.append(bench.falling_crossings(t, v, TT.vdd / 2)[0])
-    return time, port, (crossings[8] - crossings[0]) / 8 * 1e12
+    charge = ngspice.results(output, ["stack_charge"])["stack_charge"]
+    return time, port, (crossings[8] - crossings[0]) / 8 * 1e12, charge
 
 
 def test_bridge_pulse_against_ngspice(tt_tables, design, transmitter_run):
     # the line's own t_stage from the run, so that only the bridge is compared
-    time, port, t_stage = transmitter_run
+    time, port, t_stage, _ = transmitter_run
     simulated = spectrum.summary(time, port, bench.EDGE_MIDDLE)
     found = model.transmitter(tt_tables, design, TT.vdd, [VCTRL], energy=False, t_stage_ps=[t_stage])
     vpp = bench.vpp_mv(time, port, bench.EDGE_MIDDLE)
@@ -55,10 +74,48 @@ def test_bridge_pulse_against_ngspice(tt_tables, design, transmitter_run):
           f"{simulated['psd_uwb_dbm']:.1f} dBm/MHz, bw3 {found['bw3_mhz'][0]:.0f} against {simulated['bw3_mhz']:.0f} MHz")
     assert found["fc_ghz"][0] == pytest.approx(simulated["fc_ghz"], rel=0.02)
     assert found["sub_pulses"][0] == simulated["sub_pulses"] == 8
-    # the model has no bond wire, so its swing runs high; a factor of 2 still fails
+    # the model's swing ran 8 % high here (614 against 571 mV); a factor of 2 still fails
     assert found["vpp_mv"][0] == pytest.approx(vpp, rel=0.25)
     assert abs(found["psd_gps_dbm"][0] - simulated["psd_gps_dbm"]) < 4
     assert abs(found["psd_uwb_dbm"][0] - simulated["psd_uwb_dbm"]) < 2
+    # 1019 against 1009 MHz
+    assert found["bw3_mhz"][0] == pytest.approx(simulated["bw3_mhz"], rel=0.1)
+
+
+def test_bridge_charge_against_ngspice(tt_tables, design, transmitter_run):
+    # what the eight PMOS stacks drew from VDD over the short run, at the run's own t_stage
+    _, _, t_stage, simulated = transmitter_run
+    found = model.transmitter(tt_tables, design, TT.vdd, [VCTRL], energy=False, t_stage_ps=[t_stage])
+    drawn = float(found.pulses.bridge_charge[0])
+    print(f"bridge charge: model {drawn * 1e12:.3f} pC, ngspice {simulated * 1e12:.3f} pC")
+    # the model's stacks draw some 20 % less than ngspice's; a factor of 2 either way fails
+    assert drawn == pytest.approx(simulated, rel=0.3, abs=0)
+
+
+def test_drivers_charge_is_nine_drivers_and_the_stacks_gates(tt_tables, design):
+    # hand count: nine drivers on the heaviest T and C loads, and each gate load below the heaviest
+    # charged once from VDD. T(k) drives PMOS A of window k + 1 and NMOS B of window k, C(k) PMOS B
+    # of window k and NMOS A of window k + 1 (cells/uwb_tx.spice).
+    wp, wn = pulse.stack_widths(design["bridge"])
+    length = float(design["bridge"]["l"])
+    cg_p = pulse.gate_cap(model.device(tt_tables, {"type": "pmos", "w": 1.0, "l": length, "ng": 1}), TT.vdd)
+    cg_n = pulse.gate_cap(model.device(tt_tables, {"type": "nmos", "w": 1.0, "l": length, "ng": 1}), TT.vdd)
+    t_loads, c_loads = [], []
+    for k in range(9):
+        t_loads.append((wp[k] * cg_p if k < 8 else 0.0) + (wn[k - 1] * cg_n if k > 0 else 0.0))
+        c_loads.append((wp[k - 1] * cg_p if k > 0 else 0.0) + (wn[k] * cg_n if k < 8 else 0.0))
+    one = pulse.driver_timing(tt_tables, design["cell"]["uwb_tapdrv"], TT.vdd, max(t_loads), max(c_loads), 40e-12)
+    hand = 9 * one.charge + (sum(t_loads) + sum(c_loads) - 9 * (max(t_loads) + max(c_loads))) * TT.vdd
+
+    found = model.transmitter(tt_tables, design, TT.vdd, [VCTRL], energy=False, t_stage_ps=[126.0])
+    assert float(found.pulses.drivers.charge) == pytest.approx(hand, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("vctrl", [0.2, 1.0])
+def test_bias_current_against_the_control_cell(tt_tables, design, tt_branches, vctrl):
+    # the control cell's four supply branches from a direct .op
+    found = model.transmitter(tt_tables, design, TT.vdd, [vctrl], energy=False)
+    assert float(found["i_bias_ua"][0]) == pytest.approx(sum(tt_branches(vctrl).values()), rel=0.02)
 
 
 def driver_deck(design, load_t, load_c):
