@@ -278,7 +278,7 @@ edge lay at 3.72 GHz with the bond wires and at 5.32 GHz with ideal supplies, so
 of the two edges, fell. The bridge's current through the 50 ohm port, about 10 mA for some
 0.6 ns, needs a capacitor that holds the supply at gigahertz, so the capacitor must be large and
 its damping close to the square root of L / C of the two bond wires and the capacitor
-(4.6 ohm for 2 nH and 96 pF). `python3 bench/supply_study.py base,ideal,nocap,c10r25,c40r6,c192r3
+(4.6 ohm for 2 nH and 96 pF). `python3 perf/supply_study.py base,ideal,nocap,c10r25,c40r6,c192r3
 --jobs 6` reruns the top sweep points of a finished schematic sweep (`signoff sim
 signoff/uwb_tx.toml sweep --schematic`) with other capacitors in place of MCDD and MRDD. It gave fc
 in GHz at the sweep points named:
@@ -321,7 +321,7 @@ whole sweep then rose at every corner. It costs 7600 um2 of gate, and its gate l
 leakage and is left to the search. An earlier version of this section gave the drawn capacitor as
 48 pF, and the 7600 um by 2 um variant as 96 pF, from a gate area taken without its 2 um length; an
 AC run of MCDD alone at VGS = 1.2 V at tt gives 95.7 pF, so the capacitances above are twice those
-first stated, and the variants' labels in bench/supply_study.py follow them.
+first stated, and the variants' labels in perf/supply_study.py follow them.
 
 The line's t_stage and the pulse's fc
 -------------------------------------
@@ -413,7 +413,7 @@ The same study driven by the pulse bench at tt alone (40 trials by four workers)
 candidate that met every row judged at tt after 10 ngspice decks and 17 minutes of CPU, and its
 best reached 19.2 pJ at tt against 26.3 pJ of the committed design, with half-size final drivers
 and a 45 um bridge unit. It was judged at tt only. Run at the seven corners afterwards
-(`python3 bench/confirm_trial.py --storage sqlite:///build/search/uwb_tx_ngspice.db --study
+(`python3 perf/confirm_trial.py --storage sqlite:///build/search/uwb_tx_ngspice.db --study
 uwb_tx_ngspice --trial 31 --jobs 6`), that best candidate missed vpp at ss_1v10_80 (185 mV against
 250 mV), psd_gps came to -75.5 dBm/MHz at ff_1v30_m40, and at ss_1v10_m40 the pulse at VCTRL =
 0.2 V ran past the spectrum's window, so the benches stopped there. A study on the pulse bench at

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import spectrum
+from . import devices, kit, spectrum
 
 WINDOWS = 8
 TAU_PS = 20.0
@@ -131,9 +131,7 @@ class Pulses:
 
 
 def _devices(tables, cell):
-    from . import model
-
-    return {name: model.device(tables, size) for name, size in cell.items()}
+    return {name: devices.device(tables, size) for name, size in cell.items()}
 
 
 def _rail(dev, vdd):
@@ -231,11 +229,9 @@ BOND_OHM = 0.1
 def supply_network(tables, design, vdd):
     """The supply of the bridge and its drivers: MCDD's gate capacitance in inversion and MRDD's
     resistance near VDS = 0, both from the tables at their bias."""
-    from . import model
-
     top = design["cell"]["uwb_tx"]
-    capacitor = model.device(tables, top["MCDD"])
-    damping = model.device(tables, top["MRDD"])
+    capacitor = devices.device(tables, top["MCDD"])
+    damping = devices.device(tables, top["MRDD"])
     capacitance = float(np.sum(capacitor.rail_operating(vdd, 0.0, 0.0, ("cgg",))[0]))
     small = 0.02
     current = float(np.sum(damping.rail_operating(vdd, small, 0.0, ("id",))[0]))
@@ -245,9 +241,7 @@ def supply_network(tables, design, vdd):
 def driver_speed(tables, cell, vdd, points=13):
     """A driver's speed against its supply, as (supply, rate): the rate is 1 at VDD and scales as
     I(V) / V of the final NMOS, since each inverter's delay goes as C V / I."""
-    from . import model
-
-    final = model.device(tables, cell["MNT"])
+    final = devices.device(tables, cell["MNT"])
     supplies = np.linspace(0.5 * vdd, 1.1 * vdd, points)
     currents = np.array([float(np.sum(final.rail_operating(v, v / 2, 0.0, ("id",))[0])) for v in supplies])
     nominal = float(np.sum(final.rail_operating(vdd, vdd / 2, 0.0, ("id",))[0]))
@@ -279,8 +273,6 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0, supply_slop
     the pulse's current; supply_slope is the line's relative change of t_stage per volt that its supply
     loses (one value or one for each t_stage), so the later taps slow down with the bounce.
     """
-    from . import model
-
     t_stage = np.atleast_1d(np.asarray(t_stage_ps, dtype=float)) * 1e-12
     if not np.all(np.isfinite(t_stage) & (t_stage > 0)):
         raise PulseError(f"t_stage {t_stage_ps!r} ps must be positive numbers")
@@ -288,15 +280,15 @@ def bridge_pulses(tables, design, vdd, t_stage_ps, tap_ramp_ps=40.0, supply_slop
     wp, wn = stack_widths(bridge)
     length = 2 * float(bridge["l"])
     finger = float(bridge["finger"])
-    pmos = model.Device("pmos", wp.reshape(8, 1), model.table_slice(tables[model.kit.PMOS], length, finger))
-    nmos = model.Device("nmos", wn.reshape(8, 1), model.table_slice(tables[model.kit.NMOS], length, finger))
+    pmos = devices.Device("pmos", wp.reshape(8, 1), devices.table_slice(tables[kit.PMOS], length, finger))
+    nmos = devices.Device("nmos", wn.reshape(8, 1), devices.table_slice(tables[kit.NMOS], length, finger))
     own = design["cell"]["uwb_bridge"]
-    diode = model.device(tables, own["MDP"])
+    diode = devices.device(tables, own["MDP"])
 
     # gate loads: T(k) drives PMOS A of window k+1 and NMOS B of window k, C(k) PMOS B of window k and
     # NMOS A of window k+1; the timing takes the heaviest, the charge each driver's own
-    single = {"pmos": model.device(tables, {"type": "pmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1}),
-              "nmos": model.device(tables, {"type": "nmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1})}
+    single = {"pmos": devices.device(tables, {"type": "pmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1}),
+              "nmos": devices.device(tables, {"type": "nmos", "w": 1.0, "l": float(bridge["l"]), "ng": 1})}
     cg_p, cg_n = gate_cap(single["pmos"], vdd), gate_cap(single["nmos"], vdd)
     next_p, this_n = np.append(wp, 0.0), np.insert(wn, 0, 0.0)
     this_p, next_n = np.insert(wp, 0, 0.0), np.append(wn, 0.0)

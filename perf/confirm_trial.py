@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run one stored trial of a sizing study through the pulse and sweep benches at every corner.
 
-    python3 bench/confirm_trial.py --storage sqlite:///build/search/uwb_tx_ngspice.db --study uwb_tx_ngspice --trial 31
+    python3 perf/confirm_trial.py --storage sqlite:///build/search/uwb_tx_ngspice.db --study uwb_tx_ngspice --trial 31
 """
 
 import argparse

@@ -8,7 +8,7 @@ the sweep's own control lines. Each variant runs in its own folder under build/s
 ngspice run at a time per worker, and prints fc, the pulse energy in the port and the sub-pulse count
 at each point.
 
-    python3 bench/supply_study.py base,ideal,c96r5 [--jobs 4]
+    python3 perf/supply_study.py base,ideal,c96r5 [--jobs 4]
 """
 
 import argparse

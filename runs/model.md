@@ -20,7 +20,7 @@ Largest error: -7.6 % at ff_1v30_m40, VCTRL = 1.1 V. All 14 points lie within 10
 
 ## Against the extracted line, at nine points
 
-We extracted the line with `make layout` and `signoff run signoff/uwb_tx.toml --only pex -j 3 --out <folder>`, and ran `python3 bench/model_line.py --runs <folder> --jobs 3 --netlist <folder>/netlists/uwb_vcdl.spice` on that netlist. The model then takes the extracted tables (pre_layout = 0), the mean wiring and drawn junctions of stages 2 to 7, and the wiring that couples x to the stage's input and output and np and nn to its input, as couplings in its chain. The extracted netlist has each finger as a device of its own, which keeps its whole gate fringe, so the model takes no fringe off there. The entries are the model's error in percent.
+We extracted the line with `make layout` and `signoff run signoff/uwb_tx.toml --only pex -j 3 --out <folder>`, and ran `python3 perf/model_line.py --runs <folder> --jobs 3 --netlist <folder>/netlists/uwb_vcdl.spice` on that netlist. The model then takes the extracted tables (pre_layout = 0), the mean wiring and drawn junctions of stages 2 to 7, and the wiring that couples x to the stage's input and output and np and nn to its input, as couplings in its chain. The extracted netlist has each finger as a device of its own, which keeps its whole gate fringe, so the model takes no fringe off there. The entries are the model's error in percent.
 
 | corner | edge | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The largest error is -7.6 % on the falling edge (ff_1v30_m40 at VDD - 0.2 V) and
 
 ## Against the schematic, in the tests
 
-tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27`, and the bench's from `python3 bench/model_line.py --runs <folder> --jobs 3`, which runs the deck of the bench vcdl, both at the present sizing.
+tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27`, and the bench's from `python3 perf/model_line.py --runs <folder> --jobs 3`, which runs the deck of the bench vcdl, both at the present sizing.
 
 | edge | VCTRL | model (ps) | bench (ps) | error | test |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Before the model took its capacitances at each device's bias, it ran 19.4 % fast
 
 ## Against the schematic at nine points
 
-`python3 bench/model_line.py --runs <folder> --jobs 3` runs the bench vcdl's deck on the schematic of the line at nine VCTRL points from 0.2 V to VDD - 0.2 V at every corner of signoff/uwb_tx.limits.toml, and prints the model's error on both edges. The entries are in percent, from p1 at 0.2 V to p9 at VDD - 0.2 V.
+`python3 perf/model_line.py --runs <folder> --jobs 3` runs the bench vcdl's deck on the schematic of the line at nine VCTRL points from 0.2 V to VDD - 0.2 V at every corner of signoff/uwb_tx.limits.toml, and prints the model's error on both edges. The entries are in percent, from p1 at 0.2 V to p9 at VDD - 0.2 V.
 
 | corner | edge | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The row fc_prediction reads the largest of these at each corner and holds it to 
 
 ## The committed design, model against the signoff run
 
-`python3 bench/model_design.py` prints the model's figures for designs/uwb_tx.toml at every corner, as the search judges a candidate: fc at the ends of VCTRL, and psd_gps (worst), vpp (worst) and, at tt, the energy at the three trims that it interpolates from its own five-point scan. Against them stand the values of the CI run of commit 4a8aec5 (`signoff run signoff/uwb_tx.toml`, build/signoff/uwb_tx/spec/values.csv), which the pulse and sweep benches measured on the schematic. Each entry is model / ngspice.
+`python3 perf/model_design.py` prints the model's figures for designs/uwb_tx.toml at every corner, as the search judges a candidate: fc at the ends of VCTRL, and psd_gps (worst), vpp (worst) and, at tt, the energy at the three trims that it interpolates from its own five-point scan. Against them stand the values of the CI run of commit 4a8aec5 (`signoff run signoff/uwb_tx.toml`, build/signoff/uwb_tx/spec/values.csv), which the pulse and sweep benches measured on the schematic. Each entry is model / ngspice.
 
 | corner | fc at 0.2 V (GHz) | fc at VDD - 0.2 V (GHz) | psd_gps (dBm/MHz) | vpp (mV) | energy (pJ) |
 |---|---|---|---|---|---|
@@ -155,7 +155,7 @@ fc lies within 5.1 % at 0.2 V and within 8.7 % at VDD - 0.2 V. The model's vpp r
 
 ## Evaluation speed
 
-`python3 bench/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. The widths are drawn from 24 to 48 um (PMOS) and 20 to 40 um (NMOS) around the design's 36 and 30 um, since at 12 um a candidate at VCTRL = 0.2 V did not switch within the model's 1.5 ns and the bench stopped. We ran it on a machine that other jobs shared, with the package of the commit before this model and with this one, one after the other.
+`python3 perf/model_speed.py` evaluates 10,000 candidates (the control cell and one falling edge each, with random starver widths and VCTRL at tt) on one core, once for the delay alone and once with the supply charge. The widths are drawn from 24 to 48 um (PMOS) and 20 to 40 um (NMOS) around the design's 36 and 30 um, since at 12 um a candidate at VCTRL = 0.2 V did not switch within the model's 1.5 ns and the bench stopped. We ran it on a machine that other jobs shared, with the package of the commit before this model and with this one, one after the other.
 
 | model | delay alone (per s) | with the supply charge (per s) |
 |---|---|---|
@@ -164,5 +164,5 @@ fc lies within 5.1 % at 0.2 V and within 8.7 % at VDD - 0.2 V. The model's vpp r
 
 The target is 10,000, so both are misses. Each step now looks up six devices with three or four quantities each, where it looked up six currents, and solves the chain's capacitance matrix. A device's coefficients for a table cell sit side by side, so one gather fetches a point's cell, and a candidate leaves the batch once it has switched (or settled). Before, the time loop ran every candidate until the slowest one had switched or settled.
 
-With the pulse model, `python3 bench/model_speed.py` also times the search's whole evaluation of a candidate: the line, the bridge's pulse and its spectrum at the five scan points and the three trims of each of the seven corners, the line again 50 mV lower for the supply's bounce, and the energy at tt. At commit 4a8aec5, on a machine where other ngspice runs took about two cores, it gave 1,581 delay evaluations per second (722 with the supply charge) and 0.040 search evaluations per second, about 25 s a candidate. The bridge's time loop runs one step for all points of a corner at once, so a corner's scan and trims cost about as much as one pulse, but the corners and the trials run one after the other.
+With the pulse model, `python3 perf/model_speed.py` also times the search's whole evaluation of a candidate: the line, the bridge's pulse and its spectrum at the five scan points and the three trims of each of the seven corners, the line again 50 mV lower for the supply's bounce, and the energy at tt. At commit 4a8aec5, on a machine where other ngspice runs took about two cores, it gave 1,581 delay evaluations per second (722 with the supply charge) and 0.040 search evaluations per second, about 25 s a candidate. The bridge's time loop runs one step for all points of a corner at once, so a corner's scan and trims cost about as much as one pulse, but the corners and the trials run one after the other.
 
