@@ -42,6 +42,10 @@ class SpectrumError(Exception):
     pass
 
 
+class WindowCutError(SpectrumError):
+    """The pulse outgrows the window: too much of its energy lies in the taper."""
+
+
 # waveform files
 
 @dataclass
@@ -274,7 +278,7 @@ def spectrum(time, voltage, t_fall, prf=PRF, source="waveform"):
     # taper check
     share = taper_share(resampled)
     if share > TAPER_LIMIT:
-        raise SpectrumError(
+        raise WindowCutError(
             f"{source}: {share:.1%} of the pulse's energy lies in the window's taper, more than "
             f"{TAPER_LIMIT:.0%}, so the window would cut the pulse")
 
