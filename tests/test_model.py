@@ -373,3 +373,40 @@ def test_control_cell_without_a_device_fails(tt_tables, design):
 def test_control_cell_with_an_empty_chain_fails(tt_tables, design):
     with pytest.raises(model.ModelError, match="a chain of 0 segments"):
         model.control_cell(tt_tables, design["cell"]["uwb_ctrl"], {"MNT": 0}, TT.vdd, np.array([0.5]))
+
+
+# the line as extracted
+
+@pytest.fixture(scope="module")
+def extracted_line(tmp_path_factory):
+    """The line that signoff extracts from build/gds (drawn by `make layout` before the tests), and the bench
+    vcdl's one-shot runs on it at tt."""
+    import subprocess
+
+    result = subprocess.run(["signoff", "extract", "signoff/uwb_tx.toml", "uwb_vcdl"], capture_output=True, text=True)
+    netlist = Path("build/extracted/uwb_vcdl.spice").resolve()
+    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
+    folder = tmp_path_factory.mktemp("extracted")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {corner_lib()} mos_tt\n.temp 27\n")
+    found = bench.line_sweep({"SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
+                              "SIGNOFF_NETLIST": str(netlist)})
+    return netlist, found
+
+
+def test_extracted_line_against_the_bench(design, extracted_line):
+    # the extracted tables and the extraction's wiring; the schematic tables and no wiring read about
+    # 25 % off at 0.2 V, so a mix-up of the two fails
+    netlist, found = extracted_line
+    loads = model.stage_loads(model.net_capacitance(netlist), junctions=model.net_junctions(netlist),
+                              couplings=model.net_couplings(netlist))
+    points = bench.sweep_points(TT.vdd, bench.LINE_POINTS)
+    built = model.line(model.load_tables("build/tables", TT, extracted=True), design, TT.vdd, points, loads)
+    drawn = model.line(model.load_tables("build/tables", TT), design, TT.vdd, points)
+    simulated = [found["t_stage_low_ps"], found["t_stage_high_ps"]]
+    print(f"extracted line at tt: ngspice {simulated[0]:.1f} and {simulated[1]:.1f} ps, model as built "
+          f"{built.t_stage_ps[0]:.1f} and {built.t_stage_ps[-1]:.1f} ps, on the schematic tables "
+          f"{drawn.t_stage_ps[0]:.1f} and {drawn.t_stage_ps[-1]:.1f} ps")
+    assert float(built.t_stage_ps[0]) == pytest.approx(simulated[0], rel=0.05)
+    assert float(built.t_stage_ps[-1]) == pytest.approx(simulated[1], rel=0.08)
+    assert abs(float(drawn.t_stage_ps[0]) / simulated[0] - 1) > 0.15
