@@ -32,7 +32,7 @@ def simulate(corner, design, runs, netlist):
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n.lib {kit.corner_lib()} mos_{corner.process}\n.temp {corner.temp:g}\n")
     deck = bench.vcdl_deck(str(header), str(Path(netlist).resolve()), corner.vdd, design, POINTS)
-    output = ngspice.run(deck, folder, "vcdl.sp")
+    output = ngspice.run(deck, folder, "vcdl.sp", tolerate=bench.klu_warnings(deck))
     names = [f"t_stage_{edge}_{k}" for edge in ("fall", "rise") for k in range(1, POINTS + 1)]
     found = ngspice.results(output, names)
     return {edge: np.array([found[f"t_stage_{edge}_{k}"] for k in range(1, POINTS + 1)]) for edge in ("fall", "rise")}

@@ -20,26 +20,26 @@ Largest error: -7.6 % at ff_1v30_m40, VCTRL = 1.1 V. All 14 points lie within 10
 
 ## Against the extracted line, at nine points
 
-We extracted the line with `make layout` and `signoff run signoff/uwb_tx.toml --only pex -j 3 --out <folder>`, and ran `python3 perf/model_line.py --runs <folder> --jobs 3 --netlist <folder>/netlists/uwb_vcdl.spice` on that netlist. The model then takes the extracted tables (pre_layout = 0), the mean wiring and drawn junctions of stages 2 to 7, and the wiring that couples x to the stage's input and output and np and nn to its input, as couplings in its chain. The extracted netlist has each finger as a device of its own, which keeps its whole gate fringe, so the model takes no fringe off there. The entries are the model's error in percent.
+We extracted the line with `make layout` and `signoff extract signoff/uwb_tx.toml uwb_vcdl`, and ran `python3 perf/model_line.py --runs <folder> --jobs 6 --netlist build/extracted/uwb_vcdl.spice` on that netlist (at commit 95d3252, where the bench's decks of the extracted line run on KLU). The model then takes the extracted tables (pre_layout = 0), the mean wiring and drawn junctions of stages 2 to 7, and the wiring that couples x to the stage's input and output and np and nn to its input, as couplings in its chain. The extracted netlist has each finger as a device of its own, which keeps its whole gate fringe, so the model takes no fringe off there. The entries are the model's error in percent.
 
 | corner | edge | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27 | falling | +1.5 | -1.4 | -1.9 | -2.4 | -2.8 | -3.5 | -4.1 | -4.7 | -5.1 |
-| tt_1v20_27 | rising | -1.6 | -3.7 | -3.9 | -4.4 | -5.9 | -6.6 | -7.0 | -7.2 | -7.3 |
-| ss_1v10_m40 | falling | +0.4 | +0.9 | +0.5 | -0.4 | -1.0 | -2.1 | -2.9 | -3.4 | -3.8 |
-| ss_1v10_m40 | rising | -3.1 | -1.5 | -1.2 | -2.3 | -3.8 | -4.9 | -5.4 | -5.6 | -5.7 |
-| ss_1v10_80 | falling | +0.7 | -0.9 | -1.6 | -1.8 | -2.1 | -2.2 | -2.7 | -3.0 | -3.3 |
-| ss_1v10_80 | rising | -2.9 | -3.7 | -3.6 | -3.5 | -4.2 | -4.6 | -4.9 | -5.1 | -5.2 |
-| ff_1v30_m40 | falling | +3.6 | -1.3 | -2.8 | -3.4 | -4.2 | -5.6 | -6.6 | -7.3 | -7.6 |
-| ff_1v30_m40 | rising | -0.8 | -3.8 | -4.3 | -6.6 | -8.5 | -9.3 | -9.6 | -9.8 | -9.9 |
-| ff_1v30_80 | falling | +4.0 | -2.7 | -3.6 | -4.4 | -4.7 | -5.4 | -6.0 | -6.4 | -6.8 |
-| ff_1v30_80 | rising | -0.5 | -5.4 | -5.7 | -6.5 | -7.5 | -8.0 | -8.4 | -8.6 | -8.7 |
-| sf_1v20_27 | falling | -1.9 | -1.9 | -2.9 | -2.5 | -2.7 | -2.9 | -3.6 | -4.1 | -4.7 |
-| sf_1v20_27 | rising | -1.6 | -3.5 | -4.5 | -4.5 | -5.7 | -6.6 | -7.0 | -7.3 | -7.4 |
-| fs_1v20_27 | falling | +0.7 | -0.8 | -2.2 | -2.5 | -3.4 | -4.1 | -4.8 | -5.3 | -5.6 |
-| fs_1v20_27 | rising | -2.4 | -3.2 | -3.4 | -4.7 | -6.0 | -6.6 | -6.9 | -7.1 | -7.2 |
+| tt_1v20_27 | falling | +1.6 | -1.3 | -1.8 | -2.2 | -2.6 | -3.4 | -4.0 | -4.5 | -5.0 |
+| tt_1v20_27 | rising | -1.5 | -3.6 | -3.9 | -4.3 | -5.8 | -6.6 | -6.9 | -7.1 | -7.3 |
+| ss_1v10_m40 | falling | +0.5 | +1.0 | +0.6 | -0.3 | -1.0 | -2.0 | -2.8 | -3.4 | -3.7 |
+| ss_1v10_m40 | rising | -3.1 | -1.5 | -1.2 | -2.3 | -3.8 | -4.9 | -5.3 | -5.5 | -5.6 |
+| ss_1v10_80 | falling | +0.8 | -0.8 | -1.5 | -1.7 | -2.0 | -2.2 | -2.6 | -2.9 | -3.2 |
+| ss_1v10_80 | rising | -2.8 | -3.6 | -3.6 | -3.4 | -4.1 | -4.6 | -4.9 | -5.1 | -5.1 |
+| ff_1v30_m40 | falling | +3.6 | -1.1 | -2.6 | -3.1 | -4.0 | -5.3 | -6.4 | -7.2 | -7.6 |
+| ff_1v30_m40 | rising | -0.8 | -3.7 | -4.3 | -6.5 | -8.3 | -9.1 | -9.5 | -9.7 | -9.8 |
+| ff_1v30_80 | falling | +4.2 | -2.5 | -3.4 | -4.3 | -4.6 | -5.1 | -5.8 | -6.1 | -6.6 |
+| ff_1v30_80 | rising | -0.4 | -5.3 | -5.5 | -6.4 | -7.3 | -7.9 | -8.3 | -8.4 | -8.6 |
+| sf_1v20_27 | falling | -1.8 | -1.8 | -2.8 | -2.4 | -2.6 | -2.9 | -3.5 | -4.0 | -4.6 |
+| sf_1v20_27 | rising | -1.6 | -3.5 | -4.5 | -4.5 | -5.6 | -6.5 | -6.9 | -7.1 | -7.3 |
+| fs_1v20_27 | falling | +0.9 | -0.7 | -2.1 | -2.4 | -3.3 | -4.0 | -4.7 | -5.2 | -5.4 |
+| fs_1v20_27 | rising | -2.3 | -3.2 | -3.3 | -4.6 | -5.9 | -6.5 | -6.8 | -7.0 | -7.1 |
 
-The largest error is -7.6 % on the falling edge (ff_1v30_m40 at VDD - 0.2 V) and -9.9 % on the rising edge (ff_1v30_m40, VDD - 0.2 V). Without the couplings the falling edge missed by up to -9.5 %. The model runs fast towards the top of the range on the extracted line, where it lies within 3 % on the schematic. One stage of the model, driven by ngspice's own S3, VBP and VBN and loaded by ngspice's own stage 5, gave 54 ps against ngspice's 57 ps at tt and VCTRL = 1.0 V, so the stage itself misses there. We have not traced the cause.
+The largest error is -7.6 % on the falling edge (ff_1v30_m40 at VDD - 0.2 V) and -9.8 % on the rising edge (ff_1v30_m40, VDD - 0.2 V). The bench vcdl's own two points are p1 and p9, so its ends at every corner lie within 7.6 % (falling) and 9.8 % (rising). Without the couplings the falling edge missed by up to -9.5 %. The model runs fast towards the top of the range on the extracted line, where it lies within 3 % on the schematic. One stage of the model, driven by ngspice's own S3, VBP and VBN and loaded by ngspice's own stage 5, gave 54 ps against ngspice's 57 ps at tt and VCTRL = 1.0 V, so the stage itself misses there. We have not traced the cause.
 
 ## Against the schematic, in the tests
 
@@ -165,6 +165,8 @@ fc lies within 5.1 % at 0.2 V and within 8.7 % at VDD - 0.2 V. The model's vpp r
 The target is 10,000, so both are misses. Each step now looks up six devices with three or four quantities each, where it looked up six currents, and solves the chain's capacitance matrix. A device's coefficients for a table cell sit side by side, so one gather fetches a point's cell, and a candidate leaves the batch once it has switched (or settled). Before, the time loop ran every candidate until the slowest one had switched or settled.
 
 With the pulse model, `python3 perf/model_speed.py` also times the search's whole evaluation of a candidate: the line, the bridge's pulse and its spectrum at the five scan points and the three trims of each of the seven corners, the line again 50 mV lower for the supply's bounce, and the energy at tt. At commit 4a8aec5, on a machine where other ngspice runs took about two cores, it gave 1,581 delay evaluations per second (722 with the supply charge) and 0.040 search evaluations per second, about 25 s a candidate. The bridge's time loop runs one step for all points of a corner at once, so a corner's scan and trims cost about as much as one pulse, but the corners and the trials run one after the other.
+
+At commit 95d3252, on one core while a CI run and other ngspice runs used six more, it gave 1,795 delay evaluations per second (888 with the supply charge) and 0.048 search evaluations per second, about 21 s a candidate, against the target of one candidate a second.
 
 ## Over the search's grid
 
