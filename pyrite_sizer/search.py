@@ -320,24 +320,37 @@ def confirm_corner(data, corner, folder, tables_folder=bench.TABLES, benches=("p
 
 
 def row_misses(confirmed, corners=None):
-    """The rows a confirmed candidate misses, each with its worst figure and corner; a corner whose benches
-    stopped misses every row, with no figure."""
+    """The rows a confirmed candidate misses, each with its worst figure and corner.
+
+    corners are the study's corners (by default those that came back). A corner whose benches stopped
+    misses every row, and so does one that never came back, both with no figure; a row whose bench
+    ran but gave no figure at a corner misses with no figure too.
+    """
+    wanted = list(confirmed) if corners is None else list(corners)
     misses = {}
-    for corner, benches in confirmed.items():
-        if "failure" in benches and (corners is None or corner in corners):
+    if not wanted:
+        misses["nothing_confirmed"] = ("", math.nan)
+    for corner in wanted:
+        if corner not in confirmed:
+            misses["corner_missing"] = (corner, math.nan)
+        elif "failure" in confirmed[corner]:
             misses["bench_stopped"] = (corner, math.nan)
     for row, (bench_name, figure, pick, limit) in ROWS.items():
-        values = {}
-        for corner, benches in confirmed.items():
-            if corners is not None and corner not in corners:
+        values, lacking = {}, None
+        for corner in wanted:
+            benches = confirmed.get(corner)
+            if benches is None or "failure" in benches:
                 continue
             if row == "energy" and corner != ENERGY_CORNER:
-                continue
-            if "failure" in benches:
                 continue
             found = benches.get(bench_name, {})
             if figure in found:
                 values[corner] = found[figure]
+            elif lacking is None:
+                lacking = corner
+        if lacking is not None:
+            misses[row] = (lacking, math.nan)
+            continue
         if not values:
             continue
         where, value = worst_corner(values, pick)
@@ -546,7 +559,8 @@ class Search:
                 failure = "; ".join(f"{corner}: {reason}" for corner, reason in stopped.items()) or None
                 record = {"trial": trial.number, "round": round_number, "params": trial.params,
                           "predicted": trial.user_attrs["predicted"], "confirmed": confirmed,
-                          "misses": {row: list(v) for row, v in row_misses(confirmed).items()},
+                          "misses": {row: list(v) for row, v in
+                                     row_misses(confirmed, [corner.name for corner in self.corners]).items()},
                           "tt_misses": {row: list(v) for row, v in row_misses(confirmed, [ENERGY_CORNER]).items()},
                           "failure": failure, "cpu_s": cpu_seconds() - before,
                           "cpu_total_s": cpu_seconds() - start, "ngspice_runs_total": ngspice.run_count() - runs,

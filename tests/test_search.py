@@ -134,6 +134,40 @@ def test_row_misses_just_past_and_just_inside(row, bench, figure, past, inside):
     assert row not in search.row_misses(confirmed(**{bench: {figure: inside}}))
 
 
+@pytest.mark.parametrize("bench, figure, row", [("pulse", "vpp_mv", "vpp"), ("sweep", "fc_high_ghz", "fc_high"),
+                                                 ("pulse", "energy_pj", "energy")])
+def test_a_row_without_its_figure_misses(bench, figure, row):
+    found = confirmed()
+    del found["tt_1v20_27"][bench][figure]
+    where, value = search.row_misses(found)[row]
+    assert where == "tt_1v20_27" and math.isnan(value)
+
+
+def test_a_bench_that_never_ran_misses_its_rows():
+    found = confirmed()
+    del found["ss_1v10_80"]["pulse"]
+    misses = search.row_misses(found)
+    assert {"vpp", "psd_gps", "psd_uwb", "bw3", "sub_pulses_pulse"} <= set(misses)
+    assert "energy" not in misses and "fc_low" not in misses
+
+
+def test_a_study_corner_that_never_came_back_misses():
+    found = confirmed()
+    del found["ss_1v10_80"]
+    misses = search.row_misses(found, ["tt_1v20_27", "ss_1v10_80"])
+    assert misses["corner_missing"][0] == "ss_1v10_80"
+    assert "corner_missing" not in search.row_misses(confirmed(), ["tt_1v20_27", "ss_1v10_80"])
+
+
+def test_an_empty_confirmation_misses():
+    assert "nothing_confirmed" in search.row_misses({})
+    assert search.row_misses({}, ["tt_1v20_27"])["corner_missing"][0] == "tt_1v20_27"
+
+
+def test_a_good_confirmation_misses_nothing():
+    assert search.row_misses(confirmed(), ["tt_1v20_27", "ss_1v10_80"]) == {}
+
+
 def test_energy_is_judged_at_tt_only():
     assert "energy" not in search.row_misses(confirmed(pulse={"energy_pj": 40.0}, corner="ss_1v10_80"))
 
