@@ -34,7 +34,6 @@ MARGINS = {
     "bias_ua": 6.0,
     "fc_step_ghz": 0.05,
 }
-VPP_CORNER = "ss_1v10_80"
 ENERGY_CORNER = "tt_1v20_27"
 BIAS_TARGET_GHZ = 4.2
 
@@ -257,15 +256,16 @@ def constraints(by_corner):
     _, shortfall = worst_corner(of("trim_shortfall_ghz"), max)
     _, psd_gps = worst_corner(of("psd_gps_dbm"), max)
     _, sub_pulses = worst_corner(of("sub_pulses"), min)
-    if VPP_CORNER not in by_corner or ENERGY_CORNER not in by_corner:
-        raise SearchError(f"the constraints need the corners {VPP_CORNER} and {ENERGY_CORNER}")
+    _, vpp = worst_corner(of("vpp_mv"), min)
+    if ENERGY_CORNER not in by_corner:
+        raise SearchError(f"the constraints need the corner {ENERGY_CORNER}")
     return {
         "fc_low": fc_low - MARGINS["fc_low_ghz"],
         "fc_high": MARGINS["fc_high_ghz"] - fc_high,
         "fc_step": MARGINS["fc_step_ghz"] - step,
         "trims": shortfall,
         "psd_gps": psd_gps - MARGINS["psd_gps_dbm"],
-        "vpp": (MARGINS["vpp_mv"] - by_corner[VPP_CORNER]["vpp_mv"]) / 100,
+        "vpp": (MARGINS["vpp_mv"] - vpp) / 100,
         "sub_pulses": MARGINS["sub_pulses"] - sub_pulses,
         "bias": by_corner[ENERGY_CORNER]["bias_ua"] - MARGINS["bias_ua"],
     }
@@ -445,6 +445,9 @@ class Search:
         kit.check_name(self.base.get("kit"))
         corners = tables.read_corners(options.limits)
         if options.corners:
+            unknown = sorted(set(options.corners) - {corner.name for corner in corners})
+            if unknown:
+                raise SearchError(f"corners not in {options.limits}: {', '.join(unknown)}")
             corners = [corner for corner in corners if corner.name in options.corners]
         self.corners = corners
         self.evaluator = evaluator or self.model_evaluation

@@ -54,6 +54,7 @@ EDGES = [
     ("trims", "trim_shortfall_ghz", 0.0, +1),
     ("psd_gps", "psd_gps_dbm", -80.0, +1),
     ("sub_pulses", "sub_pulses", 8.0, -1),
+    ("vpp", "vpp_mv", 300.0, -1),
 ]
 
 
@@ -71,10 +72,11 @@ def test_a_margin_just_past_fails_and_just_inside_passes(name, figure, limit, wo
     assert all(value <= 0 for value in inside.values())
 
 
-def test_vpp_counts_at_the_hot_slow_corner_only():
-    assert search.constraints(corners(ss_1v10_80=figures(vpp_mv=300 - NEAR)))["vpp"] > 0
-    assert search.constraints(corners(ss_1v10_80=figures(vpp_mv=300 + NEAR)))["vpp"] <= 0
-    assert search.constraints(corners(tt_1v20_27=figures(vpp_mv=100.0)))["vpp"] <= 0
+def test_vpp_counts_at_its_worst_corner_in_both_orders():
+    for low, high in (("ss_1v10_80", "ss_1v10_m40"), ("ss_1v10_m40", "ss_1v10_80")):
+        found = corners(**{low: figures(vpp_mv=300 - NEAR), high: figures(vpp_mv=300 + 50)})
+        assert search.constraints(found)["vpp"] == pytest.approx(NEAR / 100)
+    assert search.constraints(corners(tt_1v20_27=figures(vpp_mv=100.0)))["vpp"] > 0
 
 
 def test_bias_counts_at_tt():
@@ -83,10 +85,10 @@ def test_bias_counts_at_tt():
     assert search.constraints(corners(ss_1v10_m40=figures(bias_ua=9.0)))["bias"] <= 0
 
 
-def test_constraints_without_the_vpp_corner_fail():
+def test_constraints_without_the_energy_corner_fail():
     found = corners()
-    del found["ss_1v10_80"]
-    with pytest.raises(search.SearchError, match="ss_1v10_80"):
+    del found["tt_1v20_27"]
+    with pytest.raises(search.SearchError, match="tt_1v20_27"):
         search.constraints(found)
 
 
@@ -230,6 +232,11 @@ def test_a_garbled_storage_fails(tmp_path):
 def test_an_unknown_storage_url_fails(tmp_path):
     with pytest.raises(search.SearchError, match="cannot be opened"):
         search.Search(options(tmp_path, storage="nosuchdb://host/study"), evaluator=stub)
+
+
+def test_a_misspelt_corner_fails(tmp_path):
+    with pytest.raises(search.SearchError, match="ff_1v3_m40"):
+        search.Search(options(tmp_path, corners=("tt_1v20_27", "ff_1v3_m40")), evaluator=stub)
 
 
 def test_the_kit_nokit_fails(tmp_path):
