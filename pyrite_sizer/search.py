@@ -9,10 +9,12 @@ the model error that is reported stays the uncorrected one.
 """
 
 import copy
+import functools
 import json
 import math
 import re
 import resource
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -37,19 +39,43 @@ MARGINS = {
 ENERGY_CORNER = "tt_1v20_27"
 BIAS_TARGET_GHZ = 4.2
 
-# the specification's rows as a confirmed candidate must meet them
-ROWS = {
-    "fc_low": ("sweep", "fc_low_ghz", max, 3.6),
-    "fc_high": ("sweep", "fc_high_ghz", min, 4.2),
-    "tuning_monotonic": ("sweep", "monotonic", min, 1),
-    "sub_pulses_sweep": ("sweep", "sub_pulses", min, 8),
-    "psd_uwb": ("pulse", "psd_uwb_dbm", max, -41.3),
-    "psd_gps": ("pulse", "psd_gps_dbm", max, -75.0),
-    "bw3": ("pulse", "bw3_mhz", min, 450.0),
-    "vpp": ("pulse", "vpp_mv", min, 250.0),
-    "energy": ("pulse", "energy_pj", max, 30.0),
-    "sub_pulses_pulse": ("pulse", "sub_pulses", min, 8),
+# our own rows beside the specification's: eight sub-pulses in every run of both benches
+OWN_ROWS = {
+    "sub_pulses_sweep": ("sweep", "sub_pulses", min, 8.0, None),
+    "sub_pulses_pulse": ("pulse", "sub_pulses", min, 8.0, None),
 }
+CONFIRMED_BENCHES = ("pulse", "sweep")
+
+
+@functools.lru_cache(maxsize=8)
+def specification_rows(limits=bench.LIMITS):
+    """The rows that a confirmed candidate must meet, by name: (bench, figure, pick, limit, corners or None).
+
+    They are the limits file's binding rows on the pulse and sweep benches (not stretch, not mismatch
+    samples), so they follow the specification, and our own OWN_ROWS.
+    """
+    try:
+        with open(limits, "rb") as handle:
+            specs = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SearchError(f"{limits}: {error}") from None
+    rows = {}
+    for spec in specs:
+        bench_name, _, figure = str(spec.get("figure", "")).partition(".")
+        if spec.get("stretch") or spec.get("samples") or bench_name not in CONFIRMED_BENCHES:
+            continue
+        if ("min" in spec) == ("max" in spec):
+            raise SearchError(f"{limits}: row {spec.get('name')} needs exactly one of min and max")
+        pick, limit = (max, spec["max"]) if "max" in spec else (min, spec["min"])
+        corners = tuple(spec["corners"]) if "corners" in spec else None
+        rows[spec["name"]] = (bench_name, figure, pick, float(limit), corners)
+    if not rows:
+        raise SearchError(f"{limits}: no binding row on the pulse or sweep bench")
+    return {**rows, **OWN_ROWS}
+
+
+def pulse_rows(limits=bench.LIMITS):
+    return {row: spec for row, spec in specification_rows(limits).items() if spec[0] == "pulse"}
 
 # the constraint names, in the order optuna receives them
 CONSTRAINTS = ("fc_low", "fc_high", "fc_step", "trims", "psd_gps", "vpp", "sub_pulses", "bias")
@@ -319,7 +345,7 @@ def confirm_corner(data, corner, folder, tables_folder=bench.TABLES, benches=("p
     return found
 
 
-def row_misses(confirmed, corners=None):
+def row_misses(confirmed, corners=None, limits=bench.LIMITS):
     """The rows a confirmed candidate misses, each with its worst figure and corner.
 
     corners are the study's corners (by default those that came back). A corner whose benches stopped
@@ -335,13 +361,13 @@ def row_misses(confirmed, corners=None):
             misses["corner_missing"] = (corner, math.nan)
         elif "failure" in confirmed[corner]:
             misses["bench_stopped"] = (corner, math.nan)
-    for row, (bench_name, figure, pick, limit) in ROWS.items():
+    for row, (bench_name, figure, pick, limit, judged) in specification_rows(limits).items():
         values, lacking = {}, None
         for corner in wanted:
             benches = confirmed.get(corner)
             if benches is None or "failure" in benches:
                 continue
-            if row == "energy" and corner != ENERGY_CORNER:
+            if judged is not None and corner not in judged:
                 continue
             found = benches.get(bench_name, {})
             if figure in found:
@@ -563,8 +589,10 @@ class Search:
                 record = {"trial": trial.number, "round": round_number, "params": trial.params,
                           "predicted": trial.user_attrs["predicted"], "confirmed": confirmed,
                           "misses": {row: list(v) for row, v in
-                                     row_misses(confirmed, [corner.name for corner in self.corners]).items()},
-                          "tt_misses": {row: list(v) for row, v in row_misses(confirmed, [ENERGY_CORNER]).items()},
+                                     row_misses(confirmed, [corner.name for corner in self.corners],
+                                                self.options.limits).items()},
+                          "tt_misses": {row: list(v) for row, v in
+                                        row_misses(confirmed, [ENERGY_CORNER], self.options.limits).items()},
                           "failure": failure, "cpu_s": cpu_seconds() - before,
                           "cpu_total_s": cpu_seconds() - start, "ngspice_runs_total": ngspice.run_count() - runs,
                           "trials_done": len(self.study.trials), "energy_model_pj": trial.user_attrs["energy_pj"],
@@ -651,13 +679,10 @@ def write_design(data, path, command, study, seed):
 
 # the same study driven by ngspice alone
 
-TT_ROWS = {row: spec for row, spec in ROWS.items() if spec[0] == "pulse"}
-
-
-def pulse_constraints(figures):
+def pulse_constraints(figures, limits=bench.LIMITS):
     """Constraint values from the pulse bench's figures at tt, against the specification's rows."""
     found = {}
-    for row, (_, figure, pick, limit) in TT_ROWS.items():
+    for row, (_, figure, pick, limit, _) in pulse_rows(limits).items():
         value = float(figures[figure])
         found[row] = value - limit if pick is max else limit - value
     return found
@@ -679,12 +704,12 @@ class NgspiceSearch(Search):
         folder = Path(self.options.runs) / self.options.study / f"trial_{trial.number}"
         try:
             figures = confirm_corner(data, self.tt[0], folder, self.options.tables, benches=("pulse",))["pulse"]
-            found = pulse_constraints(figures)
+            found = pulse_constraints(figures, self.options.limits)
             trial.set_user_attr("figures", figures)
             value = float(figures["energy_pj"]) + device_area(data) * 1e-6
         except (ngspice.SimulationError, bench.BenchError, spectrum.SpectrumError, ValueError, KeyError) as error:
             trial.set_user_attr("failure", " ".join(str(error).split())[:300])
-            found, value = {name: FAILED for name in TT_ROWS}, FAILED
+            found, value = {name: FAILED for name in pulse_rows(self.options.limits)}, FAILED
         self.constrain(trial, found)
         trial.set_user_attr("cpu_s", cpu_seconds() - before)
         trial.set_user_attr("ngspice_runs", ngspice.run_count() - runs)
@@ -738,9 +763,9 @@ def _first_meeting(entries):
     return None
 
 
-def pulse_misses(misses):
+def pulse_misses(misses, limits=bench.LIMITS):
     """The misses among the rows that the pulse bench judges, a stopped bench included."""
-    return {row: value for row, value in misses.items() if row in TT_ROWS or row == "bench_stopped"}
+    return {row: value for row, value in misses.items() if row in pulse_rows(limits) or row == "bench_stopped"}
 
 
 def markdown(storage, study_name, baseline_storage, baseline_name, commands):

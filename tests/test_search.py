@@ -117,7 +117,7 @@ def test_worst_corner_of_nothing_or_a_wrong_pick_fails():
 def confirmed(pulse=None, sweep=None, corner="tt_1v20_27"):
     good_pulse = {"psd_uwb_dbm": -60.0, "psd_gps_dbm": -80.0, "bw3_mhz": 900.0, "vpp_mv": 300.0,
                   "energy_pj": 25.0, "sub_pulses": 8.0}
-    good_sweep = {"fc_low_ghz": 3.3, "fc_high_ghz": 4.8, "monotonic": 1.0, "sub_pulses": 8.0}
+    good_sweep = {"fc_low_ghz": 3.3, "fc_high_ghz": 4.8, "monotonic": 1.0, "sub_pulses": 8.0, "fc_model_error_pct": 5.0}
     found = {name: {"pulse": dict(good_pulse), "sweep": dict(good_sweep)} for name in ("tt_1v20_27", "ss_1v10_80")}
     found[corner]["pulse"].update(pulse or {})
     found[corner]["sweep"].update(sweep or {})
@@ -130,6 +130,7 @@ def confirmed(pulse=None, sweep=None, corner="tt_1v20_27"):
     ("energy", "pulse", "energy_pj", 30.1, 29.9),
     ("fc_low", "sweep", "fc_low_ghz", 3.61, 3.59),
     ("fc_high", "sweep", "fc_high_ghz", 4.19, 4.21),
+    ("fc_prediction", "sweep", "fc_model_error_pct", 10.01, 9.99),
 ])
 def test_row_misses_just_past_and_just_inside(row, bench, figure, past, inside):
     assert row in search.row_misses(confirmed(**{bench: {figure: past}}))
@@ -168,6 +169,40 @@ def test_an_empty_confirmation_misses():
 
 def test_a_good_confirmation_misses_nothing():
     assert search.row_misses(confirmed(), ["tt_1v20_27", "ss_1v10_80"]) == {}
+
+
+def test_the_rows_follow_the_limits_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "pulse.gain_db"\nmin = 20\n\n'
+                      '[[spec]]\nname = "wide"\nfigure = "sweep.span_ghz"\nmin = 1\nstretch = true\n\n'
+                      '[[spec]]\nname = "spread"\nfigure = "spectrum.fc_ghz"\nmax = 1\nsamples = 30\n\n'
+                      '[[spec]]\nname = "power"\nfigure = "pulse.power_mw"\nmax = 5\ncorners = ["tt_1v20_27"]\n')
+    rows = search.specification_rows(str(limits))
+    assert rows["gain"] == ("pulse", "gain_db", min, 20.0, None)
+    assert rows["power"] == ("pulse", "power_mw", max, 5.0, ("tt_1v20_27",))
+    assert "wide" not in rows and "spread" not in rows
+    assert {"sub_pulses_sweep", "sub_pulses_pulse"} <= set(rows)
+    found = confirmed(pulse={"gain_db": 19.9, "power_mw": 9.0}, corner="ss_1v10_80")
+    found["tt_1v20_27"]["pulse"].update(gain_db=30.0, power_mw=4.0)
+    misses = search.row_misses(found, limits=str(limits))
+    assert misses["gain"] == ("ss_1v10_80", 19.9) and "power" not in misses
+
+
+@pytest.mark.parametrize("text, match", [
+    ('[[spec]]\nname = "both"\nfigure = "pulse.x"\nmin = 1\nmax = 2\n', "exactly one"),
+    ('[[spec]]\nname = "other"\nfigure = "vcdl.x"\nmin = 1\n', "no binding row"),
+    ("[[spec]\n", "limits.toml"),
+])
+def test_a_garbled_limits_file_gives_no_rows(tmp_path, text, match):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(search.SearchError, match=match):
+        search.specification_rows(str(limits))
+
+
+def test_a_missing_limits_file_gives_no_rows(tmp_path):
+    with pytest.raises(search.SearchError, match="nothing.toml"):
+        search.specification_rows(str(tmp_path / "nothing.toml"))
 
 
 def test_energy_is_judged_at_tt_only():
@@ -304,7 +339,7 @@ def stand_in_confirmation(energy):
             pulse = {"psd_uwb_dbm": -60.0, "psd_gps_dbm": -80.0, "bw3_mhz": 900.0, "vpp_mv": 300.0,
                      "energy_pj": energy(data), "sub_pulses": 8.0, "trim2_vctrl_v": 0.4}
             sweep = {"fc_low_ghz": 3.3, "fc_high_ghz": 4.8, "monotonic": 1.0, "sub_pulses": 8.0,
-                     "fc_1_ghz": 3.3, "fc_model_1_ghz": 3.0}
+                     "fc_1_ghz": 3.3, "fc_model_1_ghz": 3.0, "fc_model_error_pct": 9.09}
             found[name] = {"pulse": pulse, "sweep": sweep}
         return found
     return confirm
