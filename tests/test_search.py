@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pyrite_sizer import netlist, search, tables
@@ -427,3 +428,104 @@ def test_report_shortens_run_paths_in_a_stopped_bench(tmp_path):
     text = search.markdown(found.storage_url, "test", found.storage_url, "test", commands)
     assert "ss_1v10_80: build/search/trial_0/scan_1.txt: the window would cut the pulse" in text
     assert "/somewhere" not in text
+
+
+# the model's figures at a corner, on a stand-in for the model
+
+def standin_model(rising):
+    """Each figure linear in VCTRL, rising or falling with it, so that the trims differ in both orders."""
+    def transmitter(corner_tables, design, vdd, vctrl, energy=False, **_):
+        v = np.asarray(vctrl, dtype=float)
+        sign = 1.0 if rising else -1.0
+        found = {"fc_ghz": 3.0 + 2.0 * v, "psd_gps_dbm": -90.0 + sign * 10 * v, "psd_uwb_dbm": -60.0 + sign * 10 * v,
+                 "bw3_mhz": 900.0 + sign * 100 * v, "vpp_mv": 400.0 + sign * 100 * v,
+                 "sub_pulses": np.full(v.shape, 8.0), "i_bias_ua": 1.0 + 10 * v, "t_stage_ps": 100.0 - 50 * v}
+        if energy:
+            found["energy_pj"] = 20.0 + sign * 10 * v
+        return found
+    return transmitter
+
+
+TT_CORNER = {c.name: c for c in tables.read_corners(LIMITS)}["tt_1v20_27"]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_corner_figures_take_the_worst_trim_in_both_orders(monkeypatch, rising):
+    monkeypatch.setattr(search.model, "transmitter", standin_model(rising))
+    found = search.corner_figures({}, {}, TT_CORNER, energy=True)
+    # fc = 3 + 2 VCTRL: the trims at 3.6, 3.9 and 4.2 GHz lie at 0.3, 0.45 and 0.6 V
+    assert found["trim_vctrl"] == pytest.approx([0.3, 0.45, 0.6])
+    assert found["fc_low_ghz"] == pytest.approx(3.4) and found["fc_high_ghz"] == pytest.approx(5.0)
+    high, low = (0.6, 0.3) if rising else (0.3, 0.6)
+    sign = 1.0 if rising else -1.0
+    assert found["psd_gps_dbm"] == pytest.approx(-90.0 + sign * 10 * high)
+    assert found["psd_uwb_dbm"] == pytest.approx(-60.0 + sign * 10 * high)
+    assert found["energy_pj"] == pytest.approx(20.0 + sign * 10 * high)
+    assert found["bw3_mhz"] == pytest.approx(900.0 + sign * 100 * low)
+    assert found["vpp_mv"] == pytest.approx(400.0 + sign * 100 * low)
+    # the bias at the 4.2 GHz trim
+    assert found["bias_ua"] == pytest.approx(7.0)
+
+
+def test_corner_figures_apply_each_correction(monkeypatch):
+    monkeypatch.setattr(search.model, "transmitter", standin_model(True))
+    plain = search.corner_figures({}, {}, TT_CORNER)
+    correction = search.Correction(fc={"tt_1v20_27": 1.05}, vpp={"tt_1v20_27": 0.5}, psd_gps={"tt_1v20_27": 2.0})
+    found = search.corner_figures({}, {}, TT_CORNER, correction)
+    assert found["fc_low_ghz"] == pytest.approx(plain["fc_low_ghz"] * 1.05)
+    assert found["fc_high_ghz"] == pytest.approx(plain["fc_high_ghz"] * 1.05)
+    # the trims move with the corrected fc: 3.6 GHz now lies where the model gives 3.6 / 1.05
+    assert found["trim_vctrl"][0] == pytest.approx((3.6 / 1.05 - 3.0) / 2.0)
+    assert found["vpp_mv"] == pytest.approx(0.5 * (400.0 + 100 * found["trim_vctrl"][0]))
+    assert found["psd_gps_dbm"] == pytest.approx(-90.0 + 10 * found["trim_vctrl"][-1] + 2.0)
+    # a correction at another corner changes nothing here
+    other = search.corner_figures({}, {}, TT_CORNER, search.Correction(fc={"ss_1v10_80": 2.0}))
+    assert other["fc_low_ghz"] == pytest.approx(plain["fc_low_ghz"])
+
+
+def test_evaluate_takes_the_energy_at_tt_and_adds_the_area(monkeypatch):
+    monkeypatch.setattr(search.model, "transmitter", standin_model(True))
+    corners = [c for c in tables.read_corners(LIMITS) if c.name in ("tt_1v20_27", "ss_1v10_80")]
+    design = netlist.load_design("designs/uwb_tx.toml").data
+    found = search.evaluate(design, {c.name: {} for c in corners}, corners)
+    tt = found["corners"]["tt_1v20_27"]
+    assert found["energy_pj"] == pytest.approx(tt["energy_pj"]) == pytest.approx(26.0)
+    assert "energy_pj" not in found["corners"]["ss_1v10_80"]
+    assert found["objective"] == pytest.approx(26.0 + search.device_area(design) * 1e-6)
+
+
+@pytest.mark.parametrize("figure, limit, worse", [
+    ("psd_uwb_dbm", -41.3, +1), ("psd_gps_dbm", -75.0, +1), ("bw3_mhz", 450.0, -1), ("vpp_mv", 250.0, -1),
+    ("energy_pj", 30.0, +1), ("sub_pulses", 8.0, -1),
+])
+def test_each_pulse_constraint_just_past_and_just_inside(figure, limit, worse):
+    good = {"psd_uwb_dbm": -60.0, "psd_gps_dbm": -80.0, "bw3_mhz": 900.0, "vpp_mv": 300.0, "energy_pj": 25.0,
+            "sub_pulses": 8.0}
+    past = search.pulse_constraints(dict(good, **{figure: limit + worse * NEAR}))
+    inside = search.pulse_constraints(dict(good, **{figure: limit - worse * NEAR}))
+    row = {"psd_uwb_dbm": "psd_uwb", "psd_gps_dbm": "psd_gps", "bw3_mhz": "bw3", "vpp_mv": "vpp",
+           "energy_pj": "energy", "sub_pulses": "sub_pulses_pulse"}[figure]
+    assert past[row] > 0 and inside[row] <= 0
+    assert all(value <= 0 for value in inside.values())
+
+
+def stored_trial(study, number_value, constraints, failure=False):
+    import optuna
+
+    attrs = {"constraints": constraints}
+    if failure:
+        attrs["failure"] = "the line stops"
+    study.add_trial(optuna.trial.create_trial(value=number_value, user_attrs=attrs))
+
+
+def test_feasible_and_candidates_in_order(tmp_path):
+    found = search.Search(options(tmp_path, trials=1), evaluator=stub)
+    study = found.study
+    stored_trial(study, 30.0, {"vpp": -1.0})   # 0: feasible, high energy
+    stored_trial(study, 20.0, {"vpp": -1.0})   # 1: feasible, least energy
+    stored_trial(study, 10.0, {"vpp": 2.0})    # 2: violates by 2
+    stored_trial(study, 15.0, {"vpp": 0.5})    # 3: violates by 0.5
+    stored_trial(study, 5.0, {"vpp": 0.1}, failure=True)  # 4: the model failed
+    assert [t.number for t in found.feasible()] == [1, 0]
+    assert [t.number for t in found.candidates(3, set())] == [1, 0, 3]
+    assert [t.number for t in found.candidates(3, {1})] == [0, 3, 2]
