@@ -717,6 +717,38 @@ square-law estimate, beside MRDD's 5 ohm. designs/uwb_tx.toml now holds MCDD so,
 supply_decap_width runs from 1900 to 3000 um at 4 um, the gate areas of its earlier 3800 to 6000 um
 at 2 um.
 
+**CI on 2 cores after these changes.** A clean clone of commit 98b5e90 (the schematic nodesets,
+the line's decks on KLU and MCDD at 4 um) under `HOME=/tmp/homeci8 CI=true taskset -c 0,1 bash
+.ci/run` took 78 min 0 s and ended SIGNOFF OPEN with exit 0, while scratch runs (the model's
+studies) used five of the other six cores. pytest took 221 s, the spec group 4063 s and the faults
+36 s. runs/tx.md is made from this run. Its benches used, from their run folders' file times:
+
++------------------------------+---------------------------+---------------------------+
+| bench                        | core-minutes, 98b5e90     | core-minutes, f29394e     |
+|                              | (2 cores)                 | (2 cores)                 |
++==============================+===========================+===========================+
+| sweep, 7 corners             | 48.2                      | 61.1                      |
++------------------------------+---------------------------+---------------------------+
+| pulse, 7 corners (energy tt) | 41.7                      | 55.7                      |
++------------------------------+---------------------------+---------------------------+
+| spectrum, 30 samples         | 28.0                      | 41.1                      |
++------------------------------+---------------------------+---------------------------+
+| vcdl, 7 corners              | 14.7                      | 21.7                      |
++------------------------------+---------------------------+---------------------------+
+| total                        | 132.6                     | 179.6                     |
++------------------------------+---------------------------+---------------------------+
+
+CI thus stays 18 minutes over its 60-minute limit on 2 cores. The benches alone would have to come
+down to about 90 core-minutes. A short run of the extracted transmitter is now its transient, whose
+load and factor time go with the PSP devices (three inner nodes each), and the nine tap drivers
+hold some 770 of the 1506. Their fingers are 4 um, as wide as an upright driver fits under its tap,
+so fewer devices there means another floorplan or smaller drivers, which the search has to size
+with vpp, which already misses at the slow corners. Scratch runs of other solver settings at tt
+and 0.6 V (one each, against the 2 ps reference's fc of 6.1936 GHz) gave no such lever: trtol = 1
+took 834 Newton iterations against 1235 but read fc 30 MHz low, reltol = 2e-3 took 974 and read it
+18 MHz low, gear integration took 1647, and a step limit of 100 or 200 ps or a first step of 10 ps
+changed nothing.
+
 The earlier runs below were all on the schematic transmitter.
 
 The time of a CI run on 2 cores grew with the matched cell, the decoupling and the clocked run,

@@ -41,6 +41,22 @@ We extracted the line with `make layout` and `signoff extract signoff/uwb_tx.tom
 
 The largest error is -7.6 % on the falling edge (ff_1v30_m40 at VDD - 0.2 V) and -9.8 % on the rising edge (ff_1v30_m40, VDD - 0.2 V). The bench vcdl's own two points are p1 and p9, so its ends at every corner lie within 7.6 % (falling) and 9.8 % (rising). Without the couplings the falling edge missed by up to -9.5 %. The model runs fast towards the top of the range on the extracted line, where it lies within 3 % on the schematic. One stage of the model, driven by ngspice's own S3, VBP and VBN and loaded by ngspice's own stage 5, gave 54 ps against ngspice's 57 ps at tt and VCTRL = 1.0 V, so the stage itself misses there. We have not traced the cause.
 
+## Against the extracted transmitter's sweep ends
+
+The sweep bench's own model (the line on the extracted tables with the extraction's wiring, the bridge and the tap drivers on the schematic tables) against its ngspice runs on the extracted transmitter, at the ends of VCTRL, from a clean clone's CI run of commit 98b5e90 (`.ci/run` under `taskset -c 0,1`, the sweep's command.log at each corner):
+
+| corner | fc at 0.2 V, ngspice / model (GHz) | error | fc at VDD - 0.2 V, ngspice / model (GHz) | error |
+|---|---|---|---|---|
+| tt_1v20_27 | 3.083 / 2.974 | -3.5 % | 6.883 / 8.165 | +18.6 % |
+| ss_1v10_m40 | 2.103 / 2.069 | -1.6 % | 5.314 / 5.546 | +4.4 % |
+| ss_1v10_80 | 1.973 / 1.943 | -1.5 % | 4.678 / 5.307 | +13.4 % |
+| ff_1v30_m40 | 4.363 / 4.150 | -4.9 % | 9.676 / 11.958 | +23.6 % |
+| ff_1v30_80 | 3.559 / 3.349 | -5.9 % | 9.057 / 11.044 | +21.9 % |
+| sf_1v20_27 | 2.394 / 2.379 | -0.6 % | 6.719 / 7.945 | +18.2 % |
+| fs_1v20_27 | 3.715 / 3.605 | -2.9 % | 7.581 / 8.323 | +9.8 % |
+
+At 0.2 V the model lies within 5.9 %, where the line's error (within 4.2 % at p1 above) carries through. At the top of the range it runs 4 to 24 % fast, which the row fc_prediction reads. The line's t_stage there lies within 7.6 % (p9 above), so most of the error lies in the bridge's pulse. Its windows there last the line's t_stage (40 to 91 ps at p9 above), close to the drivers' edges (54 to 73 ps from 10 to 90 %, scaled to the whole swing, in scratch schematic runs at tt of the committed design and two candidates), which the model's pulse does not follow (see the study over the search's grid below).
+
 ## Against the schematic, in the tests
 
 tests/test_model.py runs the bench vcdl on the schematic at tt and holds the model (pre_layout = 1 tables, the kit's schematic junctions) against it. The model's figures below come from `python3 -m pyrite_sizer.cli model --corner tt_1v20_27`, and the bench's from `python3 perf/model_line.py --runs <folder> --jobs 3`, which runs the deck of the bench vcdl, both at the present sizing.

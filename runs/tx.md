@@ -5,41 +5,41 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 
 | row | figure | limit | worst | where | status | binding |
 |---|---|---|---|---|---|---|
-| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 4.33669 | ff_1v30_m40 | missed | yes |
-| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.67334 | ss_1v10_80 | met | yes |
+| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 4.36283 | ff_1v30_m40 | missed | yes |
+| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.67786 | ss_1v10_80 | met | yes |
 | tuning_monotonic | sweep.monotonic | at least 1 | 0 | ss_1v10_80 | missed | yes |
-| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 19.767 | ff_1v30_m40 | missed | yes |
+| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 23.5783 | ff_1v30_m40 | missed | yes |
 | psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | | | not measured | yes |
 | psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | | | not measured | yes |
 | bw3 | pulse.bw3_mhz | at least 450 MHz | | | not measured | yes |
 | vpp | pulse.vpp_mv | at least 250 mV | | | not measured | yes |
-| energy | pulse.energy_pj | at most 30 pJ | 24.7587 | tt_1v20_27 | met | yes |
-| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -82.0849 | tt_1v20_27 sample 22 | met | yes |
-| fc_sigma | spectrum.fc_ghz | none GHz | 0.0597368 to 0.0597368 | 1 values | measured | stretch |
+| energy | pulse.energy_pj | at most 30 pJ | 24.5971 | tt_1v20_27 | met | yes |
+| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -82.1909 | tt_1v20_27 sample 17 | met | yes |
+| fc_sigma | spectrum.fc_ghz | none GHz | 0.0615139 to 0.0615139 | 1 values | measured | stretch |
 | psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | | | not measured | stretch |
 | width | uwb_tx.width_um | at most 120 um | 111.97 | the bounding box of uwb_tx | met | stretch |
-| height | uwb_tx.height_um | at most 80 um | 210.99 | the bounding box of uwb_tx | missed | stretch |
+| height | uwb_tx.height_um | at most 80 um | 214.11 | the bounding box of uwb_tx | missed | stretch |
 
 The sweep bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
 
 | corner | fc_low_ghz | fc_high_ghz | monotonic | sub_pulses | fc_model_error_pct |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 3.07957 | 6.94467 | 1 | 8 | 17.5674 |
-| ss_1v10_m40 | 2.10299 | 5.26063 | 1 | 8 | 5.41862 |
-| ss_1v10_80 | 1.97346 | 4.67334 | 0 | 8 | 13.5519 |
-| ff_1v30_m40 | 4.33669 | 9.99102 | 1 | 7 | 19.767 |
-| ff_1v30_80 | 3.55182 | 9.25697 | 1 | 8 | 19.3063 |
-| sf_1v20_27 | 2.39451 | 6.74427 | 1 | 8 | 17.7987 |
-| fs_1v20_27 | 3.70253 | 7.54421 | 1 | 8 | 10.3167 |
+| tt_1v20_27 | 3.0828 | 6.88305 | 1 | 8 | 18.6224 |
+| ss_1v10_m40 | 2.10275 | 5.31383 | 1 | 8 | 4.36465 |
+| ss_1v10_80 | 1.97347 | 4.67786 | 0 | 8 | 13.4429 |
+| ff_1v30_m40 | 4.36283 | 9.67628 | 1 | 8 | 23.5783 |
+| ff_1v30_80 | 3.55868 | 9.05747 | 1 | 8 | 21.9361 |
+| sf_1v20_27 | 2.39383 | 6.71899 | 1 | 8 | 18.2447 |
+| fs_1v20_27 | 3.71477 | 7.58147 | 1 | 8 | 9.77642 |
 
 The pulse bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
 
 | corner | vpp_mv | psd_uwb_dbm | psd_gps_dbm | bw3_mhz | sub_pulses | trim1_fc_ghz | trim3_fc_ghz |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27 | 446.437 | -63.1018 | -83.4916 | 931.229 | 8 | 3.59877 | 4.18025 |
-| ss_1v10_m40 | 192.668 | -68.9329 | -91.8063 | 917.189 | 8 | 3.59624 | 4.20319 |
-| ss_1v10_80 | 202.549 | -68.895 | -89.0793 | 916.621 | 8 | 3.60107 | 4.18856 |
-| ff_1v30_m40 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 4.337 GHz | | | | | | |
-| ff_1v30_80 | 622.843 | -60.2435 | -79.6681 | 927.749 | 8 | 3.59938 | 4.2011 |
-| sf_1v20_27 | 484.543 | -62.24 | -81.9807 | 922.35 | 8 | 3.58161 | 4.20207 |
-| fs_1v20_27 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 3.703 GHz | | | | | | |
+| tt_1v20_27 | 448.558 | -63.0448 | -83.2965 | 932.114 | 8 | 3.60047 | 4.20423 |
+| ss_1v10_m40 | 196.049 | -68.8413 | -91.4102 | 916.456 | 8 | 3.59721 | 4.20446 |
+| ss_1v10_80 | 205.352 | -68.69 | -88.6031 | 911.047 | 8 | 3.58211 | 4.19208 |
+| ff_1v30_m40 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 4.363 GHz | | | | | | |
+| ff_1v30_80 | 628.522 | -60.1878 | -79.4816 | 927.959 | 8 | 3.59867 | 4.19939 |
+| sf_1v20_27 | 488.989 | -62.2189 | -81.8699 | 925.348 | 8 | 3.59183 | 4.20109 |
+| fs_1v20_27 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 3.715 GHz | | | | | | |
