@@ -638,9 +638,8 @@ of the range at tt, ss_1v10_m40 and ff_1v30_m40, and the node voltages agreed wi
 default start within 0.5 mV. The sweep and the pulse bench therefore first find one operating point
 (at the sweep's middle point, or at the middle trim) and start every later one from it
 (bench.seed_nodesets); the confirming, secant and energy decks of the pulse bench share it. The
-spectrum bench runs one point a sample and is not seeded. tests/test_tx_bench.py holds, on the
-stand-in, the seeded operating point at 0.7 V to the unseeded one within 1 mV where the seed at 0.3
-V lies more than 10 mV off in VBN. The gain is smaller than the single operating points suggest:
+spectrum bench, which runs one point a sample, had no seed then. The seed now comes from the
+schematic's operating point instead ("Nodesets from the schematic", below). The gain is smaller than the single operating points suggest:
 inside one deck the later points already cost less than the first (in the CI run of ca1ebd8 below,
 78 to 94 s for a sweep's first point and 58 to 80 s for its second), and the seed costs 38 to 40 s.
 In a 2-core CI run of commit f29394e (a clean clone under `taskset -c 0,1` while another run used

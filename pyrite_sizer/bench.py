@@ -17,8 +17,8 @@ from . import kit, model, ngspice, pulse, spectrum, tables
 from .netlist import DesignError, load_design
 
 VCTRL_POINTS = 9
-# the line's one-shot runs at the ends of the control range, which the rows read; each run on the extracted
-# line costs about a minute of one core, most of it in the operating point (doc/design_review.rst, CI time)
+# the line's one-shot runs at the ends of the control range, which the rows read; the two runs on the extracted
+# line took 29 s of one core at tt on KLU (doc/design_review.rst, CI time)
 LINE_POINTS = 2
 # the clock falls at 0.5 ns and rises 4 ns later; at 290 ps a stage, the slowest edge of the corners, both
 # edges reach S8 more than 1 ns before the stop
