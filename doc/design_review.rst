@@ -167,7 +167,9 @@ supply, R13, R14 and R17 bear on the loop, and R15 and R16 on the energy figure 
        one secant step, and prints the change of t_stage from the 1st to the 12th edge. The
        trim is taken on the transmitter because the extracted line runs faster than the
        schematic one (see "The line's t_stage and the pulse's fc" below). The row
-       t_stage_drift holds the change to 1 % at every corner (runs/vcdl.md).
+       t_stage_drift holds the change to 1 % at every corner at that VCTRL (runs/vcdl.md). At the
+       line's own stage delay for FREF = 0.9 GHz (VCTRL = 0.2 V at ff_1v30_80) the clocked line
+       fails, passing 1 of 12 edges in the bench's clocked deck on the extracted line.
    * - R11
      - One sigma of VT on the control cell's 0.15 um mirror devices moves t_stage by 6 %, and
        two lines with their own control cells differ by about 9 % in fc.
@@ -342,7 +344,7 @@ for the NMOS an overlap of 29.4 against 20.4 nm, to stand for the wiring that an
 itself. The schematic line with pre_layout = 0 on every device ran at 124.3 ps at 0.2 V, 86.3 ps at
 0.336 V and 44.0 ps at 1.0 V, so on this line the extracted wiring gives back only part of what the
 smaller overlaps take away. This is why the line's t_stage at the schematic transmitter's 3.6 GHz
-trims was 100.2 to 110.9 ps on the extracted line (runs/vcdl.md) against the 136.1 ps of the
+trims was 101.8 to 121.3 ps on the extracted line (runs/vcdl.md) against the 136.1 ps of the
 relation; an earlier version of this section put it down to the tap drivers' two paths, which the
 run above rules out. A line clocked at 0.9 GHz at the VCTRL where its own t_stage is 136.1 ps ran at
 the bottom of its range at ff_1v30_80 and passed only 1 of 12 edges there, and ff_1v30_m40 and

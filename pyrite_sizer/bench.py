@@ -195,7 +195,7 @@ def transmitter_trim(env, vdd, target, folder, netlist=TX_CELLS):
     control range, a run at the VCTRL interpolated from it, and one secant step through the runs nearest
     the target.
 
-    At these trims the extracted line's t_stage is 100 to 111 ps over the corners, not the 136 ps of
+    At these trims the extracted line's t_stage is 102 to 121 ps over the corners, not the 136 ps of
     0.98 / (2 fc): the extracted devices carry shorter gate overlaps than the schematic's, and the
     extracted wiring gives back only part of that (doc/design_review.rst, "The line's t_stage and the
     pulse's fc"), so the trim is found on the schematic transmitter.
