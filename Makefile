@@ -14,12 +14,15 @@ LAYOUT = rm -f $(GDS) $(TX_GDS) && $(PYRITE) layout --design $(DESIGN) --out bui
 # the LEF abstract of the transmitter, which [[rebuilt]] holds equal to views/uwb_tx.lef
 VIEWS = rm -f build/views/uwb_tx.lef && $(PYRITE) views --gds $(TX_GDS) --cell uwb_tx --out build/views
 
+# LU.b on every part of the drawn N+Activ; the kit's deck judges only whole shapes
+LATCHUP = $(PYTHON) -m pyrite_sizer.latchup $(GDS) $(TX_GDS)
+
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install netlist layout views test test-slow report check-ring skew
+.PHONY: all install netlist layout views test test-slow report check-ring check-latchup skew
 
 all: install
 	$(NETLIST)
@@ -49,6 +52,7 @@ test: install
 	$(NETLIST) || status=1; \
 	( $(LAYOUT) ) || status=1; \
 	( $(VIEWS) ) || status=1; \
+	$(LATCHUP) || status=1; \
 	$(TABLES) --pre-layout both > build/tables.txt || { cat build/tables.txt; status=1; }; \
 	$(PYTHON) -m pytest -q -m "not slow" tests || status=1; \
 	mkdir -p build/make-test; \
@@ -78,6 +82,10 @@ test: install
 check-ring:
 	@test -s $(RING_GDS) || { echo "check-ring: $(RING_GDS) not found (build the layout first)" >&2; exit 1; }
 	klayout -b -r rules/guard_ring.drc -rd gds=$(RING_GDS) -rd cell=uwb_vcdl
+
+# the latch-up rule on the layouts as built; it builds nothing
+check-latchup:
+	$(LATCHUP)
 
 # the tap-to-tap skew of the wiring from the line's taps to the drivers' inputs, on the extracted transmitter
 skew: install

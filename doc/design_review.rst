@@ -430,8 +430,9 @@ upright, each a row cell turned by 90 degrees and placed under its own tap, so t
 leaves the line on the same Metal4 stub and meets its driver's input at the same offset. Under the
 drivers lies the bridge as one row cell: window k's two PMOS devices over its two NMOS devices,
 windows 1 to 8 from left to right, so that the two legs take turns along the row and see the same
-gradients, with MDP at the left end and MDN at the right. The rows of MCDD (islands of 11 fingers
-of 10 um) and MRDD lie under the bridge, mirrored in turn so that neighbouring rows share a rail.
+gradients, with MDP at the left end and MDN at the right. The rows of MCDD (islands of five fingers
+of 19 um at l = 4 um) and MRDD lie under the bridge, mirrored in turn so that neighbouring rows share
+a rail.
 The tap drivers' T and C outputs reach the bridge's channel on Metal4 drops. VDDL stays on the
 line's own rails, apart from VDD.
 
@@ -471,9 +472,9 @@ extracted wiring (`make skew`, pyrite_sizer/skew.py, which leaves the gates' cap
 tap's capacitance at its far end (a scratch script): 0.21 to 0.32 ps, a spread of 0.11 ps, still
 under the 1 ps that we asked for.
 
-Of the stretch rows on the area, the layout is 112.0 by 211.0 um against 120 by 80 um, so the
-width is met and the height is not. MCDD alone is 7600 um2 of gate, and its nine rows take 105 um
-of the height.
+Of the stretch rows on the area, the layout is 111.97 by 209.11 um against 120 by 80 um (`make
+layout`), so the width is met and the height is not. MCDD alone is 7600 um2 of gate, and its five
+rows take 102.5 um of the height.
 
 The guard ring is checked by our own rule rules/guard_ring.drc (`make check-ring`). It takes the
 ring from the layers, tie diffusion under pSD, covered by Metal1 and contacted, and fails when any
@@ -485,12 +486,28 @@ only uwb_vcdl's own cell, so shapes that the transmitter's top draws over the ri
 a sliver of a layer closes the ring, since no width is checked; it does not check that the ring
 is on VSS, which LVS does; and it counts only MOS gates as devices.
 
+LU.b of the kit limits the distance from any part of N+Activ outside NWell to a substrate tie to
+20 um. The kit's KLayout deck grows the ties by 20 um and flags only an N+Activ shape that they miss
+altogether, so a finger whose near end lies by a tie passes there however long it is. Our own check
+pyrite_sizer/latchup.py (`make check-latchup`, also run by `make test`) judges every part. It takes
+N+Activ and the ties (Activ under pSD) outside NWell as the kit's deck derives them, grows the ties
+by a 64-gon inscribed in the 20 um circle, and fails on whatever N+Activ is left. It also gives the
+farthest part's distance, by bisection on the radius, which may read up to 0.12 % high off the axes
+and never low. The limit is read from the kit's rule values. MCDD's fingers are 19 um (100 of them),
+because the capacitor's rows have a tie on one side only and a 20 um finger would end 20.33 um from it.
+`make check-latchup` gives the farthest part at 19.33 um in uwb_tx and 13.15 um in uwb_vcdl.
+tests/test_latchup.py holds it to islands at the limit and 1 nm past it, to one off the axes
+against the hand-worked distance, to two islands in both orders, to N+Activ in NWell and to missing
+or garbled input, and the fault long_cap_fingers draws MCDD's 20 um fingers again. These weaknesses
+are known and not closed: a tie counts whether or not it is contacted or on VSS, and a layout that
+draws nSD:block, PWell:block or DigiSub fails the check rather than being judged.
+
 The extracted transmitter
 -------------------------
 
-The extraction of the whole transmitter holds 1791 devices, one for each finger, against 318 in
-the schematic, and ngspice solves 8622 equations for it. One short run of the spectrum bench's deck
-at tt (5.2 ns) took:
+The extraction of the first drawing of the transmitter held 1791 devices, one for each finger,
+against 318 in the schematic, and ngspice solved 8622 equations for it. One short run of the
+spectrum bench's deck at tt (5.2 ns) took:
 
 +---------------------------------------------+-------------+
 | netlist and solver                          | one run (s) |
@@ -714,9 +731,9 @@ in height; DRC, LVS and pex pass. One short run at tt and VCTRL = 0.6 V (unseede
 the old extraction on the other core of two) took 0.66 to 0.95 of the old run's transient time in
 four pairs, 0.85 at the median, and gave fc 6.1765 against 6.1844 GHz and vpp 235.6 against 236.3
 mV. The series resistance of the channel grows with l over w, from about 0.1 to 0.5 ohm by a
-square-law estimate, beside MRDD's 5 ohm. designs/uwb_tx.toml now holds MCDD so, and the search's
-supply_decap_width runs from 1900 to 3000 um at 4 um, the gate areas of its earlier 3800 to 6000 um
-at 2 um.
+square-law estimate, beside MRDD's 5 ohm. designs/uwb_tx.toml now holds MCDD at l = 4 um as 100
+fingers of 19 um, for LU.b (see "The transmitter's layout"), and the search's supply_decap_width
+runs from 1900 to 3000 um at 4 um, the gate areas of its earlier 3800 to 6000 um at 2 um.
 
 **CI on 2 cores after these changes.** A clean clone of commit 98b5e90 (the schematic nodesets,
 the line's decks on KLU and MCDD at 4 um) under `HOME=/tmp/homeci8 CI=true taskset -c 0,1 bash
@@ -742,8 +759,9 @@ studies) used five of the other six cores. pytest took 221 s, the spec group 406
 CI thus stays 18 minutes over its 60-minute limit on 2 cores. The benches alone would have to come
 down to about 90 core-minutes. A short run of the extracted transmitter is now its transient, whose
 load and factor time go with the PSP devices (three inner nodes each), and the nine tap drivers
-hold some 770 of the 1506. Their fingers are 4 um, as wide as an upright driver fits under its tap,
-so fewer devices there means another floorplan or smaller drivers, which the search has to size
+hold some 770 of the 1511 that `signoff extract signoff/uwb_tx.toml uwb_tx` now gives. Their
+fingers are 4 um, as wide as an upright driver fits under its tap, so fewer devices there means
+another floorplan or smaller drivers, which the search has to size
 with vpp, which already misses at the slow corners. Scratch runs of other solver settings at tt
 and 0.6 V (one each, against the 2 ps reference's fc of 6.1936 GHz) gave no such lever: trtol = 1
 took 834 Newton iterations against 1235 but read fc 30 MHz low, reltol = 2e-3 took 974 and read it

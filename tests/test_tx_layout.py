@@ -55,7 +55,7 @@ def test_drawn_sizes_equal_the_schematic(built):
     drawn = drawn_devices(path, top="uwb_tx")
     assert compare(expected, drawn) == []
     assert len(drawn[("uwb_tapdrv", "MPT")]) == tx.TAPS
-    assert drawn[("uwb_tx", "MCDD")] == [{"w": 1900.0, "l": 4.0, "fingers": 95}]
+    assert drawn[("uwb_tx", "MCDD")] == [{"w": 1900.0, "l": 4.0, "fingers": 100}]
 
 
 def test_every_tap_reaches_its_driver_by_one_path(built):
