@@ -5,41 +5,41 @@ Made by `signoff run signoff/uwb_tx.toml`, then `python3 -m pyrite_sizer.report 
 
 | row | figure | limit | worst | where | status | binding |
 |---|---|---|---|---|---|---|
-| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 4.36283 | ff_1v30_m40 | missed | yes |
-| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.67786 | ss_1v10_80 | met | yes |
+| fc_low | sweep.fc_low_ghz | at most 3.6 GHz | 4.36201 | ff_1v30_m40 | missed | yes |
+| fc_high | sweep.fc_high_ghz | at least 4.2 GHz | 4.67616 | ss_1v10_80 | met | yes |
 | tuning_monotonic | sweep.monotonic | at least 1 | 0 | ss_1v10_80 | missed | yes |
-| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 23.5783 | ff_1v30_m40 | missed | yes |
+| fc_prediction | sweep.fc_model_error_pct | at most 10 % | 23.2819 | ff_1v30_m40 | missed | yes |
 | psd_uwb | pulse.psd_uwb_dbm | at most -41.3 dBm/MHz | | | not measured | yes |
 | psd_gps | pulse.psd_gps_dbm | at most -75 dBm/MHz | | | not measured | yes |
 | bw3 | pulse.bw3_mhz | at least 450 MHz | | | not measured | yes |
 | vpp | pulse.vpp_mv | at least 250 mV | | | not measured | yes |
-| energy | pulse.energy_pj | at most 30 pJ | 24.5971 | tt_1v20_27 | met | yes |
-| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -82.1909 | tt_1v20_27 sample 17 | met | yes |
-| fc_sigma | spectrum.fc_ghz | none GHz | 0.0615139 to 0.0615139 | 1 values | measured | stretch |
+| energy | pulse.energy_pj | at most 30 pJ | 24.5995 | tt_1v20_27 | met | yes |
+| psd_gps_mismatch | spectrum.psd_gps_dbm | at most -75 dBm/MHz | -82.1681 | tt_1v20_27 sample 24 | met | yes |
+| fc_sigma | spectrum.fc_ghz | none GHz | 0.0474931 to 0.0474931 | 1 values | measured | stretch |
 | psd_peak | pulse.psd_peak_dbm | at least -55 dBm/MHz | | | not measured | stretch |
 | width | uwb_tx.width_um | at most 120 um | 111.97 | the bounding box of uwb_tx | met | stretch |
-| height | uwb_tx.height_um | at most 80 um | 214.11 | the bounding box of uwb_tx | missed | stretch |
+| height | uwb_tx.height_um | at most 80 um | 209.11 | the bounding box of uwb_tx | missed | stretch |
 
 The sweep bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
 
 | corner | fc_low_ghz | fc_high_ghz | monotonic | sub_pulses | fc_model_error_pct |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 3.0828 | 6.88305 | 1 | 8 | 18.6224 |
-| ss_1v10_m40 | 2.10275 | 5.31383 | 1 | 8 | 4.36465 |
-| ss_1v10_80 | 1.97347 | 4.67786 | 0 | 8 | 13.4429 |
-| ff_1v30_m40 | 4.36283 | 9.67628 | 1 | 8 | 23.5783 |
-| ff_1v30_80 | 3.55868 | 9.05747 | 1 | 8 | 21.9361 |
-| sf_1v20_27 | 2.39383 | 6.71899 | 1 | 8 | 18.2447 |
-| fs_1v20_27 | 3.71477 | 7.58147 | 1 | 8 | 9.77642 |
+| tt_1v20_27 | 3.08273 | 6.88594 | 1 | 8 | 18.5727 |
+| ss_1v10_m40 | 2.10199 | 5.31038 | 1 | 8 | 4.4324 |
+| ss_1v10_80 | 1.97311 | 4.67616 | 0 | 8 | 13.4841 |
+| ff_1v30_m40 | 4.36201 | 9.69955 | 1 | 8 | 23.2819 |
+| ff_1v30_80 | 3.55877 | 9.07305 | 1 | 8 | 21.7267 |
+| sf_1v20_27 | 2.39365 | 6.71827 | 1 | 8 | 18.2572 |
+| fs_1v20_27 | 3.71478 | 7.57616 | 1 | 8 | 9.85333 |
 
 The pulse bench at each corner, from its own logs (a corner where the bench stopped gives no values to signoff, so the rows above show none):
 
 | corner | vpp_mv | psd_uwb_dbm | psd_gps_dbm | bw3_mhz | sub_pulses | trim1_fc_ghz | trim3_fc_ghz |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27 | 448.558 | -63.0448 | -83.2965 | 932.114 | 8 | 3.60047 | 4.20423 |
-| ss_1v10_m40 | 196.049 | -68.8413 | -91.4102 | 916.456 | 8 | 3.59721 | 4.20446 |
-| ss_1v10_80 | 205.352 | -68.69 | -88.6031 | 911.047 | 8 | 3.58211 | 4.19208 |
-| ff_1v30_m40 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 4.363 GHz | | | | | | |
-| ff_1v30_80 | 628.522 | -60.1878 | -79.4816 | 927.959 | 8 | 3.59867 | 4.19939 |
-| sf_1v20_27 | 488.989 | -62.2189 | -81.8699 | 925.348 | 8 | 3.59183 | 4.20109 |
+| tt_1v20_27 | 449.007 | -63.0407 | -83.3271 | 931.76 | 8 | 3.59982 | 4.20335 |
+| ss_1v10_m40 | 195.81 | -68.8399 | -91.3983 | 916.515 | 8 | 3.59735 | 4.2055 |
+| ss_1v10_80 | 205.409 | -68.6885 | -88.6493 | 911.071 | 8 | 3.58213 | 4.19218 |
+| ff_1v30_m40 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 4.362 GHz | | | | | | |
+| ff_1v30_80 | 628.252 | -60.1897 | -79.5123 | 927.884 | 8 | 3.5992 | 4.19987 |
+| sf_1v20_27 | 487.67 | -62.2179 | -81.8882 | 925.198 | 8 | 3.59168 | 4.20094 |
 | fs_1v20_27 | stopped: the run at VCTRL = 0.2 V, an end of the range, gives 3.715 GHz | | | | | | |
