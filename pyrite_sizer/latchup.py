@@ -16,9 +16,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit
 from .layout import mos
 
-KIT = "ihp-sg13g2"
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULE = "LU_b"
 SIDES = 64
@@ -64,7 +64,7 @@ def kit_limit(pdk_root=None):
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise LatchupError("PDK_ROOT is not set, so the kit's rule values cannot be read")
-    path = Path(root) / KIT / RULES_JSON
+    path = Path(root) / kit.NAME / RULES_JSON
     try:
         value = json.loads(path.read_text())["drc_rules"][RULE]
     except (OSError, ValueError, KeyError, TypeError) as error:

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pyrite_sizer import latchup
+from pyrite_sizer import kit, latchup
 from pyrite_sizer.layout import mos, tx
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,7 +50,7 @@ def test_a_kit_that_is_not_there_fails(tmp_path):
 
 
 def test_a_garbled_rule_file_fails(tmp_path):
-    path = tmp_path / latchup.KIT / latchup.RULES_JSON
+    path = tmp_path / kit.NAME / latchup.RULES_JSON
     path.parent.mkdir(parents=True)
     path.write_text((CASES / "latchup_rules_garbled.json").read_text())
     with pytest.raises(latchup.LatchupError, match="no LU_b value"):
@@ -58,7 +58,7 @@ def test_a_garbled_rule_file_fails(tmp_path):
 
 
 def test_a_rule_value_that_is_no_length_fails(tmp_path):
-    path = tmp_path / latchup.KIT / latchup.RULES_JSON
+    path = tmp_path / kit.NAME / latchup.RULES_JSON
     path.parent.mkdir(parents=True)
     path.write_text('{"drc_rules": {"LU_b": "20"}}')
     with pytest.raises(latchup.LatchupError, match="not a length"):
